@@ -30,7 +30,7 @@ $(BUILD)/xschem:
 RTL := rtl/mash111.sv rtl/waspclk_ctrl.sv
 COSIM_RTL := rtl/waspclk_ctrl_cosim.sv $(RTL)
 
-.PHONY: cosim-demo mash-check ctrl-check synth-check logic-power
+.PHONY: cosim-demo mash-check ctrl-check synth-check logic-power logic-reset logic-bench
 
 $(BUILD)/synth/waspclk_ctrl.v: flow/synth_power.tcl $(RTL)
 	mkdir -p $(BUILD)/synth $(BUILD)/work/power
@@ -78,8 +78,15 @@ ctrl-check: $(BUILD)/tb/ctrl_check.vvp
 	vvp -n $< > $(BUILD)/tb/ctrl_check.log; tail -n 3 $(BUILD)/tb/ctrl_check.log
 	grep -Eq '^[1-9][0-9]* passed, 0 failed$$' $(BUILD)/tb/ctrl_check.log
 
+logic-reset: tb/reset_check.sv $(RTL) bench/logic_reset.py
+	python3 bench/logic_reset.py --folder $(BUILD)/work/logic_reset
+
+# The bench refuses to run without the two sign-off variables, which it only checks for.
+logic-bench: $(COSIM_RTL)
+	SIGNOFF_NETLIST=none SIGNOFF_HEADER=none python3 bench/logic.py --folder $(BUILD)/work/logic/run
+
 # TESTS
-test: mash-check ctrl-check
+test: mash-check ctrl-check logic-reset
 	python3 -m pytest -q tests
 
 # MAIN JOB

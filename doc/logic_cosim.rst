@@ -3,7 +3,7 @@ Control logic in the transistor loop
 
 The transistor loop runs ``waspclk_ctrl`` inside ngspice through the XSPICE ``d_cosim``
 model. The wrapper ``waspclk_ctrl_cosim`` passes every signal through one 32-bit input
-vector and one 19-bit output vector, because vlnggen reorders scalar ports. We build it
+vector and one 20-bit output vector, because vlnggen reorders scalar ports. We build it
 with Verilator through ngspice's vlnggen script (``make build/cosim/waspclk_ctrl_cosim.so``).
 An Icarus build (``build/cosim/waspclk_ctrl_cosim.vvp`` with ``simulation="ivlng"``) gives the
 same sequence but costs far more CPU time, as shown below.
@@ -15,7 +15,7 @@ Bit map
 in      signal              out     signal
 ======  ==================  ======  =====================
 0       div                 4:0     mod
-1       ref (spare)         8:5     band
+1       ref                 8:5     band
 2       rst_n               9       pump_en
 3       pll_en              11:10   preset
 4       band_manual         12      hold_en
@@ -24,11 +24,12 @@ in      signal              out     signal
 10:7    band_set            15      ref_lost
 15:11   n_int               16      cal_fail
 31:16   n_frac              17      using_pll
-\                           18      ref_present (spare)
+\                           18      ref_present
+\                           19      vco_en
 ======  ==================  ======  =====================
 
 ``d_cosim`` takes the nodes of each vector most significant bit first, so an instance lists
-``n_frac[15]`` first and ``div`` last, and ``ref_present`` first and ``mod[0]`` last.
+``n_frac[15]`` first and ``div`` last, and ``vco_en`` first and ``mod[0]`` last.
 
 Bridges and delays
 ------------------
@@ -49,7 +50,9 @@ Verilator starts every flop at zero, and the synchronised reset has no falling e
 on, so the outputs read zero at the operating point and until the first ``div`` rising edge.
 The divider therefore sees ``mod`` = 0 for its first cycle. With the default
 ``PRESET_CYCLES`` of 8, the loop closes 13 divided cycles after ``rst_n`` rises when
-``pll_en`` and ``band_manual`` are high. A shorter preset can be built by passing
+``pll_en`` and ``band_manual`` are high and the reference runs. The logic watches the
+reference in every state but bypass, so a deck must drive ``ref`` (bit 1) with a running
+clock, or the manual band ends in holdover with the pump off. A shorter preset can be built by passing
 ``-GPRESET_CYCLES=N`` to vlnggen.
 
 CPU cost

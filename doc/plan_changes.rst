@@ -88,3 +88,46 @@ Without this, ``pll_en`` falling just after ``ref_lost`` would find ``ref_presen
 high from the last counter change, and move ``clk_out`` to the dead reference.
 ``ref_present`` counts only the divide-by-8 reference counter, and ``hold_en`` falls when
 ``ref_lost`` is set, so that pulses after the reference returns can't keep clearing it.
+
+Loss of reference during band search
+------------------------------------
+
+At each divided edge the logic compares the live reference count with the count sampled
+two divided edges back, or one edge back while the divided clock is slow. An equal count
+sets ``ref_lost``. The divided clock counts as slow when six or fewer divided periods
+separate two reference steps 8 reference periods apart, which puts its period at 28.6 ns
+or more. This measurement restarts at every change of band, preset or modulus, is off
+while the pump runs, and is valid again three reference steps later.
+
+One empty divided period is enough while the clock is slow, because a divided period
+longer than 25 ns always holds a falling reference edge when the reference runs. Two are
+needed otherwise, and two always hold one up to 79 MHz. The window reaches back from the
+live count, rather than lying between two samples, so the flag comes a divided period
+sooner. A falling edge that races the divided edge can be caught by the sample and missed
+by the comparison, but it is then never the only edge in the window, so it can't raise
+a false flag.
+
+With a window of k divided periods of length T, the flag comes at most (k + 1) T after
+the last falling edge. The first missing edge is a rising edge 12.5 ns after it when the
+reference stops low, and a falling edge 25 ns after it when the reference stops high:
+
+==========================================  ======  ===========  ============
+divided clock                               window  stopped low  stopped high
+==========================================  ======  ===========  ============
+40 MHz in lock (falling edge mid-period)    2       2.0 periods  1.5 periods
+40 MHz at any phase (closure)               2       2.5 periods  2.0 periods
+68 MHz (band 15 at ff over 19)              2       1.3 periods  0.8 periods
+35 MHz, not yet known to be slow            2       2.9 periods  2.4 periods
+35 MHz, slow                                1       1.8 periods  1.3 periods
+22 MHz (band 0 at ss over 27), slow         1       3.1 periods  2.6 periods
+22 MHz, within 400 ns of a band change      2       5.0 periods  4.5 periods
+==========================================  ======  ===========  ============
+
+Below 22.9 MHz the flag can therefore come just over three periods after a reference
+that stops low. Such a clock needs band 0 counted at a ratio of 27 at ss, and the search
+counts band 0 only after band 1 has counted too fast, which at that ratio needs band 1
+above 1080 MHz. The three-period row is met wherever the pump is on, because
+there the divided clock runs near the reference. A loss in the first 400 ns after a band
+or preset change is flagged with the two-period window, up to 5.0 periods late at 22 MHz.
+The pump is off and ``clk_out`` is on the reference during the search, so a late flag
+there moves no output.

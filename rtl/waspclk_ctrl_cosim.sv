@@ -7,7 +7,7 @@
 //
 //   in   signal          out      signal
 //   0    div             4:0      mod
-//   1    ref (spare)     8:5      band
+//   1    ref             8:5      band
 //   2    rst_n           9        pump_en
 //   3    pll_en          11:10    preset
 //   4    band_manual     12       hold_en
@@ -16,19 +16,21 @@
 //   10:7 band_set        15       ref_lost
 //   15:11 n_int          16       cal_fail
 //   31:16 n_frac         17       using_pll
-//                        18       ref_present (spare, low)
+//                        18       ref_present
+//                        19       vco_en
 
 module waspclk_ctrl_cosim #(
     parameter int PRESET_CYCLES = 8
 ) (
     input  logic [31:0] in,
-    output logic [18:0] out
+    output logic [19:0] out
 );
 
     waspclk_ctrl #(
         .PRESET_CYCLES (PRESET_CYCLES)
     ) ctrl (
         .div         (in[0]),
+        .\ref        (in[1]),
         .rst_n       (in[2]),
         .pll_en      (in[3]),
         .band_manual (in[4]),
@@ -46,9 +48,9 @@ module waspclk_ctrl_cosim #(
         .locked      (out[14]),
         .ref_lost    (out[15]),
         .cal_fail    (out[16]),
-        .using_pll   (out[17])
+        .using_pll   (out[17]),
+        .ref_present (out[18]),
+        .vco_en      (out[19])
     );
-
-    assign out[18] = 1'b0;
 
 endmodule

@@ -2,9 +2,11 @@
 
 module ctrl_check;
 
-    localparam int PRESET_CYCLES = 8;
+    localparam int  PRESET_CYCLES = 8;
+    localparam real REF_PERIOD    = 25.0;
 
     logic        div = 1'b0;
+    logic        \ref = 1'b0;
     logic        rst_n = 1'b1;
     logic        pll_en = 1'b0;
     logic [4:0]  n_int = 5'd24;
@@ -16,25 +18,25 @@ module ctrl_check;
 
     logic [4:0]  mod;
     logic [3:0]  band;
+    logic        vco_en;
     logic        pump_en;
     logic [1:0]  preset;
     logic        hold_en;
     logic        sel;
     logic        locked;
     logic        ref_lost;
+    logic        ref_present;
     logic        cal_fail;
     logic        using_pll;
 
-    int    passed = 0;
-    int    failed = 0;
-    time   last_rise = 0;
-    bit    watch_x = 1'b0;
+    int  passed = 0;
+    int  failed = 0;
+    time last_rise = 0;
+    bit  watch_x = 1'b0;
 
     waspclk_ctrl #(
         .PRESET_CYCLES (PRESET_CYCLES)
     ) dut (.*);
-
-    always #12.5 div = ~div;
 
     task automatic check(input bit condition, input string message);
         if (condition) begin
@@ -45,6 +47,88 @@ module ctrl_check;
         end
     endtask
 
+    // REFERENCE
+    bit  ref_running = 1'b1;
+    bit  ref_stop_high = 1'b0;
+    real ref_first_missing = 0.0;
+
+    initial begin
+        #5;
+        forever begin
+            if (!ref_running) begin
+                ref_first_missing = $realtime;
+                wait (ref_running);
+            end
+            \ref = 1'b1;
+            #(REF_PERIOD / 2.0);
+            if (!ref_running && ref_stop_high) begin
+                ref_first_missing = $realtime;
+                wait (ref_running);
+            end
+            \ref = 1'b0;
+            #(REF_PERIOD / 2.0);
+        end
+    end
+
+    // VCO AND DIVIDER
+    // Bands are 3 % apart, and the window moves the frequency 0.2 /V about 0.85 V.
+    real corner_scale = 1.0;
+    real vctrl = 0.85;
+    bit  aligned = 1'b0;
+    bit  vctrl_frozen = 1'b0;
+    bit  align_request = 1'b0;
+
+    function automatic real vco_mhz(input int code, input real control);
+        return corner_scale * 695.7 * (1.03 ** code) * (1.0 + 0.2 * (control - 0.85));
+    endfunction
+
+    function automatic real target_mhz();
+        return 40.0 * (n_int + n_frac / 65536.0);
+    endfunction
+
+    initial begin
+        real period;
+        #1;
+        forever begin
+            if (align_request) begin
+                @(posedge \ref );
+                #0.3;
+                align_request = 1'b0;
+                aligned = 1'b1;
+            end
+            if (aligned)          period = REF_PERIOD;
+            else if (^mod === 1'bx) period = 20.0 * 1000.0 / vco_mhz(band === 4'bx ? 8 : band, vctrl);
+            else                  period = mod * 1000.0 / vco_mhz(band, vctrl);
+            div = 1'b1;
+            #(period / 2.0);
+            div = 1'b0;
+            #(period / 2.0);
+        end
+    end
+
+    // LOOP
+    // The control voltage follows the preset taps, and with the pump on it settles towards
+    // the target over about 30 divided cycles. wide is high while the error exceeds 0.4 %.
+    bit force_wide = 1'b0;
+
+    always @(posedge div) begin
+        real goal;
+        if (vctrl_frozen)          ;
+        else if (preset === 2'b01) vctrl = 0.45;
+        else if (preset === 2'b10) vctrl = 0.85;
+        else if (preset === 2'b11) vctrl = 1.25;
+        else if (pump_en === 1'b1 && !aligned) begin
+            goal = 0.85 + (target_mhz() / vco_mhz(band, 0.85) - 1.0) / 0.2;
+            if (goal > 1.25) goal = 1.25;
+            if (goal < 0.45) goal = 0.45;
+            vctrl = vctrl + 0.03 * (goal - vctrl);
+        end
+        wide <= force_wide ||
+                (pump_en === 1'b1 && !aligned &&
+                 (vco_mhz(band, vctrl) / target_mhz() - 1.0 > 0.004 ||
+                  vco_mhz(band, vctrl) / target_mhz() - 1.0 < -0.004));
+    end
+
     // OUTPUT MONITORS
     always @(posedge div) last_rise = $time;
 
@@ -52,10 +136,17 @@ module ctrl_check;
 
     // Icarus returns 1 from $isunknown on a known concatenation, so test the parity instead.
     function automatic bit known_outputs();
-        return (^{mod, band, pump_en, preset, hold_en, sel, locked, ref_lost, cal_fail, using_pll}) !== 1'bx;
+        return (^{mod, band, vco_en, pump_en, preset, hold_en, sel, locked, ref_lost, ref_present,
+                  cal_fail, using_pll}) !== 1'bx;
     endfunction
 
     always @(negedge div) if (watch_x) check(known_outputs(), "unknown output");
+
+    bit  watch_lost = 1'b1;
+    always @(posedge ref_lost) if (watch_lost) begin
+        check(1'b0, "false ref_lost");
+        $display("  in %s on band %0d, slow %b", dut.state.name(), band, dut.slow);
+    end
 
     task automatic cycles(input int count);
         repeat (count) @(negedge div);
@@ -66,6 +157,31 @@ module ctrl_check;
               $sformatf("%s: band %0d preset %b pump_en %b", phase, band, preset, pump_en));
         check(mod == n_int, $sformatf("%s: mod %0d with n_int %0d", phase, mod, n_int));
     endtask
+
+    task automatic leave(input string phase);
+        pll_en = 1'b0;
+        aligned = 1'b0;
+        force_wide = 1'b0;
+        cycles(5);
+        expect_bypass(phase);
+        check(!ref_lost && !cal_fail && !locked, $sformatf("%s: flags not cleared", phase));
+    endtask
+
+    // Band that an exact comparison at the preset picks, the nearer of the pair around the target
+    function automatic int exact_band();
+        int below = -1;
+        for (int code = 0; code < 16; code++)
+            if (vco_mhz(code, 0.85) <= target_mhz()) below = code;
+        if (below < 0)   return 0;
+        if (below == 15) return 15;
+        if (vco_mhz(below + 1, 0.85) - target_mhz() < target_mhz() - vco_mhz(below, 0.85))
+            return below + 1;
+        return below;
+    endfunction
+
+    function automatic real band_error(input int code);
+        return (vco_mhz(code, 0.85) - target_mhz()) / target_mhz();
+    endfunction
 
     // Wait for the pump to start, counting the cycles spent on the new band with vctrl preset
     task automatic closure(input string phase);
@@ -87,30 +203,100 @@ module ctrl_check;
                         phase, preset, pump_en, hold_en, band));
     endtask
 
+    // Search from pll_en to the pump starting, then lock
+    task automatic cold_start(input string phase, output int chosen, output real lock_us);
+        realtime start = $realtime;
+        int      guard = 0;
+
+        pll_en = 1'b1;
+        while (!pump_en && !cal_fail && guard < 20000) begin
+            cycles(1);
+            guard++;
+            if (dut.state == dut.COUNT || dut.state == dut.SETTLE)
+                check(mod == n_int && preset == 2'b10 || dut.long_window,
+                      $sformatf("%s: mod %0d preset %b during search", phase, mod, preset));
+        end
+        chosen = band;
+        check(pump_en && !cal_fail, $sformatf("%s: no closure, cal_fail %b", phase, cal_fail));
+        check(dut.mash.acc1[0] == 1'b1 && dut.mash.acc2 == '0,
+              $sformatf("%s: first accumulator not odd", phase));
+        guard = 0;
+        while (!locked && guard < 4000) begin
+            cycles(1);
+            guard++;
+            check(locked || !sel && !hold_en, $sformatf("%s: sel or hold_en before lock", phase));
+        end
+        lock_us = ($realtime - start) / 1000.0;
+        check(locked && sel && hold_en && using_pll && pump_en && preset == 2'b00,
+              $sformatf("%s: locked %b sel %b hold_en %b", phase, locked, sel, hold_en));
+    endtask
+
+    // Stop the reference in lock and time the flag from the first missing edge
+    task automatic lose_reference(input bit stop_high, input string phase, output real periods);
+        realtime flagged;
+
+        align_request = 1'b1;
+        wait (aligned);
+        cycles(200);
+        check(!ref_lost && ref_present, $sformatf("%s: ref_present low in lock", phase));
+
+        watch_lost = 1'b0;
+        ref_stop_high = stop_high;
+        if (stop_high) @(posedge \ref );
+        else           @(negedge \ref );
+        #1 ref_running = 1'b0;
+        @(posedge ref_lost);
+        flagged = $realtime;
+        periods = (flagged - ref_first_missing) / REF_PERIOD;
+        cycles(1);
+        check(periods <= 3.0, $sformatf("%s: flag %.2f periods after the first missing edge",
+                                        phase, periods));
+        check(!pump_en && !hold_en && sel && using_pll && locked,
+              $sformatf("%s: pump_en %b hold_en %b sel %b", phase, pump_en, hold_en, sel));
+
+        // pll_en low with the reference still missing keeps clk_out on the PLL
+        #5 pll_en = 1'b0;
+        cycles(200);
+        check(sel && using_pll && ref_lost && !ref_present && !pump_en,
+              $sformatf("%s: sel %b ref_present %b with the reference missing", phase, sel, ref_present));
+
+        // Back in bypass 16 intervals after the reference returns
+        ref_running = 1'b1;
+        cycles(16 * 4 - 2);
+        check(sel, $sformatf("%s: left the PLL before 16 intervals", phase));
+        cycles(16 * 4 + 8);
+        expect_bypass({phase, " return"});
+        check(!ref_lost && ref_present, $sformatf("%s: ref_lost %b ref_present %b after return",
+                                                  phase, ref_lost, ref_present));
+        aligned = 1'b0;
+        watch_lost = 1'b1;
+    endtask
+
     initial begin
-        int low;
-        int high;
+        int  low;
+        int  high;
+        int  chosen;
+        real lock_us;
+        real periods;
 
         // RESET
         #3 rst_n = 1'b0;
         #1 watch_x = 1'b1;
         check(known_outputs(), "unknown output in reset");
-        check(mod == 5'd20 && band == 4'd8 && preset == 2'b10 && !pump_en, "reset values");
+        check(mod == 5'd20 && band == 4'd8 && preset == 2'b10 && !pump_en && !vco_en, "reset values");
         cycles(3);
         rst_n = 1'b1;
+        #1 check(vco_en, "vco_en low after reset");
         cycles(4);
         expect_bypass("bypass");
+        cycles(150);
+        check(ref_present, "ref_present low in bypass");
 
-        // NO START WITHOUT BAND_MANUAL
-        pll_en = 1'b1;
-        cycles(20);
-        expect_bypass("pll_en without band_manual");
-
-        // PRESET THEN CLOSURE
+        // MANUAL BAND
         band_manual = 1'b1;
-        closure("first closure");
+        pll_en = 1'b1;
+        closure("manual closure");
 
-        // RATIO
         low = 31;
         high = 0;
         repeat (4096) begin
@@ -120,39 +306,175 @@ module ctrl_check;
         end
         check(low >= n_int - 3 && low <= n_int - 2 && high == n_int + 4,
               $sformatf("mod range %0d to %0d", low, high));
+        check(locked && sel && hold_en, "manual band did not lock");
+        leave("pll_en low");
 
-        // RETURN TO BYPASS
-        pll_en = 1'b0;
-        cycles(5);
-        expect_bypass("pll_en low");
-
-        // SECOND CLOSURE ON A NEW BAND
         band_set = 4'd3;
         n_frac   = 16'd30720;
         pll_en   = 1'b1;
-        closure("second closure");
+        closure("second manual closure");
         cycles(100);
+        leave("second pll_en low");
+        band_manual = 1'b0;
+
+        // COLD STARTS
+        for (int corner = 0; corner < 3; corner++) begin
+            corner_scale = corner == 0 ? 1.0 : corner == 1 ? 0.88 : 1.12;
+            for (int point = 0; point < 4; point++) begin
+                string phase;
+                case (point)
+                    0: begin n_int = 5'd20; n_frac = 16'd0;     end
+                    1: begin n_int = 5'd22; n_frac = 16'd32768; end
+                    2: begin n_int = 5'd24; n_frac = 16'd58982; end
+                    3: begin n_int = 5'd25; n_frac = 16'd0;     end
+                endcase
+                phase = $sformatf("cold start %.3f at scale %.2f", target_mhz() / 40.0, corner_scale);
+                cold_start(phase, chosen, lock_us);
+                check(chosen == exact_band() ||
+                      (chosen == exact_band() + 1 || chosen == exact_band() - 1) &&
+                      $abs(band_error(chosen)) - $abs(band_error(exact_band())) < 1.0 / 64.0,
+                      $sformatf("%s: band %0d, exact %0d", phase, chosen, exact_band()));
+                $display("%s: band %0d (exact %0d), locked after %.1f us", phase, chosen,
+                         exact_band(), lock_us);
+                leave(phase);
+            end
+        end
+        corner_scale = 1.0;
+
+        // REFERENCE LOSS IN LOCK
+        n_int = 5'd24;
+        n_frac = 16'd58982;
+        cold_start("loss, stopped low", chosen, lock_us);
+        lose_reference(1'b0, "loss, stopped low", periods);
+        $display("loss in lock, stopped low: flag %.2f periods after the first missing edge", periods);
+        cold_start("loss, stopped high", chosen, lock_us);
+        lose_reference(1'b1, "loss, stopped high", periods);
+        $display("loss in lock, stopped high: flag %.2f periods after the first missing edge", periods);
+
+        // LOSS OF LOCK
+        cold_start("unlock", chosen, lock_us);
+        cycles(20);
+        force_wide = 1'b1;
+        cycles(3 + 2);
+        check(locked, "locked fell before four wide cycles");
+        cycles(2);
+        check(!locked && !hold_en && sel && pump_en, "four wide cycles did not drop locked");
+        force_wide = 1'b0;
+        cycles(80);
+        check(locked && hold_en && sel, "no relock without a search");
+        leave("unlock");
+
+        // LOSS DURING CLOSURE
+        cold_start("closure loss", chosen, lock_us);
+        leave("closure loss");
+        pll_en = 1'b1;
+        wait (pump_en);
+        cycles(10);
+        watch_lost = 1'b0;
+        @(negedge \ref );
+        #1 ref_running = 1'b0;
+        @(posedge ref_lost);
+        periods = ($realtime - ref_first_missing) / REF_PERIOD;
+        check(periods <= 3.0, $sformatf("closure loss: flag %.2f periods", periods));
+        $display("loss in closure: flag %.2f periods after the first missing edge", periods);
+        cycles(1);
+        check(!pump_en && !sel, "closure loss: pump still on");
+        ref_running = 1'b1;
+        leave("closure loss");
+        watch_lost = 1'b1;
+
+        // LOSS DURING A SLOW SEARCH
+        // n_int 27 at the slow table keeps the divided clock near 29 MHz on band 8
+        corner_scale = 0.88;
+        n_int = 5'd27;
+        n_frac = 16'd0;
+        pll_en = 1'b1;
+        wait (dut.state == dut.COUNT);
+        cycles(20);
+        check(dut.slow, "slow search not recognised");
+        watch_lost = 1'b0;
+        @(negedge \ref );
+        #1 ref_running = 1'b0;
+        @(posedge ref_lost);
+        periods = ($realtime - ref_first_missing) / REF_PERIOD;
+        check(periods <= 3.0, $sformatf("slow search loss: flag %.2f periods", periods));
+        $display("loss in a 29 MHz search: flag %.2f periods after the first missing edge", periods);
+        ref_running = 1'b1;
+        leave("slow search loss");
+        watch_lost = 1'b1;
+
+        // LOSS AT THE SLOWEST SEARCH
+        // vctrl held at the bottom puts band 8 at 24 MHz over 27
+        corner_scale = 0.80;
+        vctrl = 0.45;
+        vctrl_frozen = 1'b1;
+        pll_en = 1'b1;
+        wait (dut.state == dut.COUNT);
+        cycles(20);
+        check(dut.slow, "24 MHz search not recognised as slow");
+        watch_lost = 1'b0;
+        @(negedge \ref );
+        #1 ref_running = 1'b0;
+        @(posedge ref_lost);
+        periods = ($realtime - ref_first_missing) / REF_PERIOD;
+        $display("loss in a 24 MHz search: flag %.2f periods after the first missing edge", periods);
+        check(periods <= 3.0, $sformatf("24 MHz search loss: flag %.2f periods", periods));
+        ref_running = 1'b1;
+        leave("24 MHz search loss");
+        watch_lost = 1'b1;
+
+        // NO FALSE FLAG AT THE FASTEST DIVIDED CLOCK
+        // Band 15 held at the window top with the fast table divides to 69 MHz over 19
+        corner_scale = 1.12;
+        vctrl = 1.25;
+        n_int = 5'd19;
+        n_frac = 16'd0;
+        band_manual = 1'b1;
+        band_set = 4'd15;
+        pll_en = 1'b1;
+        cycles(8000);
+        check(!ref_lost && pump_en, "69 MHz: pump off");
+        leave("69 MHz");
+        band_manual = 1'b0;
+        vctrl_frozen = 1'b0;
+        corner_scale = 0.88;
+        n_int = 5'd27;
+
+        // RANGE CHECK
+        // 25.5 at the slow table lies beyond band 15 at the preset and within the window top
+        n_int = 5'd25;
+        n_frac = 16'd32768;
+        cold_start("range check", chosen, lock_us);
+        check(chosen == 15, $sformatf("range check: band %0d", chosen));
+        $display("range check at 25.5, slow table: band %0d, locked after %.1f us", chosen, lock_us);
+        leave("range check");
+
+        n_int = 5'd27;
+        n_frac = 16'd58982;
+        pll_en = 1'b1;
+        wait (cal_fail || pump_en);
+        check(cal_fail && !pump_en && band == 15 && !sel && preset == 2'b10,
+              $sformatf("27.9: cal_fail %b band %0d", cal_fail, band));
+        leave("27.9");
+        corner_scale = 1.0;
 
         // INTEGER PART OUT OF RANGE
-        pll_en = 1'b0;
-        cycles(5);
         n_int  = 5'd28;
         pll_en = 1'b1;
         cycles(20);
         check(cal_fail, "n_int 28 did not set cal_fail");
         expect_bypass("n_int 28");
-        pll_en = 1'b0;
-        cycles(5);
-        check(!cal_fail, "cal_fail not cleared by pll_en low");
+        leave("n_int 28");
         n_int  = 5'd18;
         pll_en = 1'b1;
         cycles(20);
         check(cal_fail, "n_int 18 did not set cal_fail");
         expect_bypass("n_int 18");
-        pll_en = 1'b0;
-        cycles(5);
+        leave("n_int 18");
         n_int  = 5'd27;
         n_frac = 16'd65535;
+        band_manual = 1'b1;
+        band_set = 4'd15;
         pll_en = 1'b1;
         closure("n_int 27");
         check(!cal_fail, "n_int 27 set cal_fail");

@@ -15,6 +15,7 @@ module logic_power_tb;
     localparam int WINDOW_CYCLES = 4096;
 
     logic        div = 1'b0;
+    logic        \ref = 1'b0;
     logic        rst_n = 1'b0;
     logic        pll_en = 1'b0;
     logic [4:0]  n_int = 5'd24;
@@ -26,18 +27,26 @@ module logic_power_tb;
 
     logic [4:0]  mod;
     logic [3:0]  band;
+    logic        vco_en;
     logic        pump_en;
     logic [1:0]  preset;
     logic        hold_en;
     logic        sel;
     logic        locked;
     logic        ref_lost;
+    logic        ref_present;
     logic        cal_fail;
     logic        using_pll;
 
     waspclk_ctrl dut (.*);
 
     always #(`PERIOD_NS / 2.0) div = ~div;
+
+    // In lock the reference runs at the divided rate, with its falling edge between divided edges
+    initial begin
+        #(`PERIOD_NS / 4.0);
+        forever #(`PERIOD_NS / 2.0) \ref = ~\ref ;
+    end
 
     initial begin
         int settle;
@@ -54,6 +63,11 @@ module logic_power_tb;
             settle++;
         end
         if (!pump_en) $fatal(1, "pump_en never rose");
+        while (!locked && settle < 200) begin
+            @(negedge div);
+            settle++;
+        end
+        if (!locked) $fatal(1, "locked never rose");
         repeat (16) @(negedge div);
 
         // CLOSED-LOOP WINDOW

@@ -10,11 +10,14 @@ cdiv div 0 5f
 * Verilator starts every flop at zero, and the synchronised reset has no falling edge
 * to act on, so the outputs read zero until the first div rising edge.
 vrst rst 0 pwl(0 0 30n 0 30.1n {vsup})
+vref ref_src 0 pulse(0 {vsup} 5n 100p 100p {12.5n-100p} 25n)
+rref ref_src ref 100
+cref ref 0 5f
 
 * INPUT BRIDGES
 * Both thresholds sit at mid-supply. An adc_bridge reports an unknown state between
 * them, and Icarus takes 0 to x and x to 1 as two rising edges.
-abridge_in [div rst] [div_d rst_d] bridge_in
+abridge_in [div rst ref] [div_d rst_d ref_d] bridge_in
 .model bridge_in adc_bridge in_low={vsup/2} in_high={vsup/2} rise_delay=1p fall_delay=1p
 
 * CONSTANT INPUTS
@@ -29,8 +32,8 @@ alow d0 logic_low
 * band_manual pll_en rst_n ref div. The output delay stands for the clock to
 * output delay of the synthesised logic.
 actrl [d1 d1 d1 d0 d0 d1 d1 d0 d0 d1 d1 d0 d0 d1 d1 d0
-+      d1 d1 d0 d0 d0 d1 d1 d0 d0 d0 d0 d1 d1 rst_d d0 div_d]
-+     [ref_present using_pll cal_fail ref_lost locked sel hold_en preset1_d preset0_d pump_en_d
++      d1 d1 d0 d0 d0 d1 d1 d0 d0 d0 d0 d1 d1 rst_d ref_d div_d]
++     [vco_en ref_present using_pll cal_fail ref_lost locked sel hold_en preset1_d preset0_d pump_en_d
 +      band3_d band2_d band1_d band0_d mod4_d mod3_d mod2_d mod1_d mod0_d] ctrl
 .model ctrl d_cosim simulation="./waspclk_ctrl_cosim.so" delay=400p
 

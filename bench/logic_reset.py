@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TESTBENCH = ROOT / "tb" / "reset_check.sv"
+RTL = [ROOT / "rtl" / "mash111.sv", ROOT / "rtl" / "waspclk_ctrl.sv"]
+TIMEOUT_S = 300
+
+
+def parse_result(text):
+    """Outputs left unknown after reset, from the testbench's printout.
+
+    Exactly one ``reset_unknown`` line and one ``reset_checks`` line with at least one
+    check must be present, or the run did not finish.
+    """
+    unknown = re.findall(r"^reset_unknown = (\d+)\s*$", text or "", re.MULTILINE)
+    checks = re.findall(r"^reset_checks = (\d+)\s*$", text or "", re.MULTILINE)
+    if len(unknown) != 1:
+        raise ValueError(f"expected one reset_unknown line, found {len(unknown)}")
+    if len(checks) != 1:
+        raise ValueError(f"expected one reset_checks line, found {len(checks)}")
+    if int(checks[0]) == 0:
+        raise ValueError("the testbench made no check")
+    return int(unknown[0])
+
+
+def _tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise FileNotFoundError(f"{name} not found on PATH")
+    return path
+
+
+def _run(command, folder):
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"{Path(command[0]).name} timed out after {TIMEOUT_S} s") from None
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise RuntimeError(f"{Path(command[0]).name} exited with {result.returncode}:\n{output[-2000:]}")
+    return output
+
+
+def reset_unknown(folder, rtl=None):
+    """Compile and run the reset testbench under Icarus and return the count of unknown outputs."""
+    sources = [Path(path) for path in (rtl or RTL)] + [TESTBENCH]
+    for path in sources:
+        if not path.is_file():
+            raise FileNotFoundError(f"source not found: {path}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    _run([_tool("iverilog"), "-g2012", "-Wall", "-Wno-timescale", "-s", "reset_check",
+          "-o", "reset_check.vvp"] + [str(path) for path in sources], folder)
+    output = _run([_tool("vvp"), "-n", "reset_check.vvp"], folder)
+    (folder / "reset_check.log").write_text(output)
+    return parse_result(output)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Icarus reset test of waspclk_ctrl.")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or
+                        str(ROOT / "build" / "work" / "logic_reset"))
+    parser.add_argument("--rtl", nargs="+", default=None, help="RTL sources in place of rtl/")
+    args = parser.parse_args(argv)
+
+    try:
+        unknown = reset_unknown(args.folder, args.rtl)
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"logic_reset: {error}", file=sys.stderr)
+        return 1
+    print(f"reset_unknown = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,163 @@
+Control logic
+=============
+
+``waspclk_ctrl`` runs on the divided clock. It sequences the start-up, detects lock,
+watches the reference and drives the MASH modulator. The reference enters through a
+3-bit Gray counter clocked on the falling reference edge, so a sample taken at any
+divided edge is off by at most one count. The top bit of the counter changes once every
+4 reference periods (a reference step), and the sequencer measures time in these steps.
+The VCO enable follows ``rst_n`` directly, because the divided clock comes from the VCO
+and no divided-clock register can start it.
+
+Sequence
+--------
+
+After ``pll_en`` rises (through two flops), the logic latches ``n_int`` and ``n_frac``
+and runs these states:
+
+* Bypass. ``clk_out`` is the reference, band 8, ``preset`` middle, pump off. A search
+  starts only after the middle preset has been held for ``START_SETTLE_CYCLES`` since
+  reset or the last return to bypass, so the first counts don't see ``vctrl`` moving.
+* Band search. Binary steps over the four band bits from band 8, with the MASH held at
+  zero and the divider at ``n_int``. Each step waits 16 divided cycles, waits for a
+  reference step, and then counts divided cycles over 16 steps (64 reference periods).
+  A band is too fast when ``count * n_int * 2^16`` exceeds ``64 * (n_int * 2^16 + n_frac)``.
+  At the end we keep the final band or the band above it, whichever counts nearer the
+  target. Band 0 is counted once more when every trial was too fast.
+* Range check. When the result is band 15 or band 0 and misses the target by more than
+  1/64 (under half of a band step), the filter is preset to that end of the window
+  (``preset`` 11 or 01) for ``RANGE_SETTLE_CYCLES`` and the count is repeated over 64
+  steps (256 reference periods). If the target still lies outside, ``cal_fail`` is set
+  and the IP stays in bypass on that band.
+* Loop closure. ``preset`` released, pump on, ``hold_en`` low. The MASH sits loaded with
+  its odd start while idle, so it runs from the seed at every closure.
+* Switch-over. After 64 divided cycles in a row without the synchronised ``wide``,
+  ``locked``, ``hold_en`` and ``sel`` rise.
+
+In lock, four ``wide`` cycles in a row drop ``locked`` and ``hold_en``, and the loop
+reacquires on the same band with ``sel`` still high. With ``band_manual`` high the search
+is skipped and ``band_set`` is held for ``PRESET_CYCLES`` at the middle preset before
+closure. An ``n_int`` below 19 or above 27 sets ``cal_fail`` at start.
+
+Loss of reference
+-----------------
+
+At every divided edge the live Gray count is compared with the sample taken two divided
+edges back, or one edge back while the divided clock is known to be slow. An equal count
+means no falling reference edge in the window and sets ``ref_lost``. Besides the sample
+register, only this flop reads the live count, and ``pump_en`` and ``hold_en`` are gated
+by ``ref_lost`` directly, so the pump tristates with the flag. A second source is the PFD's ``ref_miss``, seen high
+at two edges in a row through two flops while ``hold_en`` is high.
+
+The window is long enough that an edge racing the divided edge is never its only edge:
+two divided periods hold a falling edge up to 79 MHz, and one divided period holds one
+when it is longer than 25 ns. The logic treats the divided clock as slow when six or
+fewer divided periods pass between reference steps 8 reference periods apart, that is
+28.6 ns or more. The measurement restarts whenever ``band``, ``preset`` or ``mod``
+changes, and is off while the pump runs.
+
+``ref_lost`` freezes the lock detector and keeps ``sel``, ``band`` and ``preset``. It is
+cleared by the return to bypass, which follows ``pll_en`` low at once while ``sel`` is low
+and waits for ``ref_present`` while ``sel`` is high, so ``clk_out`` never moves to a dead
+reference. ``ref_present`` is high
+after a reference step in each of the last 16 intervals of 4 divided cycles in lock and
+8 before lock, and the rising edge of ``ref_lost`` clears it and restarts its count.
+
+See Changes to the plan, section "Loss of reference during band search", for the
+worst latency of the flag at each divided frequency.
+
+Ports and parameters
+--------------------
+
+===============  =========  ==================================================================
+port             direction  meaning
+===============  =========  ==================================================================
+``div``          in         divided clock, the logic's clock
+``ref``          in         reference (an escaped name, ``\ref``, in SystemVerilog)
+``rst_n``        in         asynchronous reset, released through two divided-clock flops
+``pll_en``       in         start when high; low returns to bypass
+``n_int``        in         integer part, 19 to 27
+``n_frac``       in         16-bit fraction
+``band_manual``  in         skip the search and use ``band_set``
+``wide``         in         registered PFD flag, pulse over 5 ns
+``ref_miss``     in         PFD missing-edge latch
+``mod``          out        division ratio 16 to 31
+``band``         out        VCO band
+``vco_en``       out        VCO enable, equal to ``rst_n``
+``pump_en``      out        pump enabled; low tristates it
+``preset``       out        filter preset, 00 released, 01 bottom, 10 middle, 11 top
+``hold_en``      out        PFD hold of long pulses, high in lock
+``sel``          out        output mux select, 1 = PLL
+``locked``       out        lock detector
+``ref_lost``     out        loss of reference, until ``pll_en`` falls
+``ref_present``  out        16 intervals in a row with a reference step
+``cal_fail``     out        no band reaches the target, or ``n_int`` out of range
+``using_pll``    out        equal to ``sel``
+===============  =========  ==================================================================
+
+========================  =======  ====================================
+parameter                 default  unit
+========================  =======  ====================================
+``PRESET_CYCLES``         8        divided cycles on ``band_set``
+``START_SETTLE_CYCLES``   128      divided cycles in bypass before a search
+``SEARCH_SETTLE_CYCLES``  16       divided cycles before each count
+``RANGE_SETTLE_CYCLES``   192      divided cycles at a window end
+``LOCK_CYCLES``           64       cycles without ``wide`` to lock
+``UNLOCK_CYCLES``         4        cycles with ``wide`` to drop lock
+========================  =======  ====================================
+
+Lock time
+---------
+
+We bounded the sequence by arithmetic, with the divided clock at its slowest in each
+part and the plan's band table (band 8 at 777 MHz and band 15 at 953 MHz at the middle
+preset and ss):
+
+============================================  ==========  =========
+part                                          cycles      time
+============================================  ==========  =========
+middle preset in bypass, band 8 over 27       128 div     4.4 us
+five search steps at 22 MHz                   see below   12.8 us
+range check, band 15 over 27                  192 div     12.0 us
+acquisition (the plan's estimate, not a run)  \           5.0 us
+lock count and synchronisers                  66 div      1.7 us
+total                                         \           35.9 us
+============================================  ==========  =========
+
+A search step is 16 divided cycles, up to 4 reference periods to align, 2 divided
+cycles for the sampled step and 64 reference periods, 2.6 us at 22 MHz. The fifth step
+runs only when band 0 is counted again. The range check is 192 divided cycles (5.4 us)
+and 256 reference periods. The first row is spent only when ``pll_en`` rises within
+4.4 us of a reset or a return to bypass, so a start from a settled bypass takes 31.5 us
+at most. Both are under the specification's 40 us. The model bench measures the whole
+figure with a real acquisition.
+
+Verification
+------------
+
+The control check (``make ctrl-check``) drives the logic with behavioural clocks: a
+reference that can stop high or low, and a VCO of 16 bands 3 % apart with 0.2 /V about
+0.85 V, scaled by 0.88 and 1.12 for the slow and fast tables, whose control voltage
+settles towards the target with the pump on. It is not the real-number model. It checks
+the manual band, twelve cold starts (N.f 20.0, 22.5, 24.9 and 25.0 on three tables) each
+on the band an exact comparison picks, loss and return with the reference stopped low
+and high, loss during closure and during a slow search, four ``wide`` cycles in lock,
+the range check, ``cal_fail`` at N.f 27.9 and for ``n_int`` 18 and 28, and no false flag
+over 8000 cycles at 69 MHz. The last run gave:
+
+===================================  ===============================
+case (behavioural testbench)         result
+===================================  ===============================
+cold starts without range check      locked 12.3 to 14.3 us
+cold starts with range check         locked 26.1 to 27.0 us
+loss in lock, stopped low            flag 2.01 periods
+loss in lock, stopped high           flag 1.51 periods
+loss during closure                  flag 2.07 periods
+loss during a search at 29 MHz       flag 2.26 periods
+loss during a search at 24 MHz       flag 1.36 periods
+===================================  ===============================
+
+The lock times include the testbench's own loop, which settles in about 3 us. The
+reset test (``bench/logic_reset.py``, testbench ``reset_check``) releases ``rst_n`` at
+37.3 ns with a 25 ns reference and a 26.1 ns divided clock, and counts the outputs with an
+X or Z bit over 24 divided cycles under plain Icarus. It prints ``reset_unknown = 0``.

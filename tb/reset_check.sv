@@ -1,0 +1,89 @@
+`timescale 1ns / 1ps
+
+module reset_check;
+
+    localparam real REF_PERIOD = 25.0;
+    localparam real DIV_PERIOD = 26.1;
+    localparam real RELEASE_NS = 37.3;
+    localparam int  CHECK_CYCLES = 24;
+    localparam int  PORTS = 12;
+
+    logic        div = 1'b0;
+    logic        \ref = 1'b0;
+    logic        rst_n;                   // unknown until the reset is applied
+    logic        pll_en = 1'b1;
+    logic [4:0]  n_int = 5'd24;
+    logic [15:0] n_frac = 16'd58982;
+    logic        band_manual = 1'b0;
+    logic [3:0]  band_set = 4'd12;
+    logic        wide = 1'b0;
+    logic        ref_miss = 1'b0;
+
+    logic [4:0]  mod;
+    logic [3:0]  band;
+    logic        vco_en;
+    logic        pump_en;
+    logic [1:0]  preset;
+    logic        hold_en;
+    logic        sel;
+    logic        locked;
+    logic        ref_lost;
+    logic        ref_present;
+    logic        cal_fail;
+    logic        using_pll;
+
+    waspclk_ctrl dut (.*);
+
+    // CLOCKS
+    initial begin
+        #3.7;
+        forever #(REF_PERIOD / 2.0) \ref = ~\ref ;
+    end
+
+    initial begin
+        #5.9;
+        forever #(DIV_PERIOD / 2.0) div = ~div;
+    end
+
+    // CHECKS
+    // A reduction XOR is unknown when any bit is X or Z, which also catches an undriven port.
+    string names [PORTS] = '{"mod", "band", "vco_en", "pump_en", "preset", "hold_en", "sel",
+                             "locked", "ref_lost", "ref_present", "cal_fail", "using_pll"};
+    bit    unknown [PORTS];
+    int    checks = 0;
+
+    task automatic sample();
+        bit now [PORTS];
+        now = '{(^mod) === 1'bx, (^band) === 1'bx, (^vco_en) === 1'bx, (^pump_en) === 1'bx,
+                (^preset) === 1'bx, (^hold_en) === 1'bx, (^sel) === 1'bx, (^locked) === 1'bx,
+                (^ref_lost) === 1'bx, (^ref_present) === 1'bx, (^cal_fail) === 1'bx,
+                (^using_pll) === 1'bx};
+        foreach (now[port]) begin
+            if (now[port] && !unknown[port]) $display("unknown %s at %0t", names[port], $time);
+            if (now[port]) unknown[port] = 1'b1;
+        end
+        checks++;
+    endtask
+
+    function automatic int unknown_ports();
+        int total = 0;
+        foreach (unknown[port]) total += unknown[port];
+        return total;
+    endfunction
+
+    initial begin
+        #1 rst_n = 1'b0;
+        #(RELEASE_NS - 1.0) rst_n = 1'b1;
+        #0.1 sample();
+        repeat (CHECK_CYCLES) begin
+            @(negedge div);
+            sample();
+            @(posedge div);
+            #0.1 sample();
+        end
+        $display("reset_checks = %0d", checks);
+        $display("reset_unknown = %0d", unknown_ports());
+        $finish;
+    end
+
+endmodule

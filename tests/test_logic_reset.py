@@ -1,0 +1,71 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = importlib.util.spec_from_file_location("logic_reset", ROOT / "bench" / "logic_reset.py")
+logic_reset = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(logic_reset)
+
+GOOD = "unknown ref_lost at 37400\nreset_checks = 49\nreset_unknown = 2\n"
+
+
+# PARSING
+
+def test_count_read():
+    assert logic_reset.parse_result(GOOD) == 2
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "reset_checks = 49\n",
+    "reset_unknown = 0\n",
+    "reset_checks = 0\nreset_unknown = 0\n",
+    "reset_checks = 49\nreset_unknown = x\n",
+    "reset_checks = 49\nreset_unknown = 0\nreset_unknown = 0\n",
+])
+def test_missing_or_garbled(text):
+    with pytest.raises(ValueError):
+        logic_reset.parse_result(text)
+
+
+# LIVE RUNS
+
+def edited_rtl(tmp_path, old, new):
+    text = (ROOT / "rtl" / "waspclk_ctrl.sv").read_text()
+    assert old in text
+    copy = tmp_path / "waspclk_ctrl.sv"
+    copy.write_text(text.replace(old, new, 1))
+    return [str(ROOT / "rtl" / "mash111.sv"), str(copy)]
+
+
+def test_clean_reset(tmp_path):
+    assert logic_reset.reset_unknown(tmp_path) == 0
+
+
+def test_undriven_output(tmp_path):
+    rtl = edited_rtl(tmp_path, "assign using_pll = sel;", "")
+    assert logic_reset.reset_unknown(tmp_path, rtl) == 1
+
+
+def test_unreset_register(tmp_path):
+    # mod left out of reset is unknown until the synchronised reset ends
+    rtl = edited_rtl(tmp_path, "if (!reset_n)             mod <= 5'd20;", "if (!reset_n) mod <= mod;")
+    assert logic_reset.reset_unknown(tmp_path, rtl) == 1
+
+
+def test_compile_error_fails(tmp_path):
+    rtl = edited_rtl(tmp_path, "endmodule", "")
+    with pytest.raises(RuntimeError):
+        logic_reset.reset_unknown(tmp_path, rtl)
+
+
+def test_missing_source(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        logic_reset.reset_unknown(tmp_path, [str(tmp_path / "absent.sv")])
+
+
+def test_command_line(tmp_path, capsys):
+    assert logic_reset.main(["--folder", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == "reset_unknown = 0\n"
