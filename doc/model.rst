@@ -1,0 +1,169 @@
+Real-number block models
+========================
+
+The models in ``model/`` close the loop around the real ``waspclk_ctrl`` in Icarus Verilog
+(``iverilog -g2012``). They are event driven: no VCO edge is simulated except where the clock
+mux needs one, so a 1 ms lock case runs in about half a minute of CPU. Every block reads its
+figures from one parameter file, named by the plusarg ``+params=<path>``.
+
+Blocks
+------
+
+=================  =====================================================================
+file               contents
+=================  =====================================================================
+``params.sv``      package ``waspclk_params``: reader of the parameter file and the
+                   table look-ups
+``filter.sv``      R, C1 and C2 with the preset taps, solved in closed form
+``vco.sv``         VCO and output buffer as a phase integrator
+``divider.sv``     multi-modulus divider
+``pfd_pump.sv``    tristate PFD, registered ``wide``, missing-edge latch, PDVC and pump
+``clkmux.sv``      glitch-free mux with a two-flop synchroniser on each input clock
+``waspclk_model``  top with the control logic, reference path to the logic and hooks
+=================  =====================================================================
+
+Filter
+~~~~~~
+
+With pump currents Ic into ``vctrl`` (C2) and Ii into ``vint`` (C1) held constant between
+events, the mean voltage (C1·vint + C2·vctrl)/(C1 + C2) ramps at (Ic + Ii)/(C1 + C2), and
+the difference d = vctrl − vint relaxes towards R·(Ic·C1 − Ii·C2)/(C1 + C2) with
+τ = R·C1·C2/(C1 + C2). Each node is therefore a + b·t + c·exp(−t/τ) until the next event,
+and the filter hands these coefficients to the VCO and the pump at every change.
+
+While ``preset`` is not 00 both nodes relax to ``preset_v`` of that code with
+``preset_tau_s``, which stands for the tap string and switch of the transistor filter. The
+pump currents are ignored then, because the logic keeps the pump off during a preset.
+
+VCO
+~~~
+
+The frequency is the band's ``vco_point`` table, interpolated linearly in ``vctrl`` and
+clamped at the end points, times 1 + ``vco_tempco_per_c``·(T − ``temp_c``). Between two
+events the model takes the straight piece of the table at the control voltage of the first
+event, so the phase integral and its inverse are closed form and the time of the next
+divided edge is found by Newton steps. Where ``vctrl`` crosses a table point between two
+events the piece is slightly off. With ``emit`` high, or while ``sel`` and ``used_pll``
+differ, the VCO also toggles ``clk`` at the current frequency for the mux.
+
+Divider
+~~~~~~~
+
+The divider asks the VCO for the phase ``mod`` cycles after the last divided edge. The
+divided edge follows that VCO edge by ``div_delay_s``. The ratio is read 5 ns after the
+divided edge, so a ratio loaded by the logic right after an edge sets the period that this
+edge starts, as in the transistor chain.
+
+PFD and pump
+~~~~~~~~~~~~
+
+The first edge of a comparison starts an UP (reference first) or DN pulse. Its current at
+pulse age τ is the slope of the ``pump_q`` table at error ±τ, at the control voltage of the
+pulse start, so the charge delivered by the time the second edge arrives is the table's
+charge for that error. During the reset overlap (``pump_reset_s``) the table's charge at
+zero error is added. Stretches of the table with a constant slope cost one event.
+
+* ``wide`` rises when a pulse reaches ``pfd_wide_s`` and falls one reference period later
+  unless another pulse sets it again.
+* While ``hold_en`` is high, a pulse that reaches ``pfd_miss_s`` is ended there and sets
+  ``ref_miss``. No pulse starts until the next reference rising edge clears it.
+* With ``pump_en`` low the pump is tristated and only ``pump_leak_a`` leaves ``vctrl``.
+* The plusarg ``+no_boost`` (or the parameter ``NO_BOOST``) drops the ``vint`` charge, which
+  leaves the base path alone.
+
+Reference path to the logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic sees the reference 100 ps late. When ``aperture_s`` is above zero, a falling
+reference edge that lies within half the aperture of a divided rising edge is dropped at
+random with a fixed seed, which models a latch that misses its setup.
+
+Parameter file
+--------------
+
+One record a line, ``#`` starts a comment, fields are separated by white space and given in
+SI units. An unknown key, a missing required key or an unparsed line stops the simulation
+with ``$fatal``. Every key is required.
+
+===============================================  ==========================================
+record                                           meaning
+===============================================  ==========================================
+``corner NAME``                                  tt, ss, ff or a crossing name
+``temp_c T``, ``vdd_v V``                        corner temperature and supply
+``fref_hz F``                                    reference frequency (40e6)
+``vco_point BAND VCTRL_V F_HZ``                  frequency of BAND at VCTRL, at least 0.45,
+                                                 0.85 and 1.25 V for every band
+``vco_tempco_per_c K``                           relative frequency change per degree C
+``window_v VMIN VMAX``                           control window of the pump
+``pump_q VCTRL_V ERROR_S Q_CTRL_C Q_INT_C``      net charge per comparison into ``vctrl``
+                                                 and ``vint``; a full grid of at least three
+                                                 control voltages with a zero error
+``pump_reset_s T``                               PFD reset overlap
+``pump_leak_a I``, ``pump_leak_hot_a I``         tristated leakage at the corner and at
+                                                 125 C (positive discharges)
+``filter_r_ohm R``                               R between ``vctrl`` and ``vint``
+``filter_c1_f C``, ``filter_c2_f C``             C1 at ``vint``, C2 at ``vctrl``
+``preset_v CODE V``                              tap voltage of preset codes 1, 2 and 3
+``preset_tau_s T``                               time constant of a preset
+``div_delay_s T``                                divided edge after the VCO edge
+``pfd_wide_s T``                                 pulse width that sets ``wide``
+``pfd_miss_s T``                                 pulse width that sets ``ref_miss``
+===============================================  ==========================================
+
+The files in ``tests/cases/model_{tt,ss,ff}.params`` are written by
+``tests/cases/make_model_params.py`` from the VCO bench runs on the schematic
+(``signoff sim signoff/waspclk.toml vco --corner CORNER``). The generator also measures R,
+C1, C2, the preset taps and the preset time constant of the ``lpf`` schematic with the
+header of the same run. The pump table, leakage, ``div_delay_s`` and ``pump_reset_s`` are
+estimates from bench figures and the plan, and each file says so. ``model_fold.params`` is
+the tt table scaled so that band 8 runs at 870 MHz at the middle tap.
+
+Logic bench
+-----------
+
+``bench/logic.py`` compiles ``tb/logic_bench.sv`` with the models and the real logic, runs
+it, and prints ``failures``, ``cases`` and ``reset_unknown``. It exits non-zero if compiling
+or running fails, if an expected line is missing, or if the reset test
+(``bench/logic_reset.py``) is missing. Each start powers up with both filter nodes at 0 V,
+releases ``rst_n`` after 200 ns and raises ``pll_en`` 5 us later. Lock time is counted
+from ``pll_en``.
+
+The specification's cases count in ``failures`` and ``cases``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - case
+     - pass rule
+   * - Cold start at N.f 20.0, 22.5, 24.9 and 25.0 with the tt, ss and ff tables
+     - ``locked`` within 40 us and settled 7 us later: the mean phase error of the last 128
+       comparisons within 0.2 ns of the 128 before, and ``vint`` moving less than 1 mV/us.
+       ``cal_fail`` low. The band is the one whose frequency at the middle preset lies
+       nearest N.f·40 MHz, or its neighbour when the two distances differ by less than
+       1.6 % of the target (the count's resolution).
+   * - Slow divided clock (``model_fold.params``, N.f 25.0)
+     - the search leaves band 8 upwards
+   * - Reference loss and return, stopped high and stopped low, at tt and N.f 22.5
+     - ``ref_lost`` within three reference periods of the first missing rising edge, and
+       ``ref_lost`` high with ``pump_en`` low 2 us later. With the reference back and then
+       ``pll_en`` low, ``using_pll`` and ``used_pll`` are 0 after 3 us and no pulse on
+       ``clk_out`` is shorter than 400 ps.
+   * - N.f 30.0 at tt, and N.f 27.9 with the ss table
+     - ``cal_fail`` high and the output in bypass. At 27.9 the search must end on band 15.
+
+The review cases print a figure each and do not count in ``failures``:
+
+=====  ========================================================================
+case   figure
+=====  ========================================================================
+R4     divided cycles from a 10 ns reference phase step of each sign in lock to
+       ``locked`` low (the review asks for six or fewer)
+R5     ``using_pll`` held at 1 for 2 us after ``pll_en`` falls with the reference
+       still stopped
+S5     the same with ``pll_en`` falling 5 ns after ``ref_lost``
+C2     false ``ref_lost`` flags over 1 ms in lock at N.f 20.53125 and 24.9 with a
+       150 ps aperture set once ``locked`` is high, and the number of edges that fell
+       inside it. The aperture also drops the edge for the reference counter, so it is
+       kept off during the search.
+=====  ========================================================================

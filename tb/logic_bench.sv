@@ -1,0 +1,353 @@
+// Self-checking bench of the control logic closed around the real-number models.
+
+`timescale 1ps / 1fs
+
+module logic_bench;
+
+    import waspclk_params::*;
+
+    localparam real PERIOD_PS = 25000.0;
+
+    logic        ref_clk, rst_n, pll_en, band_manual, emit;
+    logic [4:0]  n_int;
+    logic [15:0] n_frac;
+    logic [3:0]  band_set;
+    real         temperature, aperture;
+
+    logic        clk_out, locked, using_pll, ref_present, ref_lost, cal_fail;
+    logic [3:0]  band;
+    logic        div, ref_logic, vco_en, pump_en, hold_en, sel, used_pll, wide, ref_miss;
+    logic [1:0]  preset;
+    logic [4:0]  mod;
+    real         error_s, vco_hz;
+    int          comparisons, aperture_hits;
+
+    waspclk_model model (.*, .temp_c (temperature), .aperture_s (aperture));
+
+    int failures = 0;
+    int cases = 0;
+    string corner_names [4] = '{"tt", "ss", "ff", "fold"};
+    string table_path [4];
+
+    function automatic int corner_index(string corner);
+        for (int i = 0; i < 4; i++)
+            if (corner_names[i] == corner) return i;
+        $fatal(1, "logic_bench: no table %s", corner);
+    endfunction
+
+    // REFERENCE
+    bit  ref_running = 1;
+    bit  stop_high = 0;
+    real shift_ps = 0.0;             // added once to the next high phase
+    real last_rise_ps;
+
+    initial begin
+        ref_clk = 1'b0;
+        forever begin
+            if (!ref_running) wait (ref_running);
+            ref_clk = 1'b1;
+            last_rise_ps = $realtime;
+            #(PERIOD_PS / 2 + shift_ps);
+            shift_ps = 0.0;
+            if (!ref_running && stop_high) wait (ref_running);
+            ref_clk = 1'b0;
+            #(PERIOD_PS / 2);
+        end
+    end
+
+    // OUTPUT PULSES
+    bit  watching = 0;
+    real shortest_ps, last_edge_ps;
+
+    always @(clk_out)
+        if (watching) begin
+            if ($realtime - last_edge_ps < shortest_ps) shortest_ps = $realtime - last_edge_ps;
+            last_edge_ps = $realtime;
+        end
+
+    task automatic watch_pulses();
+        shortest_ps = 1e12;
+        last_edge_ps = $realtime;
+        watching = 1;
+    endtask
+
+    // PHASE ERRORS
+    localparam int WINDOW = 256;
+    real errors [WINDOW];
+    always @(comparisons) errors[comparisons % WINDOW] = error_s;
+
+    // Difference of the mean phase error between the two halves of the last 256 comparisons
+    function automatic real error_drift();
+        real first = 0.0, second = 0.0;
+        for (int i = 0; i < WINDOW; i++) begin
+            int index = (comparisons - i) % WINDOW;
+            if (index < 0) index += WINDOW;
+            if (i < WINDOW / 2) second += errors[index];
+            else first += errors[index];
+        end
+        return (second - first) / (WINDOW / 2);
+    endfunction
+
+    function automatic real vint_now();
+        return model.loop_filter.int_at($realtime * 1e-12);
+    endfunction
+
+    // STEPS
+    task automatic check(bit condition, string what);
+        if (!condition) begin
+            failures++;
+            $display("FAIL %s", what);
+        end
+    endtask
+
+    task automatic power_up(string corner, int integer_part, int fraction, bit manual, int manual_band);
+        load(table_path[corner_index(corner)]);
+        ref_running = 1;
+        pll_en = 1'b0;
+        rst_n = 1'b0;
+        emit = 1'b0;
+        n_int = integer_part;
+        n_frac = fraction;
+        band_manual = manual;
+        band_set = manual_band;
+        #1;
+        model.loop_filter.set_state(0.0, 0.0);
+        #200000;
+        rst_n = 1'b1;
+        #5000000;
+        pll_en = 1'b1;
+    endtask
+
+    // Lock time in us from pll_en, or -1 if locked did not rise within the limit
+    task automatic wait_lock(input real limit_us, output real lock_us);
+        real start = $realtime;
+        lock_us = -1.0;
+        fork : waiting
+            begin wait (locked === 1'b1); lock_us = ($realtime - start) * 1e-6; end
+            begin #(limit_us * 1e6); end
+        join_any
+        disable waiting;
+    endtask
+
+    function automatic real nf(int integer_part, int fraction);
+        return integer_part + fraction / 65536.0;
+    endfunction
+
+    // Band that an exact comparison at the middle preset picks, and whether the neighbour also fits
+    function automatic int nearest_band(real ratio);
+        real goal = ratio * fref_hz, best = 1e30, distance;
+        int pick = 0;
+        for (int b = 0; b < BANDS; b++) begin
+            distance = vco_frequency(b, preset_v[2]) - goal;
+            distance = distance < 0.0 ? -distance : distance;
+            if (distance < best) begin best = distance; pick = b; end
+        end
+        return pick;
+    endfunction
+
+    function automatic bit band_accepted(int got, real ratio);
+        int pick = nearest_band(ratio);
+        real goal = ratio * fref_hz;
+        real mine, theirs;
+        if (got == pick) return 1;
+        if (got != pick - 1 && got != pick + 1) return 0;
+        mine = vco_frequency(pick, preset_v[2]) - goal;
+        theirs = vco_frequency(got, preset_v[2]) - goal;
+        mine = mine < 0.0 ? -mine : mine;
+        theirs = theirs < 0.0 ? -theirs : theirs;
+        return theirs - mine < 0.016 * goal;
+    endfunction
+
+    // CASE 1: COLD START
+    task automatic cold_start(string corner, int integer_part, int fraction);
+        real lock_us;
+        bit  good;
+        int  failures_before = failures;
+        real vint_early, drift_ns, vint_rate;
+        power_up(corner, integer_part, fraction, 0, 0);
+        wait_lock(40.0, lock_us);
+        if (lock_us >= 0.0) #6000000;
+        vint_early = vint_now();
+        #1000000;
+        vint_rate = (vint_now() - vint_early) * 1e3;
+        drift_ns = error_drift() * 1e9;
+        good = lock_us >= 0.0 && locked === 1'b1 && drift_ns < 0.2 && drift_ns > -0.2
+               && vint_rate < 1.0 && vint_rate > -1.0;
+        check(good, $sformatf("cold start %s N.f %.5f: locked %b after %.2f us, not settled", corner,
+                              nf(integer_part, fraction), locked, lock_us));
+        check(band_accepted(band, nf(integer_part, fraction)),
+              $sformatf("cold start %s N.f %.5f: band %0d, exact comparison gives %0d", corner,
+                        nf(integer_part, fraction), band, nearest_band(nf(integer_part, fraction))));
+        check(cal_fail === 1'b0, $sformatf("cold start %s: cal_fail set", corner));
+        $display("cold_start %s nf=%.5f band=%0d expected=%0d lock_us=%.2f locked=%b drift_ns=%.3f vint_mv_per_us=%.3f",
+                 corner, nf(integer_part, fraction), band, nearest_band(nf(integer_part, fraction)),
+                 lock_us, locked, drift_ns, vint_rate);
+    endtask
+
+    // Band 8 runs at 0.87 of the reference after division by 25, so the first step must go up.
+    task automatic slow_count();
+        int first_band, second_band;
+        power_up("fold", 25, 0, 0, 0);
+        first_band = band;
+        wait (band != first_band || cal_fail === 1'b1);
+        second_band = band;
+        check(first_band == 8 && second_band > 8,
+              $sformatf("slow divided clock: search went from band %0d to %0d", first_band, second_band));
+        $display("slow_count first=%0d second=%0d", first_band, second_band);
+    endtask
+
+    // CASE 2: REFERENCE LOSS AND RETURN
+    task automatic reference_loss(bit high);
+        real  lock_us, stopped_ps, flag_periods;
+        logic lost_held, pump_held;
+        power_up("tt", 22, 32768, 0, 0);
+        wait_lock(40.0, lock_us);
+        #2000000;
+        @(posedge ref_clk);
+        if (!high) @(negedge ref_clk);
+        stop_high = high;
+        ref_running = 0;
+        stopped_ps = last_rise_ps + PERIOD_PS;     // first missing rising edge
+        fork : flag
+            wait (ref_lost === 1'b1);
+            #(20 * PERIOD_PS);
+        join_any
+        disable flag;
+        flag_periods = ref_lost === 1'b1 ? ($realtime - stopped_ps) / PERIOD_PS : -1.0;
+        #2000000;
+        lost_held = ref_lost;
+        pump_held = pump_en;
+        check(lock_us >= 0.0, $sformatf("reference loss (%s): no lock before the stop", high ? "high" : "low"));
+        check(ref_lost === 1'b1 && pump_en === 1'b0,
+              $sformatf("reference loss (%s): ref_lost %b pump_en %b", high ? "high" : "low", ref_lost, pump_en));
+        check(flag_periods >= 0.0 && flag_periods <= 3.0,
+              $sformatf("reference loss (%s): flag after %.2f periods", high ? "high" : "low", flag_periods));
+
+        emit = 1'b1;
+        watch_pulses();
+        ref_running = 1;
+        #2000000;
+        pll_en = 1'b0;
+        #3000000;
+        watching = 0;
+        emit = 1'b0;
+        check(using_pll === 1'b0 && used_pll === 1'b0,
+              $sformatf("reference return (%s): using_pll %b used_pll %b", high ? "high" : "low", using_pll, used_pll));
+        check(shortest_ps >= 400.0,
+              $sformatf("reference return (%s): shortest output pulse %.0f ps", high ? "high" : "low", shortest_ps));
+        $display("reference_loss %s flag_periods=%.2f ref_lost=%b pump_en=%b shortest_ps=%.0f using_pll=%b",
+                 high ? "high" : "low", flag_periods, lost_held, pump_held, shortest_ps, using_pll);
+    endtask
+
+    // CASE 3: NO BAND
+    task automatic no_band();
+        power_up("tt", 30, 0, 0, 0);
+        #10000000;
+        check(cal_fail === 1'b1 && using_pll === 1'b0 && sel === 1'b0,
+              $sformatf("N.f 30.0: cal_fail %b using_pll %b", cal_fail, using_pll));
+        $display("no_band nf=30.0 cal_fail=%b using_pll=%b", cal_fail, using_pll);
+
+        power_up("ss", 27, 58982, 0, 0);
+        #40000000;
+        check(cal_fail === 1'b1 && band == 4'd15 && using_pll === 1'b0,
+              $sformatf("N.f 27.9 at ss: cal_fail %b band %0d using_pll %b", cal_fail, band, using_pll));
+        $display("no_band nf=27.9 corner=ss cal_fail=%b band=%0d using_pll=%b", cal_fail, band, using_pll);
+    endtask
+
+    // REVIEW CASES
+    task automatic phase_step(real step_ps);
+        real lock_us;
+        int  cycles_to_drop = -1;
+        power_up("tt", 22, 32768, 0, 0);
+        wait_lock(40.0, lock_us);
+        #2000000;
+        @(negedge ref_clk);
+        shift_ps = step_ps;
+        @(posedge ref_clk);
+        for (int i = 1; i <= 12 && cycles_to_drop < 0; i++) begin
+            @(posedge div);
+            if (locked !== 1'b1) cycles_to_drop = i;
+        end
+        $display("R4 step_ns=%+.0f locked_drop_cycles=%0d", step_ps / 1000.0, cycles_to_drop);
+    endtask
+
+    task automatic enable_in_holdover(real delay_ps, string name);
+        real lock_us;
+        bit  stayed = 1;
+        power_up("tt", 22, 32768, 0, 0);
+        wait_lock(40.0, lock_us);
+        #2000000;
+        @(negedge ref_clk);
+        stop_high = 0;
+        ref_running = 0;
+        wait (ref_lost === 1'b1);
+        #(delay_ps);
+        pll_en = 1'b0;
+        emit = 1'b1;
+        repeat (400) begin
+            #5000;
+            if (using_pll !== 1'b1) stayed = 0;
+        end
+        emit = 1'b0;
+        ref_running = 1;
+        $display("%s delay_ns=%.0f using_pll_stayed=%0d", name, delay_ps / 1000.0, stayed);
+    endtask
+
+    task automatic long_lock(int integer_part, int fraction);
+        real lock_us;
+        int  false_flags = 0;
+        power_up("tt", integer_part, fraction, 0, 0);
+        wait_lock(40.0, lock_us);
+        aperture = 150e-12;
+        fork : run
+            forever begin @(posedge ref_lost); false_flags++; end
+            #1000000000;
+        join_any
+        disable run;
+        aperture = 0.0;
+        $display("C2 nf=%.5f lock_us=%.2f false_ref_lost=%0d aperture_hits=%0d locked=%b",
+                 nf(integer_part, fraction), lock_us, false_flags, aperture_hits, locked);
+    endtask
+
+    // RUN
+    initial begin
+        string text;
+        foreach (corner_names[i]) begin
+            if (!$value$plusargs({"table_", corner_names[i], "=%s"}, text))
+                $fatal(1, "logic_bench: no +table_%s=<path>", corner_names[i]);
+            table_path[i] = text;
+        end
+        temperature = 27.0;
+        aperture = 0.0;
+
+        for (int i = 0; i < 3; i++) begin
+            cold_start(corner_names[i], 20, 0);
+            cold_start(corner_names[i], 22, 32768);
+            cold_start(corner_names[i], 24, 58982);
+            cold_start(corner_names[i], 25, 0);
+        end
+        slow_count();
+        cases++;
+
+        reference_loss(1);
+        reference_loss(0);
+        cases++;
+
+        no_band();
+        cases++;
+
+        phase_step(10000.0);
+        phase_step(-10000.0);
+        enable_in_holdover(0.0, "R5");
+        enable_in_holdover(5000.0, "S5");
+        if (!$test$plusargs("short")) begin
+            long_lock(20, 34816);
+            long_lock(24, 58982);
+        end
+
+        $display("failures = %0d", failures);
+        $display("cases = %0d", cases);
+        $finish;
+    end
+
+endmodule
