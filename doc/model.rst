@@ -3,7 +3,7 @@ Real-number block models
 
 The models in ``model/`` close the loop around the real ``waspclk_ctrl`` in Icarus Verilog
 (``iverilog -g2012``). They are event driven: no VCO edge is simulated except where the clock
-mux needs one, so a 1 ms lock case runs in about half a minute of CPU. Every block reads its
+mux needs one, so a 1 ms lock case runs in about 20 s of CPU. Every block reads its
 figures from one parameter file, named by the plusarg ``+params=<path>``.
 
 Blocks
@@ -39,7 +39,9 @@ VCO
 ~~~
 
 The frequency is the band's ``vco_point`` table, interpolated linearly in ``vctrl`` and
-clamped at the end points, times 1 + ``vco_tempco_per_c``·(T − ``temp_c``). Between two
+clamped at the end points, times 1 + ``vco_tempco_per_c``·(T − ``temp_c``). T is the
+model's ``temp_c`` input, which a testbench must set to the table's own ``temp_c`` unless
+it drifts the temperature on purpose. Between two
 events the model takes the straight piece of the table at the control voltage of the first
 event, so the phase integral and its inverse are closed form and the time of the next
 divided edge is found by Newton steps. Where ``vctrl`` crosses a table point between two
@@ -65,8 +67,10 @@ zero error is added. Stretches of the table with a constant slope cost one event
 
 * ``wide`` rises when a pulse reaches ``pfd_wide_s`` and falls one reference period later
   unless another pulse sets it again.
-* While ``hold_en`` is high, a pulse that reaches ``pfd_miss_s`` is ended there and sets
-  ``ref_miss``. No pulse starts until the next reference rising edge clears it.
+* While ``hold_en`` is high, a pulse that reaches ``pfd_miss_s`` sets ``ref_miss``, which
+  gates UP and DN until the next reference rising edge clears it. As in the PFD schematic,
+  the latch does not reset the PFD. The edge that ends a gated pulse still ends its
+  comparison, and the releasing reference edge starts no pulse of its own.
 * With ``pump_en`` low the pump is tristated and only ``pump_leak_a`` leaves ``vctrl``.
 * The plusarg ``+no_boost`` (or the parameter ``NO_BOOST``) drops the ``vint`` charge, which
   leaves the base path alone.
@@ -125,8 +129,9 @@ Logic bench
 it, and prints ``failures``, ``cases`` and ``reset_unknown``. It exits non-zero if compiling
 or running fails, if an expected line is missing, or if the reset test
 (``bench/logic_reset.py``) is missing. Each start powers up with both filter nodes at 0 V,
-releases ``rst_n`` after 200 ns and raises ``pll_en`` 5 us later. Lock time is counted
-from ``pll_en``.
+releases ``rst_n`` after 200 ns and raises ``pll_en`` 5 us later. The model runs at the
+table's ``temp_c``. Lock time is counted from ``pll_en``. A loss of reference is timed
+from the first missing rising edge, with the reference stopped either high or low.
 
 The specification's cases count in ``failures`` and ``cases``:
 
@@ -141,7 +146,8 @@ The specification's cases count in ``failures`` and ``cases``:
        comparisons within 0.2 ns of the 128 before, and ``vint`` moving less than 1 mV/us.
        ``cal_fail`` low. The band is the one whose frequency at the middle preset lies
        nearest N.f·40 MHz, or its neighbour when the two distances differ by less than
-       1.6 % of the target (the count's resolution).
+       1.6 % of the target (the count's resolution). The line also prints the mean error
+       of the first 64 comparisons after ``locked`` rises (``tail_ns``).
    * - Slow divided clock (``model_fold.params``, N.f 25.0)
      - the search leaves band 8 upwards
    * - Reference loss and return, stopped high and stopped low, at tt and N.f 22.5
@@ -154,16 +160,79 @@ The specification's cases count in ``failures`` and ``cases``:
 
 The review cases print a figure each and do not count in ``failures``:
 
-=====  ========================================================================
-case   figure
-=====  ========================================================================
-R4     divided cycles from a 10 ns reference phase step of each sign in lock to
-       ``locked`` low (the review asks for six or fewer)
-R5     ``using_pll`` held at 1 for 2 us after ``pll_en`` falls with the reference
-       still stopped
-S5     the same with ``pll_en`` falling 5 ns after ``ref_lost``
-C2     false ``ref_lost`` flags over 1 ms in lock at N.f 20.53125 and 24.9 with a
-       150 ps aperture set once ``locked`` is high, and the number of edges that fell
-       inside it. The aperture also drops the edge for the reference counter, so it is
-       kept off during the search.
-=====  ========================================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - case
+     - figure
+   * - R4
+     - divided cycles from the first reference edge on the new phase to ``locked`` low and
+       to ``ref_lost`` high, for a 10 ns reference phase step of each sign in lock at tt,
+       with the widths of the next ten comparisons and the logic's synchronised ``wide``
+       at each divided edge. The review asks for ``locked`` low within six cycles.
+   * - R5
+     - ``using_pll`` held at 1 for 2 us after ``pll_en`` falls with the reference still
+       stopped
+   * - S5
+     - the same with ``pll_en`` falling 5 ns after ``ref_lost``
+   * - S4
+     - reference periods to ``ref_lost`` for a reference stopped high and low 300 ns after
+       loop closure at tt (three or fewer)
+   * - C3
+     - holdover at ss with the filter moved so that the VCO runs 1 % off, the reference
+       back, then ``pll_en`` low: whether the IP returned to bypass and the shortest pulse
+       on ``clk_out`` (400 ps or more)
+   * - C6
+     - reference periods to ``ref_lost`` for a reference stopped high and low 1 us into the
+       first count of the band search at ss and N.f 25.0, with the divided period then
+   * - S2
+     - lock at -40 C on the tt table, then 1 C steps up to 125 C over 200 us with the
+       table's ``vco_tempco_per_c``: drops of ``locked``, ``ref_lost`` flags and ``vctrl``
+       before and after
+   * - C2
+     - false ``ref_lost`` flags over 1 ms in lock at N.f 20.53125 and 24.9 with a 150 ps
+       aperture set once ``locked`` is high, and the number of edges that fell inside it.
+       The aperture also drops the edge for the reference counter, so it is kept off
+       during the search.
+
+Last run
+--------
+
+These figures come from the model with the real logic
+(``python3 bench/logic.py --folder build/work/logic2/run``, 64 s of CPU). The run printed
+``failures = 2``, ``cases = 3`` and ``reset_unknown = 0``.
+
+======  ===============================================================================
+case    result
+======  ===============================================================================
+cold    ten of twelve starts pass. At ss, N.f 20.0 (band 5) and 24.9 (band 14) read
+        ``drift_ns`` -0.215 and -0.377 against the 0.2 ns rule
+R4      step of +10 ns (divided clock leads): ``locked`` low after 6 cycles, pulses
+        -10.0, -10.1, -7.7, -8.6, -7.2 and -6.9 ns. Step of -10 ns (reference leads):
+        ``ref_lost`` after 4 cycles and ``locked`` frozen high
+R5, S5  ``using_pll`` held at 1
+S4      flag after 1.02 periods (stopped high) and 2.12 periods (stopped low)
+C3      VCO 1.00 % off in holdover, return to bypass, shortest pulse 550 ps
+C6      divided period 28.8 ns, flag after 0.06 periods (high) and 1.05 periods (low)
+S2      no drop of ``locked`` and no ``ref_lost``, ``vctrl`` from 0.942 V to 0.825 V
+C2      no false ``ref_lost`` at either ratio, no edge inside the aperture
+======  ===============================================================================
+
+The two ss failures are a real tail of the loop, not scatter. The mean error decays as a
+single exponential of 1.4 us (near R·C1 = 1.69 us at ss), from about 0.5 to 1.6 ns when
+``locked`` rises, and the integer ratio N.f 20.0 shows the same tail. The loop then has
+no pulse over 2.6 ns, so the boost stays off, and the preset is released. With the MASH
+alone the difference of two 128-comparison means stays within 0.02 ns, a tenth of the
+rule. The rule compares the comparisons from 0.6 to 3.8 us after lock with those from
+3.8 to 7 us, so a tail above about 0.5 ns at lock fails it.
+
+A step with the reference leading by more than ``pfd_miss_s`` keeps ``ref_miss`` high at
+every divided edge, because the latch is released only by the next reference edge. The
+logic reads this as a lost reference. A step with the divided clock leading releases the
+latch before each divided edge and drops ``locked`` as intended.
+
+At N.f 25.0 the ss search runs band 8 at a divided period of 28.8 ns, on the edge of the
+28.6 ns slow threshold. Two compiles of the same sources ordered simultaneous events
+differently, and in the other one the logic had not yet classified the clock as slow.
+That run read 1.21 and 2.21 periods for C6. Every other line of the two runs matched.

@@ -23,6 +23,8 @@ package waspclk_params;
 
     int    pump_levels, pump_errors;
     int    pump_knots;
+    int    pump_zero;               // column of zero error
+    int    pump_zero_knot;          // knot of zero error
     int    pump_knot [PUMP_ERRS];   // columns where the slope of some row changes
     real   pump_level [PUMP_GRID];
     real   pump_error [PUMP_ERRS];
@@ -213,7 +215,8 @@ package waspclk_params;
             pump_q_ctrl[row*PUMP_ERRS + column] = raw_ctrl[i];
             pump_q_int[row*PUMP_ERRS + column] = raw_int[i];
         end
-        if (error_index(0.0) < 0) $fatal(1, "%s: pump_q needs a zero phase error", path);
+        pump_zero = error_index(0.0);
+        if (pump_zero < 0) $fatal(1, "%s: pump_q needs a zero phase error", path);
 
         pump_knots = 0;
         for (int column = 0; column < pump_errors; column++) begin
@@ -221,6 +224,7 @@ package waspclk_params;
             for (int row = 0; row < pump_levels && !knot; row++)
                 knot = !collinear(row, column);
             if (knot) begin
+                if (column == pump_zero) pump_zero_knot = pump_knots;
                 pump_knot[pump_knots] = column;
                 pump_knots++;
             end

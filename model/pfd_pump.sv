@@ -45,7 +45,10 @@ module pfd_pump #(
     endfunction
 
     task automatic drive();
-        if (en === 1'b1) begin
+        if (en === 1'b1 && ref_miss) begin
+            i_ctrl = 0.0;
+            i_int = 0.0;
+        end else if (en === 1'b1) begin
             i_ctrl = pulse_ctrl;
             i_int = boost_off ? 0.0 : pulse_int;
         end else begin
@@ -80,26 +83,23 @@ module pfd_pump #(
         generation++;
         pulse_start = now();
         level = control_now();
-        knot = 0;
-        while (pump_error[pump_knot[knot]] != 0.0) knot++;
-        if (lead == UP_LEAD) up = 1'b1;
-        else dn = 1'b1;
+        knot = pump_zero_knot;
+        if (lead == UP_LEAD) up = !ref_miss;
+        else dn = !ref_miss;
         lead_segment();
         wide_event <= #(pfd_wide_s * 1e12) pulse;
         miss_event <= #(pfd_miss_s * 1e12) pulse;
     endtask
 
     task automatic end_lead();
-        int zero;
         error_s = state == UP_LEAD ? now() - pulse_start : pulse_start - now();
         comparisons++;
         state = OVERLAP;
         generation++;
-        up = 1'b1;
-        dn = 1'b1;
-        zero = error_index(0.0);
-        pulse_ctrl = column_charge(level, zero, 0) / pump_reset_s;
-        pulse_int = column_charge(level, zero, 1) / pump_reset_s;
+        up = !ref_miss;
+        dn = !ref_miss;
+        pulse_ctrl = column_charge(level, pump_zero, 0) / pump_reset_s;
+        pulse_int = column_charge(level, pump_zero, 1) / pump_reset_s;
         drive();
         overlap_event <= #(pump_reset_s * 1e12) generation;
     endtask
@@ -133,8 +133,14 @@ module pfd_pump #(
     end
 
     // EDGES
+    // The latch only gates UP and DN. The PFD flip-flops keep running under it, so the edge
+    // that ends a gated pulse still ends that comparison, and the reference edge that
+    // releases the latch never starts a pulse of its own.
     always @(posedge ref_clk) begin
-        if (ref_miss) ref_miss = 1'b0;
+        if (ref_miss) begin
+            ref_miss = 1'b0;
+            drive();
+        end
         case (state)
             IDLE:    start_lead(UP_LEAD);
             DN_LEAD: end_lead();
@@ -143,12 +149,11 @@ module pfd_pump #(
     end
 
     always @(posedge div)
-        if (!ref_miss)
-            case (state)
-                IDLE:    start_lead(DN_LEAD);
-                UP_LEAD: end_lead();
-                default: ;
-            endcase
+        case (state)
+            IDLE:    start_lead(DN_LEAD);
+            UP_LEAD: end_lead();
+            default: ;
+        endcase
 
     always @(en) drive();
 
@@ -173,7 +178,9 @@ module pfd_pump #(
     always @(miss_event)
         if (miss_event == pulse && hold_en === 1'b1 && (state == UP_LEAD || state == DN_LEAD)) begin
             ref_miss = 1'b1;
-            go_idle();
+            up = 1'b0;
+            dn = 1'b0;
+            drive();
         end
 
 endmodule

@@ -92,7 +92,20 @@ module logic_bench;
         return model.loop_filter.int_at($realtime * 1e-12);
     endfunction
 
+    // Mean phase error of the last count comparisons
+    function automatic real error_mean(int count);
+        real sum = 0.0;
+        for (int i = 0; i < count; i++) begin
+            int index = (comparisons - i) % WINDOW;
+            if (index < 0) index += WINDOW;
+            sum += errors[index];
+        end
+        return sum / count;
+    endfunction
+
     // STEPS
+    real start_temperature = -1e9;     // the table's own temp_c unless a case sets it
+
     task automatic check(bit condition, string what);
         if (!condition) begin
             failures++;
@@ -102,6 +115,7 @@ module logic_bench;
 
     task automatic power_up(string corner, int integer_part, int fraction, bit manual, int manual_band);
         load(table_path[corner_index(corner)]);
+        temperature = start_temperature > -1000.0 ? start_temperature : waspclk_params::temp_c;
         ref_running = 1;
         pll_en = 1'b0;
         rst_n = 1'b0;
@@ -163,10 +177,12 @@ module logic_bench;
         real lock_us;
         bit  good;
         int  failures_before = failures;
-        real vint_early, drift_ns, vint_rate;
+        real vint_early, drift_ns, vint_rate, tail_ns;
         power_up(corner, integer_part, fraction, 0, 0);
         wait_lock(40.0, lock_us);
-        if (lock_us >= 0.0) #6000000;
+        #1600000;
+        tail_ns = error_mean(64) * 1e9;
+        if (lock_us >= 0.0) #4400000;
         vint_early = vint_now();
         #1000000;
         vint_rate = (vint_now() - vint_early) * 1e3;
@@ -179,9 +195,9 @@ module logic_bench;
               $sformatf("cold start %s N.f %.5f: band %0d, exact comparison gives %0d", corner,
                         nf(integer_part, fraction), band, nearest_band(nf(integer_part, fraction))));
         check(cal_fail === 1'b0, $sformatf("cold start %s: cal_fail set", corner));
-        $display("cold_start %s nf=%.5f band=%0d expected=%0d lock_us=%.2f locked=%b drift_ns=%.3f vint_mv_per_us=%.3f",
-                 corner, nf(integer_part, fraction), band, nearest_band(nf(integer_part, fraction)),
-                 lock_us, locked, drift_ns, vint_rate);
+        $display({"cold_start %s nf=%.5f band=%0d expected=%0d lock_us=%.2f locked=%b tail_ns=%.3f drift_ns=%.3f ",
+                  "vint_mv_per_us=%.3f"}, corner, nf(integer_part, fraction), band,
+                 nearest_band(nf(integer_part, fraction)), lock_us, locked, tail_ns, drift_ns, vint_rate);
     endtask
 
     // Band 8 runs at 0.87 of the reference after division by 25, so the first step must go up.
@@ -196,24 +212,31 @@ module logic_bench;
         $display("slow_count first=%0d second=%0d", first_band, second_band);
     endtask
 
-    // CASE 2: REFERENCE LOSS AND RETURN
-    task automatic reference_loss(bit high);
-        real  lock_us, stopped_ps, flag_periods;
-        logic lost_held, pump_held;
-        power_up("tt", 22, 32768, 0, 0);
-        wait_lock(40.0, lock_us);
-        #2000000;
+    // Stops the reference high or low and returns the reference periods from the first
+    // missing rising edge to ref_lost, or -1 if it did not come within 20 periods.
+    task automatic stop_reference(bit high, output real flag_periods);
+        real stopped_ps;
         @(posedge ref_clk);
         if (!high) @(negedge ref_clk);
         stop_high = high;
         ref_running = 0;
-        stopped_ps = last_rise_ps + PERIOD_PS;     // first missing rising edge
+        stopped_ps = last_rise_ps + PERIOD_PS;
         fork : flag
             wait (ref_lost === 1'b1);
             #(20 * PERIOD_PS);
         join_any
         disable flag;
         flag_periods = ref_lost === 1'b1 ? ($realtime - stopped_ps) / PERIOD_PS : -1.0;
+    endtask
+
+    // CASE 2: REFERENCE LOSS AND RETURN
+    task automatic reference_loss(bit high);
+        real  lock_us, flag_periods;
+        logic lost_held, pump_held;
+        power_up("tt", 22, 32768, 0, 0);
+        wait_lock(40.0, lock_us);
+        #2000000;
+        stop_reference(high, flag_periods);
         #2000000;
         lost_held = ref_lost;
         pump_held = pump_en;
@@ -255,20 +278,38 @@ module logic_bench;
     endtask
 
     // REVIEW CASES
+    // Cycles count divided edges from the first reference edge on the new phase, and each is
+    // read 1 ps after the edge so that the logic's own update at that edge is seen.
     task automatic phase_step(real step_ps);
-        real lock_us;
-        int  cycles_to_drop = -1;
+        real   lock_us;
+        int    cycles_to_drop = -1, cycles_to_lost = -1, first;
+        string widths = "", seen = "";
         power_up("tt", 22, 32768, 0, 0);
         wait_lock(40.0, lock_us);
         #2000000;
         @(negedge ref_clk);
+        first = comparisons + 2;
+        fork : widths_after
+            forever begin
+                @(comparisons);
+                if (comparisons >= first && comparisons < first + 10)
+                    widths = {widths, widths == "" ? "" : ",", $sformatf("%.1f", error_s * 1e9)};
+            end
+        join_none
         shift_ps = step_ps;
         @(posedge ref_clk);
-        for (int i = 1; i <= 12 && cycles_to_drop < 0; i++) begin
+        @(posedge ref_clk);
+        for (int i = 1; i <= 12; i++) begin
             @(posedge div);
-            if (locked !== 1'b1) cycles_to_drop = i;
+            #1;
+            seen = {seen, model.ctrl.wide_sync[1] === 1'b1 ? "1" : "0"};
+            if (locked !== 1'b1 && cycles_to_drop < 0) cycles_to_drop = i;
+            if (ref_lost === 1'b1 && cycles_to_lost < 0) cycles_to_lost = i;
         end
-        $display("R4 step_ns=%+.0f locked_drop_cycles=%0d", step_ps / 1000.0, cycles_to_drop);
+        #(10 * PERIOD_PS);
+        disable widths_after;
+        $display("R4 step_ns=%+.0f locked_drop_cycles=%0d ref_lost_cycles=%0d widths_ns=%s wide_seen=%s",
+                 step_ps / 1000.0, cycles_to_drop, cycles_to_lost, widths, seen);
     endtask
 
     task automatic enable_in_holdover(real delay_ps, string name);
@@ -309,6 +350,96 @@ module logic_bench;
                  nf(integer_part, fraction), lock_us, false_flags, aperture_hits, locked);
     endtask
 
+    task automatic loss_in_closure(bit high);
+        real  flag_periods;
+        logic was_locked;
+        power_up("tt", 22, 32768, 0, 0);
+        wait (pump_en === 1'b1);
+        #300000;
+        was_locked = locked;
+        stop_reference(high, flag_periods);
+        #1000;
+        $display("S4 stopped=%s flag_periods=%.2f locked_at_stop=%b pump_en=%b",
+                 high ? "high" : "low", flag_periods, was_locked, pump_en);
+    endtask
+
+    // Control voltage at which the band runs at goal_hz, found by bisection in the window
+    function automatic real control_for(int band_now, real goal_hz);
+        real low = window_min, high = window_max, middle;
+        repeat (40) begin
+            middle = (low + high) / 2.0;
+            if (vco_frequency(band_now, middle) < goal_hz) low = middle;
+            else high = middle;
+        end
+        return middle;
+    endfunction
+
+    // The holdover frequency is moved 1 % by shifting both filter nodes along the band's table,
+    // upwards unless the band cannot reach it inside the window.
+    task automatic holdover_return();
+        real lock_us, flag_periods, goal_hz, held_v, offset_pct;
+        power_up("ss", 22, 32768, 0, 0);
+        wait_lock(40.0, lock_us);
+        #2000000;
+        stop_reference(0, flag_periods);
+        goal_hz = nf(22, 32768) * fref_hz;
+        held_v = vco_frequency(band, window_max) > 1.01 * goal_hz ? control_for(band, 1.01 * goal_hz)
+                                                                 : control_for(band, 0.99 * goal_hz);
+        model.loop_filter.set_state(held_v, held_v);
+        repeat (2) @(posedge div);
+        offset_pct = (vco_hz / goal_hz - 1.0) * 100.0;
+
+        emit = 1'b1;
+        watch_pulses();
+        ref_running = 1;
+        #2000000;
+        pll_en = 1'b0;
+        #3000000;
+        watching = 0;
+        emit = 1'b0;
+        $display("C3 corner=ss holdover_offset_pct=%+.2f flag_periods=%.2f bypass=%0d shortest_ps=%.0f",
+                 offset_pct, flag_periods, using_pll === 1'b0 && used_pll === 1'b0, shortest_ps);
+    endtask
+
+    task automatic loss_in_search(bit high);
+        real  flag_periods, period_ns;
+        logic fast_window;
+        power_up("ss", 25, 0, 0, 0);
+        wait (model.ctrl.state == model.ctrl.COUNT);
+        #1000000;
+        period_ns = mod / vco_hz * 1e9;
+        fast_window = !model.ctrl.slow;
+        stop_reference(high, flag_periods);
+        $display("C6 corner=ss nf=25.0 stopped=%s band=%0d div_period_ns=%.1f slow=%b flag_periods=%.2f pump_en=%b sel=%b",
+                 high ? "high" : "low", band, period_ns, !fast_window, flag_periods, pump_en, sel);
+    endtask
+
+    // Temperature climbs in 1 C steps from -40 C to 125 C after lock.
+    task automatic temperature_drift(real ramp_us);
+        real  lock_us, start_v, start_hz;
+        int   drops = 0, flags = 0;
+        start_temperature = -40.0;
+        power_up("tt", 22, 32768, 0, 0);
+        start_temperature = -1e9;
+        wait_lock(40.0, lock_us);
+        #2000000;
+        start_v = model.loop_filter.ctrl_at($realtime * 1e-12);
+        start_hz = vco_hz;
+        fork : ramp
+            forever begin @(negedge locked); drops++; end
+            forever begin @(posedge ref_lost); flags++; end
+            while (temperature < 125.0) begin
+                #(ramp_us * 1e6 / 165.0);
+                temperature += 1.0;
+            end
+        join_any
+        #2000000;
+        disable ramp;
+        $display({"S2 corner=tt ramp_us=%.0f lock_us=%.2f band=%0d vctrl_start=%.3f vctrl_end=%.3f ",
+                  "locked_drops=%0d ref_lost_flags=%0d locked=%b"}, ramp_us, lock_us, band, start_v,
+                 model.loop_filter.ctrl_at($realtime * 1e-12), drops, flags, locked);
+    endtask
+
     // RUN
     initial begin
         string text;
@@ -317,7 +448,6 @@ module logic_bench;
                 $fatal(1, "logic_bench: no +table_%s=<path>", corner_names[i]);
             table_path[i] = text;
         end
-        temperature = 27.0;
         aperture = 0.0;
 
         for (int i = 0; i < 3; i++) begin
@@ -340,6 +470,12 @@ module logic_bench;
         phase_step(-10000.0);
         enable_in_holdover(0.0, "R5");
         enable_in_holdover(5000.0, "S5");
+        loss_in_closure(1);
+        loss_in_closure(0);
+        holdover_return();
+        loss_in_search(1);
+        loss_in_search(0);
+        temperature_drift(200.0);
         if (!$test$plusargs("short")) begin
             long_lock(20, 34816);
             long_lock(24, 58982);

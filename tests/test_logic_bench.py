@@ -9,6 +9,10 @@ GOOD = "\n".join(
     + ["no_band nf=30.0 cal_fail=1", "no_band nf=27.9 corner=ss cal_fail=1"]
     + ["R4 step_ns=+10 locked_drop_cycles=3", "R4 step_ns=-10 locked_drop_cycles=4"]
     + ["R5 delay_ns=0 using_pll_stayed=1", "S5 delay_ns=5 using_pll_stayed=1"]
+    + ["S4 stopped=high flag_periods=1.02", "S4 stopped= low flag_periods=2.12"]
+    + ["C3 corner=ss holdover_offset_pct=+1.00 bypass=1 shortest_ps=550"]
+    + ["C6 corner=ss stopped=high flag_periods=1.44", "C6 corner=ss stopped= low flag_periods=2.21"]
+    + ["S2 corner=tt ramp_us=200 locked_drops=0 ref_lost_flags=0 locked=1"]
     + ["C2 nf=20.53125 false_ref_lost=0", "C2 nf=24.90000 false_ref_lost=0"]
     + ["failures = 2", "cases = 3"]
 ) + "\n"
@@ -43,3 +47,8 @@ def test_short_run_leaves_out_long_lock():
     assert logic.parse(text, short=True) == (2, 3)
     with pytest.raises(logic.BenchError):
         logic.parse(text)
+
+
+def test_missing_review_case_line():
+    with pytest.raises(logic.BenchError):
+        logic.parse(GOOD.replace("C6 corner=ss stopped=high flag_periods=1.44\n", ""))
