@@ -30,6 +30,17 @@ def parse_result(text):
     return int(unknown[0])
 
 
+def parse_false_lost(text):
+    """Releases with pll_en high that raised ``ref_lost``, from the testbench's printout."""
+    lost = re.findall(r"^reset_false_lost = (\d+)\s*$", text or "", re.MULTILINE)
+    releases = re.findall(r"^reset_releases = (\d+)\s*$", text or "", re.MULTILINE)
+    if len(lost) != 1:
+        raise ValueError(f"expected one reset_false_lost line, found {len(lost)}")
+    if len(releases) != 1 or int(releases[0]) == 0:
+        raise ValueError("the testbench made no release with pll_en high")
+    return int(lost[0])
+
+
 def _tool(name):
     path = shutil.which(name)
     if path is None:
@@ -48,8 +59,8 @@ def _run(command, folder):
     return output
 
 
-def reset_unknown(folder, rtl=None):
-    """Compile and run the reset testbench under Icarus and return the count of unknown outputs."""
+def run_reset(folder, rtl=None):
+    """Compile and run the reset testbench under Icarus and return its printout."""
     sources = [Path(path) for path in (rtl or RTL)] + [TESTBENCH]
     for path in sources:
         if not path.is_file():
@@ -61,7 +72,17 @@ def reset_unknown(folder, rtl=None):
           "-o", "reset_check.vvp"] + [str(path) for path in sources], folder)
     output = _run([_tool("vvp"), "-n", "reset_check.vvp"], folder)
     (folder / "reset_check.log").write_text(output)
-    return parse_result(output)
+    return output
+
+
+def reset_unknown(folder, rtl=None):
+    """Count of outputs left unknown after reset."""
+    return parse_result(run_reset(folder, rtl))
+
+
+def reset_false_lost(folder, rtl=None):
+    """Count of releases with pll_en high that raised ref_lost."""
+    return parse_false_lost(run_reset(folder, rtl))
 
 
 def main(argv=None):
@@ -72,11 +93,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        unknown = reset_unknown(args.folder, args.rtl)
+        output = run_reset(args.folder, args.rtl)
+        unknown = parse_result(output)
+        false_lost = parse_false_lost(output)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"logic_reset: {error}", file=sys.stderr)
         return 1
     print(f"reset_unknown = {unknown}")
+    print(f"reset_false_lost = {false_lost}")
     return 0
 
 

@@ -15,9 +15,10 @@ Sequence
 After ``pll_en`` rises (through two flops), the logic latches ``n_int`` and ``n_frac``
 and runs these states:
 
-* Bypass. ``clk_out`` is the reference, band 8, ``preset`` middle, pump off. A search
-  starts only after the middle preset has been held for ``START_SETTLE_CYCLES`` since
-  reset or the last return to bypass, so the first counts don't see ``vctrl`` moving.
+* Bypass. ``clk_out`` is the reference, band 8, ``preset`` middle, pump off, and the
+  divider at ``n_int``. A search starts only after the middle preset has been held for
+  ``START_SETTLE_CYCLES`` since reset or the last return to bypass, so the first counts
+  don't see ``vctrl`` moving, and after one rate measurement (below) made since then.
 * Band search. Binary steps over the four band bits from band 8, with the MASH held at
   zero and the divider at ``n_int``. Each step waits 16 divided cycles, waits for a
   reference step, and then counts divided cycles over 16 steps (64 reference periods).
@@ -44,17 +45,22 @@ Loss of reference
 
 At every divided edge the live Gray count is compared with the sample taken two divided
 edges back, or one edge back while the divided clock is known to be slow. An equal count
-means no falling reference edge in the window and sets ``ref_lost``. Besides the sample
+means no falling reference edge in the window and sets ``ref_lost``. The comparison is
+armed two divided edges after the reset release and runs whenever ``pll_en`` is high
+after its first flop, and in every state but bypass. Besides the sample
 register, only this flop reads the live count, and ``pump_en`` and ``hold_en`` are gated
 by ``ref_lost`` directly, so the pump tristates with the flag. A second source is the PFD's ``ref_miss``, seen high
 at two edges in a row through two flops while ``hold_en`` is high.
 
-The window is long enough that an edge racing the divided edge is never its only edge:
-two divided periods hold a falling edge up to 79 MHz, and one divided period holds one
-when it is longer than 25 ns. The logic treats the divided clock as slow when six or
-fewer divided periods pass between reference steps 8 reference periods apart, that is
-28.6 ns or more. The measurement restarts whenever ``band``, ``preset`` or ``mod``
-changes, and is off while the pump runs.
+The window is long enough that an edge racing the divided edge is never its only edge.
+Two divided periods hold a falling edge up to 79 MHz, and one divided period holds one
+when it is longer than 25 ns. The rate measurement adds ``mod`` at each divided edge over
+four reference steps (16 reference periods) and keeps (count + 1) * ``mod`` as a bound on
+the VCO cycles in that time. The clock is slow when the bound is at most 15 times the
+smaller of the last two moduli, which means a period over 26.7 ns, and every period of
+28.6 ns or more reads slow. The bound survives a new modulus, a lower band and the move
+from the middle to the bottom preset. A higher band, any other preset change, the top
+preset of the range check, the pump and the middle preset settling in bypass clear it.
 
 ``ref_lost`` freezes the lock detector and keeps ``sel``, ``band`` and ``preset``. It is
 cleared by the return to bypass, which follows ``pll_en`` low at once while ``sel`` is low
@@ -117,20 +123,22 @@ preset and ss):
 part                                          cycles      time
 ============================================  ==========  =========
 middle preset in bypass, band 8 over 27       128 div     4.4 us
+rate measurement after the preset             20 ref      0.5 us
 five search steps at 22 MHz                   see below   12.8 us
 range check, band 15 over 27                  192 div     12.0 us
 acquisition (the plan's estimate, not a run)  \           5.0 us
 lock count and synchronisers                  66 div      1.7 us
-total                                         \           35.9 us
+total                                         \           36.4 us
 ============================================  ==========  =========
 
 A search step is 16 divided cycles, up to 4 reference periods to align, 2 divided
 cycles for the sampled step and 64 reference periods, 2.6 us at 22 MHz. The fifth step
 runs only when band 0 is counted again. The range check is 192 divided cycles (5.4 us)
-and 256 reference periods. The first row is spent only when ``pll_en`` rises within
-4.4 us of a reset or a return to bypass, so a start from a settled bypass takes 31.5 us
-at most. Both are under the specification's 40 us. The model bench measures the whole
-figure with a real acquisition.
+and 256 reference periods. The first two rows are spent only when ``pll_en`` rises within
+4.9 us of a reset or a return to bypass, because the measurement keeps running in bypass
+and survives a new ``n_int``. A start from a settled bypass takes 31.5 us at most. Both
+are under the specification's 40 us. The model bench measures the whole figure with a
+real acquisition.
 
 Verification
 ------------
@@ -143,21 +151,42 @@ the manual band, twelve cold starts (N.f 20.0, 22.5, 24.9 and 25.0 on three tabl
 on the band an exact comparison picks, loss and return with the reference stopped low
 and high, loss during closure and during a slow search, four ``wide`` cycles in lock,
 the range check, ``cal_fail`` at N.f 27.9 and for ``n_int`` 18 and 28, and no false flag
-over 8000 cycles at 69 MHz. The last run gave:
+over 8000 cycles at 69 MHz. Later cases cover the reference counter and the rate rule:
+
+* Fixed divided clocks at 22.3, 31.7, 52.1 and 68.3 MHz for 10 000 edges each through the
+  whole sequence, with the reference running and a clock-to-output delay of d, 2d and 3d
+  on the three counter stages (d = 0.4 ns and 1 ns). The testbench applies the delay of
+  the stage that moves to the falling edge, which is exact because one bit moves at a
+  time, and it counts every counter change that moves more than one bit.
+* 25 stops of the reference, low, in the first search step at 31.7 MHz (band 8 over 25 on
+  a table scaled to the slow corner), one at each 1/25 of the divided period.
+* Stops 0 to 400 ns after ``pll_en`` rises, in 25 ns steps, with ``n_int`` going from 20
+  to 25 at the same time.
+* 25 resets with ``pll_en`` high near 52 MHz, released at 1 ns steps after a falling
+  reference edge.
+
+The last run gave:
 
 ===================================  ===============================
 case (behavioural testbench)         result
 ===================================  ===============================
-cold starts without range check      locked 12.3 to 14.3 us
-cold starts with range check         locked 26.1 to 27.0 us
+cold starts without range check      locked 12.7 to 14.6 us
+cold starts with range check         locked 26.4 to 27.4 us
 loss in lock, stopped low            flag 2.01 periods
 loss in lock, stopped high           flag 1.51 periods
-loss during closure                  flag 2.07 periods
-loss during a search at 29 MHz       flag 2.26 periods
-loss during a search at 24 MHz       flag 1.36 periods
+loss during closure                  flag 1.57 periods
+loss during a search at 29 MHz       flag 2.14 periods
+loss during a search at 24 MHz       flag 1.34 periods
+skewed counter stages, 8 runs        no ``ref_lost``, no multi-bit change
+loss in the first step at 31.7 MHz   worst flag 2.00 periods
+loss after ``pll_en``, new ratio     worst flag 2.48 periods
+resets with ``pll_en`` high          no ``ref_lost``
 ===================================  ===============================
 
 The lock times include the testbench's own loop, which settles in about 3 us. The
 reset test (``bench/logic_reset.py``, testbench ``reset_check``) releases ``rst_n`` at
 37.3 ns with a 25 ns reference and a 26.1 ns divided clock, and counts the outputs with an
-X or Z bit over 24 divided cycles under plain Icarus. It prints ``reset_unknown = 0``.
+X or Z bit over 24 divided cycles under plain Icarus. It then releases the reset 25 times
+with ``pll_en`` high and a 19.2 ns divided clock, at 1 ns steps after a falling reference
+edge, and counts the releases that raise ``ref_lost`` over 300 cycles. It prints
+``reset_unknown = 0`` and ``reset_false_lost = 0``.

@@ -92,12 +92,31 @@ high from the last counter change, and move ``clk_out`` to the dead reference.
 Loss of reference during band search
 ------------------------------------
 
-At each divided edge the logic compares the live reference count with the count sampled
-two divided edges back, or one edge back while the divided clock is slow. An equal count
-sets ``ref_lost``. The divided clock counts as slow when six or fewer divided periods
-separate two reference steps 8 reference periods apart, which puts its period at 28.6 ns
-or more. This measurement restarts at every change of band, preset or modulus, is off
-while the pump runs, and is valid again three reference steps later.
+The divide-by-8 reference counter is Gray-coded. A ripple or plain binary counter moves
+several bits on some falling edges (3 to 4 moves all three), and a divided edge that
+samples it in the middle reads a count that is neither the old nor the new one, which can
+equal an earlier sample and raise a false flag. In a Gray counter exactly one bit moves at
+each edge, so a sample taken at any moment, with any clock-to-output skew between the
+stages, reads the old count or the new one.
+
+At each divided edge the logic compares the live count with the count sampled two
+divided edges back, or one edge back while the divided clock is slow. An equal count
+sets ``ref_lost``. The comparison is armed two divided edges after the reset release, so
+it never reads a reset sample, and it runs in every state once ``pll_en`` has passed its
+first flop, bypass included.
+
+The divided clock counts as slow from a measurement over 16 reference periods (four
+steps of the counter's top bit). The logic adds ``mod`` at every divided edge of the
+window and keeps (count + 1) * ``mod``, an upper bound on the VCO cycles in 400 ns. The
+clock is slow when this bound is at most 15 times the present modulus, that is 14 or
+fewer divided periods at an unchanged modulus. Slow then means a divided period over
+26.7 ns, and every clock with a period of 28.6 ns or more reads as slow. Band 8 at ss over
+25 (30.9 to 32.3 ns) counts 12 or 13 periods and is always slow. Because the bound
+describes the VCO rather than the divided clock, it stays valid when only the modulus
+changes, when the band steps down and when the preset moves from middle to bottom, since
+none of these can speed the VCO up. A higher band, any other preset change, the top preset
+of the range check, the pump and the middle preset settling in bypass clear it, and a new
+window completes 0.4 to 0.5 us later.
 
 One empty divided period is enough while the clock is slow, because a divided period
 longer than 25 ns always holds a falling reference edge when the reference runs. Two are
@@ -107,27 +126,42 @@ sooner. A falling edge that races the divided edge can be caught by the sample a
 by the comparison, but it is then never the only edge in the window, so it can't raise
 a false flag.
 
+The divider runs at ``n_int`` throughout bypass, and the search starts only when the
+middle preset has settled and a measurement has completed after it. A new ``n_int``
+given with ``pll_en`` therefore changes only the modulus, and the first search step
+already knows whether its clock is slow.
+
 With a window of k divided periods of length T, the flag comes at most (k + 1) T after
 the last falling edge. The first missing edge is a rising edge 12.5 ns after it when the
-reference stops low, and a falling edge 25 ns after it when the reference stops high:
+reference stops low, and a falling edge 25 ns after it when the reference stops high.
+The latency in periods is therefore ((k + 1) T - 12.5 ns) / 25 ns stopped low, and
+((k + 1) T - 25 ns) / 25 ns stopped high. Frequencies use the plan's band table at ss
+(band 8 at 777 MHz, band 15 at 953 MHz at the middle preset, 3 % a band):
 
-==========================================  ======  ===========  ============
-divided clock                               window  stopped low  stopped high
-==========================================  ======  ===========  ============
-40 MHz in lock (falling edge mid-period)    2       2.0 periods  1.5 periods
-40 MHz at any phase (closure)               2       2.5 periods  2.0 periods
-68 MHz (band 15 at ff over 19)              2       1.3 periods  0.8 periods
-35 MHz, not yet known to be slow            2       2.9 periods  2.4 periods
-35 MHz, slow                                1       1.8 periods  1.3 periods
-22 MHz (band 0 at ss over 27), slow         1       3.1 periods  2.6 periods
-22 MHz, within 400 ns of a band change      2       5.0 periods  4.5 periods
-==========================================  ======  ===========  ============
+==============================================  ======  ===========  ============
+divided clock                                   window  stopped low  stopped high
+==============================================  ======  ===========  ============
+40 MHz in lock (falling edge mid-period)        2       2.0 periods  1.5 periods
+40 MHz at any phase (closure)                   2       2.5 periods  2.0 periods
+68.3 MHz (band 15 at ff over 19)                2       1.3 periods  0.8 periods
+35 MHz (28.6 ns), not known to be slow          2       2.9 periods  2.4 periods
+31.7 MHz (band 8 at ss over 25), slow           1       2.0 periods  1.5 periods
+22 MHz (band 0 at ss over 27), slow             1       3.1 periods  2.6 periods
+band 12 at ss over 27, after a step up          2       3.2 periods  2.7 periods
+band 12 at ss over 26, after a step up          2       3.1 periods  2.6 periods
+31.7 MHz, middle preset settling in bypass      2       3.3 periods  2.8 periods
+==============================================  ======  ===========  ============
 
-Below 22.9 MHz the flag can therefore come just over three periods after a reference
-that stops low. Such a clock needs band 0 counted at a ratio of 27 at ss, and the search
-counts band 0 only after band 1 has counted too fast, which at that ratio needs band 1
-above 1080 MHz. The three-period row is met wherever the pump is on, because
-there the divided clock runs near the reference. A loss in the first 400 ns after a band
-or preset change is flagged with the two-period window, up to 5.0 periods late at 22 MHz.
-The pump is off and ``clk_out`` is on the reference during the search, so a late flag
-there moves no output.
+Three cases still exceed three periods, all with the pump off and ``clk_out`` on the
+reference, so a late flag there moves no output:
+
+* A clock below 22.9 MHz, even when slow. This needs band 0 counted at a ratio of 27 at
+  ss, and the search counts band 0 only after band 1 has counted too fast, which puts
+  band 0 above 38 MHz. We know of no sequence that reaches it.
+* The first 0.5 us after a step up to a band whose divided period exceeds 29.2 ns. Within
+  the specified N.f of 20.0 to 25.0 the slowest such band is band 12 over 25 at 28.6 ns
+  (2.9 periods), so this happens only for ``n_int`` 26 and 27.
+* The middle preset settling after a reset or a return to bypass, for 128 divided cycles
+  and one measurement (about 4.5 us at 31.7 MHz), when ``pll_en`` rises inside it. The
+  rate cannot be measured while ``vctrl`` moves, because a rising ``vctrl`` would make an
+  early window read slow for a clock that later runs under 25 ns.

@@ -64,6 +64,8 @@ module waspclk_ctrl #(
     logic        enable;
     logic [1:0]  wide_sync;
     logic [2:0]  miss_sync;
+    logic [7:0]  settle_count;
+    logic        preset_ready;
 
     // REFERENCE COUNTER
     logic [2:0] ref_gray;
@@ -118,49 +120,72 @@ module waspclk_ctrl #(
     end
     assign ref_step = gray_now[2] ^ gray_last[2];
 
-    // DIVIDED PERIOD AGAINST THE REFERENCE
-    logic [3:0] span_gap;
-    logic [3:0] span_last;
-    logic [3:0] span_before;
-    logic [1:0] span_valid;
+    // VCO RATE
+    // The measurement is kept as an upper bound on VCO cycles in 16 reference periods, not
+    // as a divided count, so it stays valid across a change of modulus and across any step
+    // that can only slow the VCO (a lower band, or the bottom preset after the middle one).
     logic [3:0] band_seen;
     logic [1:0] preset_seen;
     logic [4:0] mod_seen;
-    logic       retune;
+    logic       faster;        // the VCO may have sped up
+    logic       restart;
+    logic       rate_started;
+    logic [1:0] rate_steps;
+    logic [9:0] rate_sum;
+    logic [9:0] rate_total;
+    logic [9:0] rate_bound;    // (count + 1) * mod over the last full window
+    logic       rate_valid;
+    logic [4:0] mod_low;
+    logic [9:0] slow_limit;
     logic       slow;
 
-    assign retune = band != band_seen || preset != preset_seen || mod != mod_seen || pump_en;
+    assign faster = pump_en || band > band_seen ||
+                    preset != preset_seen && !(preset == PRESET_BOTTOM && preset_seen == PRESET_MIDDLE) ||
+                    state == BYPASS && !preset_ready ||
+                    state == RANGE && preset == PRESET_TOP;
+    assign restart    = faster || band != band_seen || preset != preset_seen || mod != mod_seen;
+    assign rate_total = rate_sum > 10'd992 ? 10'd1023 : rate_sum + 10'(mod);
 
     always_ff @(posedge div or negedge reset_n) begin
         if (!reset_n) begin
-            span_gap    <= '0;
-            span_last   <= '0;
-            span_before <= '0;
-            span_valid  <= '0;
-            band_seen   <= BAND_BYPASS;
-            preset_seen <= PRESET_MIDDLE;
-            mod_seen    <= 5'd20;
+            band_seen    <= BAND_BYPASS;
+            preset_seen  <= PRESET_MIDDLE;
+            mod_seen     <= 5'd20;
+            rate_started <= 1'b0;
+            rate_steps   <= '0;
+            rate_sum     <= '0;
+            rate_bound   <= '0;
+            rate_valid   <= 1'b0;
         end else begin
             band_seen   <= band;
             preset_seen <= preset;
             mod_seen    <= mod;
-            if (retune) begin
-                span_gap   <= '0;
-                span_valid <= '0;
-            end else if (ref_step) begin
-                span_gap    <= '0;
-                span_last   <= span_gap == 4'd15 ? 4'd15 : span_gap + 4'd1;
-                span_before <= span_last;
-                if (span_valid != 2'd3) span_valid <= span_valid + 2'd1;
-            end else if (span_gap != 4'd15) begin
-                span_gap <= span_gap + 4'd1;
+            if (faster) rate_valid <= 1'b0;
+
+            if (restart) begin
+                rate_started <= 1'b0;
+                rate_steps   <= '0;
+            end else if (ref_step && (!rate_started || rate_steps == 2'd3)) begin
+                if (rate_started) begin
+                    rate_bound <= rate_total;
+                    rate_valid <= 1'b1;
+                end
+                rate_started <= 1'b1;
+                rate_steps   <= '0;
+                rate_sum     <= 10'(mod);
+            end else begin
+                if (ref_step) rate_steps <= rate_steps + 2'd1;
+                rate_sum <= rate_total;
             end
         end
     end
 
-    // Six divided periods or fewer in eight reference periods put the divided period at
-    // 28.6 ns or more, so every divided period holds a falling reference edge.
-    assign slow = span_valid == 2'd3 && 5'(span_last) + 5'(span_before) <= 5'd6;
+    // Slow means 14 or fewer divided periods in 16 reference periods at the present modulus,
+    // so the divided period is over 26.7 ns and always holds a falling reference edge. The
+    // smaller of the last two moduli covers a divider that takes a new ratio one cycle late.
+    assign mod_low    = mod < mod_seen ? mod : mod_seen;
+    assign slow_limit = {1'b0, mod_low, 4'd0} - 10'(mod_low);
+    assign slow       = rate_valid && rate_bound <= slow_limit;
 
     // LOSS OF REFERENCE
     // The live count is compared with the sample taken one edge back (slow) or two edges
@@ -168,6 +193,8 @@ module waspclk_ctrl #(
     // so a count caught half-way cannot raise a false flag. Apart from the sample register,
     // only ref_lost reads the live count, and the pump and hold enables follow it
     // combinationally so that no other flop sees a different answer.
+    logic [1:0] arm_count;
+    logic       armed;
     logic window_empty;
     logic miss_twice;
     logic lost_trigger;
@@ -179,8 +206,16 @@ module waspclk_ctrl #(
 
     assign window_empty = slow ? ref_gray == gray_now : ref_gray == gray_last;
     assign miss_twice   = miss_sync[2] && miss_sync[1] && hold_on;
-    assign monitor      = state != BYPASS;
     assign lost_trigger = monitor && (window_empty || miss_twice);
+
+    // The samples hold reset values for two edges after the reset release, and pll_en is
+    // taken after its first flop here so that a loss at start is flagged one edge sooner.
+    always_ff @(posedge div or negedge reset_n) begin
+        if (!reset_n)    arm_count <= '0;
+        else if (!armed) arm_count <= arm_count + 2'd1;
+    end
+    assign armed   = arm_count == 2'd2;
+    assign monitor = armed && (enable_sync[0] || state != BYPASS);
 
     always_ff @(posedge div or negedge reset_n) begin
         if (!reset_n)          ref_lost <= 1'b0;
@@ -285,13 +320,11 @@ module waspclk_ctrl #(
     assign outside = range_top ? measured_scaled < target_long : measured_scaled > target_long;
 
     // SEQUENCER
-    logic [7:0] settle_count;
     logic [5:0] lock_count;
     logic [1:0] wide_count;
     logic       mash_on;
     logic       n_int_legal;
     logic       wide_seen;
-    logic       preset_ready;
 
     // An integer part outside 19 to 27 would wrap the modulus under the MASH swing.
     assign n_int_legal  = n_int >= N_INT_MIN && n_int <= N_INT_MAX;
@@ -338,14 +371,15 @@ module waspclk_ctrl #(
             cal_fail     <= 1'b0;
             mash_on      <= 1'b0;
             settle_count <= '0;
-        end else if (ref_lost && state != HOLDOVER && state != FAILED && state != BYPASS) begin
+        end else if (ref_lost && state != HOLDOVER && state != FAILED) begin
             state   <= HOLDOVER;
             pump_on <= 1'b0;
             hold_on <= 1'b0;
         end else begin
             case (state)
                 // The search waits for the middle preset to settle after reset or a return
-                // to bypass, or the first counts would see vctrl still moving.
+                // to bypass, or the first counts would see vctrl still moving. It also waits
+                // for a rate measured after that, so the first step already knows if it is slow.
                 BYPASS: begin
                     n_int_held  <= n_int;
                     n_frac_held <= n_frac;
@@ -359,7 +393,7 @@ module waspclk_ctrl #(
                             state        <= MANUAL;
                             band         <= band_set;
                             settle_count <= '0;
-                        end else if (preset_ready) begin
+                        end else if (preset_ready && rate_valid) begin
                             state        <= SETTLE;
                             settle_count <= '0;
                             band         <= BAND_BYPASS;

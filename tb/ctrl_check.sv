@@ -29,14 +29,49 @@ module ctrl_check;
     logic        cal_fail;
     logic        using_pll;
 
+    real skew_ns [2]   = '{0.4, 1.0};
+    real fixed_mhz [4] = '{22.3, 31.7, 52.1, 68.3};
     int  passed = 0;
     int  failed = 0;
     time last_rise = 0;
     bit  watch_x = 1'b0;
 
+    // COUNTER STAGE DELAY
+    // One Gray bit moves at each falling edge, so a clock-to-output delay on every counter
+    // stage is modelled by delaying the falling edge by the delay of the stage that moves.
+    real  stage_delay = 0.0;   // stage k switches (k + 1) times this after the edge
+    logic ref_counted = 1'b0;
+    logic [2:0] gray_before = 3'bx;
+    int   gray_jumps = 0;
+
+    function automatic int moving_stage();
+        logic [2:0] binary;
+        logic [2:0] next;
+        binary = {dut.ref_gray[2], ^dut.ref_gray[2:1], ^dut.ref_gray};
+        next   = binary + 3'd1;
+        next   = (next ^ (next >> 1)) ^ dut.ref_gray;
+        return next[0] ? 0 : next[1] ? 1 : 2;
+    endfunction
+
+    always @(\ref ) begin
+        if (\ref === 1'b0 && stage_delay > 0.0)
+            ref_counted <= #(stage_delay * (moving_stage() + 1)) 1'b0;
+        else
+            ref_counted <= \ref ;
+    end
+
+    // Icarus miscounts $countones on an expression, so the moved bits are added by hand.
+    always @(dut.ref_gray) begin
+        logic [2:0] moved;
+        moved = dut.ref_gray ^ gray_before;
+        if (rst_n === 1'b1 && ^gray_before !== 1'bx && moved[0] + moved[1] + moved[2] != 2'd1)
+            gray_jumps++;
+        gray_before = dut.ref_gray;
+    end
+
     waspclk_ctrl #(
         .PRESET_CYCLES (PRESET_CYCLES)
-    ) dut (.*);
+    ) dut (.*, .\ref (ref_counted));
 
     task automatic check(input bit condition, input string message);
         if (condition) begin
@@ -77,6 +112,7 @@ module ctrl_check;
     bit  aligned = 1'b0;
     bit  vctrl_frozen = 1'b0;
     bit  align_request = 1'b0;
+    real fixed_period = 0.0;
 
     function automatic real vco_mhz(input int code, input real control);
         return corner_scale * 695.7 * (1.03 ** code) * (1.0 + 0.2 * (control - 0.85));
@@ -97,6 +133,7 @@ module ctrl_check;
                 aligned = 1'b1;
             end
             if (aligned)          period = REF_PERIOD;
+            else if (fixed_period > 0.0) period = fixed_period;
             else if (^mod === 1'bx) period = 20.0 * 1000.0 / vco_mhz(band === 4'bx ? 8 : band, vctrl);
             else                  period = mod * 1000.0 / vco_mhz(band, vctrl);
             div = 1'b1;
@@ -278,6 +315,7 @@ module ctrl_check;
         int  chosen;
         real lock_us;
         real periods;
+        real worst;
 
         // RESET
         #3 rst_n = 1'b0;
@@ -482,6 +520,114 @@ module ctrl_check;
             cycles(1);
             check(mod >= 5'd16, $sformatf("mod %0d below 16 at n_int 27", mod));
         end
+        leave("n_int 27");
+        band_manual = 1'b0;
+
+        // SKEWED COUNTER STAGES
+        // Fixed divided clocks from 22.3 to 68.3 MHz run through the whole sequence with the
+        // reference running. The slow ones must use the one-period window.
+        n_int  = 5'd25;
+        n_frac = 16'd0;
+        foreach (skew_ns[delay]) begin
+            foreach (fixed_mhz[rate]) begin
+                int slow_edges;
+                slow_edges   = 0;
+                stage_delay  = skew_ns[delay];
+                fixed_period = 1000.0 / fixed_mhz[rate];
+                pll_en = 1'b1;
+                repeat (10000) begin
+                    cycles(1);
+                    slow_edges += dut.slow;
+                end
+                check(!ref_lost, $sformatf("skew %.1f ns at %.1f MHz: ref_lost", skew_ns[delay], fixed_mhz[rate]));
+                check(fixed_mhz[rate] < 35.0 ? slow_edges > 5000 : slow_edges == 0,
+                      $sformatf("skew %.1f ns at %.1f MHz: %0d slow edges", skew_ns[delay],
+                                fixed_mhz[rate], slow_edges));
+                $display("skew %.1f ns a stage at %.1f MHz: 10000 edges, %0d slow, ref_lost %b",
+                         skew_ns[delay], fixed_mhz[rate], slow_edges, ref_lost);
+                leave($sformatf("skew %.1f ns at %.1f MHz", skew_ns[delay], fixed_mhz[rate]));
+            end
+        end
+        stage_delay  = 0.0;
+        fixed_period = 0.0;
+        check(gray_jumps == 0, $sformatf("%0d reference counter changes moved more than one bit", gray_jumps));
+
+        // LOSS IN THE FIRST SEARCH STEP
+        // Band 8 over 25 at 31.7 MHz (T 31.5 ns), the slow corner's first step at N.f 25.0.
+        // Each trial stops the reference low after a falling edge at its own phase in the
+        // divided period.
+        corner_scale = 793.65 / vco_mhz(8, 0.85);
+        worst = 0.0;
+        for (int trial = 0; trial < 25; trial++) begin
+            real goal;
+            real phase;
+            int  tries;
+            tries = 0;
+            goal = (trial + 0.5) / 25.0;
+            pll_en = 1'b1;
+            wait (dut.state == dut.SETTLE);
+            watch_lost = 1'b0;
+            do begin
+                @(negedge \ref );
+                phase = ($realtime - last_rise) / 31.5;
+                tries++;
+            end while ((phase < goal - 0.02 || phase > goal + 0.02) && tries < 200);
+            #1 ref_running = 1'b0;
+            check(tries < 200 && band == 4'd8 && !pump_en &&
+                  (dut.state == dut.SETTLE || dut.state == dut.ALIGN || dut.state == dut.COUNT),
+                  $sformatf("first step trial %0d: phase %.2f not reached in the first step", trial, goal));
+            @(posedge ref_lost);
+            periods = ($realtime - ref_first_missing) / REF_PERIOD;
+            if (periods > worst) worst = periods;
+            check(periods <= 3.0, $sformatf("first step, phase %.2f: flag %.2f periods", phase, periods));
+            ref_running = 1'b1;
+            leave("first step loss");
+            watch_lost = 1'b1;
+        end
+        $display("loss in the first search step at 31.7 MHz, 25 phases: worst flag %.2f periods", worst);
+
+        // LOSS AFTER A NEW RATIO
+        // The divider runs at 20 in bypass (39.7 MHz), and pll_en rises with n_int at 25
+        worst = 0.0;
+        for (int offset = 0; offset <= 400; offset += 25) begin
+            n_int = 5'd20;
+            cycles(300);
+            check(dut.rate_valid && mod == 5'd20, "bypass rate not measured at a ratio of 20");
+            n_int = 5'd25;
+            pll_en = 1'b1;
+            watch_lost = 1'b0;
+            #(offset);
+            @(negedge \ref );
+            #1 ref_running = 1'b0;
+            @(posedge ref_lost);
+            periods = ($realtime - ref_first_missing) / REF_PERIOD;
+            if (periods > worst) worst = periods;
+            check(periods <= 3.0, $sformatf("%0d ns after pll_en with a new ratio: flag %.2f periods",
+                                            offset, periods));
+            ref_running = 1'b1;
+            leave("new ratio loss");
+            watch_lost = 1'b1;
+        end
+        $display("loss 0 to 400 ns after pll_en, ratio 20 to 25 at 31.7 MHz: worst flag %.2f periods", worst);
+
+        // RESET WITH PLL_EN HIGH
+        // Band 8 over 19 at the fast table runs near 52 MHz in bypass
+        corner_scale = 1.12;
+        n_int  = 5'd19;
+        pll_en = 1'b1;
+        for (int trial = 0; trial < 25; trial++) begin
+            watch_x = 1'b0;
+            rst_n = 1'b0;
+            cycles(3);
+            @(negedge \ref );
+            #(0.05 + trial * REF_PERIOD / 25.0) rst_n = 1'b1;
+            cycles(1);
+            watch_x = 1'b1;
+            cycles(300);
+            check(!ref_lost, $sformatf("release %.1f ns after a falling edge: ref_lost",
+                                       0.05 + trial * REF_PERIOD / 25.0));
+        end
+        leave("reset with pll_en high");
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "ctrl_check failed");

@@ -7,6 +7,9 @@ module reset_check;
     localparam real RELEASE_NS = 37.3;
     localparam int  CHECK_CYCLES = 24;
     localparam int  PORTS = 12;
+    localparam real FAST_DIV_PERIOD = 19.2;   // band 8 over 19 at ff, in bypass
+    localparam int  RELEASES = 25;
+    localparam int  RELEASE_CYCLES = 300;
 
     logic        div = 1'b0;
     logic        \ref = 1'b0;
@@ -40,9 +43,11 @@ module reset_check;
         forever #(REF_PERIOD / 2.0) \ref = ~\ref ;
     end
 
+    real div_period = DIV_PERIOD;
+
     initial begin
         #5.9;
-        forever #(DIV_PERIOD / 2.0) div = ~div;
+        forever #(div_period / 2.0) div = ~div;
     end
 
     // CHECKS
@@ -65,6 +70,12 @@ module reset_check;
         checks++;
     endtask
 
+    // pll_en is high through every release, so a flag here is always false
+    int false_lost = 0;
+    bit lost_seen = 1'b0;
+
+    always @(posedge ref_lost) lost_seen = 1'b1;
+
     function automatic int unknown_ports();
         int total = 0;
         foreach (unknown[port]) total += unknown[port];
@@ -81,8 +92,27 @@ module reset_check;
             @(posedge div);
             #0.1 sample();
         end
+
+        // RELEASES AT SPREAD PHASES
+        div_period = FAST_DIV_PERIOD;
+        for (int release_index = 0; release_index < RELEASES; release_index++) begin
+            rst_n = 1'b0;
+            lost_seen = 1'b0;
+            repeat (3) @(posedge div);
+            @(negedge \ref );
+            #(0.05 + release_index * REF_PERIOD / RELEASES) rst_n = 1'b1;
+            repeat (RELEASE_CYCLES) @(posedge div);
+            if (lost_seen) begin
+                $display("ref_lost after a release %.2f ns from a falling edge",
+                         0.05 + release_index * REF_PERIOD / RELEASES);
+                false_lost++;
+            end
+        end
+
         $display("reset_checks = %0d", checks);
         $display("reset_unknown = %0d", unknown_ports());
+        $display("reset_releases = %0d", RELEASES);
+        $display("reset_false_lost = %0d", false_lost);
         $finish;
     end
 

@@ -8,7 +8,8 @@ SPEC = importlib.util.spec_from_file_location("logic_reset", ROOT / "bench" / "l
 logic_reset = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(logic_reset)
 
-GOOD = "unknown ref_lost at 37400\nreset_checks = 49\nreset_unknown = 2\n"
+GOOD = ("unknown ref_lost at 37400\nreset_checks = 49\nreset_unknown = 2\n"
+        "reset_releases = 25\nreset_false_lost = 3\n")
 
 
 # PARSING
@@ -30,18 +31,53 @@ def test_missing_or_garbled(text):
         logic_reset.parse_result(text)
 
 
+def test_false_lost_read():
+    assert logic_reset.parse_false_lost(GOOD) == 3
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "reset_releases = 25\n",
+    "reset_false_lost = 0\n",
+    "reset_releases = 0\nreset_false_lost = 0\n",
+    "reset_releases = 25\nreset_false_lost = -1\n",
+    "reset_releases = 25\nreset_false_lost = 0\nreset_false_lost = 0\n",
+])
+def test_false_lost_missing_or_garbled(text):
+    with pytest.raises(ValueError):
+        logic_reset.parse_false_lost(text)
+
+
 # LIVE RUNS
 
-def edited_rtl(tmp_path, old, new):
+def edited_rtl(tmp_path, old, new, *more):
     text = (ROOT / "rtl" / "waspclk_ctrl.sv").read_text()
-    assert old in text
+    edits = [(old, new)] + list(zip(more[::2], more[1::2]))
+    for before, after in edits:
+        assert before in text
+        text = text.replace(before, after, 1)
     copy = tmp_path / "waspclk_ctrl.sv"
-    copy.write_text(text.replace(old, new, 1))
+    copy.write_text(text)
     return [str(ROOT / "rtl" / "mash111.sv"), str(copy)]
 
 
 def test_clean_reset(tmp_path):
-    assert logic_reset.reset_unknown(tmp_path) == 0
+    output = logic_reset.run_reset(tmp_path)
+    assert logic_reset.parse_result(output) == 0
+    assert logic_reset.parse_false_lost(output) == 0
+
+
+def test_unarmed_comparison(tmp_path):
+    # counter reset with the samples and the comparison live from the first edge: a release
+    # with no falling edge before the first divided edge reads equal counts
+    rtl = edited_rtl(tmp_path,
+                     "always_ff @(negedge \\ref or negedge rst_n) begin",
+                     "always_ff @(negedge \\ref or negedge reset_n) begin",
+                     "        if (!rst_n) ref_gray <= '0;",
+                     "        if (!reset_n) ref_gray <= '0;",
+                     "    assign monitor = armed && (enable_sync[0] || state != BYPASS);",
+                     "    assign monitor = 1'b1;")
+    assert logic_reset.reset_false_lost(tmp_path, rtl) > 0
 
 
 def test_undriven_output(tmp_path):
@@ -68,4 +104,4 @@ def test_missing_source(tmp_path):
 
 def test_command_line(tmp_path, capsys):
     assert logic_reset.main(["--folder", str(tmp_path)]) == 0
-    assert capsys.readouterr().out == "reset_unknown = 0\n"
+    assert capsys.readouterr().out == "reset_unknown = 0\nreset_false_lost = 0\n"
