@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -13,20 +14,21 @@ SOURCES = [
 ]
 TABLES = {corner: f"tests/cases/model_{corner}.params" for corner in ("tt", "ss", "ff", "fold")}
 
-# Lines the bench must print, with the number of times each appears
+# Lines the bench must print, with the number of times each appears. A short run leaves out
+# the two C2 lines of the 1 ms lock.
 EXPECTED = {
     "cold_start": 12,
     "slow_count": 1,
     "reference_loss": 2,
     "no_band": 2,
-    "R4": 2,
+    "R4": 3,
     "R5": 1,
     "S5": 1,
     "S4": 2,
     "C3": 1,
     "C6": 2,
     "S2": 1,
-    "C2": 2,
+    "C2": 4,
 }
 
 
@@ -46,10 +48,16 @@ def parse(text, short=False):
             counts[word] = counts.get(word, 0) + 1
     for word, wanted in EXPECTED.items():
         if short and word == "C2":
-            continue
+            wanted -= 2
         if counts.get(word, 0) != wanted:
             raise BenchError(f"expected {wanted} '{word}' lines, found {counts.get(word, 0)}")
     return int(failures[0]), int(cases[0])
+
+
+def children_cpu():
+    """CPU seconds of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run(folder, command, log):
@@ -72,6 +80,7 @@ def main():
             raise BenchError(f"{name} is not set")
     args.folder = os.path.abspath(args.folder)
     os.makedirs(args.folder, exist_ok=True)
+    cpu_before = children_cpu()
 
     # LOGIC BENCH
     compiled = os.path.join(args.folder, "logic_bench.vvp")
@@ -100,6 +109,8 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     print(f"reset_unknown = {found[0]}")
+    print(f"cpu_s = {children_cpu() - cpu_before:.1f}")
+    print("points = 0")
 
 
 if __name__ == "__main__":

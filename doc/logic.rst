@@ -49,8 +49,11 @@ means no falling reference edge in the window and sets ``ref_lost``. The compari
 armed two divided edges after the reset release and runs whenever ``pll_en`` is high
 after its first flop, and in every state but bypass. Besides the sample
 register, only this flop reads the live count, and ``pump_en`` and ``hold_en`` are gated
-by ``ref_lost`` directly, so the pump tristates with the flag. A second source is the PFD's ``ref_miss``, seen high
-at two edges in a row through two flops while ``hold_en`` is high.
+by ``ref_lost`` directly, so the pump tristates with the flag. The count is the only
+source of the flag. The PFD's ``ref_miss`` latch gates the pump inside the PFD and is not
+read by the logic, because a long UP pulse in lock means a late divided edge rather than
+a missing reference. It used to set ``ref_lost`` when seen high at two divided edges in a
+row, and a 10 ns reference lead in lock then raised a false flag after four cycles.
 
 The window is long enough that an edge racing the divided edge is never its only edge.
 Two divided periods hold a falling edge up to 79 MHz, and one divided period holds one
@@ -58,7 +61,8 @@ when it is longer than 25 ns. The rate measurement adds ``mod`` at each divided 
 four reference steps (16 reference periods) and keeps (count + 1) * ``mod`` as a bound on
 the VCO cycles in that time. The clock is slow when the bound is at most 15 times the
 smaller of the last two moduli, which means a period over 26.7 ns, and every period of
-28.6 ns or more reads slow. The bound survives a new modulus, a lower band and the move
+28.6 ns or more reads slow. Any change that may speed the VCO up drops ``slow`` at once,
+so the first period on the new setting is compared over two periods. The bound survives a new modulus, a lower band and the move
 from the middle to the bottom preset. A higher band, any other preset change, the top
 preset of the range check, the pump and the middle preset settling in bypass clear it.
 
@@ -86,7 +90,7 @@ port             direction  meaning
 ``n_frac``       in         16-bit fraction
 ``band_manual``  in         skip the search and use ``band_set``
 ``wide``         in         registered PFD flag, pulse over 5 ns
-``ref_miss``     in         PFD missing-edge latch
+``ref_miss``     in         PFD missing-edge latch, not used by the logic
 ``mod``          out        division ratio 16 to 31
 ``band``         out        VCO band
 ``vco_en``       out        VCO enable, equal to ``rst_n``

@@ -75,10 +75,14 @@ with the MASH output would leave 16 to 31 and wrap, and the adder saturates.
 Loss of reference in every state
 --------------------------------
 
-The logic latches each falling reference edge, in every state, and reads and clears the
-latch at each divided edge. Two empty readings in a row set ``ref_lost`` and turn the pump
-off. This replaces the 300 ns counter timeout before lock, which flagged a loss only 8 to
-11 periods after the first missing edge. The falling edge is used because in lock it lies
+The logic counts each falling reference edge, in every state, and compares the count at
+each divided edge with an earlier sample (see below). An unchanged count sets ``ref_lost``
+and turns the pump off. This replaces the 300 ns counter timeout before lock, which
+flagged a loss only 8 to 11 periods after the first missing edge, and it is the only source
+of the flag. The PFD's ``ref_miss`` latch still ends a long pulse while ``hold_en`` is high,
+but the logic does not read it, because a long UP pulse in lock comes from a late divided
+edge as well as from a missing reference. The count alone flags a loss in lock within
+2.0 periods stopped low and 1.5 periods stopped high (table below). The falling edge is used because in lock it lies
 at least 7.8 ns from every divided edge, while a rising edge inside the latch's aperture
 would be counted at neither divided edge and raise a false flag.
 

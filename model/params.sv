@@ -155,6 +155,11 @@ package waspclk_params;
         loaded = 1;
     endtask
 
+    // Scaled tables stand in for VCOs faster or slower than any corner
+    task automatic scale_vco(real factor);
+        foreach (vco_hz[i]) vco_hz[i] *= factor;
+    endtask
+
     task automatic sort_vco(string path);
         real v, f;
         for (int band = 0; band < BANDS; band++) begin

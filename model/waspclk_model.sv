@@ -87,38 +87,44 @@ module waspclk_model #(
     );
 
     // REFERENCE TO THE LOGIC
-    // The logic sees the reference 100 ps late. A falling edge within half the aperture of a
-    // divided rising edge is dropped at random (fixed seed), as a latch that misses its setup.
+    // The logic sees the reference 100 ps late. A falling edge that reaches it within half the
+    // aperture of a divided rising edge is moved just after or just before that edge at random
+    // (fixed seed), so the samples at that edge read the old or the new count of the Gray
+    // counter as a latch inside its setup window would. The edge is never dropped.
+    // The divided edge is known div_delay_s ahead, which must cover the wire and half the aperture.
     localparam real WIRE_S = 100e-12;
+    localparam real SIDE_S = 1e-12;
 
     int  seed = 1;
-    real last_div, last_fall;
+    real next_div;
     int  fall_event;
 
     initial begin
         ref_logic = 1'b0;
-        last_div = -1.0;
+        next_div = -1.0;
         aperture_hits = 0;
         fall_event = 0;
     end
 
-    always @(posedge div) last_div = $realtime * 1e-12;
+    always @(reached_id) if (reached_id == target_id) next_div = $realtime * 1e-12 + div_delay_s;
+
     always @(posedge ref_clk) ref_logic <= #(WIRE_S * 1e12) 1'b1;
 
     always @(negedge ref_clk) begin
-        last_fall = $realtime * 1e-12;
-        fall_event <= #(WIRE_S * 1e12) fall_event + 1;
+        real seen;
+        seen = $realtime * 1e-12 + WIRE_S;
+        if (aperture_s / 2.0 + WIRE_S > div_delay_s)
+            $fatal(1, "waspclk_model: aperture %g s too wide for div_delay_s %g s", aperture_s, div_delay_s);
+        if (aperture_s > 0.0 && next_div > $realtime * 1e-12
+                && seen >= next_div - aperture_s / 2.0 && seen <= next_div + aperture_s / 2.0) begin
+            aperture_hits++;
+            if ($random(seed) & 1) seen = seen > next_div + SIDE_S ? seen : next_div + SIDE_S;
+            else seen = seen < next_div - SIDE_S ? seen : next_div - SIDE_S;
+        end
+        fall_event <= #((seen - $realtime * 1e-12) * 1e12) fall_event + 1;
     end
 
-    always @(fall_event) begin
-        if (aperture_s > 0.0 && last_div >= last_fall - aperture_s / 2.0
-                && last_div <= last_fall + aperture_s / 2.0) begin
-            aperture_hits++;
-            if ($random(seed) & 1) ref_logic = 1'b0;
-        end else begin
-            ref_logic = 1'b0;
-        end
-    end
+    always @(fall_event) ref_logic = 1'b0;
 
     // CONTROL LOGIC
     waspclk_ctrl ctrl (

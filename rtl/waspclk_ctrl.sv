@@ -17,7 +17,7 @@ module waspclk_ctrl #(
     input  logic        band_manual,
     input  logic [3:0]  band_set,
     input  logic        wide,
-    input  logic        ref_miss,
+    input  logic        ref_miss,                // gates the pump in the PFD, unused here
     output logic [4:0]  mod,
     output logic [3:0]  band,
     output logic        vco_en,
@@ -63,7 +63,6 @@ module waspclk_ctrl #(
     logic [1:0]  enable_sync;
     logic        enable;
     logic [1:0]  wide_sync;
-    logic [2:0]  miss_sync;
     logic [7:0]  settle_count;
     logic        preset_ready;
 
@@ -95,11 +94,9 @@ module waspclk_ctrl #(
         if (!reset_n) begin
             enable_sync <= '0;
             wide_sync   <= '0;
-            miss_sync   <= '0;
         end else begin
             enable_sync <= {enable_sync[0], pll_en};
             wide_sync   <= {wide_sync[0], wide};
-            miss_sync   <= {miss_sync[1:0], ref_miss};
         end
     end
     assign enable = enable_sync[1];
@@ -183,9 +180,11 @@ module waspclk_ctrl #(
     // Slow means 14 or fewer divided periods in 16 reference periods at the present modulus,
     // so the divided period is over 26.7 ns and always holds a falling reference edge. The
     // smaller of the last two moduli covers a divider that takes a new ratio one cycle late.
+    // A faster setting drops slow at once, because the period it starts is already short
+    // while rate_valid clears only at the edge that ends it.
     assign mod_low    = mod < mod_seen ? mod : mod_seen;
     assign slow_limit = {1'b0, mod_low, 4'd0} - 10'(mod_low);
-    assign slow       = rate_valid && rate_bound <= slow_limit;
+    assign slow       = rate_valid && !faster && rate_bound <= slow_limit;
 
     // LOSS OF REFERENCE
     // The live count is compared with the sample taken one edge back (slow) or two edges
@@ -196,7 +195,6 @@ module waspclk_ctrl #(
     logic [1:0] arm_count;
     logic       armed;
     logic window_empty;
-    logic miss_twice;
     logic lost_trigger;
     logic monitor;
     logic leave;
@@ -205,8 +203,7 @@ module waspclk_ctrl #(
     logic hold_on;
 
     assign window_empty = slow ? ref_gray == gray_now : ref_gray == gray_last;
-    assign miss_twice   = miss_sync[2] && miss_sync[1] && hold_on;
-    assign lost_trigger = monitor && (window_empty || miss_twice);
+    assign lost_trigger = monitor && window_empty;
 
     // The samples hold reset values for two edges after the reset release, and pll_en is
     // taken after its first flop here so that a loss at start is flagged one edge sooner.

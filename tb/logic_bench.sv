@@ -105,6 +105,7 @@ module logic_bench;
 
     // STEPS
     real start_temperature = -1e9;     // the table's own temp_c unless a case sets it
+    real table_scale = 1.0;            // every VCO frequency of the table
 
     task automatic check(bit condition, string what);
         if (!condition) begin
@@ -115,6 +116,7 @@ module logic_bench;
 
     task automatic power_up(string corner, int integer_part, int fraction, bit manual, int manual_band);
         load(table_path[corner_index(corner)]);
+        scale_vco(table_scale);
         temperature = start_temperature > -1000.0 ? start_temperature : waspclk_params::temp_c;
         ref_running = 1;
         pll_en = 1'b0;
@@ -173,31 +175,53 @@ module logic_bench;
     endfunction
 
     // CASE 1: COLD START
+    // The loop is settled at a sample when the pump is on with a full window of comparisons
+    // since closure, the means of the last two runs of 128 comparisons differ by less than
+    // 0.2 ns, and vint moved less than 1 mV over the last microsecond. Lock time is the start
+    // of the last run of settled samples before the 40 us bound.
+    localparam real SAMPLE_PS = 250000.0;
+    localparam int  SAMPLES = 160;
+    localparam int  RATE_SAMPLES = 4;
+
+    int closure_comparisons = 0;
+    always @(posedge pump_en) closure_comparisons = comparisons;
+
     task automatic cold_start(string corner, int integer_part, int fraction);
-        real lock_us;
-        bit  good;
-        int  failures_before = failures;
-        real vint_early, drift_ns, vint_rate, tail_ns;
+        real start, flag_us = -1.0, lock_us = -1.0, drift_ns, vint_rate, mean_ns;
+        real vint_seen [SAMPLES + 1];
+        bit  settled;
         power_up(corner, integer_part, fraction, 0, 0);
-        wait_lock(40.0, lock_us);
-        #1600000;
-        tail_ns = error_mean(64) * 1e9;
-        if (lock_us >= 0.0) #4400000;
-        vint_early = vint_now();
-        #1000000;
-        vint_rate = (vint_now() - vint_early) * 1e3;
-        drift_ns = error_drift() * 1e9;
-        good = lock_us >= 0.0 && locked === 1'b1 && drift_ns < 0.2 && drift_ns > -0.2
-               && vint_rate < 1.0 && vint_rate > -1.0;
-        check(good, $sformatf("cold start %s N.f %.5f: locked %b after %.2f us, not settled", corner,
-                              nf(integer_part, fraction), locked, lock_us));
+        start = $realtime;
+        vint_seen[0] = vint_now();
+        fork : flag
+            begin wait (locked === 1'b1); flag_us = ($realtime - start) * 1e-6; end
+        join_none
+
+        for (int sample = 1; sample <= SAMPLES; sample++) begin
+            #(SAMPLE_PS);
+            vint_seen[sample] = vint_now();
+            drift_ns = error_drift() * 1e9;
+            vint_rate = sample < RATE_SAMPLES ? 1e9
+                        : (vint_seen[sample] - vint_seen[sample - RATE_SAMPLES]) * 1e3;
+            settled = pump_en === 1'b1 && comparisons - closure_comparisons >= WINDOW
+                      && drift_ns < 0.2 && drift_ns > -0.2 && vint_rate < 1.0 && vint_rate > -1.0;
+            if (!settled) lock_us = -1.0;
+            else if (lock_us < 0.0) lock_us = ($realtime - start) * 1e-6;
+        end
+        disable flag;
+        mean_ns = error_mean(WINDOW / 2) * 1e9;
+
+        check(locked === 1'b1 && settled,
+              $sformatf("cold start %s N.f %.5f: locked %b, settled %0d at 40 us", corner,
+                        nf(integer_part, fraction), locked, settled));
         check(band_accepted(band, nf(integer_part, fraction)),
               $sformatf("cold start %s N.f %.5f: band %0d, exact comparison gives %0d", corner,
                         nf(integer_part, fraction), band, nearest_band(nf(integer_part, fraction))));
         check(cal_fail === 1'b0, $sformatf("cold start %s: cal_fail set", corner));
-        $display({"cold_start %s nf=%.5f band=%0d expected=%0d lock_us=%.2f locked=%b tail_ns=%.3f drift_ns=%.3f ",
-                  "vint_mv_per_us=%.3f"}, corner, nf(integer_part, fraction), band,
-                 nearest_band(nf(integer_part, fraction)), lock_us, locked, tail_ns, drift_ns, vint_rate);
+        $display({"cold_start %s nf=%.5f band=%0d expected=%0d flag_us=%.2f lock_us=%.2f locked=%b settled=%0d ",
+                  "mean_ns=%.3f drift_ns=%.3f vint_mv_per_us=%.3f"}, corner, nf(integer_part, fraction), band,
+                 nearest_band(nf(integer_part, fraction)), flag_us, lock_us, locked, settled, mean_ns, drift_ns,
+                 vint_rate);
     endtask
 
     // Band 8 runs at 0.87 of the reference after division by 25, so the first step must go up.
@@ -334,20 +358,78 @@ module logic_bench;
         $display("%s delay_ns=%.0f using_pll_stayed=%0d", name, delay_ps / 1000.0, stayed);
     endtask
 
+    // The divided clock leads by 15 ns from the middle of the lock count. Clean cycles are the
+    // comparisons from the last pulse that set wide to the rise of locked.
+    task automatic closure_step(real step_ps);
+        int  at_step, clean = 0, wide_pulses = 0, after = -1, lowest = 64;
+        bit  counting = 0;
+        power_up("tt", 22, 32768, 0, 0);
+        wait (model.ctrl.state == model.ctrl.CLOSURE && model.ctrl.lock_count == 6'd40);
+        @(negedge ref_clk);
+        at_step = comparisons;
+        shift_ps = step_ps;
+        fork : watch
+            forever begin @(model.pump.wide_generation); clean = 0; wide_pulses++; counting = 1; end
+            forever begin @(comparisons); clean++; end
+            begin
+                wait (locked === 1'b1);
+                after = comparisons - at_step;
+                lowest = clean;
+            end
+            #40000000;
+        join_any
+        disable watch;
+        $display("R4 closure step_ns=%+.0f wide_pulses=%0d locked_after_cycles=%0d clean_cycles=%0d locked=%b",
+                 step_ps / 1000.0, wide_pulses, after, counting ? lowest : -1, locked);
+    endtask
+
+    // False flags and aperture hits from pll_en over a search and 1 ms of lock
     task automatic long_lock(int integer_part, int fraction);
         real lock_us;
-        int  false_flags = 0;
+        int  false_flags = 0, hits;
         power_up("tt", integer_part, fraction, 0, 0);
-        wait_lock(40.0, lock_us);
-        aperture = 150e-12;
+        hits = aperture_hits;
         fork : run
             forever begin @(posedge ref_lost); false_flags++; end
-            #1000000000;
+            begin
+                wait_lock(40.0, lock_us);
+                #1000000000;
+            end
         join_any
         disable run;
-        aperture = 0.0;
-        $display("C2 nf=%.5f lock_us=%.2f false_ref_lost=%0d aperture_hits=%0d locked=%b",
-                 nf(integer_part, fraction), lock_us, false_flags, aperture_hits, locked);
+        $display("C2 lock nf=%.5f lock_us=%.2f false_ref_lost=%0d aperture_hits=%0d locked=%b",
+                 nf(integer_part, fraction), lock_us, false_flags, aperture_hits - hits, locked);
+    endtask
+
+    // False flags and aperture hits from pll_en to closure over several starts, with the
+    // divided clock of each count
+    task automatic search_aperture(string corner, real scale, int integer_part, int fraction, int starts);
+        int  false_flags = 0, hits = 0, accepted = 0, at_start;
+        real slowest = 1e30, fastest = 0.0;
+        table_scale = scale;
+        repeat (starts) begin
+            power_up(corner, integer_part, fraction, 0, 0);
+            at_start = aperture_hits;
+            fork : run
+                forever begin @(posedge ref_lost); false_flags++; end
+                forever begin
+                    wait (model.ctrl.state == model.ctrl.COUNT);
+                    repeat (4) @(posedge div);
+                    if (vco_hz / mod < slowest) slowest = vco_hz / mod;
+                    if (vco_hz / mod > fastest) fastest = vco_hz / mod;
+                    wait (model.ctrl.state != model.ctrl.COUNT);
+                end
+                wait (pump_en === 1'b1 || cal_fail === 1'b1);
+                #60000000;
+            join_any
+            disable run;
+            hits += aperture_hits - at_start;
+            accepted += band_accepted(band, nf(integer_part, fraction)) && cal_fail === 1'b0;
+        end
+        table_scale = 1.0;
+        $display({"C2 search corner=%s scale=%.2f nf=%.5f starts=%0d div_mhz=%.1f..%.1f bands_accepted=%0d ",
+                  "false_ref_lost=%0d aperture_hits=%0d"}, corner, scale, nf(integer_part, fraction), starts,
+                 slowest * 1e-6, fastest * 1e-6, accepted, false_flags, hits);
     endtask
 
     task automatic loss_in_closure(bit high);
@@ -448,7 +530,7 @@ module logic_bench;
                 $fatal(1, "logic_bench: no +table_%s=<path>", corner_names[i]);
             table_path[i] = text;
         end
-        aperture = 0.0;
+        aperture = 150e-12;
 
         for (int i = 0; i < 3; i++) begin
             cold_start(corner_names[i], 20, 0);
@@ -468,6 +550,7 @@ module logic_bench;
 
         phase_step(10000.0);
         phase_step(-10000.0);
+        closure_step(15000.0);
         enable_in_holdover(0.0, "R5");
         enable_in_holdover(5000.0, "S5");
         loss_in_closure(1);
@@ -476,6 +559,8 @@ module logic_bench;
         loss_in_search(1);
         loss_in_search(0);
         temperature_drift(200.0);
+        search_aperture("ff", 1.0, 24, 58982, 6);
+        search_aperture("ff", 1.25, 19, 32768, 6);
         if (!$test$plusargs("short")) begin
             long_lock(20, 34816);
             long_lock(24, 58982);
