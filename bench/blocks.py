@@ -299,6 +299,10 @@ def pump_body(vdd, ref_pwl, div_pwl, enable):
         "* WEAK HOLD",
         "vhold hold 0 0.85",
         f"rhold hold vint {HOLD_OHM}",
+        "",
+        "* The sweep runs at reltol 1e-3, which cut its CPU at tt from 431 s to 239 s and moved",
+        "* the DN gain by 0.8 %, the UP gain by 0.3 % and the offset by 0.04 ns against 1e-4.",
+        ".option reltol=1e-3",
     ]
     return "\n".join(lines)
 

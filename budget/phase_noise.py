@@ -32,12 +32,15 @@ SETTLE = 30e-9                     # ring settled to 0.01 ps a period at 1 GHz
 KICK_CHARGE = 2e-15
 KICK_RAMP = 2e-12
 KICK_FLAT = 8e-12                  # charge is current times (ramp + flat)
-KICK_SPACING = 10.381966           # periods, the fraction spreads the phases by the golden ratio
-KICKS = 48                         # alternating between the node types
+KICK_SPACING = 8.381966            # periods, the fraction spreads the phases by the golden ratio
+KICKS = 60                         # alternating between the node types
 HALF_KICKS = 4                     # half charge, checked against the full kicks' fit
-SETTLE_PERIODS = 4
+SETTLE_PERIODS = 3
 STEPS_PER_PERIOD = 200
-HARMONICS = 4
+# The ISF has steep flanks where the ring's edges are short against its period (ff, low bands).
+# Four harmonics missed them by up to 17 % of the peak, which the half kicks then showed as a
+# false nonlinearity, so seven are fitted to the 30 kicks of each node type.
+HARMONICS = 7
 LINEARITY_LIMIT = 0.1              # of the largest sensitivity
 RESIDUAL_LIMIT = 0.1
 
@@ -131,6 +134,23 @@ def isf_value(coefficients, phases):
 
 def isf_rms(coefficients):
     return float(np.sqrt(coefficients[0] ** 2 + np.sum(np.asarray(coefficients[1:]) ** 2) / 2))
+
+
+def node_isf(name, phases, sensitivity, half_phases, half_sensitivity, harmonics=HARMONICS):
+    """ISF fit of one node type (per coulomb), its rms residual against the largest kick, and the
+    largest departure of the half kicks from it, both refused above their limits."""
+    coefficients = fit_isf(phases, sensitivity, harmonics)
+    residual = sensitivity - isf_value(coefficients, phases)
+    residual = np.sqrt(np.mean(residual ** 2)) / np.max(np.abs(sensitivity))
+    if residual > RESIDUAL_LIMIT:
+        raise PhaseNoiseError(f"{name} node: the ISF fit leaves {residual:.1%} of the largest kick")
+    if len(half_phases) == 0 or len(half_phases) != len(half_sensitivity):
+        raise PhaseNoiseError(f"{name} node: no half kicks")
+    scale = np.max(np.abs(isf_value(coefficients, np.linspace(0, 2 * np.pi, 256))))
+    linearity = np.max(np.abs(np.asarray(half_sensitivity) - isf_value(coefficients, half_phases))) / scale
+    if not linearity <= LINEARITY_LIMIT:
+        raise PhaseNoiseError(f"{name} node: half kicks differ from the full kicks by {linearity:.1%}")
+    return coefficients, residual, linearity
 
 
 # PHASE NOISE
@@ -495,17 +515,9 @@ def vco_phase_noise(header, netlist, folder, band, vctrl, vdd=1.8, offsets=OFFSE
     nodes, summary = [], {"f_vco_hz": carrier, "period_s": period}
     for position, (name, (node, count)) in enumerate(NODE_TYPES.items()):
         own = np.arange(KICKS) % 2 == position
-        coefficients = fit_isf(phases[:KICKS][own], sensitivity[:KICKS][own])
-        residual = sensitivity[:KICKS][own] - isf_value(coefficients, phases[:KICKS][own])
-        residual = np.sqrt(np.mean(residual ** 2)) / np.max(np.abs(sensitivity[:KICKS][own]))
-        if residual > RESIDUAL_LIMIT:
-            raise PhaseNoiseError(f"{name} node: the ISF fit leaves {residual:.1%} of the largest kick")
         half = np.arange(KICKS, KICKS + HALF_KICKS) % 2 == position
-        half_phases = phases[KICKS:][half]
-        scale = np.max(np.abs(isf_value(coefficients, np.linspace(0, 2 * np.pi, 256))))
-        linearity = np.max(np.abs(sensitivity[KICKS:][half] - isf_value(coefficients, half_phases))) / scale
-        if linearity > LINEARITY_LIMIT:
-            raise PhaseNoiseError(f"{name} node: half kicks differ from the full kicks by {linearity:.1%}")
+        coefficients, residual, linearity = node_isf(
+            name, phases[:KICKS][own], sensitivity[:KICKS][own], phases[KICKS:][half], sensitivity[KICKS:][half])
 
         spectra, capacitance = [], []
         for point in range(BIAS_POINTS):

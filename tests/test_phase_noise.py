@@ -46,9 +46,10 @@ def isf_shape(phase):
     return 0.02 * np.cos(phase) + 0.008 * np.sin(2 * phase) + 0.004
 
 
+@pytest.mark.parametrize("spacing", [10.381966, pn.KICK_SPACING])
 @pytest.mark.parametrize("scale", [1.0, 2.0, -1.0])
-def test_kick_shifts_follow_the_train(scale):
-    edges, starts, phases, shifts = edge_train(lambda phase: scale * isf_shape(phase))
+def test_kick_shifts_follow_the_train(scale, spacing):
+    edges, starts, phases, shifts = edge_train(lambda phase: scale * isf_shape(phase), spacing=spacing)
     found_phases, found_shifts = pn.kick_phase_shifts(edges, starts, starts + CENTRE, start=0.0)
     assert np.allclose(found_phases, phases, atol=1e-6)
     assert np.allclose(found_shifts, shifts, atol=0.01 * 0.03)
@@ -88,6 +89,48 @@ def test_isf_fit_and_rms():
     assert pn.isf_rms(coefficients) == pytest.approx(np.sqrt(0.004 ** 2 + 0.02 ** 2 / 2 + 0.008 ** 2 / 2))
     with pytest.raises(pn.PhaseNoiseError):
         pn.fit_isf(phases[:6], isf_shape(phases[:6]))
+
+
+# Odd harmonics up to the seventh give the steep flanks of a ring with short edges.
+def steep_shape(phase):
+    return 1e13 * (0.1 + sum(np.sin(order * phase) / order for order in (1, 3, 5, 7)))
+
+
+def spread_phases(count, offset=0.3):
+    return np.mod(offset + 2 * np.pi * 0.381966 * np.arange(count), 2 * np.pi)
+
+
+def test_node_isf_follows_steep_flanks():
+    phases = spread_phases(30)
+    half_phases = np.array([np.pi / 8, 1.2, 4.0])
+    coefficients, residual, linearity = pn.node_isf("internal", phases, steep_shape(phases), half_phases,
+                                                    steep_shape(half_phases))
+    assert residual < 1e-9 and linearity < 1e-9
+    assert coefficients[0] == pytest.approx(1e12)
+    assert pn.isf_rms(coefficients) == pytest.approx(1e13 * np.sqrt(0.01 + sum(1 / order ** 2 / 2
+                                                                               for order in (1, 3, 5, 7))))
+    # four harmonics leave the flanks out and refuse the same linear kicks
+    with pytest.raises(pn.PhaseNoiseError):
+        pn.node_isf("internal", phases, steep_shape(phases), half_phases, steep_shape(half_phases), harmonics=4)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5, -1.0])
+def test_node_isf_catches_nonlinear_half_kicks(factor):
+    phases = spread_phases(30)
+    half_phases = np.array([np.pi / 8, 4.0])
+    half = steep_shape(half_phases)
+    half[0] *= factor
+    with pytest.raises(pn.PhaseNoiseError, match="half kicks"):
+        pn.node_isf("output", phases, steep_shape(phases), half_phases, half)
+
+
+def test_node_isf_refuses_a_poor_fit_and_missing_half_kicks():
+    phases = spread_phases(30)
+    noisy = steep_shape(phases) * np.where(np.arange(30) % 2, 1.4, 0.6)
+    with pytest.raises(pn.PhaseNoiseError, match="fit leaves"):
+        pn.node_isf("internal", phases, noisy, [1.0], steep_shape(np.array([1.0])))
+    with pytest.raises(pn.PhaseNoiseError, match="no half kicks"):
+        pn.node_isf("internal", phases, steep_shape(phases), [], [])
 
 
 # HAJIMIRI'S FORMULA
