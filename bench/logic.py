@@ -84,7 +84,7 @@ def main():
 
     # LOGIC BENCH
     compiled = os.path.join(args.folder, "logic_bench.vvp")
-    run(args.folder, ["iverilog", "-g2012", "-Wall", "-Wno-timescale",
+    run(args.folder, ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", os.path.join(ROOT, "tb"),
                       "-s", "logic_bench", "-o", compiled] + [os.path.join(ROOT, path) for path in SOURCES],
         "compile.log")
     plusargs = [f"+params={os.path.join(ROOT, TABLES['tt'])}"]

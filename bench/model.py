@@ -122,7 +122,8 @@ class Icarus:
         if missing:
             raise ModelError(f"no {', '.join(missing)}")
         self.image = os.path.join(self.folder, "model_figures.vvp")
-        self.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "model_figures", "-o", self.image,
+        self.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", os.path.join(ROOT, "tb"), "-s",
+                  "model_figures", "-o", self.image,
                   *[os.path.join(ROOT, path) for path in MODEL_SOURCES]], "model_compile.log")
 
     def case(self, name, params, temp, cases, values, extra=()):
@@ -145,7 +146,7 @@ def lock_time(icarus, params, temp, boost=True):
             raise ModelError(f"{name}: {len(found)} lock lines")
         lock_us = float(found[0][2])
         if lock_us < 0:
-            raise ModelError(f"N.f {integer_part + fraction / N_STEPS:.4f} did not lock within the case's limit")
+            raise ModelError(f"N.f {integer_part + fraction / N_STEPS:.4f} was not locked and settled 40 us after pll_en")
         worst = max(worst, lock_us)
     return worst
 

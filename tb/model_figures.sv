@@ -77,13 +77,24 @@ module model_figures;
         disable waiting;
     endtask
 
+    `include "settling.svh"
+
     // COLD START
+    // Lock time is the settling time from pll_en by the logic bench's test, not the rise of
+    // locked, which comes once pulses stay under 5 ns while the loop may still be pulling in.
     task automatic cold_start(int integer_part, int fraction);
-        real lock_us;
+        real start, flag_us = -1.0, lock_us, drift_ns, vint_rate;
+        bit  settled;
         power_up(integer_part, fraction, 0, 0);
-        wait_lock(lock_us);
-        $display("lock n_int=%0d n_frac=%0d lock_us=%.4f band=%0d cal_fail=%b", integer_part, fraction,
-                 lock_us, band, cal_fail);
+        start = $realtime;
+        fork : flag
+            begin wait (locked === 1'b1); flag_us = ($realtime - start) * 1e-6; end
+        join_none
+        watch_settling(start, lock_us, settled, drift_ns, vint_rate);
+        disable flag;
+        if (locked !== 1'b1) lock_us = -1.0;
+        $display("lock n_int=%0d n_frac=%0d lock_us=%.4f band=%0d cal_fail=%b flag_us=%.4f", integer_part,
+                 fraction, lock_us, band, cal_fail, flag_us);
     endtask
 
     // LOSS OF REFERENCE
