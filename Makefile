@@ -93,6 +93,18 @@ test: mash-check ctrl-check logic-reset
 loop-tt: all
 	signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/loop-tt
 
+# LONG RUNS, OUTSIDE CI
+# The two-run form with its settling run at ss or ff, and the whole transistor loop.
+.PHONY: model-tt loop-settle-ss loop-settle-ff loop-whole-tt loop-whole-ss loop-whole-ff crossings
+model-tt: all
+	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/model-tt
+
+loop-settle-ss loop-settle-ff: loop-settle-%: all
+	LOOP_SETTLE_CORNERS=$* signoff sim $(CONFIG) loop --corner $* --out $(BUILD)/loop-settle-$*
+
+loop-whole-tt loop-whole-ss loop-whole-ff: loop-whole-%: all
+	LOOP_FORM=whole signoff sim $(CONFIG) loop --corner $* --out $(BUILD)/loop-whole-$*
+
 # SIGN-OFF
 signoff: all
 	signoff run $(CONFIG)

@@ -35,6 +35,8 @@ GAIN_SPAN = (0.15e-9, 3.05e-9)
 KNEE_CHARGE = 50e-15         # vint charge that marks the boost's start (350 uA for 0.15 ns)
 BOOST_AVERAGE = 1e-9         # trap integration rings on the held node, so currents are averaged
 PUMP_STEP = 200e-12          # gains within 0.1 % of a 50 ps step, at half the CPU
+# The sweep keeps the blocks' reltol of 1e-4. At 1e-3 it ran in 55 % of the CPU, but the small-error
+# charges moved enough to raise the spur estimate at ss from -39 to -27 dBc.
 SWEEP_VECTORS = ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(vmeter_out)", "i(vmeter_vint)"]
 LEAK_TEMP = 125.0
 PRESET_START = 100e-9
@@ -299,10 +301,6 @@ def pump_body(vdd, ref_pwl, div_pwl, enable):
         "* WEAK HOLD",
         "vhold hold 0 0.85",
         f"rhold hold vint {HOLD_OHM}",
-        "",
-        "* The sweep runs at reltol 1e-3, which cut its CPU at tt from 431 s to 239 s and moved",
-        "* the DN gain by 0.8 %, the UP gain by 0.3 % and the offset by 0.04 ns against 1e-4.",
-        ".option reltol=1e-3",
     ]
     return "\n".join(lines)
 

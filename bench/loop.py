@@ -6,6 +6,7 @@ import re
 import resource
 import subprocess
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -20,30 +21,55 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky13
 
 # LOOP SETTINGS
 F_REF = 40e6
-N_INT = 24
-N_FRAC = 58982                      # N.f = 24.9, 996 MHz
-BAND = {"tt": 11, "ss": 10, "ff": 10}  # transistor VCO, band whose lock value lies nearest the middle tap
-STAND_IN_BAND = 11                  # behavioural VCO, 990 MHz at the middle tap
-# Estimated lock value of vctrl for band 11 at 996 MHz in the whole transistor loop at tt.
-# Band 10 settled near 1.04 V there, 0.1 V above the bring-up runs with the behavioural bias leaf,
-# and band 11 lies about 4 % higher.
-LOCK_VCTRL = {"tt": 0.86}
+T_REF = 1 / F_REF
+SETTLE_FRACTION = 58982             # settling and whole runs at N.f = n_int - 0.1, 996 MHz at tt
+CYCLES_RATIO = (25, 0)              # 1000 MHz, every divided period is 25 VCO periods
+CYCLES_OTHER = (24, 23, 22, 21, 20) # where no band locks at 1000 MHz near the tap
+CYCLES_NEAR = 0.003                 # keep 25 while some band is this close at the tap
+TAP_FRACTION = 0.85 / 1.71          # middle preset tap, a fixed fraction of vdd
+SETTLE_DROP = 0.35                  # settling run starts this far under the tap, about 6 % in frequency
+SETTLE_CYCLES = {"tt": 280, "ss": 520, "ff": 400}
 LOGIC_LIBERTY = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}  # nearest kit corners
-INITIAL_ERROR = -2e-9               # divided edge leads at the first pumped comparison
 RELEASE = 20e-9                     # rst_n rises
-CLOSE_RUN = 400e-9                  # closure run, long enough to pass loop closure
-STOP = 2.2e-6                       # closure near 0.33 us, settling, then the 40-cycle window
+# The two-run form builds the logic with a manual-band wait of 4 divided cycles in place of 8,
+# which brings closure 100 ns sooner in each transistor run. The wait is not what it tests.
+TWO_RUN_PRESET_CYCLES = 4
+STEP = 2e-9                         # phase step of the ten-cycle run, under the 4 ns PDVC knee
+TEN_CYCLES = 10
+
+# Time step. The transistor runs use the loop deck's reltol of 1e-3 and 50 ps largest step,
+# and take their lock value from a VCO run at the same tolerances.
 MAX_STEP = 50e-12
+SETTLE_MAX_STEP = 250e-12           # the divided edge of the stand-in is placed within a step
+
+# Open-loop VCO runs
+SCAN_BANDS = range(16)
+SEGMENT = 12e-9                     # one band or control voltage
+SEGMENT_SKIP = 4e-9                 # start-up and band switching, left out of the frequency
+CURVE_POINTS = (0.45, 0.65, 1.05, 1.25)
+LOCK_SPAN = 0.06                    # control voltages either side of the tap for the lock value
+
+# Lock decision
 LOCK_WINDOW = 4e-9
-LOCK_CYCLES = 40
-LOCK_DRIFT = 1e-9
+LOCK_CYCLES = 120
+LOCK_DRIFT = 80e-12
+VINT_SLOPE = 1e3                    # 1 mV/us
+OFFSET_BAND = 1e-9                  # the pump's own static offset is not measured here
 VINT_BAND = 5e-3                    # 0.1 % of frequency at Kvco/f = 0.2 /V
+BOOST_PULSE = 10e-9
 
 # Bit map of waspclk_ctrl_cosim. d_cosim takes each vector most significant bit first.
 LOGIC_IN_BITS = 32
-LOGIC_OUT_BITS = 19
 OUT_TO_CORE = {"mod4": 4, "mod3": 3, "mod2": 2, "mod1": 1, "mod0": 0, "band3": 8, "band2": 7, "band1": 6,
                "band0": 5, "pump_en": 9, "preset1": 11, "preset0": 10, "hold_en": 12, "sel": 13}
+VCO_EN_BIT = 19
+
+CORE_PORTS = ("ref_clk ibias mod4 mod3 mod2 mod1 mod0 band3 band2 band1 band0 vco_en pump_en preset1 preset0 "
+              "hold_en sel div wide ref_miss clk_out used_pll avdd 0 dvdd 0")
+
+
+class LoopError(Exception):
+    pass
 
 
 def fail(message):
@@ -51,14 +77,11 @@ def fail(message):
     sys.exit(1)
 
 
+# NETLISTS
+
 def subcircuits(text):
     """Names of the subcircuits that a netlist defines, in lower case."""
     return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-
-
-def drop_subcircuits(text, names):
-    pattern = r"(?ims)^\.subckt\s+(\S+)\b.*?^\.ends\b[^\n]*\n?"
-    return re.sub(pattern, lambda match: "" if match[1].lower() in names else match[0], text)
 
 
 def kit_cells(texts):
@@ -74,112 +97,108 @@ def kit_cells(texts):
         if name in wanted:
             found[name] = block
     if missing := wanted - set(found):
-        fail(f"no kit cell {', '.join(sorted(missing))} in {KIT_CELLS}")
+        raise LoopError(f"no kit cell {', '.join(sorted(missing))} in {KIT_CELLS}")
     return "\n\n".join(found.values()) + "\n"
 
 
-def own_netlist(transistor):
+def own_netlist():
     """The leaf cells when the bench runs outside signoff."""
     parts = []
-    for block in transistor:
-        leaves = ["div23"] if block == "mmd" else [block]
-        for leaf in leaves:
-            path = ROOT / "spice/lpf.spice" if leaf == "lpf" else ROOT / f"build/xschem/{leaf}.spice"
-            if not path.is_file():
-                fail(f"no netlist {path} for block {block}; keep it behavioural or build it")
-            text = path.read_text()
-            text = re.sub(r"(?m)^\*\*\.(subckt|ends)", r".\1", text)
-            parts.append(re.sub(r"(?im)^\.end\s*$", "", text))
+    for block in BLOCKS:
+        leaf = "div23" if block == "mmd" else block
+        path = ROOT / "spice/lpf.spice" if leaf == "lpf" else ROOT / f"build/xschem/{leaf}.spice"
+        if not path.is_file():
+            raise LoopError(f"no netlist {path} for block {block}; run make netlist")
+        text = re.sub(r"(?m)^\*\*\.(subckt|ends)", r".\1", path.read_text())
+        parts.append(re.sub(r"(?im)^\.end\s*$", "", text))
     return "\n".join(parts)
 
 
 def own_header(corner):
     if corner != "tt":
-        fail("outside signoff the bench runs at tt only")
+        raise LoopError("outside signoff the bench runs at tt only")
     lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
     return f".lib {lib} tt\n.option reltol=1e-4\n.temp 27\n.param vdd=1.8\n"
 
 
-def logic_lines(band):
-    """The co-simulated control logic with its input and output bridges."""
-    inputs = {0: "ddiv", 1: "dref", 2: "drst_n", 3: "one", 4: "one", 5: "dwide", 6: "dref_miss"}
-    for bit in range(4):
-        inputs[7 + bit] = "one" if band >> bit & 1 else "zero"
-    for bit in range(5):
-        inputs[11 + bit] = "one" if N_INT >> bit & 1 else "zero"
-    for bit in range(16):
-        inputs[16 + bit] = "one" if N_FRAC >> bit & 1 else "zero"
-    bit_names = {bit: f"dout{bit}" for bit in range(LOGIC_OUT_BITS)}
-    in_list = " ".join(inputs[bit] for bit in reversed(range(LOGIC_IN_BITS)))
-    out_list = " ".join(bit_names[bit] for bit in reversed(range(LOGIC_OUT_BITS)))
-
-    lines = [
-        "* LOGIC",
-        '.model ctrl d_cosim simulation="ivlng" sim_args=["./ctrl.vvp"]',
-        ".model sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p",
-        ".model drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p",
-        "vrst rst_src 0 pwl 0 0 {0:.4g} 0 {1:.4g} {{vdd}}".format(RELEASE, RELEASE + 100e-12),
-        "asense [div ref_clk rst_src wide ref_miss lvdd 0] [ddiv dref drst_n dwide dref_miss one zero] sense",
-        f"actrl [{in_list}]",
-        f"+ [{out_list}] ctrl",
-    ]
-
-    # The logic's outputs reach the core through kit buffers, so every input sees a real edge.
-    for port, bit in OUT_TO_CORE.items():
-        lines.append(f"adrive_{port} [{bit_names[bit]}] [{port}_logic] drive")
-        lines.append(f"xbuf_{port} {port}_logic 0 0 lvdd lvdd {port} sky130_fd_sc_hd__buf_2")
-    # The logic has no vco_en output, so a buffer tied high enables the VCO.
-    lines.append("xbuf_vco_en lvdd 0 0 lvdd lvdd vco_en sky130_fd_sc_hd__buf_2")
-    return lines
+def settling_core(curve):
+    """waspclk_core with the VCO, output buffer and divider replaced by the settling stand-in."""
+    text = (ROOT / "spice/waspclk_core.spice").read_text()
+    text, renamed = re.subn(r"(?im)^\.subckt\s+waspclk_core\b", ".subckt waspclk_settling_core", text)
+    dropped = 0
+    for pattern in (r"xvco\s", r"xoutbuf\s", r"xmmd\s", r"cw_vp\s", r"cw_vn\s"):
+        text, count = re.subn(rf"(?im)^{pattern}.*\n", "", text)
+        dropped += count
+    if renamed != 1 or dropped != 5:
+        raise LoopError("spice/waspclk_core.spice no longer has the instances the settling run replaces")
+    points = " ".join(f"v{index}={vctrl:.4f} f{index}={f / 1e9:.6f}" for index, (vctrl, f) in enumerate(curve, 1))
+    stand_in = ("* SETTLING-RUN CLOCK\n"
+                f"xclock vctrl vco_en ivco mod4 mod3 mod2 mod1 mod0 div dvdd dvss settling_clock {points}\n"
+                "rclk_pll clk_pll avss 10k\n")
+    return re.sub(r"(?im)^\.ends\b", stand_in + ".ends", text, count=1)
 
 
-def deck(includes, band, ref_delay, stop, data, start=None):
-    core_ports = ("ref_clk ibias mod4 mod3 mod2 mod1 mod0 band3 band2 band1 band0 vco_en pump_en preset1 preset0 "
-                  "hold_en sel div wide ref_miss clk_out used_pll avdd 0 dvdd 0")
-    start_value = "{0.85*vdd/1.71}" if start is None else f"{start:.4g}"
-    saved = "v(ref_clk) v(div) v(pump_en) v(xcore.vctrl) v(xcore.vint) i(vavdd) i(vdvdd)"
-    lines = ["waspclk closed loop", *(f'.include "{path}"' for path in includes), ""]
-    lines += [
-        "* SUPPLIES",
-        "vavdd avdd 0 {vdd}",
-        "vdvdd dvdd 0 {vdd}",
-        "vlvdd lvdd 0 {vdd}",
-        "",
-        "* REFERENCE AND BIAS",
-        f"vref ref_src 0 pulse 0 {{vdd}} {ref_delay:.6e} 100p 100p {0.5 / F_REF - 100e-12:.6e} {1 / F_REF:.6e}",
-        "rref ref_src ref_in 100",
-        "xbuf_ref ref_in 0 0 lvdd lvdd ref_clk sky130_fd_sc_hd__buf_2",
-        "iibias avdd ibias dc 10u",
-        "",
-        f"xcore {core_ports} waspclk_core",
-        "",
-        *logic_lines(band),
-        "",
-        "* The logic's outputs are low at the operating point, so the filter starts released. Its",
-        "* nodes start near their lock value where it is known, else at the middle tap.",
-        f".ic v(xcore.vctrl)={start_value} v(xcore.vint)={start_value}",
-        ".option method=trap",
-        "* The long run uses the default reltol of 1e-3 in place of the blocks' 1e-4, which ran",
-        "* 2.3 times faster over the first 150 ns of the whole loop at tt.",
-        ".option reltol=1e-3",
-        "* ngspice cuts trtol to 1 when XSPICE devices are present. They are only the logic's",
-        "* bridges here, whose ramps are breakpoints, so the usual trtol of 7 is restored.",
-        ".option xtrtol=7",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {saved}",
-        f"tran 10p {stop:.6e} 0 {MAX_STEP:.6e}",
-        f"wrdata {data} {saved}",
-        "rusage all",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+# SETUP
+
+@dataclass
+class Setup:
+    corner: str
+    vdd: float
+    folder: Path
+    header: Path
+    cells: Path
+    logic: Path
+    out_bits: int
+    preset_cycles: int
+    runs: dict = field(default_factory=dict)
+
+    def closure(self):
+        """Time by which the logic has closed the loop and the next divided edge has come."""
+        return RELEASE + (self.preset_cycles + 9) * T_REF + 50e-9
+
+    def includes(self, *extra):
+        return [self.header, self.cells, ROOT / "spice/mmd.spice", ROOT / "spice/waspclk_core.spice",
+                ROOT / "spice/settling.spice", *extra, self.folder / "kit_cells.spice"]
 
 
-def simulate(folder, name, text):
+def logic_width(path):
+    found = re.search(r"output\s+logic\s*\[\s*(\d+)\s*:\s*0\s*\]\s*out\b", path.read_text())
+    if not found:
+        raise LoopError(f"no output vector 'out' in {path}")
+    return int(found[1]) + 1
+
+
+def prepare(folder, corner, vdd, header=None, netlist=None, preset_cycles=8):
+    """Run folder, leaf netlists, kit cells and the compiled logic for one corner."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if header is None:
+        header = folder / "header.spice"
+        header.write_text(own_header(corner))
+        cells = own_netlist()
+    else:
+        cells = Path(netlist).read_text()
+    (folder / "cells.spice").write_text(cells)
+
+    wrapper = ROOT / "rtl/waspclk_ctrl_cosim.sv"
+    setup = Setup(corner, vdd, folder, Path(header), folder / "cells.spice", folder / "ctrl.vvp",
+                  logic_width(wrapper), preset_cycles)
+    texts = [cells, *(path.read_text() for path in setup.includes()[2:-1]), "\n".join(logic_lines(setup, 24, 0, 0))]
+    (folder / "kit_cells.spice").write_text(kit_cells(texts))
+
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "waspclk_ctrl_cosim",
+                               f"-Pwaspclk_ctrl_cosim.PRESET_CYCLES={preset_cycles}", "-o", str(setup.logic),
+                               *sources], capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise LoopError(f"iverilog failed: {compiled.stderr.strip()[:400]}")
+    return setup
+
+
+# SIMULATION
+
+def simulate(setup, name, text):
+    folder = setup.folder
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -193,150 +212,574 @@ def simulate(folder, name, text):
               if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                            r"could not find a valid modelname|unable to find definition", line, re.I)]
     if done.returncode != 0 or errors:
-        fail(f"ngspice run {name} failed (exit {done.returncode}): {' | '.join(errors[:3])}; see {log}")
+        raise LoopError(f"ngspice run {name} failed (exit {done.returncode}): {' | '.join(errors[:3])}; see {log}")
     points = {}
     for key in ("Accepted timepoints", "Rejected timepoints"):
         found = re.findall(rf"{key}\s*=\s*(\d+)", output)
         if not found:
-            fail(f"run {name} reported no '{key}'; see {log}")
+            raise LoopError(f"run {name} reported no '{key}'; see {log}")
         points[key] = int(found[-1])
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return cpu, points
+    setup.runs[name] = {"cpu_s": cpu, "points": points["Accepted timepoints"],
+                        "rejected": points["Rejected timepoints"]}
+    return setup.runs[name]
 
 
-def edges(data, vdd):
-    # ngspice can write a breakpoint twice, so repeated times are dropped first.
+def read(setup, name, columns):
+    data = measure.read_wrdata(setup.folder / f"{name}.txt", columns)
+    # ngspice can write a breakpoint twice, so repeated times are dropped.
+    keep = np.concatenate([[True], np.diff(data["time"]) > 0])
+    return {key: values[keep] for key, values in data.items()}
+
+
+def rises(data, name, level):
+    return measure.crossings(data["time"], data[name], level)
+
+
+def control(saved, stop, max_step, data, sparse=False):
+    lines = [
+        ".option method=trap",
+        ".option reltol=1e-3",
+        *([
+            "* KLU ran the settling run at tt 15 % faster with the same phase errors within 0.1 ns.",
+            ".option klu",
+        ] if sparse else []),
+        "* ngspice cuts trtol to 1 when XSPICE devices are present. Here they are bridges and the",
+        "* stand-in's oscillator, whose edges are breakpoints, so the usual value is restored.",
+        ".option xtrtol=7",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {' '.join(saved)}",
+        f"tran 10p {stop:.6e} 0 {max_step:.6e}",
+        f"wrdata {data} {' '.join(saved)}",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+# OPEN-LOOP VCO
+
+def pwl(values, segment, edge=100e-12):
+    points = [f"0 {values[0]:.6g}"]
+    for index in range(1, len(values)):
+        start = index * segment
+        points += [f"{start:.6e} {values[index - 1]:.6g}", f"{start + edge:.6e} {values[index]:.6g}"]
+    return "pwl " + " ".join(points)
+
+
+def open_loop_deck(setup, segments, data):
+    """VCO through the bias leaf, with the output buffer, divider and mux as its loads."""
+    vdd = setup.vdd
+    segments = [segments[0], *segments]     # the ring takes about 10 ns to start
+    bands = [band for band, _ in segments]
+    lines = [f"waspclk open-loop VCO at {setup.corner}", *(f'.include "{path}"' for path in setup.includes()), ""]
+    lines += [
+        "* SUPPLIES AND BIAS",
+        "vavdd avdd 0 {vdd}",
+        "vdvdd dvdd 0 {vdd}",
+        "iibias avdd ibias dc 10u",
+        "",
+        "* CONTROLS",
+        f"vctrl vctrl 0 {pwl([vctrl for _, vctrl in segments], SEGMENT)}",
+        "ven vco_en 0 pwl 0 0 1n 0 1.1n {vdd}",
+    ]
+    for bit in range(4):
+        lines.append(f"vband{bit} band{bit} 0 {pwl([vdd * (band >> bit & 1) for band in bands], SEGMENT)}")
+    for bit in range(5):
+        lines.append(f"vmod{bit} mod{bit} 0 {vdd * (CYCLES_RATIO[0] >> bit & 1)}")
+    lines += [
+        "vref ref_clk 0 0",
+        "vsel sel 0 0",
+        "",
+        "* BLOCKS AND WIRE LOADS AS IN THE CORE",
+        "xbias ibias ivco ipump ipdvc avdd 0 bias",
+        "xvco vctrl band3 band2 band1 band0 vco_en vp vn ivco avdd 0 vco",
+        "xoutbuf vp vn clk_pll avdd 0 outbuf",
+        "xmmd clk_pll mod4 mod3 mod2 mod1 mod0 div dvdd 0 mmd",
+        "xmux ref_clk clk_pll sel clk_out used_pll dvdd 0 clkmux",
+        "cw_ivco ivco 0 17f",
+        "cw_vp vp 0 6.5f",
+        "cw_vn vn 0 6.5f",
+        "cw_clk_pll clk_pll 0 14f",
+        "cw_div div 0 24.5f",
+        "",
+        *control(["v(clk_pll)"], len(segments) * SEGMENT, MAX_STEP, data),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def segment_frequencies(setup, name, count):
+    data = read(setup, name, ["v(clk_pll)"])
+    edges = rises(data, "v(clk_pll)", 0.5 * setup.vdd)
+    result = []
+    for index in range(count):
+        begin = (index + 1) * SEGMENT
+        inside = edges[(edges > begin + SEGMENT_SKIP) & (edges < begin + SEGMENT)]
+        if inside.size < 5:
+            raise LoopError(f"run {name}: {inside.size} VCO edges in segment {index}")
+        result.append(1 / measure.period(inside))
+    return result
+
+
+def lock_voltage(points, target):
+    """Control voltage of a quadratic through the points at the target frequency."""
+    vctrl, frequency = np.array(points).T
+    fit = np.polyfit(vctrl - vctrl.mean(), frequency / target - 1, 2)
+    roots = [root.real + vctrl.mean() for root in np.roots(fit) if abs(root.imag) < 1e-9]
+    inside = [root for root in roots if vctrl.min() - 0.1 <= root <= vctrl.max() + 0.1]
+    if not inside:
+        raise LoopError(f"no lock value for {target / 1e6:.1f} MHz near {vctrl.min():.2f} to {vctrl.max():.2f} V")
+    return min(inside, key=lambda root: abs(root - vctrl.mean()))
+
+
+def fit_vco(setup):
+    """Band, lock value and stand-in curve from the transistor VCO at this corner.
+
+    The ten-cycle run wants its lock value at the middle tap, where the logic's preset holds
+    the filter until closure. It takes N = 25 where a band comes that close, else the integer
+    ratio and band that come closest.
+    """
+    tap = TAP_FRACTION * setup.vdd
+    scan = [(band, tap) for band in SCAN_BANDS]
+    simulate(setup, "vco_scan", open_loop_deck(setup, scan, "vco_scan.txt"))
+    at_tap = dict(zip(SCAN_BANDS, segment_frequencies(setup, "vco_scan", len(scan))))
+
+    def miss(pair):
+        return abs(np.log(at_tap[pair[1]] / (pair[0] * F_REF)))
+
+    pairs = [(CYCLES_RATIO[0], band) for band in SCAN_BANDS]
+    if min(map(miss, pairs)) > CYCLES_NEAR:
+        pairs += [(n_int, band) for n_int in CYCLES_OTHER for band in SCAN_BANDS]
+    n_int, band = min(pairs, key=miss)
+    cycles_target = n_int * F_REF
+
+    near = (tap - LOCK_SPAN, tap, tap + LOCK_SPAN)
+    points = sorted({*CURVE_POINTS, *near})
+    simulate(setup, "vco_curve", open_loop_deck(setup, [(band, vctrl) for vctrl in points], "vco_curve.txt"))
+    curve = list(zip(points, segment_frequencies(setup, "vco_curve", len(points))))
+    frequencies = [f for _, f in curve]
+    if np.any(np.diff(frequencies) <= 0):
+        raise LoopError(f"band {band}: frequency does not rise with vctrl: {frequencies}")
+
+    settle_ratio = (n_int - 1, SETTLE_FRACTION)
+    settle_target = (settle_ratio[0] + settle_ratio[1] / 65536) * F_REF
+    if not frequencies[0] < settle_target < frequencies[-1]:
+        raise LoopError(f"band {band} does not reach {settle_target / 1e6:.1f} MHz inside the window")
+    return {
+        "tap": tap,
+        "at_tap": at_tap,
+        "band": band,
+        "curve": curve,
+        "settle_lock": float(np.interp(settle_target, frequencies, points)),
+        "settle_ratio": settle_ratio,
+        "cycles_n": n_int,
+        "cycles_lock": lock_voltage([point for point in curve if point[0] in near], cycles_target),
+    }
+
+
+# CLOSED LOOP
+
+def logic_lines(setup, band, n_int, n_frac):
+    """The co-simulated control logic with its input and output bridges."""
+    inputs = {0: "ddiv", 1: "dref", 2: "drst_n", 3: "one", 4: "one", 5: "dwide", 6: "dref_miss"}
+    for bit in range(4):
+        inputs[7 + bit] = "one" if band >> bit & 1 else "zero"
+    for bit in range(5):
+        inputs[11 + bit] = "one" if n_int >> bit & 1 else "zero"
+    for bit in range(16):
+        inputs[16 + bit] = "one" if n_frac >> bit & 1 else "zero"
+    bit_names = {bit: f"dout{bit}" for bit in range(setup.out_bits)}
+    in_list = " ".join(inputs[bit] for bit in reversed(range(LOGIC_IN_BITS)))
+    out_list = " ".join(bit_names[bit] for bit in reversed(range(setup.out_bits)))
+
+    lines = [
+        "* LOGIC",
+        f'.model ctrl d_cosim simulation="ivlng" sim_args=["{setup.logic}"]',
+        ".model sense adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p",
+        ".model drive dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p",
+        "vrst rst_src 0 pwl 0 0 {0:.4g} 0 {1:.4g} {{vdd}}".format(RELEASE, RELEASE + 100e-12),
+        "asense [div ref_clk rst_src wide ref_miss lvdd 0] [ddiv dref drst_n dwide dref_miss one zero] sense",
+        f"actrl [{in_list}]",
+        f"+ [{out_list}] ctrl",
+    ]
+
+    # Every logic output reaches the core through a kit buffer, so each input sees a real edge.
+    ports = dict(OUT_TO_CORE)
+    if setup.out_bits > VCO_EN_BIT:
+        ports["vco_en"] = VCO_EN_BIT
+    for port, bit in ports.items():
+        lines.append(f"adrive_{port} [{bit_names[bit]}] [{port}_logic] drive")
+        lines.append(f"xbuf_{port} {port}_logic 0 0 lvdd lvdd {port}_out sky130_fd_sc_hd__buf_2")
+    if "vco_en" not in ports:
+        lines.append("* This logic has no vco_en output, so a buffer tied high enables the VCO.")
+        lines.append("xbuf_vco_en lvdd 0 0 lvdd lvdd vco_en_out sky130_fd_sc_hd__buf_2")
+    return lines
+
+
+def loop_deck(setup, title, core, ratio, band, ref_delay, start, stop, max_step, saved, data,
+              hold_pump=False, sparse=False):
+    ports = CORE_PORTS
+    for port in [*OUT_TO_CORE, "vco_en"]:
+        ports = re.sub(rf"\b{port}\b", f"{port}_out", ports)
+    if hold_pump:
+        ports = ports.replace("pump_en_out", "pump_held")
+    lines = [title, *(f'.include "{path}"' for path in setup.includes()), ""]
+    lines += [
+        "* SUPPLIES",
+        "vavdd avdd 0 {vdd}",
+        "vdvdd dvdd 0 {vdd}",
+        "vlvdd lvdd 0 {vdd}",
+        "",
+        "* REFERENCE AND BIAS",
+        f"vref ref_src 0 pulse 0 {{vdd}} {ref_delay:.6e} 100p 100p {0.5 * T_REF - 100e-12:.6e} {T_REF:.6e}",
+        "rref ref_src ref_in 100",
+        "xbuf_ref ref_in 0 0 lvdd lvdd ref_clk sky130_fd_sc_hd__buf_2",
+        "iibias avdd ibias dc 10u",
+        "",
+        f"xcore {ports} {core}",
+        *(["* The pump stays off, so the run shows the loop's start up to closure alone.",
+            "xbuf_pump_held 0 0 0 lvdd lvdd pump_held sky130_fd_sc_hd__buf_2"] if hold_pump else []),
+        "",
+        *logic_lines(setup, band, *ratio),
+        "",
+        "* The filter starts at the given value. The logic presets it to the middle tap until closure.",
+        f".ic v(xcore.vctrl)={start:.5f} v(xcore.vint)={start:.5f}",
+        *control(saved, stop, max_step, data, sparse),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def place_reference(setup, name, ratio, band, start):
+    """Reference delay that gives the first pumped comparison a phase step of STEP.
+
+    The logic closes the loop at a fixed divided cycle, so a run with the pump held off shows
+    the divided edges up to that comparison. The step's sign follows the PFD's history there.
+    The run also gives the VCO's frequency at the start value over the two divided periods
+    before that comparison.
+    """
+    saved = ["v(ref_clk)", "v(div)", "v(pump_en_logic)", "v(xcore.clk_pll)"]
+    simulate(setup, name, loop_deck(setup, f"waspclk start up to closure at {setup.corner}", "waspclk_core",
+                                    ratio, band, 0.0, start, setup.closure(), MAX_STEP, saved, f"{name}.txt",
+                                    hold_pump=True))
+    data = read(setup, name, saved)
+    level = 0.5 * setup.vdd
+    ref, div, enable, vco = (rises(data, column, level) for column in saved)
+    if enable.size == 0:
+        raise LoopError(f"run {name}: pump_en never rose within {setup.closure() * 1e9:.0f} ns")
+    if ref.size < 3:
+        raise LoopError(f"run {name}: no reference edges")
+    buffer_delay = float(np.median(np.mod(ref, T_REF)))
+    pumped = div[div > enable[0] + 0.5e-9]
+    if pumped.size == 0:
+        raise LoopError(f"run {name}: no divided edge after closure")
+    first = pumped[0]
+    earlier = div[div < first]
+    if earlier.size < 2:
+        raise LoopError(f"run {name}: fewer than two divided periods before closure")
+    inside = vco[(vco >= earlier[-2]) & (vco <= first)]
+    if inside.size < 10:
+        raise LoopError(f"run {name}: {inside.size} VCO edges before closure")
+    frequency = 1 / measure.period(inside)
+
+    step = STEP if pairs_up(band, first - earlier[-2]) else -STEP
+    delay = (first - step - buffer_delay) % T_REF
+    if first - step <= enable[0]:
+        raise LoopError(f"run {name}: closure comes less than {STEP * 1e9:.0f} ns before its first comparison")
+    return delay, first, frequency
+
+
+def pairs_up(band, last_two):
+    """Whether the PFD pairs each divided edge with the reference edge before it at closure.
+
+    A divided clock slower than the reference leaves the PFD issuing UP pulses, a faster one
+    DN pulses, and the pairing holds while the two run at the same rate. Before closure the
+    logic runs band 8 in bypass and then the chosen band, so where the last two periods match
+    the reference, band 8's speed decides. The first pumped comparison must keep that pairing,
+    or the PFD reads a step of a whole period less the step.
+    """
+    mismatch = last_two / (2 * T_REF) - 1
+    if abs(mismatch) > 0.003:
+        return mismatch > 0
+    if band == 8:
+        raise LoopError("band 8 is also the bypass band, so the PFD's pairing at closure is unknown")
+    return band > 8
+
+
+# TEN CYCLES ON TRANSISTORS
+
+def cycles_run(setup, fit):
+    """Ten reference cycles of the whole transistor loop, started in lock with a phase step."""
+    band, start = fit["band"], fit["cycles_lock"]
+    ratio = (fit["cycles_n"], 0)
+    target = ratio[0] * F_REF
+    delay, first_expected, held = place_reference(setup, "cycles_start", ratio, band, start)
+
+    # The open-loop runs see fewer fine time steps than the loop, whose ring runs a little
+    # faster at the same vctrl, so the start is moved by the error the held run reads.
+    near = np.array([point for point in fit["curve"] if abs(point[0] - fit["tap"]) <= LOCK_SPAN + 1e-6])
+    gain = np.polyfit(near[:, 0], near[:, 1], 1)[0]
+    start = start - (held - target) / gain
+
+    saved = ["v(ref_clk)", "v(div)", "v(pump_en_out)", "v(xcore.clk_pll)", "v(xcore.vctrl)", "v(xcore.vint)",
+             *(f"v(mod{bit}_out)" for bit in range(5)), "i(vavdd)", "i(vdvdd)"]
+    stop = first_expected + (TEN_CYCLES + 0.5) * T_REF
+    simulate(setup, "cycles", loop_deck(setup, f"waspclk ten cycles at {setup.corner}", "waspclk_core",
+                                        ratio, band, delay, start, stop, MAX_STEP, saved, "cycles.txt"))
+    data = read(setup, "cycles", saved)
+    level = 0.5 * setup.vdd
+    ref, div, enable = (rises(data, column, level) for column in saved[:3])
+    vco = rises(data, "v(xcore.clk_pll)", level)
+    if enable.size == 0:
+        raise LoopError("run cycles: pump_en never rose")
+    pumped = div[div > enable[0] + 0.5e-9]
+    if pumped.size < TEN_CYCLES + 1:
+        raise LoopError(f"run cycles: {pumped.size} divided edges after closure")
+    if abs(pumped[0] - first_expected) > 1e-9:
+        raise LoopError(f"run cycles: first pumped edge at {pumped[0] * 1e9:.2f} ns, "
+                        f"{first_expected * 1e9:.2f} ns in the start-up run")
+    edges = pumped[:TEN_CYCLES + 1]
+    before = div[div < edges[0]][-1]
+    errors = measure.phase_errors(ref, edges)
+
     time = data["time"]
-    keep = np.concatenate([[True], np.diff(time) > 0])
-    data = {name: values[keep] for name, values in data.items()}
+    counts, ratios, frequencies = [], [], []
+    for begin, end in zip(np.concatenate([[before], edges[:-1]]), edges):
+        middle = np.searchsorted(time, 0.5 * (begin + end))
+        ratios.append(sum((data[f"v(mod{bit}_out)"][middle] > level) << bit for bit in range(5)))
+        counts.append(int(np.count_nonzero((vco >= begin) & (vco < end))))
+        frequencies.append(counts[-1] / (end - begin))
+    count_ok = counts == ratios
+    first_error = frequencies[0] / target - 1
+    change = np.mean(frequencies[1:]) - frequencies[0]
+    sign_ok = bool(np.sign(change) == np.sign(errors[0]) and abs(errors[-1]) < abs(errors[0]))
+
+    window = (time >= edges[0]) & (time <= edges[-1])
+    current = -(data["i(vavdd)"] + data["i(vdvdd)"])
+    power = setup.vdd * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+    np.savetxt(setup.folder / "cycles_errors.txt", np.column_stack([edges, errors, ratios, counts]),
+               header="edge error ratio vco_periods, each of the period that ends at the edge")
+    return {
+        "cycles_n": ratio[0],
+        "cycles_fit_lock_v": fit["cycles_lock"],
+        "cycles_held_freq_error_pct": (held / target - 1) * 100,
+        "cycles_start_v": start,
+        "cycles_step_ns": errors[0] * 1e9,
+        "cycles_end_error_ns": errors[-1] * 1e9,
+        "cycles_count_ok": int(count_ok),
+        "cycles_sign_ok": int(sign_ok),
+        "cycles_first_freq_error_pct": first_error * 100,
+        "cycles_freq_change_pct": change / target * 100,
+        "analog_power_mw": power * 1e3,
+        "period_s": T_REF,
+    }
+
+
+# SETTLING RUN
+
+def pulses(data, name, level):
+    high = measure.crossings(data["time"], data[name], level)
+    low = measure.crossings(data["time"], data[name], level, rising=False)
+    widths = []
+    for rise in high:
+        after = low[low > rise]
+        widths.append(after[0] - rise if after.size else data["time"][-1] - rise)
+    return np.array(widths), high
+
+
+def settling_run(setup, fit, cycles=None):
+    """Settling with the stand-in clock and every other block on transistors."""
+    cycles = cycles or SETTLE_CYCLES[setup.corner]
+    band = fit["band"]
+    core = setup.folder / "settling_core.spice"
+    core.write_text(settling_core(fit["curve"]))
+    saved = ["v(ref_clk)", "v(div)", "v(pump_en_out)", "v(xcore.vint)", "v(xcore.vctrl)", "v(xcore.up)",
+             "v(xcore.dn)"]
+    stop = setup.closure() + cycles * T_REF
+    ratio = tuple(fit["settle_ratio"])
+    text = loop_deck(setup, f"waspclk settling run at {setup.corner}", "waspclk_settling_core", ratio,
+                     band, 0.0, fit["tap"] - SETTLE_DROP, stop, SETTLE_MAX_STEP, saved, "settling.txt",
+                     sparse=True)
+    text = text.replace(f'.include "{setup.folder / "kit_cells.spice"}"',
+                        f'.include "{core}"\n.include "{setup.folder / "kit_cells.spice"}"')
+    simulate(setup, "settling", text)
+
+    data = read(setup, "settling", saved)
+    level = 0.5 * setup.vdd
+    ref, div, enable = (rises(data, column, level) for column in saved[:3])
+    if enable.size == 0:
+        raise LoopError("run settling: pump_en never rose")
+    closed = div[div > enable[0] + 0.5e-9]
+    errors = measure.phase_errors(ref, closed)
+    if errors.size < LOCK_CYCLES:
+        raise LoopError(f"run settling: {errors.size} comparisons after closure")
     time = data["time"]
-    ref = measure.crossings(time, data["v(ref_clk)"], 0.5 * vdd)
-    div = measure.crossings(time, data["v(div)"], 0.5 * vdd)
-    enable = measure.crossings(time, data["v(pump_en)"], 0.5 * vdd)
-    return ref, div, enable
+    window = time >= closed[errors.size - LOCK_CYCLES]
+    slope = measure.drift_rate(time[window], data["v(xcore.vint)"][window])
+    locked, settle_index = measure.lock_decision(errors, slope, LOCK_WINDOW, LOCK_CYCLES, LOCK_DRIFT, VINT_SLOPE,
+                                                 0.0, OFFSET_BAND)
+
+    vint = data["v(xcore.vint)"]
+    final = vint[window].mean()
+    target = (ratio[0] + ratio[1] / 65536) * F_REF
+    at_closure = np.interp(enable[0], time, vint)
+    start_error = np.interp(at_closure, *zip(*fit["curve"])) / target - 1
+    away = np.nonzero((np.abs(vint - final) > VINT_BAND) & (time > enable[0]))[0]
+    vint_settled = time[away[-1]] if away.size else enable[0]
+
+    widths = []
+    for name in ("v(xcore.up)", "v(xcore.dn)"):
+        width, start = pulses(data, name, level)
+        widths.append(width[start > enable[0]])
+    widths = np.concatenate(widths)
+    if widths.size == 0:
+        raise LoopError("run settling: no PFD pulse after closure")
+    np.savetxt(setup.folder / "settling_errors.txt", np.column_stack([closed[:errors.size], errors]),
+               header="time error")
+    if settle_index is None:
+        raise LoopError("run settling: the phase error is outside the window at the end of the run")
+    return {
+        "settle_start_pct": start_error * 100,
+        "settle_locked": int(locked),
+        "settle_us": (closed[settle_index] - enable[0]) * 1e6,
+        "settle_freq_us": (vint_settled - enable[0]) * 1e6,
+        "settle_longest_pulse_ns": widths.max() * 1e9,
+        "settle_boosted": int(np.count_nonzero(widths > BOOST_PULSE)),
+        "settle_final_error_ns": errors[-LOCK_CYCLES:].mean() * 1e9,
+        "settle_drift_ps": abs(errors[-LOCK_CYCLES:-LOCK_CYCLES // 2].mean()
+                               - errors[-LOCK_CYCLES // 2:].mean()) * 1e12,
+        "settle_vint_slope_mv_us": slope * 1e-3,
+        "settle_vint_v": final,
+    }
+
+
+# WHOLE TRANSISTOR LOOP
+
+def whole_run(setup, fit, cycles=None):
+    """The whole transistor loop at N.f = 24.9 from near its lock value, until settled."""
+    cycles = cycles or SETTLE_CYCLES[setup.corner]
+    ratio = tuple(fit["settle_ratio"])
+    target = (ratio[0] + ratio[1] / 65536) * F_REF
+    band = fit["band"]
+    near = np.array([point for point in fit["curve"] if abs(point[0] - fit["tap"]) <= LOCK_SPAN + 1e-6])
+    start = lock_voltage(near, target)
+    delay, _, held = place_reference(setup, "whole_start", ratio, band, start)
+    start = start - (held - target) / np.polyfit(near[:, 0], near[:, 1], 1)[0]
+    saved = ["v(ref_clk)", "v(div)", "v(pump_en_out)", "v(xcore.vint)"]
+    stop = setup.closure() + cycles * T_REF
+    simulate(setup, "whole", loop_deck(setup, f"waspclk whole loop at {setup.corner}", "waspclk_core",
+                                       ratio, band, delay, start, stop, MAX_STEP, saved, "whole.txt"))
+    data = read(setup, "whole", saved)
+    level = 0.5 * setup.vdd
+    ref, div, enable = (rises(data, column, level) for column in saved[:3])
+    if enable.size == 0:
+        raise LoopError("run whole: pump_en never rose")
+    closed = div[div > enable[0] + 0.5e-9]
+    errors = measure.phase_errors(ref, closed)
+    time = data["time"]
+    window = time >= closed[errors.size - LOCK_CYCLES]
+    slope = measure.drift_rate(time[window], data["v(xcore.vint)"][window])
+    locked, settle_index = measure.lock_decision(errors, slope, LOCK_WINDOW, LOCK_CYCLES, LOCK_DRIFT, VINT_SLOPE,
+                                                 0.0, OFFSET_BAND)
+    np.savetxt(setup.folder / "whole_errors.txt", np.column_stack([closed[:errors.size], errors]),
+               header="time error")
+    if settle_index is None:
+        raise LoopError("run whole: the phase error is outside the window at the end of the run")
+    return {
+        "whole_locked": int(locked),
+        "whole_start_v": start,
+        "whole_initial_error_ns": errors[0] * 1e9,
+        "whole_final_error_ns": errors[-LOCK_CYCLES:].mean() * 1e9,
+        "whole_vint_slope_mv_us": slope * 1e-3,
+        "whole_settle_us": (closed[settle_index] - enable[0]) * 1e6,
+    }
+
+
+# FIGURES
+
+def logic_power(setup, period):
+    """The logic's share, from OpenSTA on the synthesised netlist at the divided clock."""
+    try:
+        return logic_power_mw(NETLIST, default_liberty(LOGIC_LIBERTY[setup.corner]), period_ns=period * 1e9,
+                              folder=str(setup.folder / "logic_power"))
+    except (OSError, RuntimeError, ValueError) as error:
+        raise LoopError(f"logic power: {error}") from None
+
+
+def report(figures, setup):
+    for name, value in figures.items():
+        if name.startswith("_"):
+            continue
+        if isinstance(value, float) and not np.isfinite(value):
+            raise LoopError(f"figure {name} is not finite")
+        print(f"{name} = {value:.5g}" if isinstance(value, float) else f"{name} = {value}")
+    for name, run in setup.runs.items():
+        print(f"{name}_cpu_s = {run['cpu_s']:.1f}")
+        print(f"{name}_points = {run['points']}")
+        print(f"{name}_rejected = {run['rejected']}")
+    print(f"cpu_s = {sum(run['cpu_s'] for run in setup.runs.values()):.1f}")
+    print(f"points = {sum(run['points'] for run in setup.runs.values())}")
+
+
+def two_run(setup, settle=True):
+    fit = fit_vco(setup)
+    figures = {"band": fit["band"], "tap_v": fit["tap"], "settle_lock_v": fit["settle_lock"]}
+    if settle:
+        figures.update(settling_run(setup, fit))
+    figures.update(cycles_run(setup, fit))
+    logic_mw = logic_power(setup, figures.pop("period_s"))
+    figures["logic_power_mw"] = logic_mw
+    figures["power_mw"] = figures["analog_power_mw"] + logic_mw
+    if settle:
+        figures["locked"] = int(figures["settle_locked"] and figures["cycles_count_ok"]
+                                and figures["cycles_sign_ok"])
+    return figures
 
 
 def main():
     parser = argparse.ArgumentParser(
         description="Closed-loop bench of waspclk. Outside signoff it runs at tt in build/work/loop/run, "
                     "with the leaf netlists from build/xschem.")
-    parser.add_argument("--behavioural", default=os.environ.get("LOOP_BEHAVIOURAL", ""),
-                        help="bring-up only: comma-separated blocks taken from spice/behavioural.spice, or 'all' "
-                             "(default: $LOOP_BEHAVIOURAL, else none)")
-    parser.add_argument("--band", type=int, help="bring-up only: band_set in place of the bench's own choice")
-    parser.add_argument("--stop-us", type=float, default=float(os.environ.get("LOOP_STOP_US", STOP * 1e6)),
-                        help="bring-up only: simulated time of the main run in us (default: $LOOP_STOP_US, else %(default)s)")
+    parser.add_argument("--form", choices=["two-run", "whole"], default=os.environ.get("LOOP_FORM", "two-run"),
+                        help="two-run: settling run with the stand-in clock and ten transistor cycles; "
+                             "whole: the whole transistor loop until settled (default: $LOOP_FORM, else two-run)")
+    parser.add_argument("--cycles", type=int, default=None,
+                        help="reference cycles after closure in the settling or whole run (default: by corner)")
+    parser.add_argument("--settle-corners", default=os.environ.get("LOOP_SETTLE_CORNERS", "tt"),
+                        help="corners at which the two-run form makes its settling run; elsewhere it makes the "
+                             "ten-cycle run alone and prints no locked figure (default: $LOOP_SETTLE_CORNERS, "
+                             "else %(default)s)")
     parser.add_argument("--folder", default=str(ROOT / "build/work/loop/run"), help="run folder outside signoff")
     options = parser.parse_args()
 
-    chosen = BLOCKS if options.behavioural == "all" else [name for name in options.behavioural.split(",") if name]
-    if unknown := set(chosen) - set(BLOCKS):
-        fail(f"unknown block {', '.join(sorted(unknown))}; choose from {', '.join(BLOCKS)}")
-    transistor = [block for block in BLOCKS if block not in chosen]
-
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    band = STAND_IN_BAND if "vco" in chosen else BAND[corner]
-    band = options.band if options.band is not None else band
-    stop = options.stop_us * 1e-6
-    folder = Path(os.environ.get("SIGNOFF_DIR", options.folder)).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # CIRCUIT
-    if "SIGNOFF_NETLIST" in os.environ:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    else:
-        header = folder / "header.spice"
-        header.write_text(own_header(corner))
-        cells = own_netlist(transistor)
-    cells = drop_subcircuits(cells, set(chosen))
-    stand_ins = drop_subcircuits((ROOT / "spice/behavioural.spice").read_text(), set(transistor)) if chosen else ""
-    (folder / "cells.spice").write_text(cells)
-    (folder / "behavioural.spice").write_text(stand_ins)
-    own = [folder / "cells.spice", folder / "behavioural.spice"]
-    if "mmd" in transistor:
-        own.append(ROOT / "spice/mmd.spice")
-    own.append(ROOT / "spice/waspclk_core.spice")
-    sample = deck([], band, 0, stop, "x")
-    (folder / "kit_cells.spice").write_text(kit_cells([sample, *(path.read_text() for path in own)]))
-    includes = [header, *own, folder / "kit_cells.spice"]
-
-    # LOGIC
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "waspclk_ctrl_cosim", "-o", str(folder / "ctrl.vvp"), *sources],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        fail(f"iverilog failed: {compiled.stderr.strip()[:400]}")
-
-    # CLOSURE RUN
-    # A short run finds the divided edge of the first pumped comparison, and the main run puts
-    # a reference edge INITIAL_ERROR from it. The divided edge leads, as it does in bypass where
-    # n_int divides faster than the reference, so the PFD carries no wrapped state into closure.
-    # The pump then moves that edge by up to about 0.5 ns, which the printed initial error shows.
-    start = LOCK_VCTRL.get(corner) if not chosen else None
-    cpu_first, _ = simulate(folder, "closure", deck(includes, band, 0, CLOSE_RUN, "closure.txt", start))
+    folder = os.environ.get("SIGNOFF_DIR", options.folder)
+    preset_cycles = 8 if options.form == "whole" else TWO_RUN_PRESET_CYCLES
     try:
-        data = measure.read_wrdata(folder / "closure.txt", ["v(ref_clk)", "v(div)", "v(pump_en)"])
-        ref, div, enable = edges(data, vdd)
-    except ValueError as error:
-        fail(f"closure run: {error}")
-    if enable.size == 0:
-        fail(f"pump_en never rose within {CLOSE_RUN * 1e9:.0f} ns")
-    following = div[div > enable[0]]
-    if following.size == 0 or ref.size == 0:
-        fail("closure run ended before the first pumped comparison")
-    nearest = ref[np.argmin(np.abs(ref - following[0]))]
-    ref_delay = (following[0] - INITIAL_ERROR - nearest) % (1 / F_REF)
-
-    # MAIN RUN
-    cpu_main, points = simulate(folder, "loop", deck(includes, band, ref_delay, stop, "loop.txt", start))
-    try:
-        data = measure.read_wrdata(folder / "loop.txt", ["v(ref_clk)", "v(div)", "v(pump_en)", "v(xcore.vint)",
-                                                           "i(vavdd)", "i(vdvdd)"])
-        ref, div, enable = edges(data, vdd)
-        if enable.size == 0:
-            raise ValueError("pump_en never rose")
-        closed = div[div > enable[0]]
-        errors = measure.phase_errors(ref, closed)
-        locked, settle_index = measure.lock_decision(errors, LOCK_WINDOW, LOCK_CYCLES, LOCK_DRIFT)
-    except ValueError as error:
-        fail(f"main run: {error}")
-
-    time = data["time"]
-    window = time >= closed[-LOCK_CYCLES]
-    current = -(data["i(vavdd)"] + data["i(vdvdd)"])
-    power = vdd * np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
-
-    # The logic's share comes from OpenSTA on the synthesised netlist at the run's divided clock.
-    period = np.diff(closed[-LOCK_CYCLES:]).mean()
-    try:
-        logic_mw = logic_power_mw(NETLIST, default_liberty(LOGIC_LIBERTY[corner]), period_ns=period * 1e9,
-                                  folder=str(folder / "logic_power"))
-    except (OSError, RuntimeError, ValueError) as error:
-        fail(f"logic power: {error}")
-
-    # Frequency settling is read on the integrating node, which carries little of the MASH ripple.
-    vint = data["v(xcore.vint)"]
-    final = vint[window].mean()
-    away = np.nonzero((np.abs(vint - final) > VINT_BAND) & (time > enable[0]))[0]
-    vint_settled = time[away[-1]] if away.size else enable[0]
-
-    np.savetxt(folder / "phase_errors.txt", np.column_stack([closed[:errors.size], errors]), header="time error")
-    print(f"locked = {int(locked)}")
-    print(f"vint_v = {final:.4g}")
-    print(f"freq_settle_us = {(vint_settled - enable[0]) * 1e6:.4g}")
-    print(f"initial_error_ns = {errors[0] * 1e9:.4g}")
-    print(f"analog_power_mw = {power * 1e3:.4g}")
-    print(f"logic_power_mw = {logic_mw:.4g}")
-    print(f"power_mw = {power * 1e3 + logic_mw:.4g}")
-    print(f"cpu_s = {cpu_first + cpu_main:.1f}")
-    print(f"points_accepted = {points['Accepted timepoints']}")
-    print(f"points_rejected = {points['Rejected timepoints']}")
-    print(f"final_error_ns = {errors[-LOCK_CYCLES:].mean() * 1e9:.4g}")
-    if settle_index is None:
-        fail("the phase error is outside the window at the end of the run, so no settling time")
-    print(f"settle_us = {(closed[settle_index] - enable[0]) * 1e6:.4g}")
+        if "SIGNOFF_NETLIST" in os.environ:
+            setup = prepare(folder, corner, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                            preset_cycles)
+        else:
+            setup = prepare(folder, corner, vdd, preset_cycles=preset_cycles)
+        if options.form == "whole":
+            fit = fit_vco(setup)
+            figures = whole_run(setup, fit, options.cycles)
+            figures["locked"] = figures["whole_locked"]
+        else:
+            settle = corner in options.settle_corners.split(",")
+            if not settle:
+                # The settling run costs 35 to 60 CPU-minutes at ss and ff, so there it is a make
+                # target of its own and the missing locked figure leaves lock_all open.
+                print(f"loop: no settling run at {corner} (corners: {options.settle_corners}), so no locked "
+                      "figure", file=sys.stderr)
+            figures = two_run(setup, settle)
+        report(figures, setup)
+    except (LoopError, ValueError, OSError) as error:
+        fail(str(error))
 
 
 if __name__ == "__main__":

@@ -147,13 +147,36 @@ def phase_errors(ref_edges, div_edges):
     return np.where(np.abs(lag) <= np.abs(lead), lag, lead)
 
 
-def lock_decision(errors, window=4e-9, cycles=40, drift=1e-9):
-    """Decide lock from phase errors.
+def drift_rate(time, values):
+    """Least-squares slope of ``values`` against ``time``, in units per second."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or values.ndim != 1:
+        raise ValueError("drift_rate: expected 1-D arrays")
+    if time.size != values.size:
+        raise ValueError(f"drift_rate: {time.size} times but {values.size} values")
+    if time.size < 3:
+        raise ValueError(f"drift_rate: {time.size} samples, need at least 3")
+    if np.isnan(time).any() or np.isnan(values).any():
+        raise ValueError("drift_rate: NaN in input")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("drift_rate: time not increasing")
+    centred = time - time.mean()
+    return float(np.sum(centred * (values - values.mean())) / np.sum(centred ** 2))
 
-    Locked when the last ``cycles`` errors all lie within +-``window`` and the
-    mean of the first half of them differs from the mean of the second half by
-    less than ``drift``. ``settle_index`` is the first cycle from which every
-    error stays within the window, or None when the last error is outside it.
+
+def lock_decision(errors, vint_slope, window=4e-9, cycles=120, drift=80e-12, max_slope=1e3,
+                  offset=0.0, offset_band=1e-9):
+    """Decide lock from phase errors and the slope of ``vint``.
+
+    Locked means settled. The last ``cycles`` errors all lie within
+    +-``window``, the means of the first and second half of them differ by less
+    than ``drift``, ``vint`` moves by at most ``max_slope`` (V/s) in either
+    direction, and the mean error lies within ``offset_band`` of the expected
+    static ``offset``. Half means of MASH 1-1-1 scatter over 60 cycles differ by
+    up to about 50 ps, hence the defaults. ``settle_index`` is the first cycle
+    from which every error stays within the window, or None when the last
+    error is outside it.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1:
@@ -164,6 +187,8 @@ def lock_decision(errors, window=4e-9, cycles=40, drift=1e-9):
         raise ValueError(f"lock_decision: cycles must be at least 2, got {cycles}")
     if errors.size < cycles:
         raise ValueError(f"lock_decision: {errors.size} errors, need at least {cycles}")
+    if vint_slope is None or not np.isfinite(vint_slope):
+        raise ValueError(f"lock_decision: no usable vint slope ({vint_slope})")
 
     inside = np.abs(errors) <= window
     outside = np.nonzero(~inside)[0]
@@ -177,5 +202,6 @@ def lock_decision(errors, window=4e-9, cycles=40, drift=1e-9):
     tail = errors[-cycles:]
     half = cycles // 2
     shift = abs(tail[:half].mean() - tail[half:].mean())
-    locked = bool(inside[-cycles:].all() and shift < drift)
+    locked = bool(inside[-cycles:].all() and shift < drift and abs(vint_slope) <= max_slope
+                  and abs(tail.mean() - offset) <= offset_band)
     return locked, settle_index

@@ -187,52 +187,131 @@ def test_phase_errors_bad_input(ref, div):
 
 # LOCK DECISION
 
-def test_lock_decision_locked():
-    errors = np.concatenate([np.linspace(-30e-9, -5e-9, 20), np.full(50, 0.5e-9)])
-    errors[-50::2] = -0.5e-9
-    assert measure.lock_decision(errors) == (True, 20)
+REF_PERIOD = 25e-9
+
+
+def mash_phase(cycles, frac=58982, n_int=24):
+    """Phase error of a MASH 1-1-1 divider in VCO periods, as the logic's modulator gives it."""
+    size = 1 << 16
+    acc1, acc2, acc3, carry2_old, carry3_old = 1, 0, 0, 0, [0, 0]
+    ratios = []
+    for _ in range(cycles):
+        sum1 = acc1 + frac
+        sum2 = acc2 + sum1 % size
+        sum3 = acc3 + sum2 % size
+        carry2, carry3 = sum2 >> 16, sum3 >> 16
+        ratios.append(n_int + (sum1 >> 16) + carry2 - carry2_old + carry3 - 2 * carry3_old[0] + carry3_old[1])
+        acc1, acc2, acc3 = sum1 % size, sum2 % size, sum3 % size
+        carry2_old, carry3_old = carry2, [carry3, carry3_old[0]]
+    phase = np.cumsum(np.array(ratios) - (n_int + frac / size))
+    return phase - phase.mean()
+
+
+def test_lock_decision_settled_mash_scatter():
+    errors = 0.3e-9 + 1e-9 * mash_phase(400)
+    assert np.abs(errors).max() > 1.5e-9
+    assert measure.lock_decision(errors, vint_slope=0.2e3) == (True, 0)
+    assert measure.lock_decision(errors, vint_slope=-0.2e3) == (True, 0)
+
+
+def test_lock_decision_exponential_tail():
+    # Scaled so the last 40 cycles average 1.33 ns, as run C ended.
+    tail = np.exp(-np.arange(400) * REF_PERIOD / 1e-6)
+    errors = 1.33e-9 * tail / tail[-40:].mean()
+    assert measure.lock_decision(errors, vint_slope=0.0)[0] is False
+    assert measure.lock_decision(-errors, vint_slope=0.0)[0] is False
+    assert measure.lock_decision(errors, vint_slope=0.0, cycles=40, offset=1.33e-9) == (False, 334)
+    assert measure.lock_decision(errors + 1e-9 * mash_phase(400), vint_slope=0.0)[0] is False
+
+
+def test_lock_decision_run_b_fall():
+    errors = np.linspace(3.2e-9, 1.9e-9, 40)
+    assert measure.lock_decision(errors, vint_slope=0.0, cycles=40, offset=2.5e-9) == (False, 0)
+    errors = np.linspace(3.2e-9, 1.9e-9, 120)
+    assert measure.lock_decision(errors, vint_slope=0.0, offset=2.5e-9) == (False, 0)
+
+
+def test_lock_decision_vint_still_moving():
+    errors = 1e-9 * mash_phase(200)
+    assert measure.lock_decision(errors, vint_slope=17.8e3) == (False, 0)
+    assert measure.lock_decision(errors, vint_slope=-2e3) == (False, 0)
+    assert measure.lock_decision(errors, vint_slope=0.9e3) == (True, 0)
+
+
+def test_lock_decision_offset():
+    errors = 1e-9 * mash_phase(200)
+    assert measure.lock_decision(errors + 1.5e-9, vint_slope=0.0) == (False, 0)
+    assert measure.lock_decision(errors - 1.5e-9, vint_slope=0.0) == (False, 0)
+    assert measure.lock_decision(errors + 1.5e-9, vint_slope=0.0, offset=1.2e-9) == (True, 0)
 
 
 def test_lock_decision_settle_index_uses_last_excursion():
-    errors = np.zeros(60)
+    errors = np.zeros(160)
     errors[3] = 5e-9
     errors[10] = -5e-9
-    assert measure.lock_decision(errors) == (True, 11)
-    assert measure.lock_decision(np.zeros(60)) == (True, 0)
+    assert measure.lock_decision(errors, vint_slope=0.0) == (True, 11)
+    assert measure.lock_decision(np.zeros(120), vint_slope=0.0) == (True, 0)
 
 
 def test_lock_decision_excursion_in_last_cycles():
-    errors = np.zeros(60)
-    errors[30] = 4.5e-9
-    assert measure.lock_decision(errors) == (False, 31)
-    errors[30] = -4.5e-9
-    assert measure.lock_decision(errors) == (False, 31)
-    errors = np.zeros(60)
+    errors = np.zeros(160)
+    errors[130] = 4.5e-9
+    assert measure.lock_decision(errors, vint_slope=0.0) == (False, 131)
+    errors[130] = -4.5e-9
+    assert measure.lock_decision(errors, vint_slope=0.0) == (False, 131)
+    errors = np.zeros(160)
     errors[-1] = 4.5e-9
-    assert measure.lock_decision(errors) == (False, None)
+    assert measure.lock_decision(errors, vint_slope=0.0) == (False, None)
 
 
 def test_lock_decision_drift():
-    rising = np.concatenate([np.full(20, -0.7e-9), np.full(20, 0.7e-9)])
-    assert measure.lock_decision(rising) == (False, 0)
-    assert measure.lock_decision(rising[::-1]) == (False, 0)
-    small = np.concatenate([np.full(20, -0.2e-9), np.full(20, 0.2e-9)])
-    assert measure.lock_decision(small) == (True, 0)
+    rising = np.concatenate([np.full(60, -0.1e-9), np.full(60, 0.1e-9)])
+    assert measure.lock_decision(rising, vint_slope=0.0) == (False, 0)
+    assert measure.lock_decision(rising[::-1], vint_slope=0.0) == (False, 0)
+    small = np.concatenate([np.full(60, -0.03e-9), np.full(60, 0.03e-9)])
+    assert measure.lock_decision(small, vint_slope=0.0) == (True, 0)
 
 
 def test_lock_decision_arguments():
     errors = np.full(12, 3e-9)
-    assert measure.lock_decision(errors, window=4e-9, cycles=10) == (True, 0)
-    assert measure.lock_decision(errors, window=2e-9, cycles=10) == (False, None)
+    assert measure.lock_decision(errors, 0.0, window=4e-9, cycles=10, offset=3e-9) == (True, 0)
+    assert measure.lock_decision(errors, 0.0, window=2e-9, cycles=10, offset=3e-9) == (False, None)
     steps = np.concatenate([np.zeros(6), np.full(6, 3e-9)])
-    assert measure.lock_decision(steps, cycles=12, drift=4e-9) == (True, 0)
-    assert measure.lock_decision(steps, cycles=12, drift=2e-9) == (False, 0)
+    assert measure.lock_decision(steps, 0.0, cycles=12, drift=4e-9, offset_band=2e-9) == (True, 0)
+    assert measure.lock_decision(steps, 0.0, cycles=12, drift=2e-9, offset_band=2e-9) == (False, 0)
+    assert measure.lock_decision(np.zeros(12), 3e3, cycles=12, max_slope=4e3) == (True, 0)
 
 
-@pytest.mark.parametrize("errors", [np.zeros(39), np.concatenate([np.zeros(40), [np.nan]])])
+@pytest.mark.parametrize("errors", [np.zeros(119), np.concatenate([np.zeros(120), [np.nan]])])
 def test_lock_decision_bad_input(errors):
     with pytest.raises(ValueError):
-        measure.lock_decision(errors)
+        measure.lock_decision(errors, vint_slope=0.0)
+
+
+@pytest.mark.parametrize("slope", [None, np.nan, np.inf])
+def test_lock_decision_without_slope(slope):
+    with pytest.raises(ValueError):
+        measure.lock_decision(np.zeros(120), vint_slope=slope)
+
+
+# DRIFT RATE
+
+def test_drift_rate_line():
+    time = np.arange(200) * REF_PERIOD
+    ripple = 0.5e-3 * np.where(np.arange(200) % 2, 1.0, -1.0)
+    assert measure.drift_rate(time, 0.9 + 2e3 * time + ripple) == pytest.approx(2e3, rel=0.01)
+    assert measure.drift_rate(time, 0.9 - 2e3 * time) == pytest.approx(-2e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("time, values", [
+    ([0.0, 1.0], [0.0, 1.0]),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 2.0]),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 2.0]),
+])
+def test_drift_rate_bad_input(time, values):
+    with pytest.raises(ValueError):
+        measure.drift_rate(time, values)
 
 
 def test_phase_errors_exact_tie_lags():
