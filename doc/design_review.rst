@@ -26,7 +26,9 @@ First review of the plan
      - Divide-by-8 counter on the falling reference edge, window of 16 changes.
      - Logic bench cold starts at N.f 20.0, 22.5, 24.9 and 25.0 with the tt, ss and ff
        band tables, and a divided clock at 0.87 of the reference.
-     - not built yet
+     - fixed. The logic bench (model) picks the exact band or its neighbour within the
+       count's 1.6 % in all twelve cold starts, and the slow divided clock steps up from
+       band 8 to band 12. The counter is Gray-coded (see D1)
    * - R2
      - Bands judged only at the preset. At ss band 15 reads 934 MHz at 0.85 V and sets
        ``cal_fail`` although it reaches 1012 MHz at 1.25 V.
@@ -35,34 +37,45 @@ First review of the plan
        periods before ``cal_fail``.
      - Model cold start at ss for N.f 24.0, 24.5, 25.0, and N.f = 30.0 at tt ending on
        band 15.
-     - not built yet
+     - fixed. In the logic bench (model) ss N.f 24.9 and 25.0 lock on band 15 and 14,
+       N.f 27.9 with the ss table ends on band 15 after the range check with
+       ``cal_fail``, and N.f 30.0 is refused by the modulus check. ss N.f 24.0 and 24.5
+       were not run
    * - R3
      - After a lost reference the held DN pulses repeat at every divided edge and the
        flag comes 3.1 to 4 periods late, with 1.9 to 3.8 % departure.
      - high
-     - Missing-edge latch ``ref_miss`` in the PFD, two readings set ``ref_lost``.
+     - Missing-edge latch ``ref_miss`` in the PFD ends the held pulse. The flag itself
+       now comes from the reference count alone (see Changes to the plan, "Loss of
+       reference in every state"), because a long UP pulse in lock also sets
+       ``ref_miss``.
      - Pump bench with the reference stopped prints the one DN pulse width
        (``pump.miss_pulse_ns``) and the further pulses over three divided periods
        (``pump.miss_extra``, own row ``pfd_miss``). Model rows ``lor_flag`` and
-       ``lor_hold`` not built yet.
-     - latch built. One pulse of 6.2 ns at tt (4.4 at ff, 8.5 at ss) and no further
-       pulse, on the schematic
+       ``lor_hold`` at every corner.
+     - fixed. One pulse of 6.2 ns at tt (4.4 at ff, 8.5 at ss) and no further pulse, on
+       the schematic. The model bench at tt flags the loss after 2.03 periods with
+       1.12 % departure over the 10 us that follow (``lor_flag``, ``lor_hold`` met)
    * - R4
      - A live ``wide`` is gone before the next divided edge, so the lock detector never
        sees it.
      - medium
      - Register ``wide`` in the PFD with flip-flops on delayed clocks, held a period.
      - Pump bench prints ``pump.wide_lead`` (15 ns lead of each clock) and
-       ``pump.wide_lock`` (own rows ``pfd_wide`` and ``pfd_wide_lock``). The logic bench
-       phase steps are not built yet.
-     - flag built and met at tt, ss and ff on the schematic
+       ``pump.wide_lock`` (own rows ``pfd_wide`` and ``pfd_wide_lock``). Logic bench
+       phase steps of 10 ns of each sign in lock, and closure with div leading by 15 ns.
+     - fixed. Flag met at tt, ss and ff on the schematic. In the logic bench (model)
+       both steps drop ``locked`` after 6 cycles, and after the 15 ns closure ``locked``
+       rises 68 comparisons after the last wide pulse
    * - R5
      - ``pll_en`` low in holdover returns to bypass and ``clk_out`` stops on the dead
        reference.
      - medium
      - Live ``ref_present``; stay on the PLL until it is high.
      - Logic bench and mux bench with the reference stopped.
-     - not built yet
+     - fixed. In the logic bench (model) ``using_pll`` stays 1 with ``pll_en`` low
+       while the reference is stopped. The mux bench holds the output low while the
+       reference is stopped during a PLL-to-bypass request
    * - R6
      - The loop gain spread left out the filter's corners, giving 29 deg at 400 uA at
        ss and 125 C.
@@ -86,8 +99,10 @@ First review of the plan
      - MASH noise is flat from the pole to 20 MHz and was under-budgeted (26 ps, not 15).
      - medium
      - Budget it at its true size, keep C2 at 4 pF or more.
-     - Budget unit test with the known answer. Not built yet.
-     - not built yet
+     - Budget unit test with the known answer in ``make test``: the nominal loop gives
+       20.9 ps at 1000 MHz and 26.2 ps at 800 MHz from the MASH term alone (loop
+       equations, an estimate). Model bench ``jitter`` at every corner.
+     - budget built, its test met; see the model bench's jitter figures below
    * - R9
      - The transistor loop may pass 30 minutes a corner.
      - medium
@@ -129,9 +144,12 @@ Second review of the plan
      - medium
      - Measure the drift at a fixed code and bound it.
      - VCO bench prints ``vco.temp_drift_pct`` at every corner, held by the own row
-       ``vco_drift`` at 3 %. A cold-lock, hot-run model case is not built yet.
+       ``vco_drift`` at 3 %. Logic bench (model): lock at -40 C on the tt table, then
+       the VCO drifts to 125 C over 200 us.
      - reduced from 9.2 % to 1.6 % at tt, 2.5 % at ss and 4.2 % at ff by a resistor in
-       the bias diode's source. The row misses at ff and is listed
+       the bias diode's source. The row misses at ff and is listed. In the logic bench
+       the loop stays locked with no flag while ``vctrl`` moves from 0.942 to 0.825 V
+       (the ramp is far faster than a real one)
    * - S3
      - ``ibias`` has no tolerance. With 5 % low current at ss band 15 tops out near
        980 MHz and N.f = 25.0 fails.
@@ -147,15 +165,15 @@ Second review of the plan
      - high
      - Latch every reference edge in every state, read and clear it at each divided
        edge, two empty readings set ``ref_lost``.
-     - Logic bench loss during closure. Not built yet.
-     - not built yet
+     - Logic bench (model) loss during loop closure.
+     - fixed. Flagged after 1.02 periods stopped high and 2.12 stopped low
    * - S5
      - ``pll_en`` lowered just after ``ref_lost`` finds ``ref_present`` still high and
        moves ``clk_out`` to the dead reference.
      - medium
      - ``ref_miss`` or ``ref_lost`` clears ``ref_present`` at once and restarts its count.
-     - Logic bench lowering ``pll_en`` 5 ns after ``ref_lost``. Not built yet.
-     - not built yet
+     - Logic bench (model) lowering ``pll_en`` 5 ns after ``ref_lost``.
+     - fixed. ``using_pll`` stays 1
 
 Review of the changes
 ---------------------
@@ -177,9 +195,10 @@ Review of the changes
      - high
      - C1 raised to 200 pF, R and C2 unchanged. Worst boosted margin about 36 deg by the
        loop equations.
-     - Model ``pm_boost`` with the two-input filter at ff and -40 C, with the gain at the
-       bottom of its spread. Not built yet.
-     - fixed in the filter, model not built yet
+     - Model bench ``pm_boost`` with the two-input filter at every corner, with the
+       largest boost that the charge sweep reads.
+     - fixed in the filter. The boost itself is unclamped (about 580 uA, see M2), and
+       ``pm_boost`` misses at ff, listed
    * - C2
      - A latch on the rising reference edge races the divided edge in lock. With a
        150 ps aperture, 6 to 10 % of edges are missed and a false ``ref_lost`` comes
@@ -187,8 +206,12 @@ Review of the changes
      - high
      - Latch the falling reference edge, at least 7.8 ns from every divided edge in lock.
      - Logic bench in lock for 1 ms at N.f 20.53125 and 24.9 with the setup window
-       modelled, and band search at 41 and 65 MHz divided clocks. Not built yet.
-     - not built yet
+       modelled, and band search at 41 and 65 MHz divided clocks.
+     - fixed. The logic bench (model) moves each falling edge inside a 150 ps aperture
+       to the far side of the divided edge at random, in every state. No false
+       ``ref_lost`` over 2 x 1 ms in lock and 12 searches from 35 to 66 MHz (41 edges
+       in the aperture); the 66 MHz searches use the ff table scaled by 1.25, because no
+       table reaches 65 MHz with a legal ratio
    * - C3
      - In holdover ``hold_en`` stays high, every slip after the reference returns sets
        ``ref_miss`` and clears ``ref_present``, so at ss it never rises and ``pll_en``
@@ -197,17 +220,19 @@ Review of the changes
      - ``hold_en`` falls with ``ref_lost``. The rising edge of ``ref_lost`` clears
        ``ref_present``, which counts only the reference counter.
      - Logic bench at ss with the holdover 1.1 % off, reference back, then ``pll_en``
-       low. Not built yet.
-     - not built yet
+       low.
+     - fixed. Run with the holdover 1.00 % off (not 1.1 %): flag after 2.07 periods,
+       return to bypass, shortest output pulse 550 ps
    * - C4
      - The ibias tolerance put inside the corners' 12 % leaves band 15 at 978 MHz at ss
        with 9.5 uA. Two mirror stages in the bias leaf add a copy error no bench sees.
      - high
      - The 12 % belongs to the corners. Band 15 may pass 1200 MHz at typical, and N.f =
        30.0 is refused by the modulus check (C5).
-     - VCO bench takes ``vco.fmax_mhz`` at 9.5 uA. A VCO run through the bias leaf and a
-       mismatch run of the leaf are not built yet.
-     - open, listed
+     - VCO bench takes ``vco.fmax_mhz`` at 9.5 uA. The model bench measures the VCO
+       table through the bias leaf at every corner. A mismatch run of the leaf is not
+       built yet.
+     - partly covered, listed
    * - C5
      - Above n_int = 27 the MASH sum passes 31 and the 5-bit modulus wraps, so the chain
        divides by 16 or 17 and the sequencer waits with neither ``locked`` nor
@@ -216,7 +241,7 @@ Review of the changes
      - ``cal_fail`` when n_int is below 19 or above 27, and a saturating adder.
      - The control check in ``make test`` sets n_int to 28 and 18 (``cal_fail``, stays
        in bypass) and runs n_int 27 with the largest fraction (``mod`` stays in 16 to
-       31). The logic bench case at N.f = 30.0 is not built yet.
+       31). The logic bench (model) runs N.f = 30.0 to ``cal_fail`` in bypass.
      - fixed in the logic
    * - C6
      - During band search the divided clock runs from 28 to 52 MHz. At 52 MHz an
@@ -224,9 +249,71 @@ Review of the changes
        ``ref_present`` drops with a good reference. At 28 MHz a loss is flagged 3.3
        periods after the first missing edge.
      - low
-     - Expected interval of eight divided cycles before lock. The three-period row
-       holds in every state, so the flag latency during search needs its own fix,
-       which is still open.
+     - Expected interval of eight divided cycles before lock. During search one empty
+       divided period sets the flag while the divided clock is measured slow (see
+       Changes to the plan, "Loss of reference during band search", and D1 to D4).
      - Logic bench band search with the ff table, and a reference stop during search at
-       ss with its latency measured. Not built yet.
-     - open, listed
+       ss with its latency measured. Control check: stops at spread phases at
+       31.7 MHz and 0 to 400 ns after ``pll_en``.
+     - fixed in part, listed. The logic bench reads 0.26 periods stopped high and 1.05
+       stopped low at ss band 8. By arithmetic three cases still pass three periods,
+       all with the pump off and ``clk_out`` on the reference
+
+Review of the search-time flag
+------------------------------
+
+The change "Loss of reference during band search" (see Changes to the plan) was reviewed
+by reading and arithmetic against the specification and the plan, as the earlier
+changes were. No simulation was run for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 25 9
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - A ripple counter read mid-ripple can show an earlier count (3 to 4 passes 2), so a
+       live read equals the sample one period back and sets ``ref_lost`` with the
+       reference running, about 0.8 % of divided edges at a 0.4 ns stage delay.
+     - high
+     - Gray-coded counter on the falling reference edge, so a skewed read gives the old
+       or the new count. The logic already used one, and the plan text now says so.
+     - Control check at 22.3, 31.7, 52.1 and 68.3 MHz, 10 000 edges each, stage delays
+       of d, 2d and 3d with d = 0.4 and 1 ns.
+     - closed. No ``ref_lost`` and no change of more than one bit
+   * - D2
+     - Six or fewer divided periods over 8 reference periods leaves 30 to 34 MHz in the
+       two-period window. At ss, N.f = 25.0, band 8 (30.9 to 32.3 ns) is never marked
+       slow and a loss stopped low is flagged 3.2 to 3.4 periods late.
+     - medium
+     - Rate measured over 16 reference periods, slow at 14 or fewer divided periods,
+       kept as a bound on VCO cycles.
+     - Control check at 31.7 MHz in the first search step, reference stopped low at 25
+       phases.
+     - closed. Worst 2.00 periods (3.22 with the earlier rule)
+   * - D3
+     - The search starts with a modulus change that restarts the measurement, so a loss
+       in the first 400 ns is flagged 3.2 to 3.4 periods late at ss.
+     - medium
+     - The bound survives a new modulus, a lower band and a move from the middle to the
+       bottom preset. The search waits for a valid measurement, and the check runs in
+       bypass once ``pll_en`` is seen.
+     - Control check with the reference stopped 0 to 400 ns after ``pll_en``, ratio
+       20 to 25.
+     - closed. Worst 2.48 periods (3.26 before). Three cases stay over three periods by
+       arithmetic and are listed under C6
+   * - D4
+     - With the counter and samples at their reset values and ``pll_en`` high at
+       release, the first divided edge at ff in bypass can read an unchanged count and
+       set ``ref_lost`` at power-up.
+     - low
+     - The comparison is armed two divided edges after reset release.
+     - Icarus reset test with 25 releases and ``pll_en`` high (``reset_false_lost``), and
+       the same in the control check.
+     - closed. No false flag (6 of 25 with the counter reset with the samples and no
+       arming)
