@@ -105,6 +105,10 @@ loop-settle-ss loop-settle-ff: loop-settle-%: all
 loop-whole-tt loop-whole-ss loop-whole-ff: loop-whole-%: all
 	LOOP_FORM=whole signoff sim $(CONFIG) loop --corner $* --out $(BUILD)/loop-whole-$*
 
+# Each block's shortest bench at the crossings, recorded in doc/crossings.txt, failures too.
+crossings: netlist
+	python3 bench/crossings.py --jobs 2
+
 # SIGN-OFF
 signoff: all
 	signoff run $(CONFIG)

@@ -135,22 +135,36 @@ if counts[2] ne counts[1]
 end
 
 * USED_PLL AGAINST SEL
+let used_first = -1
+let used_second = -1
+let used_third = -1
+let used_fourth = -1
+let used_fifth = -1
 meas tran used_first find v(used_pll) at=80n
 meas tran used_second find v(used_pll) at=170n
 meas tran used_third find v(used_pll) at=262n
 meas tran used_fourth find v(used_pll) at=352n
 meas tran used_fifth find v(used_pll) at=498n
+let failed = failed + (used_first lt -0.5) + (used_second lt -0.5) + (used_third lt -0.5)
+let failed = failed + (used_fourth lt -0.5) + (used_fifth lt -0.5)
 let used_ok = (used_first lt half) * (used_second gt half) * (used_third lt half)
 let used_ok = used_ok * (used_fourth gt half) * (used_fifth lt half)
+let pll_on_at = -1
+let pll_off_at = -1
 meas tran pll_on_at when v(used_pll)=$&half rise=1 from=83n
 meas tran pll_off_at when v(used_pll)=$&half fall=1 from=171n
+let failed = failed + (pll_on_at lt 0) + (pll_off_at lt 0)
 let delay_on = (pll_on_at - 83.3n) * 1e9
 let delay_off = (pll_off_at - 171.7n) * 1e9
 echo "used_pll rose $&delay_on ns and fell $&delay_off ns after sel"
 
 * OUTPUT STOPPED WITH THE REFERENCE, THEN BACK ON IT
+let pll_gone = -1
 meas tran pll_gone when v(used_pll)=$&half fall=1 from=353.4n
+let failed = failed + (pll_gone lt 0)
+let first_ref_edge = -1
 meas tran first_ref_edge when v(out)=$&half rise=1 from=$&pll_gone
+let failed = failed + (first_ref_edge lt 0)
 let gap = (first_ref_edge - pll_gone) * 1e9
 echo "output held low for $&gap ns while the reference was stopped"
 if first_ref_edge lt 428n
@@ -171,6 +185,7 @@ let shortest_ns = shortest_at * 1e9
 echo "shortest pulse starts at $&shortest_ns ns"
 echo "min_pulse_ps = $&shortest_ps"
 echo "used_pll_ok = $&used_ok"
+rusage all
 .endc
 
 .end

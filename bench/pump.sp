@@ -1,6 +1,8 @@
 waspclk pump bench: pfd, pdvc, pump and loop filter
 
-.param aedge=1 aclock=0 holden=0 tr=80p th=10.8n
+.param pulses=1 missing_run=0 holden=0 tr=80p th=10.8n
+.param lead=15n swap=13.5n rest=20n lead1=13n
+.param first_level=0.45 second_level=0.85 third_level=1.25
 
 * SUPPLY AND BIAS
 vsupply vdd 0 {vdd}
@@ -8,19 +10,40 @@ vground vss 0 0
 ipump vdd ibias_pump 10u
 ipdvc vdd ibias_pdvc 10u
 
+* LEAD SCHEDULE
+* A DN lead and an UP lead at each level in turn, each 15 ns long, at 0.45, 0.85 and 1.25 V. The bias
+* runs stop after the first two levels, with the second moved to 1.25 V. An UP lead starts 13.5 ns
+* after a DN lead, because the clock that lagged must stay low before it leads. A DN lead waits 20 ns
+* after a long pulse, because a DN pulse that starts sooner still carries boost current (6 % more at
+* 4 ns after an 8 ns gap at tt, under 0.3 % after 20 ns).
+.param down1=lead1 up1={down1+lead+swap} down2={up1+lead+rest} up2={down2+lead+swap}
+.param down3={up2+lead+rest} up3={down3+lead+swap}
+.param step1={up1+lead+0.5n} step2={up2+lead+0.5n}
+
 * CLOCKS
 * Each source is the inverse of its clock, since a kit inverter drives the PFD. Each clock stays high for
-* 10.8 ns, so the delayed clocks of the PFD still rise at the slow corner.
-* Window mode (aedge): aligned edges at 0.2 ns, a 15 ns DN lead from 13 ns, aligned edges at 42 ns,
-* then a 15 ns UP lead from 56 ns.
-* Missing-edge mode (aclock): div runs at 40 MHz from 3 ns, the reference gives edges at 1 and 30 ns only.
-vref_edges ref_in 0 pwl(0 {vdd*aedge} 0.2n {vdd*aedge} {0.2n+tr} 0 {0.2n+th} 0 {0.2n+th+tr} {vdd*aedge} 28n {vdd*aedge} {28n+tr} 0 {28n+th} 0 {28n+th+tr} {vdd*aedge}
-+ 42n {vdd*aedge} {42n+tr} 0 {42n+th} 0 {42n+th+tr} {vdd*aedge} 56n {vdd*aedge} {56n+tr} 0 {56n+th} 0 {56n+th+tr} {vdd*aedge})
-vref_run ref_src ref_in pwl(0 {vdd*aclock} 1n {vdd*aclock} {1n+tr} 0 13.5n 0 {13.5n+tr} {vdd*aclock}
-+ 30n {vdd*aclock} {30n+tr} 0 42.5n 0 {42.5n+tr} {vdd*aclock})
-vdiv_edges div_in 0 pwl(0 {vdd*aedge} 0.2n {vdd*aedge} {0.2n+tr} 0 {0.2n+th} 0 {0.2n+th+tr} {vdd*aedge} 13n {vdd*aedge} {13n+tr} 0 {13n+th} 0 {13n+th+tr} {vdd*aedge}
-+ 42n {vdd*aedge} {42n+tr} 0 {42n+th} 0 {42n+th+tr} {vdd*aedge} 71n {vdd*aedge} {71n+tr} 0 {71n+th} 0 {71n+th+tr} {vdd*aedge})
-vdiv_run div_src div_in pulse({vdd*aclock} 0 3n {tr} {tr} 12.42n 25n)
+* 10.8 ns, so the delayed clocks of the PFD still rise at the slow corner. Both clocks rise together at
+* 0.2 ns to clear the power-up state. The pulse sources and the missing-edge sources are in series, and
+* only one pair is active.
+vref_pulses ref_a 0 pwl(0 {vdd*pulses} 0.2n {vdd*pulses} {0.2n+tr} 0 {0.2n+th} 0 {0.2n+th+tr} {vdd*pulses}
++ {down1+lead} {vdd*pulses} {down1+lead+tr} 0 {down1+lead+th} 0 {down1+lead+th+tr} {vdd*pulses}
++ {up1} {vdd*pulses} {up1+tr} 0 {up1+th} 0 {up1+th+tr} {vdd*pulses}
++ {down2+lead} {vdd*pulses} {down2+lead+tr} 0 {down2+lead+th} 0 {down2+lead+th+tr} {vdd*pulses}
++ {up2} {vdd*pulses} {up2+tr} 0 {up2+th} 0 {up2+th+tr} {vdd*pulses}
++ {down3+lead} {vdd*pulses} {down3+lead+tr} 0 {down3+lead+th} 0 {down3+lead+th+tr} {vdd*pulses}
++ {up3} {vdd*pulses} {up3+tr} 0 {up3+th} 0 {up3+th+tr} {vdd*pulses})
+vdiv_pulses div_a 0 pwl(0 {vdd*pulses} 0.2n {vdd*pulses} {0.2n+tr} 0 {0.2n+th} 0 {0.2n+th+tr} {vdd*pulses}
++ {down1} {vdd*pulses} {down1+tr} 0 {down1+th} 0 {down1+th+tr} {vdd*pulses}
++ {up1+lead} {vdd*pulses} {up1+lead+tr} 0 {up1+lead+th} 0 {up1+lead+th+tr} {vdd*pulses}
++ {down2} {vdd*pulses} {down2+tr} 0 {down2+th} 0 {down2+th+tr} {vdd*pulses}
++ {up2+lead} {vdd*pulses} {up2+lead+tr} 0 {up2+lead+th} 0 {up2+lead+th+tr} {vdd*pulses}
++ {down3} {vdd*pulses} {down3+tr} 0 {down3+th} 0 {down3+th+tr} {vdd*pulses}
++ {up3+lead} {vdd*pulses} {up3+lead+tr} 0 {up3+lead+th} 0 {up3+lead+th+tr} {vdd*pulses})
+
+* Missing-edge mode: div runs at 40 MHz from 3 ns, the reference gives edges at 1 and 30 ns only.
+vref_missing ref_src ref_a pwl(0 {vdd*missing_run} 1n {vdd*missing_run} {1n+tr} 0 13.5n 0 {13.5n+tr} {vdd*missing_run}
++ 30n {vdd*missing_run} {30n+tr} 0 42.5n 0 {42.5n+tr} {vdd*missing_run})
+vdiv_missing div_src div_a pulse({vdd*missing_run} 0 3n {tr} {tr} 12.42n 25n)
 xref_drive ref_src vss vss vdd vdd ref sky130_fd_sc_hd__inv_2
 xdiv_drive div_src vss vss vdd vdd div sky130_fd_sc_hd__inv_2
 
@@ -51,9 +74,10 @@ cout pump_out 0 17f
 cvint pump_vint 0 17f
 
 * WINDOW HOLD
-* The hold resistors are 1 Ohm over the window and 1 MOhm for the missing-edge case, which only sets
-* the starting point there (129 us against a 6 ns pulse).
-vhold hold 0 0.85
+* The hold steps in 2 ns after each UP lead. The hold resistors are 1 Ohm for the pulse runs and 1 MOhm for
+* the missing-edge case, which only sets the starting point there (129 us against a 6 ns pulse).
+vhold hold 0 pwl(0 {first_level} {step1} {first_level} {step1+2n} {second_level}
++ {step2} {second_level} {step2+2n} {third_level})
 vmeter_ctrl hold hold_ctrl 0
 vmeter_int hold hold_int 0
 rhold_ctrl hold_ctrl vctrl 1
@@ -71,38 +95,68 @@ set mismatch = 0
 set wide_lead = 1
 
 * PULSE CURRENTS OVER THE WINDOW
-* The bias runs at 9.5, 10 and 10.5 uA, the tolerance of the SoC generator, its ends at the window ends only.
-* Each current is averaged over 1 ns around its instant, because trap integration rings on the held node.
+* The window run holds 10 uA of bias and visits the three levels. The bias is not stepped inside a run,
+* because the pump mirror gates (about 8 pF on vbn) would settle far slower than a lead, so 9.5 and
+* 10.5 uA (the tolerance of the SoC generator) each get a shorter run at the window ends from their own
+* operating point.
+* Each lead is the next pulse longer than 10 ns, and its level is read from the hold. Each current is averaged over 1 ns
+* around its instant, because trap integration rings on the held node.
 foreach bias 10e-6 9.5e-6 10.5e-6
-  foreach level 0.45 0.85 1.25
-    let skip = ($bias ne 10e-6) and ($level eq 0.85)
-    if skip eq 0
-      alter ipump $bias
-      alter ipdvc $bias
-      alter vhold $level
-      tran 50p 72n
-      let half = vecmax(v(vdd))/2
-      set up_base = 0
-      foreach sign -1 1
-        let i_total = $sign*(i(vmeter_out) + i(vmeter_vint))
-        if $sign gt 0
-          let pulse = v(up)
-          let after = 54n
-        else
-          let pulse = v(dn)
-          let after = 11n
+  if $bias eq 10e-6
+    set stop = 195n
+    set leads_expected = 6
+  else
+    alterparam second_level = 1.25
+    reset
+    set stop = 123n
+    set leads_expected = 4
+  end
+  alter ipump $bias
+  alter ipdvc $bias
+  tran 50p $stop
+  let half = vecmax(v(vdd))/2
+  let dn_base = vector(3)*0 - 1
+  let up_base = vector(3)*0 - 1
+  let leads = 0
+  let first_lead = 1
+  foreach sign -1 1
+    let i_total = $sign*(i(vmeter_out) + i(vmeter_vint))
+    if $sign gt 0
+      let pulse = v(up)
+    else
+      let pulse = v(dn)
+    end
+    let from = 0
+    let tries = 0
+    let found = 0
+    while (found lt $leads_expected / 2) and (tries lt 12)
+      let start = -1
+      let finish = -1
+      meas tran start when pulse=$&half rise=1 td=$&from
+      meas tran finish when pulse=$&half fall=1 td=$&start
+      let tries = tries + 1
+      if (start lt 0) or (finish lt start)
+        let bad_now = $bad + 1
+        set bad = "$&bad_now"
+        let tries = 99
+      else
+        let from = finish
+      end
+      let width = finish - start
+      if (start gt 0) and (width gt 10n)
+        let leads = leads + 1
+        let found = found + 1
+        let level = -1
+        meas tran level find v(hold) at=$&start
+        let slot = floor((level - 0.45)/0.4 + 0.5)
+        let off_level = abs(level - 0.45 - 0.4*slot)
+        if (slot lt 0) or (slot gt 2) or (off_level gt 0.01)
+          echo "pump bench: lead at $&start s is off the window levels ($&level V)"
+          let bad_now = $bad + 1
+          set bad = "$&bad_now"
+          let slot = 0
         end
-        let start = -1
-        meas tran start when pulse=$&half rise=1 td=$&after
-        let wide_before = -1
-        let wide_after = -1
-        let t_before = start - 1n
-        let t_after = start + 14n
-        meas tran wide_before find v(wide) at=$&t_before
-        meas tran wide_after find v(wide) at=$&t_after
-        if (wide_before gt half) or (wide_after lt half)
-          set wide_lead = 0
-        end
+        let level = 0.45 + 0.4*slot
         let from_2ns = start + 1.5n
         let to_2ns = start + 2.5n
         let from_4ns = start + 3.5n
@@ -115,9 +169,25 @@ foreach bias 10e-6 9.5e-6 10.5e-6
         meas tran i_2ns avg i_total from=$&from_2ns to=$&to_2ns
         meas tran i_4ns avg i_total from=$&from_4ns to=$&to_4ns
         meas tran i_10ns avg i_total from=$&from_10ns to=$&to_10ns
-        let failed = (start lt 0) + (wide_before lt -0.5) + (wide_after lt -0.5) + (i_2ns lt 0) + (i_4ns lt 0) + (i_10ns lt 0)
+        let failed = (i_2ns lt 0) + (i_4ns lt 0) + (i_10ns lt 0)
+
+        * The wide flag is read 9 ns after the lead ends, once the lagging clock's own flop has
+        * been clocked again, so the reading is set by this lead alone.
+        if $bias eq 10e-6
+          let wide_after = -1
+          let t_after = finish + 9n
+          meas tran wide_after find v(wide) at=$&t_after
+          let failed = failed + (wide_after lt -0.5)
+          if wide_after lt half
+            set wide_lead = 0
+          end
+          if start lt first_lead
+            let first_lead = start
+          end
+        end
         let bad_now = $bad + failed
         set bad = "$&bad_now"
+
         let error = 100*abs(i_2ns/100e-6 - 1)
         if error gt $base_err
           set base_err = "$&error"
@@ -130,16 +200,55 @@ foreach bias 10e-6 9.5e-6 10.5e-6
         if i_10ns_ua lt $i10_min
           set i10_min = "$&i_10ns_ua"
         end
-        echo "* bias $bias level $level sign $sign: $&i_2ns $&i_4ns $&i_10ns A at 2, 4, 10 ns"
+        echo "* bias $bias level $&level sign $sign: $&i_2ns $&i_4ns $&i_10ns A at 2, 4, 10 ns"
         if $sign lt 0
-          set dn_base = "$&i_2ns"
+          let dn_base[slot] = i_2ns
         else
-          let gap = 200*abs($dn_base - i_2ns)/($dn_base + i_2ns)
-          if ($bias eq 10e-6) and (gap gt $mismatch)
-            set mismatch = "$&gap"
-          end
+          let up_base[slot] = i_2ns
         end
       end
+    end
+  end
+
+  * EVERY LEAD SEEN, BOTH SIGNS AT EACH LEVEL
+  if leads ne $leads_expected
+    echo "pump bench: $&leads leads found at bias $bias, $leads_expected expected"
+    let bad_now = $bad + 1
+    set bad = "$&bad_now"
+  end
+  let levels_seen = (dn_base[0] gt 0) + (dn_base[1] gt 0) + (dn_base[2] gt 0)
+  if levels_seen ne $leads_expected / 2
+    echo "pump bench: $&levels_seen levels seen at bias $bias"
+    let bad_now = $bad + 1
+    set bad = "$&bad_now"
+  end
+  let j = 0
+  while j lt 3
+    if (dn_base[j] gt 0) ne (up_base[j] gt 0)
+      echo "pump bench: one sign missing at level $&j, bias $bias"
+      let bad_now = $bad + 1
+      set bad = "$&bad_now"
+    end
+    if ($bias eq 10e-6) and (dn_base[j] gt 0) and (up_base[j] gt 0)
+      let gap = 200*abs(dn_base[j] - up_base[j])/(dn_base[j] + up_base[j])
+      if gap gt $mismatch
+        set mismatch = "$&gap"
+      end
+    end
+    let j = j + 1
+  end
+
+  * WIDE FLAG CLEAR BEFORE THE FIRST LEAD
+  if $bias eq 10e-6
+    let wide_before = -1
+    let t_before = first_lead - 1n
+    meas tran wide_before find v(wide) at=$&t_before
+    if wide_before lt -0.5
+      let bad_now = $bad + 1
+      set bad = "$&bad_now"
+    end
+    if wide_before gt half
+      set wide_lead = 0
     end
   end
 end
@@ -150,13 +259,15 @@ set supply = "$&supply"
 * The reference gives edges at 1 and 30 ns (a 2 ns UP and a 2 ns DN pulse) and stops low.
 * The div edge at 53 ns then starts the one DN pulse that the latch must end.
 * wide is read from 15 ns on, once the delayed clocks have cleared its power-up state at the slow corner.
-alterparam aedge = 0
-alterparam aclock = 1
+alterparam pulses = 0
+alterparam missing_run = 1
 alterparam holden = 1
+alterparam first_level = 0.85
+alterparam second_level = 0.85
+alterparam third_level = 0.85
 reset
 alter ipump 10e-6
 alter ipdvc 10e-6
-alter vhold 0.85
 alter rhold_ctrl 1e6
 alter rhold_int 1e6
 tran 50p 135n
@@ -211,6 +322,7 @@ if $bad eq 0
 else
   echo "Error: $bad measurements of the pump bench failed"
 end
+rusage all
 .endc
 
 .end

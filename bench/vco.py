@@ -1,6 +1,7 @@
 import csv
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -19,10 +20,17 @@ SETTLE = 6e-9  # start-up of the ring from its kick, checked below
 TMAX = 5e-12
 DRIFT_TEMPS = (-40, 125)
 SETTLE_LIMIT = 0.003  # allowed period change between the window's halves
+STARTUP_CASE = (0, 0.45, IBIAS_UA)  # least ring current, so the slowest to start
+STARTUP_STOP = 30e-9
+STARTUP_TOLERANCE = 0.01  # period error that counts as running at frequency
+STARTUP_PERIODS = 8
 
 # Wire loads are estimated as 2 fF plus 0.15 fF/um (20 um from ring to buffer, 50 um to the loads).
 WIRE_RING = 2e-15 + 0.15e-15 * 20
 WIRE_OUT = 2e-15 + 0.15e-15 * 50
+
+
+TIME_POINTS = []  # accepted time points of every run, for the CPU report
 
 
 class BenchError(Exception):
@@ -40,7 +48,7 @@ def kit_cell(name):
 
 
 # DECK
-def deck(title, cases, vdd, header, netlist, temp=None):
+def deck(title, cases, vdd, header, netlist, temp=None, kick=True, stop=TSTOP):
     lines = [
         f"* {title}",
         f".include {header}",
@@ -69,8 +77,11 @@ def deck(title, cases, vdd, header, netlist, temp=None):
         "Xmux out vss vss vdd vdd muxin sky130_fd_sc_hd__inv_2",
         "Cdiv divin 0 5f",
         "Cmux muxin 0 5f",
-        # kick the ring off its balanced point
-        f".ic v(vp)={vdd} v(vn)={vdd - 0.6:.3f}",
+    ]
+    # kick the ring off its balanced point
+    if kick:
+        lines.append(f".ic v(vp)={vdd} v(vn)={vdd - 0.6:.3f}")
+    lines += [
         ".control",
         "set num_threads=1",
         "option method=trap",
@@ -82,7 +93,7 @@ def deck(title, cases, vdd, header, netlist, temp=None):
         lines += [
             f"alter Vctrl dc={vctrl}",
             f"alter Iref dc={ibias}u",
-            f"tran {TMAX} {TSTOP} 0 {TMAX}",
+            f"tran {TMAX} {stop} 0 {TMAX}",
             f"wrdata case{index}.dat v(out) i(Vvco)",
             "destroy all",
         ]
@@ -90,7 +101,7 @@ def deck(title, cases, vdd, header, netlist, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, text, cases, vdd, folder):
+def run_deck(name, text, cases, folder):
     path = os.path.join(folder, f"{name}.cir")
     with open(path, "w") as handle:
         handle.write(text)
@@ -107,11 +118,15 @@ def simulate(name, text, cases, vdd, folder):
     if re.search(r"^\s*(fatal|error)", run.stdout + run.stderr, re.I | re.M):
         raise BenchError(f"{name}: ngspice reported an error, see {name}.log")
 
-    results = []
-    for index, case in enumerate(cases):
-        data = measure.read_wrdata(os.path.join(folder, f"case{index}.dat"), ["v(out)", "i(vvco)"])
-        results.append(evaluate(data, vdd, f"{name} case {case}"))
-    return results
+    tables = [measure.read_wrdata(os.path.join(folder, f"case{index}.dat"), ["v(out)", "i(vvco)"])
+              for index in range(len(cases))]
+    TIME_POINTS.extend(table["time"].size for table in tables)
+    return tables
+
+
+def simulate(name, text, cases, vdd, folder):
+    data = run_deck(name, text, cases, folder)
+    return [evaluate(table, vdd, f"{name} case {case}") for table, case in zip(data, cases)]
 
 
 # MEASUREMENT
@@ -138,6 +153,25 @@ def evaluate(data, vdd, what):
     }
 
 
+def startup_time(time, value, level, period, tolerance=STARTUP_TOLERANCE, least=STARTUP_PERIODS):
+    """Rising edge from which every period stays within tolerance of period, or None.
+
+    At least ``least`` such periods must follow, so a ring that has not started,
+    or is still growing at the end of the run, gives None.
+    """
+    if not period > 0:
+        raise ValueError(f"startup_time: period {period} is not positive")
+    rises = measure.crossings(time, value, level, rising=True)
+    if rises.size < least + 1:
+        return None
+    good = np.abs(np.diff(rises) / period - 1) <= tolerance
+    bad = np.nonzero(~good)[0]
+    first = 0 if bad.size == 0 else bad[-1] + 1
+    if good.size - first < least:
+        return None
+    return rises[first]
+
+
 # FIGURES
 def main():
     header = os.environ["SIGNOFF_HEADER"]
@@ -158,6 +192,12 @@ def main():
         case = [(8, WINDOW[1], IBIAS_UA)]
         text = deck(f"vco band 8 at {temp} C", case, vdd, header, netlist, temp=temp)
         drift.append(simulate(f"vco_t{temp}", text, case, vdd, folder)[0]["f"])
+
+    # START-UP FROM THE OPERATING POINT
+    # No .ic here: the ring starts from its balanced operating point, so it must grow out of it alone.
+    text = deck(f"vco start-up at {corner}", [STARTUP_CASE], vdd, header, netlist, kick=False, stop=STARTUP_STOP)
+    start = run_deck("vco_start", text, [STARTUP_CASE], folder)[0]
+    started = startup_time(start["time"], start["v(out)"], vdd / 2, 1.0 / results[STARTUP_CASE]["f"])
 
     def f(band, vctrl, ibias=IBIAS_UA):
         return results[(band, vctrl, ibias)]["f"]
@@ -187,12 +227,20 @@ def main():
         "duty_pct_max": max(duties) * 100,
         "temp_drift_pct": abs(drift[1] - drift[0]) / drift[0] * 100,
         "ibias_sens": sensitivity,
+        "startup_ok": 0 if started is None else 1,
     }
+    if started is not None:
+        figures["startup_ns"] = started * 1e9
     for name, value in figures.items():
         if not np.isfinite(value):
             raise BenchError(f"{name} is not finite")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+
+    # COST
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"points = {sum(TIME_POINTS)}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,9 @@ XR1 vctrl vint vss sky130_fd_pr__res_high_po w=1.41 l=26.1 mult=1 m=1
 * C1 is 200 pF, because the boost enters here and adds only integral gain.
 * At 125 pF the boosted zero sat on the crossover and the margin fell under 30 deg at the low corner.
 XC1 vint vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.8 mult=111 m=111
-XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7 mult=3 m=3
+* C2 is sized for 4 pF at the low MIM corner, where the kit gives 1.78 fF/um2 and widens each side by
+* 0.055 um only. It comes to 4.05 pF there and 4.59 pF at typical.
+XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 mult=3 m=3
 
 * PRESET DECODE
 XM1 preset1_b preset1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
