@@ -108,11 +108,9 @@ First review of the plan
      - medium
      - The loop bench records CPU seconds and time points; the two-run form serves
        where the whole run is too long.
-     - Loop bench prints ``loop.cpu_s``, ``loop.points_accepted`` and
-       ``loop.points_rejected``.
-     - At reltol 1e-4 the whole run at tt measured about 99 minutes. The loop run uses
-       reltol 1e-3 and takes about 22 minutes of CPU at tt, so the whole run serves
-       and the two-run form is not built
+     - Loop bench prints the CPU seconds and time points of each run and their totals.
+     - replaced by L7. The two-run form serves in CI, and the whole run is the make
+       target ``loop-whole-CORNER``, not run since the change
 
 Second review of the plan
 -------------------------
@@ -317,3 +315,138 @@ changes were. No simulation was run for the review.
        the same in the control check.
      - closed. No false flag (6 of 25 with the counter reset with the samples and no
        arming)
+
+Review of the first loop
+------------------------
+
+The landed loop was read as a design review, with one clean-clone CI run and the loop's
+arithmetic recomputed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 25 9
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - L1
+     - The lock decision compares two halves of 40 cycles against 1 ns, so a loop still
+       pulling in (run C ending at 1.33 ns with ``vint`` rising 18 mV/us) reads locked.
+     - high
+     - Locked means settled: errors within 4 ns over 120 cycles, half means within
+       80 ps, ``vint`` within 1 mV/us, mean error within 1 ns of the expected offset.
+       The logic bench and the model bench judge a cold start by the same kind of test
+       at the 40 us bound.
+     - Unit tests in ``make test``: a 1.33 ns tail with a 1 us time constant and run B's
+       fall from 3.2 to 1.9 ns read not locked, MASH scatter reads locked. Loop bench
+       settling run at every corner.
+     - fixed. The settling run at tt reads locked with 38 ps of drift and 0.30 mV/us
+       (bring-up record); ss and ff are make targets, listed under ``lock_all``
+   * - L2
+     - The transistor loop never boosts (2 ns start) and its band and preset were
+       written for tt, so at ss band 10 can't reach 996 MHz.
+     - high
+     - Band, ratio and start from the bench's own scan of the transistor VCO through the
+       bias leaf at the loop deck's tolerances, at each corner. The settling run starts
+       about 6 % low.
+     - Loop bench at every corner. Step and tolerance against a 5 ps, 1e-4 run.
+     - fixed in the bench. The settling run at tt boosts (longest pulse 15.4 ns, 8
+       pulses over 10 ns). The ring runs 0.57 to 0.69 % slow at the loop deck's 50 ps
+       step, over the 0.3 % aimed at, listed
+   * - L3
+     - Rows with samples run at typical alone, so nothing holds the pump at ss or ff.
+     - high
+     - The limits hold the four pump rows at every corner on nominal devices.
+     - Pump bench at tt, ss and ff, and at the crossings.
+     - met at tt, ss and ff on the schematic. The crossings miss and wait for the pump
+       rework, listed
+   * - L4
+     - Idle switch nodes parked away from ``vctrl`` give a static offset near 1 ns.
+     - medium
+     - Hold the idle nodes at ``vctrl`` with a buffer (pump rework).
+     - Model bench charge sweep at 0.45, 0.85 and 1.25 V at every corner.
+     - open, listed. The sweep reads -1.6 ns at tt and ss and -1.9 ns at ff
+   * - L5
+     - The PDVC steers a fixed tail, copied four times for DN and five for UP.
+     - medium
+     - A voltage-controlled-resistor bias, equal for UP and DN (PDVC rework).
+     - Pump rows at every corner, the charge sweep and the model's ``pm_boost``.
+     - open, listed. The UP boost starts at 8.7 ns against 5.8 ns for DN, and the
+       largest boost is about 580 uA
+   * - L6
+     - The mmd bench checks 7 ratios, C2 is 3.54 pF at the low MIM corner, the VCO is
+       started by ``.ic``, and ``used_pll_ok`` has no row.
+     - low
+     - All 16 ratios, C2 resized, a start-up run from the operating point, a row for
+       ``used_pll_ok``.
+     - mmd bench (``mmd_ratio``), a short AC run of the filter, VCO bench
+       (``vco_startup``), mux bench (``mux_used_pll``).
+     - fixed. C2 reads 4.06 pF at ff. The VCO starts without ``.ic`` in 5.5 ns at ss and
+       4.6 ns at ff
+   * - L7
+     - The whole transistor loop took 3039 s of CPU at tt on another machine, and the ff
+       run hit the bench's limit.
+     - high
+     - The two-run form serves in CI, each figure naming its run. The whole run is a
+       make target.
+     - Every bench prints its CPU seconds and time points, and CI prints the totals.
+     - fixed in form. CI's CPU is still over 100 core-minutes, listed
+
+Review of the amended plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 25 9
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - M1
+     - A voltage-controlled-resistor leg whose knee follows its threshold moves the knee
+       threefold over the corners.
+     - high
+     - Reset the ramp to a replica's gate voltage, knee near 4.8 ns.
+     - Pump bench at 3.4, 4, 10 and 20 ns at every corner and the crossings.
+     - open, part of the PDVC rework, listed
+   * - M2
+     - The boost must lie between about 300 and 450 uA, and an unclamped leg reaches
+       740 uA at the low-MIM corner.
+     - high
+     - Clamp the boost near 350 uA with a tail mirrored from ``ibias``.
+     - Model bench ``pm_boost`` with the largest boost read at any pulse width.
+     - open, listed. The largest boost is 579 uA at tt and about 580 uA at ss and ff,
+       and ``pm_boost`` misses at ff
+   * - M3
+     - Between the UP and DN edges of a comparison the buffer alone carries 100 uA, so
+       the lagging side switches in far from ``vctrl`` and the gains differ.
+     - medium
+     - A 4.5 pF reservoir and a one-stage OTA of 1 mS or more.
+     - Charge sweep slopes for each sign, ±0.2 to ±3 ns, at three control voltages and
+       every corner.
+     - open, listed. UP and DN gains differ by 2.8 % at tt and up to 4.1 % at ff
+   * - M4
+     - The two-run form as first written may never boost, drifts over ten cycles from a
+       5 mV start, and compares unlike MASH words.
+     - high
+     - Settling run from about 6 % off. Ten-cycle run at an integer ratio from a start
+       set by a pump-held run at the loop deck's tolerances. The model to run the same
+       starts.
+     - Settling run prints its longest pulse and boosted count; the ten-cycle run prints
+       its first-cycle frequency error. A 0.5 % offset must fail ``agree``.
+     - partly fixed. First-cycle errors 0.032 % at tt, 0.019 % at ss and -0.092 % at
+       ff, count and sign right at each. ``agree`` is not built, listed
+   * - M5
+     - The benches' CPU came to 108 to 149 core-minutes before the new benches.
+     - high
+     - One transient a mismatch sample, no separate closure run, runs bounded by counts.
+     - CI prints each bench's CPU seconds and time points and their totals.
+     - open, listed. The pump window runs in one transient (8 % less CPU), and the
+       closure run is gone, but the model bench and the settling run keep CI well over
+       100 core-minutes
