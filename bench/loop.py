@@ -44,6 +44,7 @@ SETTLE_MAX_STEP = 250e-12           # the divided edge of the stand-in is placed
 
 # Open-loop VCO runs
 SCAN_BANDS = range(16)
+BYPASS_BAND = 8                     # the logic's band in bypass
 SEGMENT = 12e-9                     # one band or control voltage
 SEGMENT_SKIP = 4e-9                 # start-up and band switching, left out of the frequency
 CURVE_POINTS = (0.45, 0.65, 1.05, 1.25)
@@ -351,9 +352,12 @@ def fit_vco(setup):
     def miss(pair):
         return abs(np.log(at_tap[pair[1]] / (pair[0] * F_REF)))
 
-    pairs = [(CYCLES_RATIO[0], band) for band in SCAN_BANDS]
+    # Band 8 is left out because it is also the bypass band, which leaves the PFD's pairing
+    # at closure unknown when the divided clock matches the reference.
+    bands = [band for band in SCAN_BANDS if band != BYPASS_BAND]
+    pairs = [(CYCLES_RATIO[0], band) for band in bands]
     if min(map(miss, pairs)) > CYCLES_NEAR:
-        pairs += [(n_int, band) for n_int in CYCLES_OTHER for band in SCAN_BANDS]
+        pairs += [(n_int, band) for n_int in CYCLES_OTHER for band in bands]
     n_int, band = min(pairs, key=miss)
     cycles_target = n_int * F_REF
 
@@ -504,9 +508,9 @@ def pairs_up(band, last_two):
     mismatch = last_two / (2 * T_REF) - 1
     if abs(mismatch) > 0.003:
         return mismatch > 0
-    if band == 8:
+    if band == BYPASS_BAND:
         raise LoopError("band 8 is also the bypass band, so the PFD's pairing at closure is unknown")
-    return band > 8
+    return band > BYPASS_BAND
 
 
 # TEN CYCLES ON TRANSISTORS
