@@ -46,7 +46,8 @@ chain. The divided clock leaves through an output stage sized as the divider's, 
 step is 250 ps. The stand-in alone at 1 GHz gives periods with about 80 ps rms of scatter
 at that step.
 
-The run is at N.f = 24.9 (996 MHz). The filter starts 0.35 V under the tap, about 5 to 6 %
+The run is at N.f = n_int - 0.1 of the ten-cycle run's ratio (24.9, or 996 MHz, where
+that ratio is 25). The filter starts 0.35 V under the tap, about 5 to 6 %
 low in frequency at closure, so acquisition pulses pass 10 ns and the PDVC boosts. The logic
 presets the filter to the tap until closure, which pulls ``vint`` back by a few tens of
 millivolts, and ``settle_start_pct`` gives the frequency error that is left at closure. The
@@ -191,8 +192,46 @@ The settling run at tt (280 reference cycles after closure, 7.3 us in all) read:
   ``vint`` moving 0.30 mV/us.
 
 The final ``vint`` equals the lock value that the stand-in's curve gives for 996 MHz
-(0.8749 V), as it should. The settling runs at ss (520 cycles) and ff (400 cycles) were
-not run, because each takes about 35 to 60 minutes of CPU here.
+(0.8749 V), as it should.
+
+The bench now takes the settling run's ratio from the ten-cycle run's choice, at
+N.f = n_int - 0.1, and leaves band 8 out of that choice, because it is also the bypass
+band. In CI's header at tt band 11 runs at 990 MHz at the tap, 1 % below the run above, so
+the choice there moves off N = 25. CI makes the settling run at tt alone. At ss and ff it
+is the make target ``loop-settle-ss`` or ``loop-settle-ff``.
+
+Recorded settling runs
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make loop-settle-ss`` and ``make loop-settle-ff`` (``signoff sim`` at the corner,
+schematic, two-run form with the settling run) read:
+
+====================================  =====================  =====================
+figure                                ss                     ff
+====================================  =====================  =====================
+band, ten-cycle ratio                 11, 23                 5, 22
+settling run ratio                    N.f = 22.9             N.f = 21.9
+start, from the stand-in's curve      -4.89 %                -7.47 %
+longest pulse                         16.9 ns                11.7 ns
+comparisons over 10 ns                12                     6
+every error within 4 ns from          0.66 us                1.05 us
+``vint`` within 5 mV from             4.07 us                2.60 us
+mean error, last 120 comparisons      -0.102 ns              0.017 ns
+half means apart                      4 ps                   47 ps
+``vint`` slope                        0.015 mV/us            0.025 mV/us
+``settle_locked``                     1                      1
+ten cycles: count, sign               1, 1                   1, 1
+first-cycle frequency error           0.030 %                -0.461 %
+power (analog plus logic)             4.45 mW                5.18 mW
+``locked``                            1                      1
+CPU, settling run                     2722 s, 100497 points  4007 s, 88564 points
+CPU, whole bench                      3708 s, 125764 points  5750 s, 115328 points
+====================================  =====================  =====================
+
+Both runs shared the machine with CI, so their CPU seconds are high. At ff the ten-cycle
+run's first-cycle error of -0.46 % is over the 0.1 % aimed at, although its count and sign
+are right. The held run that sets its start read band 5 at ratio 22 there, and we have not
+found why the start misses by more than it does at tt and ss.
 
 The ten-cycle runs, with the start moved by the held run's error:
 

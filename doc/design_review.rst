@@ -440,8 +440,9 @@ Review of the amended plan
        starts.
      - Settling run prints its longest pulse and boosted count; the ten-cycle run prints
        its first-cycle frequency error. A 0.5 % offset must fail ``agree``.
-     - partly fixed. First-cycle errors 0.032 % at tt, 0.019 % at ss and -0.092 % at
-       ff, count and sign right at each. ``agree`` is not built, listed
+     - partly fixed. Count and sign right at every corner. First-cycle errors 0.03 % at
+       tt and ss, but -0.46 % at ff in the latest runs, over the 0.1 % aimed at.
+       ``agree`` is not built, listed
    * - M5
      - The benches' CPU came to 108 to 149 core-minutes before the new benches.
      - high

@@ -33,37 +33,69 @@ filter's C1, so the boost never drops across the zero resistor (see Changes to t
 
 ## Results
 
-Every figure below is from the schematic (junction areas and estimated wire loads, no
-layout) and was made by `signoff run signoff/waspclk.toml` in a clean clone, except the
-closed-loop figures, which name their own run. Pump rows are the worst of ten fixed-seed
-mismatch samples at tt.
+Every figure below was made by `signoff run signoff/waspclk.toml` in the clean-clone CI
+run of this version, on the schematic (junction areas and estimated wire loads, no
+layout). Block rows come from transistor benches, model rows from the real-number models
+fitted by the model bench to the blocks at the same corner, and the closed-loop rows from
+the loop bench in the two-run form. Sampled pump rows are the worst of ten fixed-seed
+mismatch samples at tt. Jitter is an estimate from simulated impulse sensitivity and
+`.noise`, not a periodic noise analysis.
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| lowest frequency, band 0 at 0.45 V, ibias +5 % | at most 800 MHz | 606.6 | 615.1 | 605.5 | met |
-| highest frequency, band 15 at 1.25 V, ibias -5 % | at least 1000 MHz | 1153 | 1043 | 1273 | met |
-| band overlap, share of a band step | at least 30 % | 149.3 | 127.4 | 163.4 | met |
-| pump base current error, 2 ns into a pulse | at most 10 % | 8.22 | | | met |
-| pump current 4 ns into a pulse | at most 110 uA | 108.2 | | | met |
-| pump current 10 ns into a pulse | at least 400 uA | 450.9 | | | met |
-| pump up/down mismatch | at most 5 % | 3.22 | | | met |
-| shortest output pulse, bypass to 1000 MHz PLL and back | at least 400 ps | 466.6 | 495.6 | 417.3 | met |
-| closed loop locks on transistors (loop bench, whole run) | 1 | 1 | not locked | not locked | met at tt, pending at ss and ff |
-| power at 996 MHz, analog 4.51 plus logic 0.43 (loop bench) | at most 25 mW | 4.94 | | | met |
-| band 8 drift from -40 to 125 C (own row) | at most 3 % | 1.62 | 2.49 | 4.18 | missed at ff |
-| divider ratio errors, 16 to 31 at 1 GHz (own row) | 0 | 0 | 0 | 0 | met |
-| missing-edge latch, further pulses (own row) | 0 | 0 | 0 | 0 | met |
+| row | source | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|---|
+| lowest frequency, band 0 at 0.45 V, ibias +5 % | vco bench | at most 800 MHz | 606.6 | 615.1 | 605.5 | met |
+| highest frequency, band 15 at 1.25 V, ibias -5 % | vco bench | at least 1000 MHz | 1153 | 1043 | 1273 | met |
+| band overlap, share of a band step | vco bench | at least 30 % | 149.3 | 127.4 | 163.4 | met |
+| pump base current error, 2 ns into a pulse | pump bench | at most 10 % | 6.49 | 6.68 | 7.12 | met |
+| pump current 4 ns into a pulse | pump bench | at most 110 uA | 105.2 | 105.2 | 106.0 | met |
+| pump current 10 ns into a pulse | pump bench | at least 400 uA | 477.4 | 448.1 | 480.8 | met |
+| pump up/down mismatch | pump bench | at most 5 % | 2.27 | 3.25 | 2.59 | met |
+| shortest output pulse, bypass to 1000 MHz PLL and back | mux bench | at least 400 ps | 466.6 | 495.6 | 417.3 | met |
+| lock time from sequencer release, worst of 7 N.f | model | at most 40 us | 17.5 | 18.0 | 17.0 | met |
+| phase margin at 100 uA, least over bands and N | model | at least 45 deg | 69.0 | 69.2 | 67.9 | met |
+| phase margin boosted, least over bands and N | model | at least 30 deg | 31.6 | 34.0 | 26.5 | missed at ff |
+| bandwidth at 100 uA | model | 0.7 to 1.3 MHz | 0.81 | | | met |
+| bandwidth boosted | model | at most 4 MHz | 1.06 | | | met |
+| worst fractional spur | model | at most -35 dBc | -40.6 | -38.5 | -34.4 | missed at ff |
+| integrated jitter, 10 kHz to 20 MHz (estimate) | model | at most 50 ps | 30.8 | 27.6 | 28.6 | met |
+| loss of reference flagged | model | at most 3 periods | 2.03 | 2.07 | 1.99 | met |
+| drift in 10 us after the flag | model | at most 2 % | 1.12 | 0.80 | 1.26 | met |
+| closed loop locks on transistors (two-run form) | loop bench | 1 | 1 | 1 (make target) | 1 (make target) | met at tt in CI, pending at ss and ff |
+| power, analog 4.38 plus logic 0.74 mW (ten-cycle run, 960 MHz) | loop bench | at most 25 mW | 5.12 | | | met |
+| logic bench failures, cases run | logic bench (model) | 0, at least 3 | 0, 3 | | | met |
+| outputs unknown after reset (Icarus) | logic bench | 0 | 0 | | | met |
+| band 8 drift from -40 to 125 C (own row) | vco bench | at most 3 % | 1.62 | 2.49 | 4.18 | missed at ff |
+| VCO start-up without an initial condition (own row) | vco bench | 1 | 1 | 1 | 1 | met |
+| divider ratio errors, all 16 ratios at 1 GHz (own row) | mmd bench | 0 | 0 | 0 | 0 | met |
 
-Jitter, spurs, phase margins, lock time and loss of reference come from the block models
-and the noise budget, which are not built yet, and the logic's self-checking bench and
-flow come later. These rows, the lock at ss and ff, and every part not built yet stand in
-`signoff/pending` with their reasons.
+The frequency excursion between the first missing reference edge and the flag is
+2.31 % at tt, 1.40 % at ss and 2.86 % at ff (model, highest-Kvco/f band). The lock
+time with the boost off in the model is the same as with it, because the band search
+leaves the cold start's pulses under the PDVC's knee, so the boost acts only on larger
+errors such as the settling run's.
+
+The loop bench runs the specification's two-run form. At tt in CI it chose band 10 and
+ratio 24 from its own scan of the transistor VCO through the bias leaf. The settling run
+(VCO and divider as a phase-integrating stand-in fitted at the corner, every other block on
+transistors, the real logic co-simulated) started 5.3 % low at N.f = 23.9, boosted on 8
+comparisons with pulses up to 15.2 ns, and ended settled (half means of the last 120
+errors 43 ps apart, `vint` moving 0.36 mV/us). The ten transistor cycles started in lock
+with a 0.040 % frequency error and showed the right count and a correction of the right
+sign. At ss and ff CI runs the ten cycles alone (right count and sign at both), because a
+settling run costs 45 to 65 CPU-minutes there. The same bench with its settling run
+(`make loop-settle-ss`, `make loop-settle-ff`, recorded in `doc/bringup.rst`) read locked
+at ss and at ff, so `lock_all` stays pending only because CI does not run them.
+
+The boosted margin and the spur at ff, the model's agreement with the transistors, the
+OpenROAD flow and the parts not built yet stand in `signoff/pending` with their reasons.
+The design review table (`doc/design_review.rst`) gives the status of every review case.
 
 ![VCO tuning curves](doc/plots/tuning.png)
 
-The tuning curves come from the vco bench of the same run, and the lock transient below
-from the loop bench at tt (`make loop-tt`). Both plots are drawn by `doc/plots.py` from
-the run folders.
+The tuning curves come from the vco bench of an earlier run on the same VCO schematic.
+The lock transient below is the whole transistor run at tt of the first loop bench
+(bring-up record). By the tightened lock test that run was still pulling in at its end.
+Both plots are drawn by `doc/plots.py` from the run folders.
 
 ![Closed loop at tt](doc/plots/lock_tt.png)
 
@@ -78,9 +110,14 @@ python3 -m pip install -r requirements.txt && make all
 make loop-tt test
 ```
 
-`make loop-tt` runs the closed-loop testbench on transistors at the typical corner
-through `signoff sim` and prints its figures. `make test` runs the MASH and control
-checks in Icarus and the Python tests.
+`make loop-tt` runs the closed-loop testbench at the typical corner through `signoff sim`
+in the two-run form and prints its figures, which takes about 45 minutes of CPU.
+`make test` runs the MASH, control and reset checks in Icarus and the Python tests.
+`make logic-bench` runs the self-checking logic bench on the model (about a minute), and
+`make model-tt` the model bench at tt (about 15 minutes). The settling runs at ss and ff
+(`make loop-settle-ss`, `loop-settle-ff`), the whole transistor loop (`make
+loop-whole-tt` and the other corners) and the crossings (`make crossings`) are longer
+runs kept out of CI.
 
 ## Sign-off
 
@@ -91,18 +128,21 @@ last line of SIGNOFF PASS is signed off. Until then the run ends in SIGNOFF OPEN
 every row, block and review case not yet met or built stands in `signoff/pending` with
 its reason. CI (`.ci/run`) installs what it uses, builds from source, runs `make test`,
 prints the pending list and runs `signoff run` on every configuration in `signoff/`.
+After each run it prints the CPU seconds and time points of every bench (from each
+run's own report) and their total, then the CPU of the whole job.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics |
-| spice/ | hand-written assemblies: analog top, divider chain, loop filter, behavioural stand-ins for bring-up |
+| spice/ | hand-written assemblies: analog top, divider chain, loop filter, behavioural stand-ins for bring-up and the settling run |
 | rtl/ | synthesisable SystemVerilog |
+| model/ | real-number SystemVerilog block models |
 | bench/ | ngspice decks and the command benches |
-| budget/ | Python measurements and the logic power |
+| budget/ | Python measurements, loop, noise and spur budget, logic power, CPU report |
 | tb/ | SystemVerilog testbenches |
 | flow/ | synthesis and OpenSTA scripts |
 | signoff/ | configuration, locked limits, pending list |
-| tests/ | pytest and its cases |
-| doc/ | design review, plan changes, bring-up record, failure notes |
+| tests/ | pytest, its cases and the planted faults |
+| doc/ | design review, plan changes, logic and model notes, bring-up record, crossings, failure notes |
