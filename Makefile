@@ -95,7 +95,8 @@ loop-tt: all
 
 # LONG RUNS, OUTSIDE CI
 # The two-run form with its settling run at ss or ff, and the whole transistor loop.
-.PHONY: model-tt loop-settle-ss loop-settle-ff loop-whole-tt loop-whole-ss loop-whole-ff crossings
+.PHONY: model-tt loop-settle-ss loop-settle-ff loop-whole-tt loop-whole-ss loop-whole-ff crossings \
+        bias-mismatch fault-model
 model-tt: all
 	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/model-tt
 
@@ -108,6 +109,14 @@ loop-whole-tt loop-whole-ss loop-whole-ff: loop-whole-%: all
 # Each block's shortest bench at the crossings, recorded in doc/crossings.txt, failures too.
 crossings: netlist
 	python3 bench/crossings.py --jobs 2
+
+# Copy error of the bias leaf over 30 mismatch samples, recorded in doc/bias_mismatch.txt.
+bias-mismatch: netlist
+	python3 bench/bias_mismatch.py
+
+# The model bench on a clean copy and on a copy with the pump fault, recorded in doc/fault_model.txt.
+fault-model:
+	python3 bench/fault_model.py --corner tt
 
 # SIGN-OFF
 signoff: all
