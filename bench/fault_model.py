@@ -41,7 +41,14 @@ def model_run(folder, corner, faulty):
         run(f"patch -p1 < {PATCH}", folder, folder / "patch.log")
     run("make netlist rtl", folder, folder / "make.log")
     run(f"signoff sim {CONFIG} model --corner {corner} --out build/model", folder, folder / "model.log")
-    return figures((folder / "model.log").read_text())
+    return printed(folder, corner)
+
+
+def printed(folder, corner):
+    log = folder / f"build/model/spec/model/{corner}/command.log"
+    if not log.is_file():
+        raise FaultError(f"no bench log {log}")
+    return figures(log.read_text())
 
 
 # FIGURES
@@ -74,14 +81,19 @@ def record(corner, clean, faulty):
 def main():
     parser = argparse.ArgumentParser(description="Model bench on a clean copy and on a copy with the pump fault.")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--record-only", action="store_true", help="write the record from the last two runs")
     options = parser.parse_args()
     folder = ROOT / FOLDER
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            clean = pool.submit(model_run, folder / "clean", options.corner, False)
-            faulty = pool.submit(model_run, folder / "fault", options.corner, True)
-            text = record(options.corner, clean.result(), faulty.result())
+        if options.record_only:
+            text = record(options.corner, printed(folder / "clean", options.corner),
+                          printed(folder / "fault", options.corner))
+        else:
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                clean = pool.submit(model_run, folder / "clean", options.corner, False)
+                faulty = pool.submit(model_run, folder / "fault", options.corner, True)
+                text = record(options.corner, clean.result(), faulty.result())
     except FaultError as error:
         print(f"fault model run failed: {error}", file=sys.stderr)
         return 1

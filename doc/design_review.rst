@@ -228,9 +228,11 @@ Review of the changes
      - The 12 % belongs to the corners. Band 15 may pass 1200 MHz at typical, and N.f =
        30.0 is refused by the modulus check (C5).
      - VCO bench takes ``vco.fmax_mhz`` at 9.5 uA. The model bench measures the VCO
-       table through the bias leaf at every corner. A mismatch run of the leaf is not
-       built yet.
-     - partly covered, listed
+       table through the bias leaf at every corner. ``make bias-mismatch`` runs the leaf
+       with its real loads over 30 mismatch samples at tt (``doc/bias_mismatch.txt``).
+     - closed for the VCO. The VCO copy is 1.66 % sigma, so band 15 at ss would read
+       1021 MHz at 3 sigma low. The pump copy (1.54 % sigma) adds to the pump's base
+       error in the loop, which the pump rework must allow for
    * - C5
      - Above n_int = 27 the MASH sum passes 31 and the 5-bit modulus wraps, so the chain
        divides by 16 or 17 and the sequencer waits with neither ``locked`` nor
