@@ -10,7 +10,9 @@ vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
 
 * INPUT CLOCK
-vclk clk_src 0 pulse(0 {vdd} 0 50p 50p {0.5/fclk-50p} {1/fclk})
+* A sine into the driver gives the divider real edges without the four breakpoints a cycle
+* that a pulse source sets.
+vclk clk_src 0 sin({vdd/2} {vdd/2} {fclk})
 xdrive clk_src vss vss vdd vdd clk sky130_fd_sc_hd__clkinv_4
 vss vss 0 0
 cclk clk vss 6f
@@ -20,40 +22,61 @@ xdut clk mod4 mod3 mod2 mod1 mod0 div vdut vss mmd
 xtie vss vss vdd vdd mod4 tie_low sky130_fd_sc_hd__conb_1
 
 * DIVIDED CLOCK LOAD
+* creg stands for the clock pins of the four register flip-flops (1.79 fF each in the kit's Liberty).
 cdiv div vss 10f
+creg div vss 7.2f
 xclkbuf div vss vss vdd vdd div_tree sky130_fd_sc_hd__clkbuf_2
 
 * MODULUS REGISTER
 * Stands in for the MASH output register, which loads mod right after each divided rising edge.
 * The register adds 7 to itself each divided period, so any 16 periods in a row set every ratio
-* from 16 to 31 once, and steps of +7 and -9 mix long and short periods.
-xreg0 div next0 vss vss vdd vdd mod0 sky130_fd_sc_hd__dfxtp_1
-xreg1 div next1 vss vss vdd vdd mod1 sky130_fd_sc_hd__dfxtp_1
-xreg2 div next2 vss vss vdd vdd mod2 sky130_fd_sc_hd__dfxtp_1
-xreg3 div next3 vss vss vdd vdd mod3 sky130_fd_sc_hd__dfxtp_1
-xsum0 mod0 vss vss vdd vdd sum0 sky130_fd_sc_hd__inv_1
-xsum1 mod1 mod0 vss vss vdd vdd sum1 sky130_fd_sc_hd__xnor2_1
-xcarry2 mod1 mod0 vss vss vdd vdd carry2 sky130_fd_sc_hd__or2_1
-xsum2 mod2 carry2 vss vss vdd vdd sum2 sky130_fd_sc_hd__xnor2_1
-xcarry3 mod2 mod1 mod0 vss vss vdd vdd carry3 sky130_fd_sc_hd__or3_1
-xsum3 mod3 carry3 vss vss vdd vdd sum3 sky130_fd_sc_hd__xor2_1
+* from 16 to 31 once, and steps of +7 and -9 mix long and short periods. The register and its
+* adder are XSPICE gates behind kit inverters, because built of kit cells they doubled the matrix.
+asense [div count] [div_d count_d] sense
+.model sense adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
+areg0 next0 div_d null null q0 q0_b flop
+areg1 next1 div_d null null q1 q1_b flop
+areg2 next2 div_d null null q2 q2_b flop
+areg3 next3 div_d null null q3 q3_b flop
+.model flop d_dff(clk_delay=300p set_delay=300p reset_delay=300p ic=0 rise_delay=50p fall_delay=50p)
+asum0 q0 sum0 inverter
+asum1 [q1 q0] sum1 xnor
+acarry2 [q1 q0] carry2 or
+asum2 [q2 carry2] sum2 xnor
+acarry3 [q2 q1 q0] carry3 or
+asum3 [q3 carry3] sum3 xor
+.model inverter d_inverter(rise_delay=50p fall_delay=50p)
+.model xnor d_xnor(rise_delay=50p fall_delay=50p)
+.model xor d_xor(rise_delay=50p fall_delay=50p)
+.model or d_or(rise_delay=50p fall_delay=50p)
+.model and d_and(rise_delay=50p fall_delay=50p)
 
 * The count enable is low for the 1.6 GHz run, which holds ratio 16.
 vcount count 0 {counting*vdd}
-xgate0 sum0 count vss vss vdd vdd next0 sky130_fd_sc_hd__and2_1
-xgate1 sum1 count vss vss vdd vdd next1 sky130_fd_sc_hd__and2_1
-xgate2 sum2 count vss vss vdd vdd next2 sky130_fd_sc_hd__and2_1
-xgate3 sum3 count vss vss vdd vdd next3 sky130_fd_sc_hd__and2_1
+agate0 [sum0 count_d] next0 and
+agate1 [sum1 count_d] next1 and
+agate2 [sum2 count_d] next2 and
+agate3 [sum3 count_d] next3 and
+
+* REGISTER OUTPUT STAGE
+adrive [q0_b q1_b q2_b q3_b] [drive0 drive1 drive2 drive3] level
+.model level dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+xout0 drive0 vss vss vdd vdd mod0 sky130_fd_sc_hd__inv_1
+xout1 drive1 vss vss vdd vdd mod1 sky130_fd_sc_hd__inv_1
+xout2 drive2 vss vss vdd vdd mod2 sky130_fd_sc_hd__inv_1
+xout3 drive3 vss vss vdd vdd mod3 sky130_fd_sc_hd__inv_1
 cmod0 mod0 vss 5f
 cmod1 mod1 vss 5f
 cmod2 mod2 vss 5f
 cmod3 mod3 vss 5f
 
-.options method=trap
-.tran 20p 450n
+* A 50 ps step limit in place of 20 ps left every count unchanged and i_ua within 0.3 % at tt.
+.options method=trap xtrtol=7 klu
+.tran 20p 430n 0 50p
 
 .control
 set num_threads=1
+save v(div) v(vdut) i(vdut) v(mod0) v(mod1) v(mod2) v(mod3)
 let failed = 0
 
 * RATIO SEQUENCE AT 1 GHZ
@@ -119,12 +142,17 @@ set periods_seen = "$&periods"
 set current_ua = "$&i_ua"
 set failed_runs = "$&failed"
 set half_level = "$&half"
+let points = length(time)
+set ratio_points = "$&points"
+rusage all
 
 * RATIO 16 AT 1.6 GHZ
 alterparam fclk=1.6e9
 alterparam counting=0
 reset
-tran 20p 95n
+tran 20p 90n 0 50p
+let points = length(time)
+rusage all
 let fin = 1.6e9
 let fast_ok = 1
 let fast_periods = 0
@@ -168,7 +196,8 @@ end
 echo "ratio_errors = $errors_seen"
 echo "fmax_ok = $&fast_ok"
 echo "i_ua = $current_ua"
-rusage all
+let points = points + $ratio_points
+echo "points = $&points"
 .endc
 
 .end

@@ -17,20 +17,21 @@ IBIAS_UA = 10.0
 IBIAS_TOLERANCE = 0.05
 TSTOP = 22e-9
 SETTLE = 6e-9  # start-up of the ring from its kick, checked below
-TMAX = 5e-12
+TMAX = 10e-12  # about 80 steps a period in the fastest band, and within 0.05 % of 5 ps in every band
 DRIFT_TEMPS = (-40, 125)
 SETTLE_LIMIT = 0.003  # allowed period change between the window's halves
 STARTUP_CASE = (0, 0.45, IBIAS_UA)  # least ring current, so the slowest to start
 STARTUP_STOP = 30e-9
 STARTUP_TOLERANCE = 0.01  # period error that counts as running at frequency
 STARTUP_PERIODS = 8
+STARTUP_TMAX = 5e-12  # the ring grows out of solver rounding, so start-up keeps the step it was checked at
 
 # Wire loads are estimated as 2 fF plus 0.15 fF/um (20 um from ring to buffer, 50 um to the loads).
 WIRE_RING = 2e-15 + 0.15e-15 * 20
 WIRE_OUT = 2e-15 + 0.15e-15 * 50
 
 
-TIME_POINTS = []  # accepted time points of every run, for the CPU report
+RUNS = {}  # CPU seconds and time points of each deck, for the CPU report
 
 
 class BenchError(Exception):
@@ -48,15 +49,11 @@ def kit_cell(name):
 
 
 # DECK
-def deck(title, cases, vdd, header, netlist, temp=None, kick=True, stop=TSTOP):
+def deck(title, cases, vdd, header, netlist, kick=True, stop=TSTOP, step=TMAX):
     lines = [
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
-    ]
-    if temp is not None:
-        lines.append(f".temp {temp}")
-    lines += [
         kit_cell("sky130_fd_sc_hd__inv_2"),
         f"Vdd vdd 0 {vdd}",
         f"Vvco vddvco 0 {vdd}",
@@ -87,13 +84,21 @@ def deck(title, cases, vdd, header, netlist, temp=None, kick=True, stop=TSTOP):
         "option method=trap",
         "set wr_singlescale",
         "set wr_vecnames",
+        "save v(out) i(Vvco)",
     ]
-    for index, (band, vctrl, ibias) in enumerate(cases):
+    # A case of four items runs at its own temperature, which holds for the rest of the deck.
+    temperature_set = False
+    for index, (band, vctrl, ibias, *temp) in enumerate(cases):
+        if temp:
+            lines.append(f"option temp={temp[0]}")
+            temperature_set = True
+        elif temperature_set:
+            raise BenchError(f"{title}: case {index} would run at the temperature of the case before it")
         lines += [f"alter Vband{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(4)]
         lines += [
             f"alter Vctrl dc={vctrl}",
             f"alter Iref dc={ibias}u",
-            f"tran {TMAX} {stop} 0 {TMAX}",
+            f"tran {step} {stop} 0 {step}",
             f"wrdata case{index}.dat v(out) i(Vvco)",
             "destroy all",
         ]
@@ -110,7 +115,11 @@ def run_deck(name, text, cases, folder):
         if os.path.exists(stale):
             os.remove(stale)
 
-    run = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    run = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True,
+                         env=environment)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(run.stdout + run.stderr)
     if run.returncode != 0:
@@ -120,7 +129,8 @@ def run_deck(name, text, cases, folder):
 
     tables = [measure.read_wrdata(os.path.join(folder, f"case{index}.dat"), ["v(out)", "i(vvco)"])
               for index in range(len(cases))]
-    TIME_POINTS.extend(table["time"].size for table in tables)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    RUNS[name] = (cpu, sum(table["time"].size for table in tables))
     return tables
 
 
@@ -184,18 +194,15 @@ def main():
     high = IBIAS_UA * (1 + IBIAS_TOLERANCE)
     cases = [(band, vctrl, IBIAS_UA) for band in BANDS for vctrl in WINDOW]
     cases += [(0, WINDOW[0], high), (15, WINDOW[-1], low), (8, WINDOW[1], low), (8, WINDOW[1], high)]
+    cases += [(8, WINDOW[1], IBIAS_UA, temp) for temp in DRIFT_TEMPS]
     results = dict(zip(cases, simulate("vco", deck(f"vco tuning at {corner}", cases, vdd, header, netlist),
                                        cases, vdd, folder)))
-
-    drift = []
-    for temp in DRIFT_TEMPS:
-        case = [(8, WINDOW[1], IBIAS_UA)]
-        text = deck(f"vco band 8 at {temp} C", case, vdd, header, netlist, temp=temp)
-        drift.append(simulate(f"vco_t{temp}", text, case, vdd, folder)[0]["f"])
+    drift = [results[(8, WINDOW[1], IBIAS_UA, temp)]["f"] for temp in DRIFT_TEMPS]
 
     # START-UP FROM THE OPERATING POINT
     # No .ic here: the ring starts from its balanced operating point, so it must grow out of it alone.
-    text = deck(f"vco start-up at {corner}", [STARTUP_CASE], vdd, header, netlist, kick=False, stop=STARTUP_STOP)
+    text = deck(f"vco start-up at {corner}", [STARTUP_CASE], vdd, header, netlist, kick=False, stop=STARTUP_STOP,
+                step=STARTUP_TMAX)
     start = run_deck("vco_start", text, [STARTUP_CASE], folder)[0]
     started = startup_time(start["time"], start["v(out)"], vdd / 2, 1.0 / results[STARTUP_CASE]["f"])
 
@@ -206,7 +213,7 @@ def main():
     overlap = min((f(band, top) - f(band + 1, bottom)) / (f(band + 1, middle) - f(band, middle))
                   for band in range(15))
     kvco_f = [(f(band, top) - f(band, bottom)) / (top - bottom) / f(band, middle) for band in BANDS]
-    duties = [result["duty"] for result in results.values()]
+    duties = [result["duty"] for case, result in results.items() if len(case) == 3]
     sensitivity = ((f(8, middle, high) - f(8, middle, low)) / f(8, middle)) / ((high - low) / IBIAS_UA)
 
     with open(os.path.join(folder, "vco_tuning.csv"), "w", newline="") as handle:
@@ -238,9 +245,11 @@ def main():
         print(f"{name} = {value:.4g}")
 
     # COST
+    for name, (cpu, points) in RUNS.items():
+        print(f"run {name}: {cpu:.1f} s of CPU, {points} time points")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
-    print(f"points = {sum(TIME_POINTS)}")
+    print(f"points = {sum(points for _, points in RUNS.values())}")
 
 
 if __name__ == "__main__":

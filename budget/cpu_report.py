@@ -6,6 +6,8 @@ from pathlib import Path
 
 # A command bench prints its own CPU seconds and time points. A deck ends with ngspice's
 # "rusage all", whose elapsed time stands in for CPU because every run keeps to one thread.
+# A deck with several transients prints its own "points =" total, since rusage counts only
+# the last one.
 COMMAND_CPU = re.compile(r"^\s*cpu_s\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 COMMAND_POINTS = re.compile(r"^\s*points\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 DECK_ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\)\s*=\s*([-+0-9.eE]+)", re.M)
@@ -36,8 +38,9 @@ def run_cost(folder):
                 last_number(COMMAND_POINTS, text, "points line", command), "cpu")
     if deck.is_file():
         text = deck.read_text(errors="replace")
+        points = COMMAND_POINTS if COMMAND_POINTS.search(text) else DECK_POINTS
         return (last_number(DECK_ELAPSED, text, "rusage elapsed time", deck),
-                last_number(DECK_POINTS, text, "rusage time points", deck), "elapsed")
+                last_number(points, text, "rusage time points", deck), "elapsed")
     raise ReportError(f"{folder}: no command.log or run.log")
 
 

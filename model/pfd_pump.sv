@@ -70,8 +70,11 @@ module pfd_pump #(
         width = step * (pump_error[outer] - pump_error[inner]);
         pulse_ctrl = (column_charge(level, outer, 0) - column_charge(level, inner, 0)) / width;
         pulse_int = (column_charge(level, outer, 1) - column_charge(level, inner, 1)) / width;
+        // Each breakpoint takes a generation of its own. Rescheduled with an unchanged value,
+        // the event would never fire, and the pulse would keep its second segment's current.
         if (!last) begin
             knot += step;
+            generation++;
             breakpoint_event <= #((pulse_start + step * pump_error[outer] - now()) * 1e12) generation;
         end
         drive();

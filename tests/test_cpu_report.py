@@ -53,3 +53,10 @@ def test_garbled_number_fails(tmp_path):
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(cpu_report.ReportError):
         cpu_report.bench_costs(tmp_path / "absent")
+
+
+def test_deck_points_line_counts_every_transient(tmp_path):
+    write(tmp_path / "mmd/tt/run.log", deck_log(50.0, 17741) + deck_log(95.0, 4778) + "points = 22519\n")
+    cost = cpu_report.bench_costs(tmp_path)["mmd"]
+    assert cost["points"] == 22519
+    assert cost["seconds"] == pytest.approx(95.0)
