@@ -1,6 +1,6 @@
 waspclk pump bench: pfd, pdvc, pump and loop filter
 
-.param pulses=1 missing_run=0 holden=0 tr=80p th=10.8n
+.param tr=80p th=10.8n
 .param lead=15n swap=13.5n rest=20n lead1=13n
 .param first_level=0.45 second_level=0.85 third_level=1.25
 
@@ -19,37 +19,35 @@ ipdvc vdd ibias_pdvc 10u
 .param down1=lead1 up1={down1+lead+swap} down2={up1+lead+rest} up2={down2+lead+swap}
 .param down3={up2+lead+rest} up3={down3+lead+swap}
 .param step1={up1+lead+0.5n} step2={up2+lead+0.5n}
+.csparam rail={vdd} tr={tr} step1={step1} first_level={first_level} third_level={third_level}
 
 * CLOCKS
 * Each source is the inverse of its clock, since a kit inverter drives the PFD. Each clock stays high for
 * 10.8 ns, so the delayed clocks of the PFD still rise at the slow corner. Both clocks rise together at
-* 0.2 ns to clear the power-up state. The pulse sources and the missing-edge sources are in series, and
-* only one pair is active.
-vref_pulses ref_a 0 pwl(0 {vdd*pulses} 0.2n {vdd*pulses} {0.2n+tr} 0 {0.2n+th} 0 {0.2n+th+tr} {vdd*pulses}
-+ {down1+lead} {vdd*pulses} {down1+lead+tr} 0 {down1+lead+th} 0 {down1+lead+th+tr} {vdd*pulses}
-+ {up1} {vdd*pulses} {up1+tr} 0 {up1+th} 0 {up1+th+tr} {vdd*pulses}
-+ {down2+lead} {vdd*pulses} {down2+lead+tr} 0 {down2+lead+th} 0 {down2+lead+th+tr} {vdd*pulses}
-+ {up2} {vdd*pulses} {up2+tr} 0 {up2+th} 0 {up2+th+tr} {vdd*pulses}
-+ {down3+lead} {vdd*pulses} {down3+lead+tr} 0 {down3+lead+th} 0 {down3+lead+th+tr} {vdd*pulses}
-+ {up3} {vdd*pulses} {up3+tr} 0 {up3+th} 0 {up3+th+tr} {vdd*pulses})
-vdiv_pulses div_a 0 pwl(0 {vdd*pulses} 0.2n {vdd*pulses} {0.2n+tr} 0 {0.2n+th} 0 {0.2n+th+tr} {vdd*pulses}
-+ {down1} {vdd*pulses} {down1+tr} 0 {down1+th} 0 {down1+th+tr} {vdd*pulses}
-+ {up1+lead} {vdd*pulses} {up1+lead+tr} 0 {up1+lead+th} 0 {up1+lead+th+tr} {vdd*pulses}
-+ {down2} {vdd*pulses} {down2+tr} 0 {down2+th} 0 {down2+th+tr} {vdd*pulses}
-+ {up2+lead} {vdd*pulses} {up2+lead+tr} 0 {up2+lead+th} 0 {up2+lead+th+tr} {vdd*pulses}
-+ {down3} {vdd*pulses} {down3+tr} 0 {down3+th} 0 {down3+th+tr} {vdd*pulses}
-+ {up3+lead} {vdd*pulses} {up3+lead+tr} 0 {up3+lead+th} 0 {up3+lead+th+tr} {vdd*pulses})
-
-* Missing-edge mode: div runs at 40 MHz from 3 ns, the reference gives edges at 1 and 30 ns only.
-vref_missing ref_src ref_a pwl(0 {vdd*missing_run} 1n {vdd*missing_run} {1n+tr} 0 13.5n 0 {13.5n+tr} {vdd*missing_run}
-+ 30n {vdd*missing_run} {30n+tr} 0 42.5n 0 {42.5n+tr} {vdd*missing_run})
-vdiv_missing div_src div_a pulse({vdd*missing_run} 0 3n {tr} {tr} 12.42n 25n)
+* 0.2 ns to clear the power-up state. The missing-edge sources in series stay at 0 V, with no corner that
+* would cut a step, until the control block gives them their edges and silences the pulse sources.
+vref_pulses ref_a 0 pwl(0 {vdd} 0.2n {vdd} {0.2n+tr} 0 {0.2n+th} 0 {0.2n+th+tr} {vdd}
++ {down1+lead} {vdd} {down1+lead+tr} 0 {down1+lead+th} 0 {down1+lead+th+tr} {vdd}
++ {up1} {vdd} {up1+tr} 0 {up1+th} 0 {up1+th+tr} {vdd}
++ {down2+lead} {vdd} {down2+lead+tr} 0 {down2+lead+th} 0 {down2+lead+th+tr} {vdd}
++ {up2} {vdd} {up2+tr} 0 {up2+th} 0 {up2+th+tr} {vdd}
++ {down3+lead} {vdd} {down3+lead+tr} 0 {down3+lead+th} 0 {down3+lead+th+tr} {vdd}
++ {up3} {vdd} {up3+tr} 0 {up3+th} 0 {up3+th+tr} {vdd})
+vdiv_pulses div_a 0 pwl(0 {vdd} 0.2n {vdd} {0.2n+tr} 0 {0.2n+th} 0 {0.2n+th+tr} {vdd}
++ {down1} {vdd} {down1+tr} 0 {down1+th} 0 {down1+th+tr} {vdd}
++ {up1+lead} {vdd} {up1+lead+tr} 0 {up1+lead+th} 0 {up1+lead+th+tr} {vdd}
++ {down2} {vdd} {down2+tr} 0 {down2+th} 0 {down2+th+tr} {vdd}
++ {up2+lead} {vdd} {up2+lead+tr} 0 {up2+lead+th} 0 {up2+lead+th+tr} {vdd}
++ {down3} {vdd} {down3+tr} 0 {down3+th} 0 {down3+th+tr} {vdd}
++ {up3+lead} {vdd} {up3+lead+tr} 0 {up3+lead+th} 0 {up3+lead+th+tr} {vdd})
+vref_missing ref_src ref_a pwl(0 0 1n 0)
+vdiv_missing div_src div_a pulse(0 0 1 {tr} {tr} 12.42n 25n)
 xref_drive ref_src vss vss vdd vdd ref sky130_fd_sc_hd__inv_2
 xdiv_drive div_src vss vss vdd vdd div sky130_fd_sc_hd__inv_2
 
 * CONTROLS
 ven en_n 0 0
-vhold_en hold_n 0 {vdd*(1-holden)}
+vhold_en hold_n 0 {vdd}
 xen_drive en_n vss vss vdd vdd en sky130_fd_sc_hd__inv_1
 xhold_drive hold_n vss vss vdd vdd hold_en sky130_fd_sc_hd__inv_1
 
@@ -83,7 +81,11 @@ vmeter_int hold hold_int 0
 rhold_ctrl hold_ctrl vctrl 1
 rhold_int hold_int vint 1
 
-.option method=trap
+* SOLVER
+* reltol is 1e-3 here, not the configuration's 1e-4, and each tran takes steps of 100 ps at most. The lead
+* currents then read within 0.2 % of a run at 1e-4 with 20 ps steps at tt, and within 0.7 % of a run at
+* 1e-4 with 50 ps steps at ss (schematic), for under half the Newton iterations.
+.option method=trap reltol=1e-3
 
 .control
 set num_threads=1
@@ -94,11 +96,15 @@ set i10_min = 1e9
 set mismatch = 0
 set wide_lead = 1
 
+save v(vdd) v(up) v(dn) v(wide) v(hold) v(vctrl) i(vmeter_out) i(vmeter_vint) i(vmeter_ctrl) i(vmeter_int)
+
 * PULSE CURRENTS OVER THE WINDOW
 * The window run holds 10 uA of bias and visits the three levels. The bias is not stepped inside a run,
-* because the pump mirror gates (about 8 pF on vbn) would settle far slower than a lead, so 9.5 and
-* 10.5 uA (the tolerance of the SoC generator) each get a shorter run at the window ends from their own
-* operating point.
+* because the pump mirror gates (about 8 pF on vbn) settle slowly. After a 5 % step at tt, vbn is still
+* 0.8 % of the step away at 300 ns, and a quiet stretch that long costs more time points than a run of
+* its own. So 9.5 and 10.5 uA (the tolerance of the SoC generator) each get a shorter run at the window
+* ends from their own operating point. The runs are altered in place with no reset, so the netlist is
+* parsed once and rusage sums the time points of every run.
 * Each lead is the next pulse longer than 10 ns, and its level is read from the hold. Each current is averaged over 1 ns
 * around its instant, because trap integration rings on the held node.
 foreach bias 10e-6 9.5e-6 10.5e-6
@@ -106,14 +112,16 @@ foreach bias 10e-6 9.5e-6 10.5e-6
     set stop = 195n
     set leads_expected = 6
   else
-    alterparam second_level = 1.25
-    reset
+    let step1_end = step1 + 2n
+    alter @vhold[pwl] = [ 0 $&first_level $&step1 $&first_level $&step1_end $&third_level ]
     set stop = 123n
     set leads_expected = 4
   end
   alter ipump $bias
   alter ipdvc $bias
-  tran 50p $stop
+  tran 50p $stop 0 100p
+  let run_points = length(time)
+  echo "* bias $bias: $&run_points time points"
   let half = vecmax(v(vdd))/2
   let dn_base = vector(3)*0 - 1
   let up_base = vector(3)*0 - 1
@@ -259,18 +267,28 @@ set supply = "$&supply"
 * The reference gives edges at 1 and 30 ns (a 2 ns UP and a 2 ns DN pulse) and stops low.
 * The div edge at 53 ns then starts the one DN pulse that the latch must end.
 * wide is read from 15 ns on, once the delayed clocks have cleared its power-up state at the slow corner.
-alterparam pulses = 0
-alterparam missing_run = 1
-alterparam holden = 1
-alterparam first_level = 0.85
-alterparam second_level = 0.85
-alterparam third_level = 0.85
-reset
+
+* Pulse sources off, div at 40 MHz from 3 ns
+alter @vref_pulses[pwl] = [ 0 0 1 0 ]
+alter @vdiv_pulses[pwl] = [ 0 0 1 0 ]
+let rise1 = 1n + tr
+let fall1 = 13.5n + tr
+let rise2 = 30n + tr
+let fall2 = 42.5n + tr
+alter @vref_missing[pwl] = [ 0 $&rail 1n $&rail $&rise1 0 13.5n 0 $&fall1 $&rail 30n $&rail $&rise2 0 42.5n 0 $&fall2 $&rail ]
+alter @vdiv_missing[pulse] = [ $&rail 0 3n $&tr $&tr 12.42n 25n ]
+
+* Latch enabled, filter released at 0.85 V
+alter vhold_en 0
+alter @vhold[pwl] = [ 0 0.85 1 0.85 ]
 alter ipump 10e-6
 alter ipdvc 10e-6
 alter rhold_ctrl 1e6
 alter rhold_int 1e6
-tran 50p 135n
+
+tran 50p 135n 0 100p
+let run_points = length(time)
+echo "* missing edge: $&run_points time points"
 let half = vecmax(v(vdd))/2
 let miss_rise = -1
 let miss_fall = -1
@@ -299,6 +317,8 @@ echo "* vctrl $&vctrl_end V at the end of the missing-edge case"
 
 * TRISTATE LEAKAGE
 * Both filter nodes are held over the window with the pump off, first at the corner, then at 125 C.
+* The sweeps go back to reltol 1e-4, because the leakage of about 11 pA at tt moved by 0.7 % at 1e-3.
+option reltol=1e-4
 alter ven $supply
 dc vhold 0.45 1.25 0.4
 let leak_corner = 1e9*vecmax(abs(i(vmeter_ctrl)) + abs(i(vmeter_int)))

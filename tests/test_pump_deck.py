@@ -1,0 +1,173 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = (ROOT / "bench" / "pump.sp").read_text()
+VDD = 1.8
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+def control(text):
+    lines = text.split(".control", 1)[1].split(".endc", 1)[0].splitlines()
+    return [line.strip() for line in lines if line.strip() and not line.strip().startswith("*")]
+
+
+def netlist(text):
+    """Netlist lines with their continuations joined."""
+    joined = []
+    for line in text.split(".control", 1)[0].splitlines()[1:]:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line.strip())
+    return joined
+
+
+def structure_errors(text):
+    """Rules that keep every run of the deck counted and parsed once."""
+    lines = control(text)
+    errors = []
+    for word in ("reset", "alterparam"):
+        if any(line.split()[0] == word for line in lines):
+            errors.append(f"{word} in the control block")
+    runs = [line for line in lines if line.startswith("tran ")]
+    if not runs:
+        errors.append("no tran")
+    errors += [f"no largest step: {line}" for line in runs if len(line.split()) != 5]
+    if len({line.split()[4] for line in runs if len(line.split()) == 5}) > 1:
+        errors.append("runs differ in largest step")
+    if not lines or lines[-1] != "rusage all":
+        errors.append("rusage all is not the last command")
+    if "set num_threads=1" not in lines:
+        errors.append("num_threads not set to 1")
+    saves = [line for line in lines if line.startswith("save ")]
+    if not saves or (runs and lines.index(saves[0]) > lines.index(runs[0])):
+        errors.append("no save before the first tran")
+    else:
+        saved = set(saves[0].split()[1:])
+        read = set(re.findall(r"\b[vi]\([a-z_]+\)", "\n".join(lines[lines.index(saves[0]) + 1:])))
+        errors += [f"{vector} is read but not saved" for vector in sorted(read - saved)]
+    return errors
+
+
+# DECK STRUCTURE
+def test_deck_keeps_its_structure():
+    assert structure_errors(DECK) == []
+
+
+def test_reset_is_caught():
+    broken = DECK.replace("  alter ipump $bias\n", "  reset\n  alter ipump $bias\n", 1)
+    assert "reset in the control block" in structure_errors(broken)
+
+
+def test_unsaved_vector_is_caught():
+    broken = DECK.replace("let i_total = $sign*(i(vmeter_out)", "let i_total = $sign*(i(vmeter_cout)", 1)
+    assert "i(vmeter_cout) is read but not saved" in structure_errors(broken)
+
+
+def test_tran_without_largest_step_is_caught():
+    broken = DECK.replace("tran 50p 135n 0 100p", "tran 50p 135n", 1)
+    assert any(error.startswith("no largest step") for error in structure_errors(broken))
+
+
+def test_leakage_sweeps_at_configuration_tolerance():
+    lines = control(DECK)
+    sweeps = [index for index, line in enumerate(lines) if line.startswith("dc ")]
+    tolerance = lines.index("option reltol=1e-4")
+    assert len(sweeps) == 2 and tolerance < sweeps[0]
+
+
+# SOURCES ALONE
+def sources_deck(commands, stop, probes):
+    """The deck's parameters and stimulus sources, each node loaded by 1 MOhm, with the given control lines."""
+    wanted = ("vref_", "vdiv_", "vhold ", ".param", ".csparam")
+    lines = [line for line in netlist(DECK) if line.startswith(wanted)]
+    loads = [f"r{index} {node} 0 1meg" for index, node in enumerate(["ref_a", "ref_src", "div_a", "div_src", "hold"])]
+    body = ["pump deck sources", f".param vdd={VDD}", *lines, *loads, ".control", *commands,
+            f"tran 10p {stop} 0 100p", f"wrdata sources.dat {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def simulate(tmp_path, commands, stop, probes):
+    (tmp_path / "sources.sp").write_text(sources_deck(commands, stop, probes))
+    result = subprocess.run(["ngspice", "-b", "-n", "sources.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "rror" not in result.stdout + result.stderr, result.stdout + result.stderr
+    data = np.loadtxt(tmp_path / "sources.dat")
+    return data[:, 0], {probe: data[:, 2 * index + 1] for index, probe in enumerate(probes)}
+
+
+def at(time, values, instant):
+    return float(np.interp(instant, time, values))
+
+
+def schedule():
+    lead, swap, rest, lead1 = 15e-9, 13.5e-9, 20e-9, 13e-9
+    down1 = lead1
+    up1 = down1 + lead + swap
+    down2 = up1 + lead + rest
+    up2 = down2 + lead + swap
+    down3 = up2 + lead + rest
+    up3 = down3 + lead + swap
+    return [down1, up1, down2, up2, down3, up3]
+
+
+def bias_commands():
+    lines = control(DECK)
+    start = lines.index("else")
+    return [line for line in lines[start + 1:lines.index("end", start)] if line.startswith(("let ", "alter @"))]
+
+
+def missing_commands():
+    text = DECK.split("* MISSING REFERENCE EDGE", 1)[1].split("tran 50p 135n", 1)[0]
+    return [line.strip() for line in text.splitlines() if line.strip().startswith(("let ", "alter @"))]
+
+
+@needs_ngspice
+def test_window_run_visits_three_levels(tmp_path):
+    time, probe = simulate(tmp_path, [], "195n", ["v(hold)"])
+    levels = [at(time, probe["v(hold)"], start + 1e-9) for start in schedule()]
+    assert levels == pytest.approx([0.45, 0.45, 0.85, 0.85, 1.25, 1.25], abs=1e-6)
+
+
+@needs_ngspice
+def test_bias_runs_visit_window_ends(tmp_path):
+    commands = bias_commands()
+    assert any(line.startswith("alter @vhold[pwl]") for line in commands)
+    time, probe = simulate(tmp_path, commands, "123n", ["v(hold)"])
+    levels = [at(time, probe["v(hold)"], start + 1e-9) for start in schedule()[:4]]
+    assert levels == pytest.approx([0.45, 0.45, 1.25, 1.25], abs=1e-6)
+    assert at(time, probe["v(hold)"], 122e-9) == pytest.approx(1.25, abs=1e-6)
+
+
+@needs_ngspice
+def test_lead_runs_leave_missing_edge_sources_at_zero(tmp_path):
+    time, probe = simulate(tmp_path, [], "195n", ["v(ref_src,ref_a)", "v(div_src,div_a)"])
+    assert np.max(np.abs(probe["v(ref_src,ref_a)"])) < 1e-9
+    assert np.max(np.abs(probe["v(div_src,div_a)"])) < 1e-9
+
+
+@needs_ngspice
+def test_missing_edge_clocks(tmp_path):
+    time, probe = simulate(tmp_path, missing_commands(), "135n", ["v(ref_src)", "v(div_src)", "v(ref_a)", "v(hold)"])
+    assert np.max(np.abs(probe["v(ref_a)"])) < 1e-9
+    assert np.max(np.abs(probe["v(hold)"] - 0.85)) < 1e-9
+
+    # Each source is low while its clock is high, and samples within 0.1 ns of an edge are skipped.
+    ref_high = [(1e-9, 13.5e-9), (30e-9, 42.5e-9)]
+    div_high = [(3e-9 + 25e-9 * cycle, 15.5e-9 + 25e-9 * cycle) for cycle in range(6)]
+    for pulses, node in ((ref_high, "v(ref_src)"), (div_high, "v(div_src)")):
+        edges = np.array([edge for pulse in pulses for edge in pulse])
+        settled = np.min(np.abs(time[:, None] - edges[None, :]), axis=1) > 0.1e-9
+        clock_high = np.zeros(time.size, bool)
+        for first, last in pulses:
+            clock_high |= (time > first) & (time < last)
+        assert np.all(probe[node][clock_high & settled] < 1e-6), node
+        assert np.all(probe[node][~clock_high & settled] > VDD - 1e-6), node
