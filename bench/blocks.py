@@ -16,6 +16,9 @@ BANDS = range(16)
 VCO_LEVELS = (0.45, 0.85, 1.25)
 IBIAS = 10e-6
 VCO_SETTLE = 5e-9            # start-up from the kick, checked by the halves below
+# Four cycles moved the tt frequencies by 1.3e-4 at most, but the loss-of-reference case takes its N.f
+# from the table to one code of the fraction, and at ff its excursion went from 2.67 to 3.36 % with
+# the 28 codes that this moved. The runs keep eight cycles until that case is chosen less finely.
 VCO_CYCLES = 8
 VCO_STEPS = 50               # steps a cycle at the largest step, 0.05 % from 400
 VCO_SETTLE_LIMIT = 0.003
@@ -25,7 +28,9 @@ DRIFT_TEMPS = (-40.0, 125.0)
 
 # CHARGE SWEEP
 PUMP_LEVELS = (0.45, 0.85, 1.25)
-ERRORS_NS = (0.2, 0.5, 1, 2, 3, 4, 5, 6, 8, 10, 12, 15, 20)
+# The boost is at or near its limit from 10 to 20 ns, so no comparison lies between them. Filled in
+# from those two, the charges at 12 and 15 ns were within 1.2 % at tt, ss and ff.
+ERRORS_NS = (0.2, 0.5, 1, 2, 3, 4, 5, 6, 8, 10, 20)
 WARMUP = 2                   # aligned comparisons before the table, to clear the power-up state
 LEAD = 3e-9                  # first edge after the start of its slot
 CLOCK_HIGH = 10.8e-9         # as in the pump bench, so the PFD's delayed clocks rise at ss
@@ -83,6 +88,7 @@ class Simulator:
         self.temp = temp
         self.cpu = 0.0
         self.points = 0
+        self.runs = {}               # name: cpu_s and points of each run
         with open(netlist) as handle:
             self.cells = handle.read()
 
@@ -110,7 +116,8 @@ class Simulator:
         done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=self.folder, capture_output=True, text=True,
                               env=environment)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        self.cpu += cpu
 
         output = done.stdout + done.stderr
         with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
@@ -124,6 +131,7 @@ class Simulator:
         if not accepted:
             raise BenchError(f"run {name} reported no accepted time points")
         self.points += int(accepted[-1])
+        self.runs[name] = {"cpu_s": cpu, "points": int(accepted[-1])}
         for output_name in outputs:
             if not os.path.isfile(os.path.join(self.folder, output_name)):
                 raise BenchError(f"run {name} wrote no {output_name}")
@@ -617,7 +625,7 @@ def pump_leakage(simulator, levels=PUMP_LEVELS):
 
 # DIVIDED-EDGE DELAY
 DIVIDER_CLOCK = 1e9
-DIVIDER_PERIODS = 4          # divided periods at ratio 16
+DIVIDER_PERIODS = 3          # divided periods at ratio 16
 
 
 def divider_delay(simulator, mmd_path):

@@ -310,6 +310,7 @@ def main():
         from budget import spur as spurs
 
         loop = loops()
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         spur_folder = os.path.join(folder, "spur")
         os.makedirs(spur_folder, exist_ok=True)
         image = spurs.compile_dumper(spur_folder)
@@ -322,6 +323,8 @@ def main():
             result = spurs.spur_sweep(loop, pump, int(loop.n), folder=spur_folder, sequences=words)
             print(f"spur_dbc_{name} = {result['spur_dbc']:.4g}")
             worst = max(worst, result["spur_dbc"])
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        icarus_runs["spur_words"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
         return {"spur_dbc": worst}
 
     def jitter():
@@ -331,25 +334,35 @@ def main():
         loop = loops()
         band = nominal_band(table)
         noise_folder = os.path.join(folder, "noise")
-        offsets, s_phi, summary = phase_noise.vco_phase_noise(header, netlist, noise_folder, band, 0.85, vdd)
+        offsets, s_phi, summary = phase_noise.vco_phase_noise(header, netlist, noise_folder, band, 0.85, vdd,
+                                                              runs=noise_runs)
         _, sources, loop_summary = phase_noise.loop_noise_sources(header, netlist, noise_folder, vdd,
-                                                                  temp_c=temp)
+                                                                  temp_c=temp, runs=noise_runs)
         print(f"vco_l_1mhz_dbc = {summary['l_1mhz_dbc']:.4g}")
         result = budget_jitter.jitter_budget(loop, vco=(offsets, s_phi), pump=(offsets, sources["pump_ctrl"]),
                                              pdvc=(offsets, sources["pump_int"]),
                                              resistor=(offsets, sources["resistor"]))
         return {"jitter_ps": result["total_ps"]}
 
+    noise_runs = {}
+    icarus_runs = {}
     attempt(["spur_dbc"], spur)
     attempt(["jitter_ps"], jitter)
 
+    # CPU AND TIME POINTS
+    runs = {**simulator.runs, **noise_runs}
+    for name, run in runs.items():
+        print(f"{name}_cpu_s = {run['cpu_s']:.1f}")
+        print(f"{name}_points = {run['points']}")
     print(f"blocks_cpu_s = {simulator.cpu:.1f}")
     print(f"model_cpu_s = {icarus.cpu:.1f}")
+    for name, cpu in icarus_runs.items():
+        print(f"{name}_cpu_s = {cpu:.1f}")
 
     # Every ngspice and Icarus run is a child of this script, those of the budgets included.
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.1f}")
-    print(f"points = {simulator.points}")
+    print(f"points = {sum(run['points'] for run in runs.values())}")
     for names, reason in missing:
         print(f"model: {', '.join(names)} not computed: {reason}", file=sys.stderr)
 

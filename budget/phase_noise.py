@@ -33,13 +33,14 @@ KICK_CHARGE = 2e-15
 KICK_RAMP = 2e-12
 KICK_FLAT = 8e-12                  # charge is current times (ramp + flat)
 KICK_SPACING = 8.381966            # periods, the fraction spreads the phases by the golden ratio
-KICKS = 60                         # alternating between the node types
+KICKS = 40                         # alternating between the node types
 HALF_KICKS = 4                     # half charge, checked against the full kicks' fit
 SETTLE_PERIODS = 3
 STEPS_PER_PERIOD = 200
 # The ISF has steep flanks where the ring's edges are short against its period (ff, low bands).
 # Four harmonics missed them by up to 17 % of the peak, which the half kicks then showed as a
-# false nonlinearity, so seven are fitted to the 30 kicks of each node type.
+# false nonlinearity, so seven are fitted to the 20 kicks of each node type. Fitted to the first
+# 20 of 30 kicks, L at 1 MHz moved by 0.06 dB or less at tt, ss and ff.
 HARMONICS = 7
 LINEARITY_LIMIT = 0.1              # of the largest sensitivity
 RESIDUAL_LIMIT = 0.1
@@ -257,7 +258,9 @@ def pump_duty(n_int, n_frac, reset_s=RESET_S, f_ref=F_REF):
 
 
 # NGSPICE
-def run_ngspice(folder, name, text, outputs):
+def run_ngspice(folder, name, text, outputs, runs=None):
+    """Runs a deck and returns its CPU seconds. Where runs is given, the deck must end with
+    rusage, and its CPU and accepted time points are kept there under its name."""
     folder = Path(folder)
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
@@ -268,11 +271,18 @@ def run_ngspice(folder, name, text, outputs):
         done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, stdout=handle,
                               stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    check_log(log.read_text(errors="replace"), done.returncode, name)
+    text = log.read_text(errors="replace")
+    check_log(text, done.returncode, name)
     for output in outputs:
         if not (folder / output).is_file():
             raise PhaseNoiseError(f"{name}: ngspice wrote no {output}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if runs is not None:
+        accepted = re.findall(r"^\s*Accepted timepoints\s*=\s*(\d+)\s*$", text, re.M)
+        if not accepted:
+            raise PhaseNoiseError(f"{name}: the log gives no accepted time points")
+        runs[name] = {"cpu_s": cpu, "points": int(accepted[-1])}
+    return cpu
 
 
 def check_log(text, returncode, name):
@@ -394,7 +404,7 @@ def transient_deck(title, header, netlist, band, vctrl, vdd, stop, step, data, k
             f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
             f"wrdata {steady_data} {saved}",
         ]
-    lines += ["quit", ".endc", ".end"]
+    lines += ["rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -423,7 +433,7 @@ def frozen_deck(header, netlist, band, vctrl, vdd, states):
                 "destroy all",
                 f"alter @Vhold_{source_name(node)}[acmag]=0",
             ]
-    lines += ["quit", ".endc", ".end"]
+    lines += ["rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -452,7 +462,7 @@ def differential_edges(data):
     return measure.crossings(data["time"], data["v(vp)"] - data["v(vn)"], 0.0, rising=True)
 
 
-def vco_phase_noise(header, netlist, folder, band, vctrl, vdd=1.8, offsets=OFFSETS, coherence="pairs"):
+def vco_phase_noise(header, netlist, folder, band, vctrl, vdd=1.8, offsets=OFFSETS, coherence="pairs", runs=None):
     """Phase noise of the free-running VCO, an estimate from kicks and .noise.
 
     Returns (offsets in Hz, S_phi in rad^2/Hz one-sided, summary). The summary gives L at 1 MHz
@@ -469,7 +479,7 @@ def vco_phase_noise(header, netlist, folder, band, vctrl, vdd=1.8, offsets=OFFSE
     steady = [(STEADY_CURRENT, "vco_up.dat"), (-STEADY_CURRENT, "vco_down.dat")]
     cpu += run_ngspice(folder, "vco_start", transient_deck(
         f"vco start-up, band {band} at {vctrl} V", header, netlist, band, vctrl, vdd, START_STOP, START_STEP,
-        "vco_start.dat", steady=steady), ["vco_start.dat"] + [data for _, data in steady])
+        "vco_start.dat", steady=steady), ["vco_start.dat"] + [data for _, data in steady], runs)
     frequencies = []
     for data in ["vco_start.dat"] + [data for _, data in steady]:
         edges = differential_edges(measure.read_wrdata(folder / data, names))
@@ -490,7 +500,7 @@ def vco_phase_noise(header, netlist, folder, band, vctrl, vdd=1.8, offsets=OFFSE
     stop = schedule[-1][1] + (KICK_SPACING + 1) * period
     cpu += run_ngspice(folder, "vco_kicks", transient_deck(
         f"vco kicks, band {band} at {vctrl} V", header, netlist, band, vctrl, vdd, stop,
-        period / STEPS_PER_PERIOD, "vco_kicks.dat", schedule), ["vco_kicks.dat"])
+        period / STEPS_PER_PERIOD, "vco_kicks.dat", schedule), ["vco_kicks.dat"], runs)
     data = measure.read_wrdata(folder / "vco_kicks.dat", names)
     edges = differential_edges(data)
     starts = np.array([start for _, start, _ in schedule])
@@ -508,7 +518,7 @@ def vco_phase_noise(header, netlist, folder, band, vctrl, vdd=1.8, offsets=OFFSE
               for time in times]
     outputs = [f"{kind}_{name}_{point}.{ext}" for point in range(BIAS_POINTS) for name in NODE_TYPES
                for kind, ext in (("noise", "dat"), ("cap", "txt"))]
-    cpu += run_ngspice(folder, "vco_frozen", frozen_deck(header, netlist, band, vctrl, vdd, states), outputs)
+    cpu += run_ngspice(folder, "vco_frozen", frozen_deck(header, netlist, band, vctrl, vdd, states), outputs, runs)
 
     # COMBINATION
     carrier = 1 / period
@@ -594,12 +604,12 @@ def loop_deck(header, netlist, vdd, vctrl):
             f"wrdata loop_{name}.dat noise1.onoise_spectrum",
             "destroy all",
         ]
-    lines += ["quit", ".endc", ".end"]
+    lines += ["rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def loop_noise_sources(header, netlist, folder, vdd=1.8, vctrl=PUMP_VCTRL, n_int=N_INT, n_frac=N_FRAC,
-                       reset_s=RESET_S, temp_c=27.0, offsets=OFFSETS):
+                       reset_s=RESET_S, temp_c=27.0, offsets=OFFSETS, runs=None):
     """Current noise densities (A^2/Hz one-sided) into the filter, an estimate.
 
     pump_ctrl enters vctrl, pump_int enters vint (boost path), and resistor lies across R
@@ -609,7 +619,7 @@ def loop_noise_sources(header, netlist, folder, vdd=1.8, vctrl=PUMP_VCTRL, n_int
     folder.mkdir(parents=True, exist_ok=True)
     offsets = np.asarray(offsets, dtype=float)
     outputs = [f"loop_{name}.dat" for name in ("out", "vint", "filter")]
-    cpu = run_ngspice(folder, "loop_noise", loop_deck(header, netlist, vdd, vctrl), outputs)
+    cpu = run_ngspice(folder, "loop_noise", loop_deck(header, netlist, vdd, vctrl), outputs, runs)
 
     spectra = {}
     for name in ("out", "vint", "filter"):

@@ -1,4 +1,5 @@
 import math
+import os
 
 import numpy as np
 import pytest
@@ -375,3 +376,32 @@ def test_lor_case_picks_the_steepest_band_that_locks():
     band, integer_part, fraction = model.lor_case(table, blocks.kvco_over_f(table))
     assert band == 9
     assert integer_part + fraction / model.N_STEPS == pytest.approx(925e6 / 40e6, abs=1e-4)
+
+
+# RUN ACCOUNTING
+
+def simulator_with_fake_ngspice(tmp_path, monkeypatch, script):
+    binary = tmp_path / "bin"
+    binary.mkdir()
+    program = binary / "ngspice"
+    program.write_text("#!/bin/sh\n" + script)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dummy a b\nr1 a b 1k\n.ends\n")
+    return blocks.Simulator(str(tmp_path), str(tmp_path / "header.spice"), str(netlist), 1.8, "tt", 27.0)
+
+
+def test_simulator_keeps_each_run(tmp_path, monkeypatch):
+    simulator = simulator_with_fake_ngspice(tmp_path, monkeypatch, "echo 'Accepted timepoints = 77'\n")
+    simulator.run("first", "first deck", "r1 a 0 1k", "op")
+    simulator.run("second", "second deck", "r1 a 0 1k", "op")
+    assert simulator.runs["first"]["points"] == 77
+    assert set(simulator.runs) == {"first", "second"}
+    assert simulator.points == 154
+
+
+def test_simulator_refuses_a_run_without_points(tmp_path, monkeypatch):
+    simulator = simulator_with_fake_ngspice(tmp_path, monkeypatch, "echo done\n")
+    with pytest.raises(blocks.BenchError, match="time points"):
+        simulator.run("deck", "deck", "r1 a 0 1k", "op")

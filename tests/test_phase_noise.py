@@ -305,3 +305,18 @@ def test_ngspice_failures_raise(tmp_path, monkeypatch, script):
 def test_ngspice_success(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo ok > noise.dat\n")
     assert pn.run_ngspice(tmp_path, "deck", "* deck\n.end\n", ["noise.dat"]) >= 0.0
+
+
+def test_ngspice_run_kept_with_its_points(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo ok > noise.dat\necho 'Accepted timepoints = 1234'\n")
+    runs = {}
+    pn.run_ngspice(tmp_path, "deck", "* deck\n.end\n", ["noise.dat"], runs)
+    assert runs["deck"]["points"] == 1234
+    assert runs["deck"]["cpu_s"] >= 0.0
+
+
+@pytest.mark.parametrize("line", ["", "echo 'Accepted timepoints = many'\n"])
+def test_ngspice_run_without_points_fails(tmp_path, monkeypatch, line):
+    fake_ngspice(tmp_path, monkeypatch, "echo ok > noise.dat\n" + line)
+    with pytest.raises(pn.PhaseNoiseError, match="time points"):
+        pn.run_ngspice(tmp_path, "deck", "* deck\n.end\n", ["noise.dat"], {})
