@@ -94,14 +94,14 @@ loop-tt: all
 	signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/loop-tt
 
 # LONG RUNS, OUTSIDE CI
-# The two-run form with its settling run at ss or ff, and the whole transistor loop.
-.PHONY: model-tt loop-settle-ss loop-settle-ff loop-whole-tt loop-whole-ss loop-whole-ff crossings \
+# The model and the loop bench at one corner as CI runs them, and the whole transistor loop.
+.PHONY: model-tt loop-ss loop-ff loop-whole-tt loop-whole-ss loop-whole-ff crossings \
         bias-mismatch fault-model
 model-tt: all
 	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/model-tt
 
-loop-settle-ss loop-settle-ff: loop-settle-%: all
-	LOOP_SETTLE_CORNERS=$* signoff sim $(CONFIG) loop --corner $* --out $(BUILD)/loop-settle-$*
+loop-ss loop-ff: loop-%: all
+	signoff sim $(CONFIG) loop --corner $* --out $(BUILD)/loop-$*
 
 loop-whole-tt loop-whole-ss loop-whole-ff: loop-whole-%: all
 	LOOP_FORM=whole signoff sim $(CONFIG) loop --corner $* --out $(BUILD)/loop-whole-$*

@@ -26,7 +26,7 @@ ERRORS_NS = (2, 4, 8, 10, 15)
 LEVEL_COPY = 0.1                    # spacing of the copied rows that pad the table to three levels
 LEVEL_MERGE = 0.01
 
-WORD_SLACK = 0.35                   # stand-in cycles, near two edge placements of 250 ps at 1 GHz
+WORD_SLACK = 0.35                   # stand-in cycles, over one edge placement of 250 ps at 1.3 GHz
 VCO_EDGES = 10
 
 
@@ -167,21 +167,27 @@ def stand_in_words(data, edges, curve):
     """Ratio of each stand-in period between the edges, from its phase integral over vctrl.
 
     The stand-in places its divided edge within a time step, so a period's count may be off
-    by a fraction of a cycle that the next period gives back. The integral here also drifts
-    from the stand-in's own by about 2 ps a period (0.5 cycles over the 280 periods at tt),
-    which rules out rounding the count from the first edge on.
+    by a fraction of a cycle that the next period gives back. Each period's count is
+    therefore rounded with the remainder of the period before, and that remainder, the
+    placement error of the edge in cycles, must stay under the slack.
     """
     vctrl, frequency = np.array(curve).T
     time = data["time"]
     cycles = np.interp(data["v(xcore.vctrl)"], vctrl, frequency)
     integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (cycles[1:] + cycles[:-1]) / 2)])
     counts = np.diff(np.interp(edges, time, integral))
-    words = np.round(counts)
-    slack = np.abs(counts - words)
+    words = np.zeros(counts.size)
+    slack = np.zeros(counts.size)
+    remainder = 0.0
+    for index, count in enumerate(counts):
+        target = count + remainder
+        words[index] = np.round(target)
+        remainder = target - words[index]
+        slack[index] = abs(remainder)
     if slack.max() > WORD_SLACK:
         worst = int(np.argmax(slack))
         raise AgreeError(f"settling run: period {worst} holds {counts[worst]:.3f} stand-in cycles, "
-                         "too far from a whole ratio")
+                         f"{slack[worst]:.3f} from a whole ratio with the period before")
     if words.min() < 16 or words.max() > 31:
         raise AgreeError(f"settling run: ratios {int(words.min())} to {int(words.max())} outside 16 to 31")
     return words.astype(int), float(slack.max())
@@ -358,12 +364,14 @@ def compile_model(folder):
     return image
 
 
-def run_case(image, case_path, params, count, vco_scale=None):
+def run_case(image, case_path, params, count, vco_scale=None, boost=True):
     """Divided edges of the model from a case file, one for each of its count words."""
     case_path = Path(case_path)
     command = ["vvp", "-n", str(image), f"+params={params}", f"+case={case_path.name}"]
     if vco_scale is not None:
         command.append(f"+vco_scale={vco_scale:.9f}")
+    if not boost:
+        command.append("+no_boost")
     done = subprocess.run(command, cwd=case_path.parent, capture_output=True, text=True)
     output = done.stdout + done.stderr
     log = case_path.with_suffix(".log")
@@ -377,11 +385,17 @@ def run_case(image, case_path, params, count, vco_scale=None):
     return edges
 
 
-def run_model(image, folder, name, params, case, vco_scale=None, source="given"):
+def run_model(image, folder, name, params, case, vco_scale=None, source="given", boost=True):
     """Divided edges of the model from the case's start, the handed-over edge first."""
     path = Path(folder) / f"{name}.case"
     path.write_text(case_text(case, source))
-    return np.concatenate([[case.handover], run_case(image, path, params, len(case.words), vco_scale)])
+    return np.concatenate([[case.handover], run_case(image, path, params, len(case.words), vco_scale, boost)])
+
+
+def model_settle_us(case, edges, enable):
+    """Settling time of a model run from the pump's enable, None if it ends outside the lock window."""
+    index = settle_index(model_errors(case, edges))
+    return None if index is None else (edges[index] - enable) * 1e6
 
 
 def model_errors(case, edges):
@@ -510,6 +524,15 @@ def judge(setup, fit, figures, temp):
                                          settling.pump_on))
         result["agree_settle_pct"] = max(result["agree_path_pct"], result["agree_time_pct"])
         result["agree_word_slack"] = settling.notes["word_slack"]
+
+        # The same start with the PDVC's boost off, for what the boost buys. It gates nothing.
+        edges = run_model(image, work, "agree_settling_no_boost", params, settling,
+                          source=f"{folder.name}/settling.txt", boost=False)
+        # A run that ends outside the window prints its length, a lower bound, with settled 0.
+        no_boost = model_settle_us(settling, edges, settling.pump_on)
+        result["model_no_boost_settled"] = int(no_boost is not None)
+        result["model_settle_no_boost_us"] = (no_boost if no_boost is not None
+                                              else (edges[-1] - settling.pump_on) * 1e6)
     result["step_error_pct"] = step_error(result)
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -155,6 +155,8 @@ def main():
     parser.parse_args()
     folder = ROOT / FOLDER
     folder.mkdir(parents=True, exist_ok=True)
+    # the kit's models want HSPICE compatibility, as in every signoff run
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     try:
         nominal = sample(folder, 0, NOMINAL_SEED)
         samples = [sample(folder, 1, seed) for seed in range(1, SAMPLES + 1)]

@@ -15,6 +15,7 @@ ROOT = Path(os.environ.get("ROOT", Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(ROOT))
 from budget import measure  # noqa: E402
 from budget.logic_power import NETLIST, default_liberty, logic_power_mw  # noqa: E402
+from bench import agree  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "pdvc", "pump", "lpf", "vco", "outbuf", "mmd", "clkmux"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
@@ -28,13 +29,21 @@ CYCLES_OTHER = (24, 23, 22, 21, 20) # where no band locks at 1000 MHz near the t
 CYCLES_NEAR = 0.003                 # keep 25 while some band is this close at the tap
 TAP_FRACTION = 0.85 / 1.71          # middle preset tap, a fixed fraction of vdd
 SETTLE_DROP = 0.35                  # settling run starts this far under the tap, about 6 % in frequency
-SETTLE_CYCLES = {"tt": 280, "ss": 520, "ff": 400}
+SETTLE_CYCLES = {"tt": 280, "ss": 520, "ff": 400}   # at most
+SETTLE_CHECK = 20                   # cycles between lock checks of the settling run
+SETTLE_HOLD = 2                     # checks in a row that must read locked before it stops
 LOGIC_LIBERTY = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}  # nearest kit corners
 RELEASE = 20e-9                     # rst_n rises
 # The two-run form builds the logic with a manual-band wait of 4 divided cycles in place of 8,
 # which brings closure 100 ns sooner in each transistor run. The wait is not what it tests.
 TWO_RUN_PRESET_CYCLES = 4
 STEP = 2e-9                         # phase step of the ten-cycle run, under the 4 ns PDVC knee
+# Error held before the step. It has the sign of the PFD's pairing and is short enough that a DN
+# pulse and the PFD's reset end before pump_en reaches the pump, 1.4 ns after a divided edge.
+HELD_ERROR = 0.3e-9
+# The start correction also moves the divided edges before closure, by about 0.8 of the held
+# run's frequency error times the time since release (0.51 and 0.06 ns at tt and ss).
+EDGE_SHIFT = 0.8
 TEN_CYCLES = 10
 
 # Time step. The transistor runs use the loop deck's reltol of 1e-3 and 50 ps largest step,
@@ -123,19 +132,27 @@ def own_header(corner):
 
 
 def settling_core(curve):
-    """waspclk_core with the VCO, output buffer and divider replaced by the settling stand-in."""
+    """waspclk_core with the VCO, output buffer and divider replaced by the settling stand-in.
+
+    The output mux is left out as well, because with clk_pll tied off it only loads ref_clk.
+    Without it the reference edge comes 22 ps sooner at tt, the phase errors, read at ref_clk,
+    stay within 25 ps rms over the first 1.9 us, and the run takes a quarter less CPU.
+    """
     text = (ROOT / "spice/waspclk_core.spice").read_text()
     text, renamed = re.subn(r"(?im)^\.subckt\s+waspclk_core\b", ".subckt waspclk_settling_core", text)
     dropped = 0
-    for pattern in (r"xvco\s", r"xoutbuf\s", r"xmmd\s", r"cw_vp\s", r"cw_vn\s"):
+    for pattern in (r"xvco\s", r"xoutbuf\s", r"xmmd\s", r"xmux\s", r"cw_vp\s", r"cw_vn\s", r"cw_clk_out\s",
+                    r"cw_used_pll\s"):
         text, count = re.subn(rf"(?im)^{pattern}.*\n", "", text)
         dropped += count
-    if renamed != 1 or dropped != 5:
+    if renamed != 1 or dropped != 8:
         raise LoopError("spice/waspclk_core.spice no longer has the instances the settling run replaces")
     points = " ".join(f"v{index}={vctrl:.4f} f{index}={f / 1e9:.6f}" for index, (vctrl, f) in enumerate(curve, 1))
     stand_in = ("* SETTLING-RUN CLOCK\n"
                 f"xclock vctrl vco_en ivco mod4 mod3 mod2 mod1 mod0 div dvdd dvss settling_clock {points}\n"
-                "rclk_pll clk_pll avss 10k\n")
+                "rclk_pll clk_pll avss 10k\n"
+                "rclk_out clk_out dvss 10k\n"
+                "rused_pll used_pll dvss 10k\n")
     return re.sub(r"(?im)^\.ends\b", stand_in + ".ends", text, count=1)
 
 
@@ -198,6 +215,10 @@ def prepare(folder, corner, vdd, header=None, netlist=None, preset_cycles=8):
 
 # SIMULATION
 
+ERROR_LINE = (r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|could not find a valid modelname|"
+              r"unable to find definition")
+
+
 def simulate(setup, name, text):
     folder = setup.folder
     (folder / f"{name}.sp").write_text(text)
@@ -208,12 +229,15 @@ def simulate(setup, name, text):
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
                               env=environment)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return account(setup, name, log, done.returncode, before, after)
+
+
+def account(setup, name, log, returncode, before, after):
+    """Failure check, time points and CPU of a finished ngspice run."""
     output = log.read_text(errors="replace")
-    errors = [line for line in output.split("\n")
-              if re.search(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                           r"could not find a valid modelname|unable to find definition", line, re.I)]
-    if done.returncode != 0 or errors:
-        raise LoopError(f"ngspice run {name} failed (exit {done.returncode}): {' | '.join(errors[:3])}; see {log}")
+    errors = [line for line in output.split("\n") if re.search(ERROR_LINE, line, re.I)]
+    if returncode != 0 or errors:
+        raise LoopError(f"ngspice run {name} failed (exit {returncode}): {' | '.join(errors[:3])}; see {log}")
     points = {}
     for key in ("Accepted timepoints", "Rejected timepoints"):
         found = re.findall(rf"{key}\s*=\s*(\d+)", output)
@@ -224,6 +248,84 @@ def simulate(setup, name, text):
     setup.runs[name] = {"cpu_s": cpu, "points": points["Accepted timepoints"],
                         "rejected": points["Rejected timepoints"]}
     return setup.runs[name]
+
+
+class Session:
+    """An ngspice run driven through its pipe, so that a transient can stop on an event or a count.
+
+    Each stop is a condition of ngspice's stop command, met at the first time point past it.
+    """
+
+    def __init__(self, setup, name, text, stop, max_step):
+        self.setup, self.name, self.stop = setup, name, stop
+        self.max_step = max_step
+        setup.folder.joinpath(f"{name}.sp").write_text(text)
+        self.log_path = setup.folder / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=setup.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                        env=dict(os.environ, OMP_NUM_THREADS="1"))
+        self.marks = 0
+        self.started = False
+        self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
+
+    def send(self, commands):
+        self.marks += 1
+        mark = f"session_mark_{self.marks}"
+        try:
+            self.process.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            self.fail("ngspice closed its input")
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == mark:
+                self.log.flush()
+                text = "".join(output)
+                if errors := [item for item in output if re.search(ERROR_LINE, item, re.I)]:
+                    self.fail(" | ".join(item.strip() for item in errors[:3]))
+                return text
+            output.append(line)
+        self.fail("ngspice ended without finishing its commands")
+
+    def fail(self, message):
+        self.process.kill()
+        self.process.wait()
+        self.log.close()
+        raise LoopError(f"ngspice run {self.name} failed: {message}; see {self.log_path}")
+
+    def now(self):
+        found = re.findall(r"=\s*([-+0-9.eE]+)", self.send(["print time[length(time)-1]"]))
+        if not found:
+            self.fail("no time reported")
+        return float(found[-1])
+
+    def run_until(self, condition):
+        """Run on until the condition is met. Returns the time reached, or None at the end of the run."""
+        stop = "" if condition is None else f"stop when {condition}"
+        if self.started:
+            self.send(["delete all", *([stop] if stop else []), "resume"])
+        else:
+            self.send([*([stop] if stop else []), f"tran 10p {self.stop:.6e} 0 {self.max_step:.6e}"])
+            self.started = True
+        reached = self.now()
+        return None if reached >= self.stop * (1 - 1e-9) else reached
+
+    def write(self, saved):
+        self.send([f"wrdata {self.name}.txt {' '.join(saved)}"])
+
+    def close(self):
+        self.send(["rusage all"])
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        for line in self.process.stdout:
+            self.log.write(line)
+        returncode = self.process.wait()
+        self.log.close()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return account(self.setup, self.name, self.log_path, returncode, self.before, after)
 
 
 def read(setup, name, columns):
@@ -237,8 +339,8 @@ def rises(data, name, level):
     return measure.crossings(data["time"], data[name], level)
 
 
-def control(saved, stop, max_step, data, sparse=False):
-    lines = [
+def control(saved, stop, max_step, data, sparse=False, session=False):
+    options = [
         ".option method=trap",
         ".option reltol=1e-3",
         *([
@@ -248,6 +350,11 @@ def control(saved, stop, max_step, data, sparse=False):
         "* ngspice cuts trtol to 1 when XSPICE devices are present. Here they are bridges and the",
         "* stand-in's oscillator, whose edges are breakpoints, so the usual value is restored.",
         ".option xtrtol=7",
+    ]
+    if session:
+        return [*options, f".save {' '.join(saved)}", ".end"]
+    return [
+        *options,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -259,7 +366,6 @@ def control(saved, stop, max_step, data, sparse=False):
         ".endc",
         ".end",
     ]
-    return lines
 
 
 # OPEN-LOOP VCO
@@ -424,8 +530,22 @@ def logic_lines(setup, band, n_int, n_frac):
     return lines
 
 
-def loop_deck(setup, title, core, ratio, band, ref_delay, start, stop, max_step, saved, data,
-              hold_pump=False, sparse=False):
+def reference_source(reference):
+    """The reference source, periodic from a delay, or a PWL through the given rising edges."""
+    if np.isscalar(reference):
+        return f"vref ref_src 0 pulse 0 {{vdd}} {reference:.6e} 100p 100p {0.5 * T_REF - 100e-12:.6e} {T_REF:.6e}"
+    edges = np.asarray(reference, dtype=float)
+    if edges[0] < 0 or np.any(np.diff(edges) < 0.6 * T_REF):
+        raise LoopError("reference edges must start at or after 0 and lie at least 0.6 periods apart")
+    points = ["0 0"] if edges[0] > 0 else []
+    for edge in edges:
+        points += [f"{edge:.6e} 0", f"{edge + 100e-12:.6e} {{vdd}}", f"{edge + 0.5 * T_REF:.6e} {{vdd}}",
+                   f"{edge + 0.5 * T_REF + 100e-12:.6e} 0"]
+    return "vref ref_src 0 pwl " + " ".join(points)
+
+
+def loop_deck(setup, title, core, ratio, band, reference, start, stop, max_step, saved, data,
+              hold_pump=False, session=False):
     ports = CORE_PORTS
     for port in [*OUT_TO_CORE, "vco_en"]:
         ports = re.sub(rf"\b{port}\b", f"{port}_out", ports)
@@ -439,7 +559,7 @@ def loop_deck(setup, title, core, ratio, band, ref_delay, start, stop, max_step,
         "vlvdd lvdd 0 {vdd}",
         "",
         "* REFERENCE AND BIAS",
-        f"vref ref_src 0 pulse 0 {{vdd}} {ref_delay:.6e} 100p 100p {0.5 * T_REF - 100e-12:.6e} {T_REF:.6e}",
+        reference_source(reference),
         "rref ref_src ref_in 100",
         "xbuf_ref ref_in 0 0 lvdd lvdd ref_clk sky130_fd_sc_hd__buf_2",
         "iibias avdd ibias dc 10u",
@@ -452,25 +572,36 @@ def loop_deck(setup, title, core, ratio, band, ref_delay, start, stop, max_step,
         "",
         "* The filter starts at the given value. The logic presets it to the middle tap until closure.",
         f".ic v(xcore.vctrl)={start:.5f} v(xcore.vint)={start:.5f}",
-        *control(saved, stop, max_step, data, sparse),
+        *control(saved, stop, max_step, data, True, session),
     ]
     return "\n".join(lines) + "\n"
 
 
 def place_reference(setup, name, ratio, band, start):
-    """Reference delay that gives the first pumped comparison a phase step of STEP.
+    """Divided edges up to the first pumped comparison, from a run with the pump held off.
 
-    The logic closes the loop at a fixed divided cycle, so a run with the pump held off shows
-    the divided edges up to that comparison. The step's sign follows the PFD's history there.
-    The run also gives the VCO's frequency at the start value over the two divided periods
-    before that comparison.
+    The logic closes the loop at a fixed divided cycle, so this run shows the divided edges up
+    to that comparison, and it stops one nanosecond after it. The step's sign follows the
+    PFD's history there. The run also gives the VCO's frequency at the start value over the
+    two divided periods before that comparison.
     """
     saved = ["v(ref_clk)", "v(div)", "v(pump_en_logic)", "v(xcore.clk_pll)"]
-    simulate(setup, name, loop_deck(setup, f"waspclk start up to closure at {setup.corner}", "waspclk_core",
-                                    ratio, band, 0.0, start, setup.closure(), MAX_STEP, saved, f"{name}.txt",
-                                    hold_pump=True))
-    data = read(setup, name, saved)
     level = 0.5 * setup.vdd
+    session = Session(setup, name, loop_deck(setup, f"waspclk start up to closure at {setup.corner}",
+                                             "waspclk_core", ratio, band, 0.0, start, setup.closure(), MAX_STEP,
+                                             saved, f"{name}.txt", hold_pump=True, session=True),
+                      setup.closure(), MAX_STEP)
+    reached = None
+    for condition in (f"v(pump_en_logic) > {level}", f"v(div) < {level}", f"v(div) > {level}"):
+        reached = session.run_until(condition)
+        if reached is None:
+            break
+    if reached is not None:
+        session.run_until(f"time > {reached + 1e-9:.6e}")
+    session.write(saved)
+    session.close()
+
+    data = read(setup, name, saved)
     ref, div, enable, vco = (rises(data, column, level) for column in saved)
     if enable.size == 0:
         raise LoopError(f"run {name}: pump_en never rose within {setup.closure() * 1e9:.0f} ns")
@@ -489,11 +620,20 @@ def place_reference(setup, name, ratio, band, start):
         raise LoopError(f"run {name}: {inside.size} VCO edges before closure")
     frequency = 1 / measure.period(inside)
 
-    step = STEP if pairs_up(band, first - earlier[-2]) else -STEP
-    delay = (first - step - buffer_delay) % T_REF
-    if first - step <= enable[0]:
+    sign = 1 if pairs_up(band, first - earlier[-2]) else -1
+    if first - sign * STEP <= enable[0]:
         raise LoopError(f"run {name}: closure comes less than {STEP * 1e9:.0f} ns before its first comparison")
-    return delay, first, frequency
+    return {"first": first, "previous": earlier[-1], "sign": sign, "buffer_delay": buffer_delay,
+            "frequency": frequency}
+
+
+def stepped_reference(first, previous, sign, buffer_delay, stop):
+    """Source edges that hold a small error of the pairing's sign up to the edge before the first
+    pumped comparison and then step the reference by the rest of STEP."""
+    before = previous - sign * HELD_ERROR - buffer_delay
+    after = first - sign * STEP - buffer_delay
+    edges = [*np.arange(before % T_REF, before + 1e-12, T_REF), *np.arange(after, stop, T_REF)]
+    return np.round(edges, 15)
 
 
 def pairs_up(band, last_two):
@@ -520,19 +660,24 @@ def cycles_run(setup, fit):
     band, start = fit["band"], fit["cycles_lock"]
     ratio = (fit["cycles_n"], 0)
     target = ratio[0] * F_REF
-    delay, first_expected, held = place_reference(setup, "cycles_start", ratio, band, start)
+    placed = place_reference(setup, "cycles_start", ratio, band, start)
+    held = placed["frequency"]
 
     # The open-loop runs see fewer fine time steps than the loop, whose ring runs a little
     # faster at the same vctrl, so the start is moved by the error the held run reads.
     near = np.array([point for point in fit["curve"] if abs(point[0] - fit["tap"]) <= LOCK_SPAN + 1e-6])
     gain = np.polyfit(near[:, 0], near[:, 1], 1)[0]
     start = start - (held - target) / gain
+    shift = EDGE_SHIFT * (held / target - 1) * (placed["first"] - RELEASE)
+    first_expected = placed["first"] + shift
 
     saved = ["v(ref_clk)", "v(div)", "v(pump_en_out)", "v(xcore.clk_pll)", "v(xcore.vctrl)", "v(xcore.vint)",
              *(f"v(mod{bit}_out)" for bit in range(5)), "i(vavdd)", "i(vdvdd)"]
     stop = first_expected + (TEN_CYCLES + 0.5) * T_REF
+    reference = stepped_reference(first_expected, placed["previous"] + shift, placed["sign"],
+                                  placed["buffer_delay"], stop)
     simulate(setup, "cycles", loop_deck(setup, f"waspclk ten cycles at {setup.corner}", "waspclk_core",
-                                        ratio, band, delay, start, stop, MAX_STEP, saved, "cycles.txt"))
+                                        ratio, band, reference, start, stop, MAX_STEP, saved, "cycles.txt"))
     data = read(setup, "cycles", saved)
     level = 0.5 * setup.vdd
     ref, div, enable = (rises(data, column, level) for column in saved[:3])
@@ -548,6 +693,7 @@ def cycles_run(setup, fit):
     edges = pumped[:TEN_CYCLES + 1]
     before = div[div < edges[0]][-1]
     errors = measure.phase_errors(ref, edges)
+    held_error = measure.phase_errors(ref, [before])[0]
 
     time = data["time"]
     counts, ratios, frequencies = [], [], []
@@ -571,6 +717,7 @@ def cycles_run(setup, fit):
         "cycles_fit_lock_v": fit["cycles_lock"],
         "cycles_held_freq_error_pct": (held / target - 1) * 100,
         "cycles_start_v": start,
+        "cycles_held_error_ns": held_error * 1e9,
         "cycles_step_ns": errors[0] * 1e9,
         "cycles_end_error_ns": errors[-1] * 1e9,
         "cycles_count_ok": int(count_ok),
@@ -606,14 +753,37 @@ def settling_run(setup, fit, cycles=None):
     ratio = tuple(fit["settle_ratio"])
     text = loop_deck(setup, f"waspclk settling run at {setup.corner}", "waspclk_settling_core", ratio,
                      band, 0.0, fit["tap"] - SETTLE_DROP, stop, SETTLE_MAX_STEP, saved, "settling.txt",
-                     sparse=True)
+                     session=True)
     text = text.replace(f'.include "{setup.folder / "kit_cells.spice"}"',
                         f'.include "{core}"\n.include "{setup.folder / "kit_cells.spice"}"')
-    simulate(setup, "settling", text)
 
-    data = read(setup, "settling", saved)
+    # The run stops once the lock decision has held at SETTLE_HOLD checks in a row. The figures
+    # are read from the data where it stopped, as at the end of a full run.
+    session = Session(setup, "settling", text, stop, SETTLE_MAX_STEP)
+    held = 0
+    check = setup.closure() + LOCK_CYCLES * T_REF
+    while check < stop - 0.5 * T_REF:
+        if session.run_until(f"time > {check:.6e}") is None:
+            break
+        session.write(saved)
+        try:
+            held = held + 1 if settling_figures(setup, fit, read(setup, "settling", saved))["settle_locked"] else 0
+        except (LoopError, ValueError):
+            held = 0
+        if held >= SETTLE_HOLD:
+            break
+        check += SETTLE_CHECK * T_REF
+    else:
+        session.run_until(None)
+    session.write(saved)
+    session.close()
+    return settling_figures(setup, fit, read(setup, "settling", saved))
+
+
+def settling_figures(setup, fit, data):
+    ratio = tuple(fit["settle_ratio"])
     level = 0.5 * setup.vdd
-    ref, div, enable = (rises(data, column, level) for column in saved[:3])
+    ref, div, enable = (rises(data, column, level) for column in ("v(ref_clk)", "v(div)", "v(pump_en_out)"))
     if enable.size == 0:
         raise LoopError("run settling: pump_en never rose")
     closed = div[div > enable[0] + 0.5e-9]
@@ -670,7 +840,9 @@ def whole_run(setup, fit, cycles=None):
     band = fit["band"]
     near = np.array([point for point in fit["curve"] if abs(point[0] - fit["tap"]) <= LOCK_SPAN + 1e-6])
     start = lock_voltage(near, target)
-    delay, _, held = place_reference(setup, "whole_start", ratio, band, start)
+    placed = place_reference(setup, "whole_start", ratio, band, start)
+    held = placed["frequency"]
+    delay = (placed["first"] - placed["sign"] * STEP - placed["buffer_delay"]) % T_REF
     start = start - (held - target) / np.polyfit(near[:, 0], near[:, 1], 1)[0]
     saved = ["v(ref_clk)", "v(div)", "v(pump_en_out)", "v(xcore.vint)"]
     stop = setup.closure() + cycles * T_REF
@@ -734,6 +906,7 @@ def two_run(setup, settle=True):
     if settle:
         figures.update(settling_run(setup, fit))
     figures.update(cycles_run(setup, fit))
+    figures.update(agree.judge(setup, fit, figures, float(os.environ.get("SIGNOFF_TEMP", "27"))))
     logic_mw = logic_power(setup, figures.pop("period_s"))
     figures["logic_power_mw"] = logic_mw
     figures["power_mw"] = figures["analog_power_mw"] + logic_mw
@@ -752,10 +925,10 @@ def main():
                              "whole: the whole transistor loop until settled (default: $LOOP_FORM, else two-run)")
     parser.add_argument("--cycles", type=int, default=None,
                         help="reference cycles after closure in the settling or whole run (default: by corner)")
-    parser.add_argument("--settle-corners", default=os.environ.get("LOOP_SETTLE_CORNERS", "tt"),
-                        help="corners at which the two-run form makes its settling run; elsewhere it makes the "
-                             "ten-cycle run alone and prints no locked figure (default: $LOOP_SETTLE_CORNERS, "
-                             "else %(default)s)")
+    parser.add_argument("--settle-corners", default=os.environ.get("LOOP_SETTLE_CORNERS", "tt ss ff"),
+                        help="corners, separated by spaces or commas, at which the two-run form makes its "
+                             "settling run; elsewhere it makes the ten-cycle run alone and prints no locked "
+                             "figure (default: $LOOP_SETTLE_CORNERS, else %(default)s)")
     parser.add_argument("--folder", default=str(ROOT / "build/work/loop/run"), help="run folder outside signoff")
     options = parser.parse_args()
 
@@ -774,10 +947,8 @@ def main():
             figures = whole_run(setup, fit, options.cycles)
             figures["locked"] = figures["whole_locked"]
         else:
-            settle = corner in options.settle_corners.split(",")
+            settle = corner in options.settle_corners.replace(",", " ").split()
             if not settle:
-                # The settling run costs 35 to 60 CPU-minutes at ss and ff, so there it is a make
-                # target of its own and the missing locked figure leaves lock_all open.
                 print(f"loop: no settling run at {corner} (corners: {options.settle_corners}), so no locked "
                       "figure", file=sys.stderr)
             figures = two_run(setup, settle)

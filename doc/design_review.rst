@@ -230,8 +230,8 @@ Review of the changes
      - VCO bench takes ``vco.fmax_mhz`` at 9.5 uA. The model bench measures the VCO
        table through the bias leaf at every corner. ``make bias-mismatch`` runs the leaf
        with its real loads over 30 mismatch samples at tt (``doc/bias_mismatch.txt``).
-     - closed for the VCO. The VCO copy is 1.66 % sigma, so band 15 at ss would read
-       1021 MHz at 3 sigma low. The pump copy (1.54 % sigma) adds to the pump's base
+     - closed for the VCO. The VCO copy is 1.89 % sigma, so band 15 at ss would read
+       1016 MHz at 3 sigma low. The pump copy (1.93 % sigma) adds to the pump's base
        error in the loop, which the pump rework must allow for
    * - C5
      - Above n_int = 27 the MASH sum passes 31 and the 5-bit modulus wraps, so the chain
@@ -345,8 +345,9 @@ arithmetic recomputed.
      - Unit tests in ``make test``: a 1.33 ns tail with a 1 us time constant and run B's
        fall from 3.2 to 1.9 ns read not locked, MASH scatter reads locked. Loop bench
        settling run at every corner.
-     - fixed. The settling run at tt reads locked with 38 ps of drift and 0.30 mV/us
-       (bring-up record); ss and ff are make targets, listed under ``lock_all``
+     - fixed. The settling run runs at every corner in the loop bench and stops once two
+       checks in a row read settled. It read locked at tt, ss and ff (``signoff sim``,
+       schematic), with 49, 20 and 9 ps of drift
    * - L2
      - The transistor loop never boosts (2 ns start) and its band and preset were
        written for tt, so at ss band 10 can't reach 996 MHz.
@@ -442,14 +443,18 @@ Review of the amended plan
        starts.
      - Settling run prints its longest pulse and boosted count; the ten-cycle run prints
        its first-cycle frequency error. A 0.5 % offset must fail ``agree``.
-     - partly fixed. Count and sign right at every corner. First-cycle errors 0.03 % at
-       tt and ss, but -0.46 % at ff in the latest runs, over the 0.1 % aimed at.
-       ``agree`` is not built, listed
+     - built, partly met. The model runs from each loop run's start with its divider
+       words, and a 0.5 % VCO offset gives 24 to 45 %. ``step_error_pct`` reads 9.4 % at
+       tt and 9.0 % at ff, but 26.2 % at ss, where the model settles in 0.83 us against
+       0.66 us although the paths agree within 4.5 %, listed. At ff the pump pumped a DN
+       pulse before the first comparison (failure note). With that fixed the first-cycle
+       errors are 0.095, 0.001 and -0.116 %, so ff stays over the 0.1 % aimed at, listed
    * - M5
      - The benches' CPU came to 108 to 149 core-minutes before the new benches.
      - high
      - One transient a mismatch sample, no separate closure run, runs bounded by counts.
      - CI prints each bench's CPU seconds and time points and their totals.
-     - open, listed. The pump window runs in one transient (8 % less CPU), and the
-       closure run is gone, but the model bench and the settling run keep CI well over
-       100 core-minutes
+     - open, listed. The pump bench parses its netlist once (half the CPU), the mmd,
+       mux and vco benches take a third of theirs, and the settling run stops on a
+       count. With the settling run now at every corner, CI stays near 200
+       core-minutes

@@ -9,10 +9,10 @@
 
 .model clock_sense adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
 .model clock_level adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
-.model clock_turn dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p
+.model clock_turn dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=20p t_fall=20p
 .model clock_toggle d_tff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0
 .model clock_inv d_inverter rise_delay=1p fall_delay=1p
-.model clock_late d_buffer rise_delay=5p fall_delay=5p
+.model clock_late d_buffer rise_delay=50p fall_delay=50p
 .model clock_one d_pullup
 
 * BIAS LOAD
@@ -33,14 +33,17 @@ bm m vss v=16*0.5*(1 + tanh((v(mod4, vss) - 0.5*v(vdd, vss))/0.05))
 * PHASE
 * Two integrators take turns, 1 V a VCO cycle. The counting one holds the cycles since the
 * last divided edge, so the integrated value stays under 32 V and reltol cannot eat the
-* phase. The idle one tracks the counting one less the modulus with a 2 ps time constant,
-* so it starts its turn with the overshoot carried over and no phase is lost at the handover.
-* The old counter starts tracking 5 ps after the new one stops, so neither follows the other
-* through the switch.
-ba vss a i=1e-3*v(ghz)*v(turn) - (1 - v(turn))*(1 - v(late))*0.5*(v(a) - v(b) + v(m))
+* phase. Both integrate the VCO frequency all the time, and the idle one is also pulled
+* to the counting one less the modulus with a 1 ns time constant, so it starts its turn
+* with the overshoot carried over and no phase is lost at the handover. The old counter
+* starts its pull 50 ps after the new one stops, so neither follows the other through the
+* switch. An earlier form counted on one integrator at a time and pulled the idle one with
+* a 2 ps time constant through 1 ps bridge edges. It lost 0.002 cycles a period even at a
+* 10 ps step, and the loop at tt took 5 % more time points and 27 % more CPU with it.
+ba vss a i=1e-3*v(ghz) - (1 - v(turn))*(1 - v(late))*1e-3*(v(a) - v(b) + v(m))
 ca a vss 1p
 ra a vss 1e12
-bb vss b i=1e-3*v(ghz)*(1 - v(turn)) - v(turn)*v(late)*0.5*(v(b) - v(a) + v(m))
+bb vss b i=1e-3*v(ghz) - v(turn)*v(late)*1e-3*(v(b) - v(a) + v(m))
 cb b vss 1p
 rb b vss 1e12
 bcount count vss v=v(turn)*v(a) + (1 - v(turn))*v(b)

@@ -383,3 +383,22 @@ def test_model_pump_delivers_the_table_for_long_pulses(tmp_path, error):
     expected = np.interp(error, errors, q_ctrl + q_int)
     assert measured == pytest.approx(error, abs=1e-15)
     assert charge == pytest.approx(expected, rel=0.002)
+
+
+
+def settle_case(first=0.0, period=25e-9):
+    return agree.Case(band=10, handover=first, pump_on=first - 1e-9, state=(0.0, 0.8, 0.8),
+                      reference=(first, period), words=[24] * 6, edges=np.zeros(6), errors=np.zeros(6))
+
+
+def test_model_settle_time_known_answer():
+    case = settle_case()
+    lags = np.array([10e-9, 8e-9, 5e-9, 3e-9, 1e-9, 0.5e-9])
+    edges = np.arange(6) * 25e-9 + lags
+    assert agree.model_settle_us(case, edges, case.pump_on) == pytest.approx((75e-9 + 3e-9 + 1e-9) * 1e6)
+
+
+def test_model_settle_time_unsettled_is_none():
+    case = settle_case()
+    edges = np.arange(6) * 25e-9 + np.array([10e-9, 8e-9, 5e-9, 3e-9, 1e-9, 6e-9])
+    assert agree.model_settle_us(case, edges, case.pump_on) is None

@@ -57,7 +57,7 @@ def test_settling_core_replaces_clock_blocks():
              (1.25, 1.07e9)]
     text = loop.settling_core(curve)
     assert ".subckt waspclk_settling_core" in text
-    for name in ("xvco ", "xoutbuf ", "xmmd ", "cw_vp ", "cw_vn "):
+    for name in ("xvco ", "xoutbuf ", "xmmd ", "xmux ", "cw_vp ", "cw_vn ", "cw_clk_out ", "cw_used_pll "):
         assert name not in text
     assert "settling_clock v1=0.4500 f1=0.900000" in text
     assert "v7=1.2500 f7=1.070000" in text
@@ -83,3 +83,122 @@ def test_logic_width(tmp_path):
     wrapper.write_text("module w (input logic [31:0] in);\nendmodule\n")
     with pytest.raises(loop.LoopError):
         loop.logic_width(wrapper)
+
+
+# REFERENCE WITH A PHASE STEP
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_stepped_reference_holds_then_steps(sign):
+    first, previous, delay = 239.33e-9, 214.22e-9, 0.15e-9
+    edges = loop.stepped_reference(first, previous, sign, delay, 502e-9) + delay
+    held = edges[np.argmin(np.abs(edges - previous))]
+    stepped = edges[np.argmin(np.abs(edges - first))]
+    assert previous - held == pytest.approx(sign * loop.HELD_ERROR, abs=1e-13)
+    assert first - stepped == pytest.approx(sign * loop.STEP, abs=1e-13)
+    before, after = edges[edges <= held], edges[edges >= stepped]
+    assert np.allclose(np.diff(before), loop.T_REF) and np.allclose(np.diff(after), loop.T_REF)
+    assert 0 <= edges[0] - delay < loop.T_REF and after[-1] < 502e-9 + delay
+
+
+def test_reference_source_forms():
+    assert loop.reference_source(1e-9).startswith("vref ref_src 0 pulse 0 {vdd} 1.000000e-09 100p 100p")
+    line = loop.reference_source([5e-9, 30e-9])
+    assert line.split()[4:8] == ["0", "0", "5.000000e-09", "0"]
+    assert "1.750000e-08 {vdd} 1.760000e-08 0" in line
+    with pytest.raises(loop.LoopError):
+        loop.reference_source([5e-9, 12e-9])
+    with pytest.raises(loop.LoopError):
+        loop.reference_source([-1e-9, 30e-9])
+
+
+# DRIVEN RUNS
+
+class Folder:
+    def __init__(self, path):
+        self.folder = path
+        self.runs = {}
+
+
+def driven(tmp_path, body):
+    deck = "\n".join(["driven run", "vclock a 0 pulse 0 1 10n 1n 1n 8n 20n", "ra a 0 1k", *body, ".end"])
+    return loop.Session(Folder(tmp_path), "driven", deck, 100e-9, 0.5e-9)
+
+
+def test_session_stops_on_events_and_counts(tmp_path):
+    session = driven(tmp_path, [])
+    assert session.run_until("v(a) > 0.5") == pytest.approx(10.5e-9, abs=0.6e-9)
+    assert session.run_until("v(a) < 0.5") == pytest.approx(19.5e-9, abs=0.6e-9)
+    assert session.run_until("time > 42n") == pytest.approx(42e-9, abs=0.6e-9)
+    session.write(["v(a)"])
+    assert session.run_until("v(a) > 5") is None
+    run = session.close()
+    assert run["points"] > 0 and run["cpu_s"] >= 0
+    data = loop.read(Folder(tmp_path), "driven", ["v(a)"])
+    assert data["time"][-1] == pytest.approx(42e-9, abs=0.6e-9)
+
+
+def test_session_fails_on_a_broken_deck(tmp_path):
+    with pytest.raises(loop.LoopError, match="unknown subckt"):
+        session = driven(tmp_path, ["xmissing a 0 nothing_here"])
+        session.run_until(None)
+        session.close()
+
+
+# SETTLING FIGURES
+
+def settling_data(errors, vint_slope, enable=200e-9, step=50e-12):
+    """Square clocks at 1.8 V whose divided edges lag the reference by the given errors after closure."""
+    period = loop.T_REF
+    ref_edges = np.arange(int(enable / period) + len(errors) + 2) * period + 1e-9
+    closed = np.nonzero(ref_edges > enable + 0.5e-9)[0][:len(errors)]
+    div_edges = ref_edges[:closed[-1] + 1].copy()
+    div_edges[closed] += errors
+    time = np.arange(0, ref_edges[-1] + 0.5 * period, step)
+
+    def square(edges):
+        high = np.zeros_like(time, dtype=bool)
+        for edge in edges:
+            high |= (time >= edge) & (time < edge + 0.5 * period)
+        return np.where(high, 1.8, 0.0)
+
+    after = np.clip(time - enable, 0, None)
+    return {
+        "time": time,
+        "v(ref_clk)": square(ref_edges),
+        "v(div)": square(div_edges),
+        "v(pump_en_out)": np.where(time > enable, 1.8, 0.0),
+        "v(xcore.vint)": 0.84 + vint_slope * after,
+        "v(xcore.up)": np.where((time > 230e-9) & (time < 242e-9), 1.8, 0.0),
+        "v(xcore.dn)": np.zeros_like(time),
+    }
+
+
+FIT = {"settle_ratio": (23, 58982), "curve": [(0.45, 0.9e9), (0.85, 0.96e9), (1.25, 1.02e9)]}
+
+
+def test_settling_figures_settled_and_pulling_in(tmp_path):
+    setup = Folder(tmp_path)
+    setup.vdd = 1.8
+    errors = np.concatenate([np.linspace(6e-9, 1e-9, 20), np.full(140, -0.1e-9)])
+    figures = loop.settling_figures(setup, FIT, settling_data(errors, 0.2e3))
+    assert figures["settle_locked"] == 1
+    assert figures["settle_final_error_ns"] == pytest.approx(-0.1, abs=0.01)
+    assert figures["settle_longest_pulse_ns"] == pytest.approx(12, abs=0.1)
+    assert figures["settle_boosted"] == 1
+    assert figures["settle_vint_slope_mv_us"] == pytest.approx(0.2, rel=0.02)
+    assert figures["settle_us"] == pytest.approx(0.2049, abs=1e-3)
+
+    # vint still moving 2 mV/us, or the errors still drifting by 0.5 ns over the window
+    assert loop.settling_figures(setup, FIT, settling_data(errors, 2e3))["settle_locked"] == 0
+    drifting = np.concatenate([errors[:40], np.linspace(-0.6e-9, 0.4e-9, 120)])
+    assert loop.settling_figures(setup, FIT, settling_data(drifting, 0.2e3))["settle_locked"] == 0
+    assert np.loadtxt(tmp_path / "settling_errors.txt").shape == (160, 2)
+
+
+def test_settling_figures_refuse_a_short_run(tmp_path):
+    setup = Folder(tmp_path)
+    setup.vdd = 1.8
+    with pytest.raises(loop.LoopError):
+        loop.settling_figures(setup, FIT, settling_data(np.full(60, 0.1e-9), 0.0))
+    with pytest.raises(loop.LoopError):
+        loop.settling_figures(setup, FIT, settling_data(np.concatenate([np.full(130, 0.1e-9), [5e-9]]), 0.0))
