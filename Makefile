@@ -118,6 +118,25 @@ bias-mismatch: netlist
 fault-model:
 	python3 bench/fault_model.py --corner tt
 
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := pdvc_pump_trial
+
+.PHONY: layout
+layout: $(patsubst %,$(BUILD)/layout/%.png,$(LAYOUT_CELLS))
+
+.PRECIOUS: $(BUILD)/layout/%.gds
+
+# Magic exits 0 after an error in its script, so the recipe checks that the GDS was written.
+$(BUILD)/layout/%.gds: layout/pdvc_pump.tcl
+	mkdir -p $(BUILD)/layout
+	LAYOUT_CELL=$* LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  layout/pdvc_pump.tcl < /dev/null > $(BUILD)/layout/$*.log 2>&1
+	test -s $@
+
+$(BUILD)/layout/%.png: $(BUILD)/layout/%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
 # SIGN-OFF
 signoff: all
 	signoff run $(CONFIG)

@@ -57,7 +57,7 @@ def header(mismatch, seed):
 
 
 def deck(mismatch, seed, output):
-    cells = [leaf(name) for name in ("bias", "vco", "pump", "pdvc")]
+    cells = [leaf(name) for name in ("bias", "vco", "pdvc_pump")]
     try:
         library = kit_cells(cells)
     except BenchError as error:
@@ -76,10 +76,9 @@ def deck(mismatch, seed, output):
         "vm_pdvc ipdvc_out ipdvc 0",
         "xvco vctrl vdd vdd vdd vdd vdd vp vn ivco vdd 0 vco",
         "vctrl vctrl 0 0.85",
-        "xpump 0 vdd 0 vdd vdd ipump iboost out vint vdd 0 pump",
+        "xpdvc_pump 0 vdd 0 vdd vdd ipump ipdvc out vint vdd 0 pdvc_pump",
         "vout out 0 0.85",
         "vint vint 0 0.85",
-        "xpdvc 0 0 ipdvc iboost vdd 0 pdvc",
         ".control",
         "set num_threads=1",
         "op",

@@ -50,7 +50,7 @@ PRESET_STEP = 10e-9
 
 # Wire loads are estimated as 2 fF plus 0.15 fF/um, as in the core.
 WIRE = {"ring": 6.5e-15, "out": 9.5e-15, "bias": 17e-15, "clock": 32e-15, "pulse": 17e-15,
-        "boost": 9.5e-15, "filter": 17e-15}
+        "filter": 17e-15}
 
 
 class BenchError(Exception):
@@ -296,13 +296,11 @@ def pump_body(vdd, ref_pwl, div_pwl, enable):
         "",
         "* DEVICE UNDER TEST",
         "xpfd ref div hold_en up up_b dn dn_b wide ref_miss vdd vss pfd",
-        "xpdvc up dn ipdvc iboost vdd vss pdvc",
-        "xpump up up_b dn dn_b en ipump iboost pump_out pump_vint vdd vss pump",
+        "xdut up up_b dn dn_b en ipump ipdvc pump_out pump_vint vdd vss pdvc_pump",
         "vmeter_out pump_out vctrl 0",
         "vmeter_vint pump_vint vint 0",
         "xlpf vctrl vint preset preset vdd vss lpf",
         *[f"c{node} {node} 0 {WIRE['pulse']}" for node in ("up", "up_b", "dn", "dn_b")],
-        f"cboost iboost 0 {WIRE['boost']}",
         f"cout pump_out 0 {WIRE['filter']}",
         f"cvint pump_vint 0 {WIRE['filter']}",
         "",

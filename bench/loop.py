@@ -17,7 +17,7 @@ from budget import measure  # noqa: E402
 from budget.logic_power import NETLIST, default_liberty, logic_power_mw  # noqa: E402
 from bench import agree  # noqa: E402
 
-BLOCKS = ["bias", "pfd", "pdvc", "pump", "lpf", "vco", "outbuf", "mmd", "clkmux"]
+BLOCKS = ["bias", "pfd", "pdvc_pump", "lpf", "vco", "outbuf", "mmd", "clkmux"]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 # LOOP SETTINGS

@@ -1,7 +1,7 @@
-waspclk pump bench: pfd, pdvc, pump and loop filter
+waspclk pump bench: pfd, pdvc_pump and loop filter
 
 .param tr=80p th=10.8n
-.param lead=15n swap=13.5n rest=20n lead1=13n
+.param lead=21n swap=13.5n rest=20n lead1=13n
 .param first_level=0.45 second_level=0.85 third_level=1.25
 
 * SUPPLY AND BIAS
@@ -11,11 +11,10 @@ ipump vdd ibias_pump 10u
 ipdvc vdd ibias_pdvc 10u
 
 * LEAD SCHEDULE
-* A DN lead and an UP lead at each level in turn, each 15 ns long, at 0.45, 0.85 and 1.25 V. The bias
+* A DN lead and an UP lead at each level in turn, each 21 ns long, at 0.45, 0.85 and 1.25 V. The bias
 * runs stop after the first two levels, with the second moved to 1.25 V. An UP lead starts 13.5 ns
 * after a DN lead, because the clock that lagged must stay low before it leads. A DN lead waits 20 ns
-* after a long pulse, because a DN pulse that starts sooner still carries boost current (6 % more at
-* 4 ns after an 8 ns gap at tt, under 0.3 % after 20 ns).
+* after a long pulse, so that the PDVC's replica and bias lines are back before the next lead.
 .param down1=lead1 up1={down1+lead+swap} down2={up1+lead+rest} up2={down2+lead+swap}
 .param down3={up2+lead+rest} up3={down3+lead+swap}
 .param step1={up1+lead+0.5n} step2={up2+lead+0.5n}
@@ -53,21 +52,19 @@ xhold_drive hold_n vss vss vdd vdd hold_en sky130_fd_sc_hd__inv_1
 
 * DEVICE UNDER TEST
 xpfd ref div hold_en up up_b dn dn_b wide ref_miss vdd vss pfd
-xpdvc up dn ibias_pdvc iboost vdd vss pdvc
-xpump up up_b dn dn_b en ibias_pump iboost pump_out pump_vint vdd vss pump
+xdut up up_b dn dn_b en ibias_pump ibias_pdvc pump_out pump_vint vdd vss pdvc_pump
 vmeter_out pump_out vctrl 0
 vmeter_vint pump_vint vint 0
 xlpf vctrl vint vss vss vdd vss lpf
 
 * WIRE LOADS
-* 2 fF plus 0.15 fF/um: 200 um for the clocks, 100 um for the pulses and the filter nets, 50 um for iboost.
+* 2 fF plus 0.15 fF/um: 200 um for the clocks, 100 um for the pulses and the filter nets.
 cref ref 0 32f
 cdiv div 0 32f
 cup up 0 17f
 cup_b up_b 0 17f
 cdn dn 0 17f
 cdn_b dn_b 0 17f
-cboost iboost 0 9.5f
 cout pump_out 0 17f
 cvint pump_vint 0 17f
 
@@ -84,7 +81,8 @@ rhold_int hold_int vint 1
 * SOLVER
 * reltol is 1e-3 here, not the configuration's 1e-4, and each tran takes steps of 100 ps at most. The lead
 * currents then read within 0.2 % of a run at 1e-4 with 20 ps steps at tt, and within 0.7 % of a run at
-* 1e-4 with 50 ps steps at ss (schematic), for under half the Newton iterations.
+* 1e-4 with 50 ps steps at ss, for under half the Newton iterations. Those comparisons were run on the
+* schematic of the separate pump and PDVC and have not been repeated on pdvc_pump.
 .option method=trap reltol=1e-3
 
 .control
@@ -93,6 +91,11 @@ set bad = 0
 set base_err = 0
 set i4_max = 0
 set i10_min = 1e9
+set i3p4_max = 0
+set i20_min = 1e9
+set i20_max = 0
+set knee_min = 1e9
+set knee_max = 0
 set mismatch = 0
 set wide_lead = 1
 
@@ -106,15 +109,16 @@ save v(vdd) v(up) v(dn) v(wide) v(hold) v(vctrl) i(vmeter_out) i(vmeter_vint) i(
 * ends from their own operating point. The runs are altered in place with no reset, so the netlist is
 * parsed once and rusage sums the time points of every run.
 * Each lead is the next pulse longer than 10 ns, and its level is read from the hold. Each current is averaged over 1 ns
-* around its instant, because trap integration rings on the held node.
+* around its instant, because trap integration rings on the held node. The knee is the pulse width at which the
+* charge above the 2 ns current reaches 50 fC, the threshold of the model bench's charge sweep.
 foreach bias 10e-6 9.5e-6 10.5e-6
   if $bias eq 10e-6
-    set stop = 195n
+    set stop = 232n
     set leads_expected = 6
   else
     let step1_end = step1 + 2n
     alter @vhold[pwl] = [ 0 $&first_level $&step1 $&first_level $&step1_end $&third_level ]
-    set stop = 123n
+    set stop = 150n
     set leads_expected = 4
   end
   alter ipump $bias
@@ -129,6 +133,7 @@ foreach bias 10e-6 9.5e-6 10.5e-6
   let first_lead = 1
   foreach sign -1 1
     let i_total = $sign*(i(vmeter_out) + i(vmeter_vint))
+    let q_total = integ(i_total)
     if $sign gt 0
       let pulse = v(up)
     else
@@ -171,13 +176,27 @@ foreach bias 10e-6 9.5e-6 10.5e-6
         let to_4ns = start + 4.5n
         let from_10ns = start + 9.5n
         let to_10ns = start + 10.5n
+        let from_3p4ns = start + 2.9n
+        let to_3p4ns = start + 3.9n
+        let from_20ns = start + 19.5n
+        let to_20ns = start + 20.5n
         let i_2ns = -1
+        let i_3p4ns = -1
         let i_4ns = -1
         let i_10ns = -1
+        let i_20ns = -1
+        let knee = -1
         meas tran i_2ns avg i_total from=$&from_2ns to=$&to_2ns
+        meas tran i_3p4ns avg i_total from=$&from_3p4ns to=$&to_3p4ns
         meas tran i_4ns avg i_total from=$&from_4ns to=$&to_4ns
         meas tran i_10ns avg i_total from=$&from_10ns to=$&to_10ns
-        let failed = (i_2ns lt 0) + (i_4ns lt 0) + (i_10ns lt 0)
+        meas tran i_20ns avg i_total from=$&from_20ns to=$&to_20ns
+        let q_base = 0
+        meas tran q_base find q_total at=$&to_2ns
+        let excess = q_total - q_base - i_2ns*(time - to_2ns)
+        meas tran knee when excess=50e-15 rise=1 td=$&to_2ns
+        let failed = (i_2ns lt 0) + (i_3p4ns lt 0) + (i_4ns lt 0) + (i_10ns lt 0) + (i_20ns lt 0)
+        let failed = failed + (knee lt to_2ns) + (knee gt finish)
 
         * The wide flag is read 9 ns after the lead ends, once the lagging clock's own flop has
         * been clocked again, so the reading is set by this lead alone.
@@ -202,13 +221,31 @@ foreach bias 10e-6 9.5e-6 10.5e-6
         end
         let i_4ns_ua = 1e6*i_4ns
         let i_10ns_ua = 1e6*i_10ns
+        let i_3p4ns_ua = 1e6*i_3p4ns
+        let i_20ns_ua = 1e6*i_20ns
+        let knee_ns = 1e9*(knee - start)
         if i_4ns_ua gt $i4_max
           set i4_max = "$&i_4ns_ua"
         end
         if i_10ns_ua lt $i10_min
           set i10_min = "$&i_10ns_ua"
         end
-        echo "* bias $bias level $&level sign $sign: $&i_2ns $&i_4ns $&i_10ns A at 2, 4, 10 ns"
+        if i_3p4ns_ua gt $i3p4_max
+          set i3p4_max = "$&i_3p4ns_ua"
+        end
+        if i_20ns_ua lt $i20_min
+          set i20_min = "$&i_20ns_ua"
+        end
+        if i_20ns_ua gt $i20_max
+          set i20_max = "$&i_20ns_ua"
+        end
+        if knee_ns lt $knee_min
+          set knee_min = "$&knee_ns"
+        end
+        if knee_ns gt $knee_max
+          set knee_max = "$&knee_ns"
+        end
+        echo "* bias $bias level $&level sign $sign: $&i_2ns $&i_3p4ns $&i_4ns $&i_10ns $&i_20ns A at 2, 3.4, 4, 10, 20 ns, knee $&knee_ns ns"
         if $sign lt 0
           let dn_base[slot] = i_2ns
         else
@@ -328,10 +365,17 @@ dc vhold 0.45 1.25 0.4
 let leak_hot = 1e9*vecmax(abs(i(vmeter_ctrl)) + abs(i(vmeter_int)))
 
 * FIGURES
+let knee_spread = $knee_max - $knee_min
 if $bad eq 0
   echo "base_err_pct = $base_err"
   echo "i_4ns_ua = $i4_max"
   echo "i_10ns_ua = $i10_min"
+  echo "i_3p4ns_ua = $i3p4_max"
+  echo "i_20ns_min_ua = $i20_min"
+  echo "i_20ns_max_ua = $i20_max"
+  echo "knee_min_ns = $knee_min"
+  echo "knee_max_ns = $knee_max"
+  echo "knee_spread_ns = $&knee_spread"
   echo "mismatch_pct = $mismatch"
   echo "leak_na = $&leak_hot"
   echo "leak_corner_na = $leak_corner"

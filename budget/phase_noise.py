@@ -581,9 +581,8 @@ def loop_deck(header, netlist, vdd, vctrl):
         f"Iref vdd iin {IBIAS}",
         "Xbias iin ivco ipump ipdvc vdd vss bias",
         "Rvco ivco vss 1k",
-        "* both currents on, as in the reset overlap, with the PDVC idle",
-        "Xpdvc vss vss ipdvc iboost vdd vss pdvc",
-        "Xpump high vss high vss high ipump iboost pump_out pump_vint vdd vss pump",
+        "* both currents on, as in the reset overlap, where the PDVC leg reaches neither boost reference",
+        "Xpdvc_pump high vss high vss high ipump ipdvc pump_out pump_vint vdd vss pdvc_pump",
         f"Vhold_out pump_out 0 {vctrl}",
         f"Vhold_vint pump_vint 0 {vctrl}",
         "Hsense_out sense_out 0 Vhold_out 1",
@@ -651,7 +650,7 @@ def local_files(folder):
     header = folder / "header.spice"
     header.write_text(f".lib {library} tt\n.temp 27\n.param vdd=1.8\n")
     parts = []
-    for leaf in ("bias", "vco", "outbuf", "pump", "pdvc"):
+    for leaf in ("bias", "vco", "outbuf", "pdvc_pump"):
         path = ROOT / f"build/xschem/{leaf}.spice"
         if not path.is_file():
             raise PhaseNoiseError(f"no netlist {path}, run make netlist")

@@ -12,8 +12,7 @@ xbias ibias ivco ipump ipdvc avdd avss bias
 
 * PHASE DETECTOR AND PUMP
 xpfd ref_clk div hold_en up up_b dn dn_b wide ref_miss dvdd dvss pfd
-xpdvc up dn ipdvc iboost avdd avss pdvc
-xpump up up_b dn dn_b pump_en ipump iboost vctrl vint avdd avss pump
+xpdvc_pump up up_b dn dn_b pump_en ipump ipdvc vctrl vint avdd avss pdvc_pump
 xlpf vctrl vint preset1 preset0 avdd avss lpf
 
 * OSCILLATOR
@@ -29,7 +28,6 @@ cw_ibias ibias avss 17f     $ 100 um
 cw_ivco ivco avss 17f       $ 100 um
 cw_ipump ipump avss 17f     $ 100 um
 cw_ipdvc ipdvc avss 17f     $ 100 um
-cw_iboost iboost avss 6.5f  $ 30 um
 cw_vctrl vctrl avss 17f     $ 100 um
 cw_vint vint avss 9.5f      $ 50 um
 cw_vp vp avss 6.5f          $ 30 um

@@ -61,7 +61,7 @@ def test_settling_core_replaces_clock_blocks():
         assert name not in text
     assert "settling_clock v1=0.4500 f1=0.900000" in text
     assert "v7=1.2500 f7=1.070000" in text
-    assert "xpump " in text and "xpfd " in text and "xlpf " in text and "xbias " in text
+    assert "xpdvc_pump " in text and "xpfd " in text and "xlpf " in text and "xbias " in text
 
 
 def test_settling_core_refuses_changed_core(monkeypatch, tmp_path):

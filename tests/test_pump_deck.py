@@ -109,7 +109,7 @@ def at(time, values, instant):
 
 
 def schedule():
-    lead, swap, rest, lead1 = 15e-9, 13.5e-9, 20e-9, 13e-9
+    lead, swap, rest, lead1 = 21e-9, 13.5e-9, 20e-9, 13e-9
     down1 = lead1
     up1 = down1 + lead + swap
     down2 = up1 + lead + rest
@@ -132,7 +132,7 @@ def missing_commands():
 
 @needs_ngspice
 def test_window_run_visits_three_levels(tmp_path):
-    time, probe = simulate(tmp_path, [], "195n", ["v(hold)"])
+    time, probe = simulate(tmp_path, [], "232n", ["v(hold)"])
     levels = [at(time, probe["v(hold)"], start + 1e-9) for start in schedule()]
     assert levels == pytest.approx([0.45, 0.45, 0.85, 0.85, 1.25, 1.25], abs=1e-6)
 
@@ -141,15 +141,15 @@ def test_window_run_visits_three_levels(tmp_path):
 def test_bias_runs_visit_window_ends(tmp_path):
     commands = bias_commands()
     assert any(line.startswith("alter @vhold[pwl]") for line in commands)
-    time, probe = simulate(tmp_path, commands, "123n", ["v(hold)"])
+    time, probe = simulate(tmp_path, commands, "150n", ["v(hold)"])
     levels = [at(time, probe["v(hold)"], start + 1e-9) for start in schedule()[:4]]
     assert levels == pytest.approx([0.45, 0.45, 1.25, 1.25], abs=1e-6)
-    assert at(time, probe["v(hold)"], 122e-9) == pytest.approx(1.25, abs=1e-6)
+    assert at(time, probe["v(hold)"], 149e-9) == pytest.approx(1.25, abs=1e-6)
 
 
 @needs_ngspice
 def test_lead_runs_leave_missing_edge_sources_at_zero(tmp_path):
-    time, probe = simulate(tmp_path, [], "195n", ["v(ref_src,ref_a)", "v(div_src,div_a)"])
+    time, probe = simulate(tmp_path, [], "232n", ["v(ref_src,ref_a)", "v(div_src,div_a)"])
     assert np.max(np.abs(probe["v(ref_src,ref_a)"])) < 1e-9
     assert np.max(np.abs(probe["v(div_src,div_a)"])) < 1e-9
 
@@ -171,3 +171,40 @@ def test_missing_edge_clocks(tmp_path):
             clock_high |= (time > first) & (time < last)
         assert np.all(probe[node][clock_high & settled] < 1e-6), node
         assert np.all(probe[node][~clock_high & settled] > VDD - 1e-6), node
+
+
+# KNEE READING
+def knee_deck(current_pwl, start):
+    """The deck's own knee lines run on a synthetic lead current, 1 V standing for 1 A."""
+    lines = control(DECK)
+    integral = next(line for line in lines if line.startswith("let q_total ="))
+    first = lines.index("let q_base = 0")
+    last = next(index for index, line in enumerate(lines) if line.startswith("meas tran knee "))
+    body = ["knee reading", f"vlead lead 0 pwl({current_pwl})", "rlead lead 0 1k", ".control",
+            "tran 10p 30n 0 10p", "let i_total = v(lead)", integral, f"let start = {start}",
+            "let to_2ns = start + 2.5n", "let i_2ns = 100e-6", "let knee = -1", *lines[first:last + 1],
+            "let knee_ns = 1e9*(knee - start)", "print knee_ns", ".endc", ".end"]
+    return "\n".join(body) + "\n"
+
+
+def knee_reading(tmp_path, current_pwl, start=1e-9):
+    (tmp_path / "knee.sp").write_text(knee_deck(current_pwl, start))
+    result = subprocess.run(["ngspice", "-b", "knee.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = re.search(r"^knee_ns\s*=\s*(\S+)", result.stdout, re.M)
+    assert found, result.stdout
+    return float(found[1])
+
+
+@needs_ngspice
+@pytest.mark.parametrize("boost, expected", [(200e-6, 5.25), (100e-6, 5.5)])
+def test_knee_is_where_boost_charge_reaches_50_fc(tmp_path, boost, expected):
+    # 100 uA from 1 ns, and the boost stepping on 5 ns into the lead
+    pwl = f"0 0 1n 0 1.01n 100e-6 6n 100e-6 6.01n {100e-6 + boost} 30n {100e-6 + boost}"
+    assert knee_reading(tmp_path, pwl) == pytest.approx(expected, abs=0.03)
+
+
+@needs_ngspice
+def test_knee_left_unset_without_boost(tmp_path):
+    # The reading stays at -1 s, which the deck counts as a failed measurement.
+    assert knee_reading(tmp_path, "0 0 1n 0 1.01n 100e-6 30n 100e-6") < 0
