@@ -197,8 +197,10 @@ The final ``vint`` equals the lock value that the stand-in's curve gives for 996
 The bench now takes the settling run's ratio from the ten-cycle run's choice, at
 N.f = n_int - 0.1, and leaves band 8 out of that choice, because it is also the bypass
 band. In CI's header at tt band 11 runs at 990 MHz at the tap, 1 % below the run above, so
-the choice there moves off N = 25. CI makes the settling run at tt alone. At ss and ff it
-is the make target ``loop-settle-ss`` or ``loop-settle-ff``.
+the choice there moves off N = 25. CI first made the settling run at tt alone, with ss and
+ff as make targets (``loop-settle-ss`` and ``loop-settle-ff``, recorded below). The bench
+now stops the settling run once its lock test has held twice, and CI makes it at every
+corner.
 
 Recorded settling runs
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -230,8 +232,9 @@ CPU, whole bench                      3708 s, 125764 points  5750 s, 115328 poin
 
 Both runs shared the machine with CI, so their CPU seconds are high. At ff the ten-cycle
 run's first-cycle error of -0.46 % is over the 0.1 % aimed at, although its count and sign
-are right. The held run that sets its start read band 5 at ratio 22 there, and we have not
-found why the start misses by more than it does at tt and ss.
+are right. The cause was a DN pulse pumped before the first comparison (failure note
+"Ten-cycle run pumped before its first comparison at ff"). With the reference stepped at
+that comparison, the error reads -0.116 % at ff.
 
 The ten-cycle runs, with the start moved by the held run's error:
 

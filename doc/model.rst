@@ -219,6 +219,52 @@ The review cases print a figure each and do not count in ``failures``:
        clock no table reaches with a legal ratio. Then the same from ``pll_en`` through 1 ms
        in lock at N.f 20.53125 and 24.9 on the tt table.
 
+Model against transistors
+-------------------------
+
+``bench/agree.py`` runs inside the loop bench after its two transistor runs. It measures
+what the model needs in the loop bench's own folder (the pump's charge per comparison at
+the control voltages the runs start from, at errors of 0, ±2, ±4, ±8, ±10 and ±15 ns, the
+filter, the taps and the leakage), takes the VCO from the bench's own scan, and runs the
+real-number models under Icarus (``tb/agree.sv``) from the state of each transistor run at
+the pump's enable, with the divider words that run used. In the settling run those words
+are read back from the stand-in's phase integral, each period rounded with the remainder
+of the one before, since the stand-in places an edge within a time step.
+
+The figures are:
+
+* ``agree_cycles_pct``, the largest difference of the phase errors over the ten cycles,
+  in percent of the step,
+* ``agree_path_pct``, the largest difference of the settling run's divided edges, in
+  percent of the transistor run's largest distance from its final phase,
+* ``agree_time_pct``, the difference of the settling times (every error inside 4 ns from
+  then on), in percent of the transistor's,
+* ``step_error_pct``, the worst of the three, which the row ``agree`` judges.
+
+A model ring 0.5 % off gives 24 to 45 % on the ten-cycle runs, so the row catches it.
+The clean-clone CI run of this version read (loop bench, schematic):
+
+=========================  ======  ======  ======
+figure                     tt      ss      ff
+=========================  ======  ======  ======
+``agree_cycles_pct``       3.86    4.66    2.90
+``agree_path_pct``         3.63    4.47    9.05
+``agree_time_pct``         9.35    26.2    0.07
+settling, transistors      0.54    0.66    1.05   us
+settling, model            0.59    0.83    1.05   us
+settling, model, no boost  1.34    1.83    1.53   us
+=========================  ======  ======  ======
+
+At ss the model's tail stays about 0.5 ns nearer the edge of the 4 ns window than the
+transistors' for some 30 comparisons, which moves its settling time by 0.17 us although
+the paths agree within 4.5 %. The row is pending there.
+
+The last line is what the PDVC buys: from the settling run's start, 5 to 7.5 % low in
+frequency, the boost halves the settling time or better at tt and ss. In the cold start
+from sequencer release the band search leaves most pulses under the knee, and the model
+locks 0.25 to 1 us later with the boost than without it (``lock_us`` 18.0, 19.0 and
+17.25 us against ``lock_us_no_boost`` 17.5, 18.0 and 17.0 us at tt, ss and ff).
+
 Last run
 --------
 
