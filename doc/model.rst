@@ -257,7 +257,11 @@ settling, model, no boost  1.34    1.83    1.53   us
 
 At ss the model's tail stays about 0.5 ns nearer the edge of the 4 ns window than the
 transistors' for some 30 comparisons, which moves its settling time by 0.17 us although
-the paths agree within 4.5 %. The row is pending there.
+the paths agree within 4.5 %. The row is pending there. We reran the judgement on the ss
+folder of that CI run three ways (``build/work/me/agree_try.py``, not kept): as built
+(26.21 %), with the pump table measured at four control voltages along the settling run
+in place of two (26.20 %), and with comparisons every 1 ns from 1 to 6 ns (26.20 %). The
+model's settling comparison did not move, so the pump table is not what differs.
 
 The last line is what the PDVC buys: from the settling run's start, 5 to 7.5 % low in
 frequency, the boost halves the settling time or better at tt and ss. In the cold start
