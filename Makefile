@@ -120,7 +120,7 @@ fault-model:
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := pdvc_pump_trial
+LAYOUT_CELLS := pdvc_pump_trial pdvc_pump
 
 .PHONY: layout
 layout: $(patsubst %,$(BUILD)/layout/%.png,$(LAYOUT_CELLS))
@@ -128,7 +128,7 @@ layout: $(patsubst %,$(BUILD)/layout/%.png,$(LAYOUT_CELLS))
 .PRECIOUS: $(BUILD)/layout/%.gds
 
 # Magic exits 0 after an error in its script, so the recipe checks that the GDS was written.
-$(BUILD)/layout/%.gds: layout/pdvc_pump.tcl
+$(BUILD)/layout/%.gds: layout/pdvc_pump.tcl layout/pdvc_pump_ctl.tcl
 	mkdir -p $(BUILD)/layout
 	LAYOUT_CELL=$* LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  layout/pdvc_pump.tcl < /dev/null > $(BUILD)/layout/$*.log 2>&1

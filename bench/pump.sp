@@ -352,6 +352,41 @@ let vctrl_now = v(vctrl)
 let vctrl_end = vctrl_now[count-1]
 echo "* vctrl $&vctrl_end V at the end of the missing-edge case"
 
+* PULSES WITH THE PUMP OFF
+* Both clocks rise at 0.2 ns to clear the PFD, then a 22 ns UP pulse and a 22 ns DN pulse follow with en
+* low, long enough for the PDVC ramp to pass its knee and reach the clamp. Nothing may reach out or vint.
+alter ven $supply
+alter vhold_en $supply
+alter rhold_ctrl 1
+alter rhold_int 1
+let clear_rise = 0.2n + tr
+let clear_fall = 11n + tr
+let rise1 = 18.2n + tr
+let fall1 = 29n + tr
+let rise2 = 102.2n + tr
+let fall2 = 113n + tr
+alter @vref_missing[pwl] = [ 0 $&rail 0.2n $&rail $&clear_rise 0 11n 0 $&clear_fall $&rail 18.2n $&rail $&rise1 0 29n 0 $&fall1 $&rail 102.2n $&rail $&rise2 0 113n 0 $&fall2 $&rail ]
+alter @vdiv_missing[pulse] = [ $&rail 0 0.2n $&tr $&tr 10.8n 40n ]
+tran 50p 110n 0 100p
+let run_points = length(time)
+echo "* pump off: $&run_points time points"
+let half = vecmax(v(vdd))/2
+let off_up = -1
+let off_dn = -1
+let off_q = 0
+meas tran off_up trig v(up) val=$&half rise=1 td=15n targ v(up) val=$&half fall=1 td=15n
+meas tran off_dn trig v(dn) val=$&half rise=1 td=60n targ v(dn) val=$&half fall=1 td=60n
+let i_off = i(vmeter_out) + i(vmeter_vint)
+meas tran off_q integ i_off from=15n to=110n
+let failed = (off_up lt 20n) + (off_dn lt 20n)
+let bad_now = $bad + failed
+set bad = "$&bad_now"
+let off_fc = abs(off_q)*1e15
+set off_fc = "$&off_fc"
+let up_ns = off_up*1e9
+let dn_ns = off_dn*1e9
+echo "* pump off: UP $&up_ns ns and DN $&dn_ns ns pulses, $&off_fc fC net"
+
 * TRISTATE LEAKAGE
 * Both filter nodes are held over the window with the pump off, first at the corner, then at 125 C.
 * The sweeps go back to reltol 1e-4, because the leakage of about 11 pA at tt moved by 0.7 % at 1e-3.
@@ -381,6 +416,7 @@ if $bad eq 0
   echo "leak_corner_na = $leak_corner"
   echo "miss_pulse_ns = $miss_ns"
   echo "miss_extra = $extra"
+  echo "off_charge_fc = $off_fc"
   echo "wide_lead = $wide_lead"
   echo "wide_lock = $wide_lock"
 else

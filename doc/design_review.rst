@@ -458,3 +458,108 @@ Review of the amended plan
        mux and vco benches take a third of theirs, and the settling run stops on a
        count. With the settling run now at every corner, CI stays near 200
        core-minutes
+
+Review of the PDVC and pump in one cell
+---------------------------------------
+
+The change "PDVC and pump in one cell" (see Changes to the plan) was reviewed by reading
+and arithmetic against the specification and the plan, after the cell had been built on
+the schematic. The reviewer saw the plan, not the circuit, so several cases assume a
+sizing the circuit does not have. The status says what the circuit does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 25 9
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - P1
+     - If ``en`` turned off only the base pump, a DN pulse held after a lost reference
+       would pull 360 uA from ``vint`` and move the output 2 % within 60 ns.
+     - high
+     - ``en`` must also stop the boost.
+     - Pump bench, pulses with the pump off: a 22 ns UP and a 22 ns DN pulse with
+       ``en`` low, net charge into ``out`` and ``vint`` (``off_charge_fc``).
+     - met by design. The steering switches of the leg take the gate signals that
+       ``en`` gates, so neither reference is fed. The bench reads 0.05 fC at tt
+       (schematic)
+   * - P2
+     - With only the step capacitor and the leg gate on the ramp, the step drives the
+       ramp about 1 V below ground at ss and ff, the reset switch clamps it, and the
+       knee falls to about 2 ns.
+     - high
+     - A second MIM from the ramp to ground, so the step is at most 0.26 of vdd over
+       the ramp's total capacitance.
+     - Pump rows at 4 ns at every corner and crossing. The ramp's lowest level during a
+       pulse.
+     - met at the corners run. The ramp carries C4 (equal to C3) and the leg gate, so
+       the step is 0.49 V and the ramp falls from 0.54 V to 0.05 V at ff. The 4 ns row
+       holds at tt, ss, ff and the four crossings (at most 109.8 uA)
+   * - P3
+     - At the late knee (ss, high MIM, ``ibias`` 5 % low) the ramp rises only about
+       0.39 V by 10 ns, too little for the leg to reach its tail.
+     - medium
+     - Tail on the leg's drain side, and a faster rise after the knee if the margin
+       stays thin.
+     - Pump bench at 10 ns at every corner and crossing, at the window ends and at
+       9.5 uA of bias.
+     - open. The tail sits on the leg's source through its cascode. The 10 ns row is
+       met at tt, ss and ff and at three crossings, but reads 367 uA at ss, 1.71 V,
+       -40 C with high passives and 9.5 uA of bias, listed
+   * - P4
+     - The knee spreads from 3.8 to 6.0 ns with vdd, MIM and ``ibias`` alone, so the
+       4 ns row depends on the leg current at the knee, which the plan does not state.
+     - medium
+     - State the knee as a leg current of at most 2.5 uA and keep the earliest knee at
+       4 ns or later.
+     - Pump bench at 3.4 and 4 ns and its knee spread at every corner and crossing.
+     - met for the 4 ns row. The replica sets the leg at about 1 uA at the reset level.
+       The knee (50 fC of boost charge) lies between 5.6 and 7.2 ns over the corners
+       and crossings, later than the 4.8 ns planned, which thins the 10 ns margin (P3)
+   * - P5
+     - One sign of the boost passes one more mirror than the other, so its stored
+       current is lost at the end of a pulse, 3 to 6 % of the charge of a 7 ns pulse.
+     - medium
+     - The same chain for both signs, or steering at the leg alone.
+     - Pump bench UP and DN currents (``pump_match_corner``) and the charge sweep's UP
+       and DN gains.
+     - open. The DN boost passes a pMOS copy and an nMOS diode that the UP boost does
+       not. The match row is met at tt, ss and ff, but the charge sweep's gains differ
+       by about 4 % (L4) and ``pump_match_corner`` reads 6.5 % at ss, -40 C, listed
+   * - P6
+     - A reset source at 0.25 uA leaves about 76 mV on the ramp 15 ns after a 10 ns
+       pulse, so the next knee comes 0.75 ns early.
+     - medium
+     - Reset from a copy of the replica level that settles within 5 mV in 10 ns.
+     - Ramp level before a pulse that follows a long pulse.
+     - met. The replica runs at 5 uA. At ff the ramp is 0.7 mV above the replica level
+       23 ns after a 12 ns pulse (one run of the drawn bench with the ramp probed)
+   * - P7
+     - A bench that reads the 10 ns row as charge over width can never reach 400 uA.
+     - low
+     - Read the current at an instant inside a longer pulse.
+     - Pump bench.
+     - met. The bench averages the current over 1 ns around 4 and 10 ns inside a 21 ns
+       lead
+   * - P8
+     - The boost's idle nodes are held at ``vctrl`` but switch onto ``vint``, which
+       differs by up to 0.25 V in acquisition, so about 25 fC is shared at each
+       boosted pulse.
+     - low
+     - Hold them at ``vint``, or carry the error in the model.
+     - Charge sweep with ``vctrl`` and ``vint`` apart.
+     - open. The sweep holds both nodes at one level, so this charge is not in the
+       model's pump table, listed
+   * - P9
+     - A buffer that cannot carry the idle side's 100 uA lets the idle node droop by up
+       to 185 mV on a 20 ns pulse at a window end.
+     - low
+     - At least 120 uA either way from the buffer.
+     - Pump bench leads of 21 ns at 0.45 and 1.25 V at every corner and crossing.
+     - met in part. The buffer's tails are 200 uA each, since near a window end one
+       half works alone (failure note on the buffer range). The idle node itself is
+       not probed

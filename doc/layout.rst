@@ -1,94 +1,194 @@
 Layout of pdvc_pump
 ===================
 
-The PDVC and charge pump are drawn as one cell by a Magic Tcl script, ``layout/pdvc_pump.tcl``.
-It places the kit's own device generators and wires them with plain rectangles, so every
-device is a PCell of the sky130A Magic technology and extracts as the kit's model. Until the
-merged schematic settles, the script draws ``pdvc_pump_trial``, a piece that the merged cell
-keeps: the pump's DN sink with its cascode and one MIM capacitor.
+The PDVC and charge pump are drawn as one cell, ``pdvc_pump``, by the Magic Tcl script
+``layout/pdvc_pump.tcl``. It places the kit's own device generators and wires them with plain
+rectangles, so every device is a PCell of the sky130A Magic technology and extracts as the
+kit's model. The cell is made of two halves side by side:
 
-Trial cell
-----------
+- ``pdvc_pump_out`` on the left holds the pump: its bias, the DN sink and UP source with
+  their switches, the switch drivers and the two boost output pairs
+- ``pdvc_pump_ctl`` on the right holds the PDVC with its references and preset, the clamp
+  tail bias and the idle-node buffer with its reservoir
 
-The trial is the 1:10 cascoded sink of the pump. Its schematic is
-``tests/cases/pdvc_pump_trial.spice``.
+The script draws the pump half itself and sources ``layout/pdvc_pump_ctl.tcl`` for the other.
+Both use the same helper procedures, which are listed with their arguments at the top of the
+script. ``make layout`` writes ``build/layout/pdvc_pump.gds`` with its ``.mag`` files in
+``build/layout/pdvc_pump/``, and renders the picture with ``layout/render.py``.
 
-==========  ===========================================================
-port        use
-==========  ===========================================================
-``iin``     reference current in, the mirror gates
-``vcas``    cascode gate bias, on the capacitor's top plate
-``out``     sink output
-``vss``     ground, the only net that taps the substrate
-==========  ===========================================================
+.. image:: plots/pdvc_pump_layout.png
 
-The mirror devices (W 16 um as two 8 um fingers, L 4 um) stand in one row with the reference
-in the middle, five outputs on each side and a dummy at each end. The cascodes (W 3 um,
-L 0.15 um) stand in a second row, each above its own mirror device. The rows are routed as
-follows:
+Floorplan
+---------
 
-- the mirror gates run in first metal under the mirror row, and the cascode gates under
-  the cascode row
-- every device column carries via1 over its whole length and a second-metal strap
-- the output tail nodes are joined by a third-metal bus over the channel between the rows
-- ``iin`` and ``out`` are third-metal buses above the cascodes
-- a p+ guard ring with first metal all round encloses both rows and carries ``vss``
-- the 20 um by 20 um MIM capacitor is placed beside the ring, with ``vcas`` reaching its top
-  plate on fourth metal
+==================  =====================  ==========================================
+cell                size (um)              placed
+==================  =====================  ==========================================
+``pdvc_pump_out``   211.2 by 189.7         at the origin
+``pdvc_pump_ctl``   254.8 by 199.3         20 um right of the pump half
+``pdvc_pump``       486.0 by 199.3         top cell
+==================  =====================  ==========================================
 
-Every dummy has its gate, source and drain tied at its own gate contact and strapped to
-``vss``.
+Each half has a vss rail along its bottom and a vdd rail along its top, 3 um of metal2 or
+more. The ten nets between the halves leave each half on a metal3 pin, 1.2 um high, on the
+facing edge, in this order from the bottom: ``vss up dn up_g dn_g vbuf out up_ref dn_nref
+vdd``. The top cell reads the pins back from the labels of each saved half and joins every
+pair with metal3 out of both pins and a metal4 jog in the gap. The right half starts with its
+vss rail level with the left one and moves up or down until no two straps of different nets
+come closer than 1.6 um, so either half can move its pins without a change to the top cell
+(the present halves need no move). The vss and vdd rails of the halves are also joined in
+metal2, 3 um wide, which no strap uses in the gap.
+
+The ports are labelled in the top cell, in the order of the schematic:
+
+=================================================  ==========================================
+port                                               labelled on
+=================================================  ==========================================
+``up``, ``dn``, ``out``, ``vdd``, ``vss``          the metal3 strap between the halves
+``up_b``, ``dn_b``, ``en``, ``ipump``, ``vint``    metal3 at the left edge of the pump half
+``ipdvc``                                          metal4 at the top edge of the control half
+=================================================  ==========================================
+
+Pump half
+---------
+
+The pump half is drawn from one table, ``pump_devices``, that gives each device's generator,
+W and L of one schematic unit, its unit count, the fingers of a unit and its three nets. A
+change of size or count is a one-line edit of that table. A switch wider than 6 um is drawn
+as parallel units, which LVS merges.
+
+The nfet rows stand in a p+ guard ring on vss and the pfet rows in one nwell with an n+ ring
+on vdd. From the bottom:
+
+================  =======================================  ===============================
+row               devices                                  unit
+================  =======================================  ===============================
+``n_mirror``      M3, M9, M2, M13, then M90                16/4 as 2 fingers; 16/0.5
+``n_cascode``     M4, M10, M1                              3/0.15
+``n_switch``      M5, M7, M18, M20, M84, M86, M91, M93     one finger, 6 um at most
+                  and the nfets of the drivers
+``p_switch``      M6, M8, M17, M19, M83, M85, M92, M94     one finger, 6 um at most
+                  and the pfets of the drivers
+``p_cascode``     M16, M12                                 16/0.15
+``p_mirror``      M15, M11, M14, then M82                  96/2 as 4 fingers; M14 as 2;
+                                                           86/0.5 as 4 fingers
+================  =======================================  ===============================
+
+In the switch rows the switches are grouped with the drivers of their gates, and each boost
+switch stands next to its idle-node switch, so that ``up_g``, ``dn_g`` and the boost nodes
+stay short.
+
+Every matched group is an array with its units split evenly about the centre and a dummy of
+the same unit at each end, for example ``dummy, M3 x5, M9, M2, M13, M9, M3 x5, dummy``. A
+dummy has its gate, source and drain tied at its gate contact and taken to the rail of its
+row. The resistor R1 stands inside the p+ ring left of the rows, and C1 left of the ring with
+its bottom plate on the vss rail.
+
+The wiring follows one scheme for every row:
+
+- every source and drain column leaves its row in metal2 from its nearer end, with via1
+  over 1 um of the column, toward the channel below (the row's downward terminal) or above
+- every gate leaves downward in metal1 from its contact
+- a channel holds metal3 tracks, from the top: the upper row's downward nets, its gates,
+  then the lower row's upward nets, so verticals of different kinds never meet
+- a net with more than one track, a pin or an exit has its own metal4 spine, placed near
+  the middle of its lanes and moved sideways until it clears every other spine
+- pins and exits cross the half in metal3 over the rows, which carry no metal3
+- a tap line of diffusion and local interconnect runs above and below every row and joins
+  its ring, because the rings alone leave rows farther than 15 um from a tap (LU.2, LU.3)
+
+Control half
+------------
+
+The control half is drawn by its own procedures with the same helpers. Its devices and
+capacitors are listed in the tables at the top of ``layout/pdvc_pump_ctl.tcl``. The rows
+stand in bands, each segment of a band in its own ring, and the capacitors stand in columns
+on the right. The wire of ``ramp`` is kept away from ``bottom`` (the bottom plate of C3),
+because any capacitance between them adds to C3 and moves the knee.
 
 Results
 -------
 
-``make layout`` writes ``build/layout/pdvc_pump_trial.gds``, with its ``.mag`` files in
-``build/layout/pdvc_pump_trial/``, and the checks run through ``signoff run signoff/pdvc_pump.toml --only
-drc,lvs,pex`` on that GDS.
+The checks ran as ``signoff run signoff/pdvc_pump.toml --only drc,lvs,pex`` on the GDS from
+``make layout``. Capacitance is extracted without resistance.
 
-==========================  ===================================================
-check                       result on the extracted trial cell
-==========================  ===================================================
-DRC, KLayout deck           no violation
-DRC, Magic full rules       no violation
-LVS (Magic and Netgen)      5 devices and 4 ports match
-area                        4043.2 um2
-wiring capacitance          191 fF (capacitance only)
-==========================  ===================================================
+==========================  ============================  ============================
+check                       ``pdvc_pump``                 ``pdvc_pump_trial``
+==========================  ============================  ============================
+DRC, KLayout deck           no violation                  no violation
+DRC, Magic full rules       no violation                  no violation
+LVS (Magic and Netgen)      111 devices, 11 ports match   5 devices, 4 ports match
+area                        96840 um2                     4043.2 um2
+wiring capacitance          6993 fF                       191 fF
+==========================  ============================  ============================
 
-The picture is made by ``layout/render.py`` with the kit's layer properties.
+The drawn bench (``bench/pdvc_pump_drawn.sp``) reads the smaller of the UP and DN currents
+10 ns into a 12 ns pulse, with ``vctrl`` and ``vint`` held at 0.85 V. It ran as ``signoff sim
+signoff/pdvc_pump.toml pdvc_pump --corner CORNER``, on the extracted cell and, for
+comparison, with ``--schematic``. The row ``drawn_boost`` needs 400 uA.
+
+======  ==================  ==================  =====================
+corner  UP, extracted (uA)  DN, extracted (uA)  smaller, schematic
+======  ==================  ==================  =====================
+tt      427.1               459.2               449.0
+ss      192.8               269.7               465.4
+ff      474.8               475.0               446.5
+======  ==================  ==================  =====================
+
+The row misses at ss. To find where the current goes, we ran the same ss deck with some of
+the extracted wiring capacitors taken out of the netlist:
+
+=====================================================  =========  =========
+capacitors taken out                                   UP (uA)    DN (uA)
+=====================================================  =========  =========
+none                                                   192.8      269.7
+on ``ramp`` (64 fF, 28 fF of it to vss)                404.9      456.1
+on ``up_ref``, ``dn_ref`` and ``dn_nref``              271.6      385.6
+on ``up_bx`` and ``dn_bx``                             209.4      277.7
+on ``up_g`` and ``dn_g``                               204.3      276.5
+all                                                    455.5      457.4
+=====================================================  =========  =========
+
+Most of the loss comes from the wiring on ``ramp``, then from the reference nodes, and both
+lie mainly in the control half. Taking out the capacitors of the pump half's boost nodes or
+switch gates gains 11 to 17 uA of UP current.
+
+Trial cell
+----------
+
+The trial cell ``pdvc_pump_trial`` is the 1:10 cascoded DN sink with one MIM capacitor, drawn
+by ``draw_cascoded_mirror`` with the same helpers. It stays in the build as the smallest
+check of the generators, with its schematic in ``tests/cases/pdvc_pump_trial.spice``.
 
 Generators
 ----------
 
 The kit's procedures are called through ``magic::gencell sky130::<device> <instance>
-<parameters>``, which places the new cell with its lower left corner at the box. The script
-generates each device once in a scratch cell and places it again with ``getcell <cell>
-child 0 0 parent <x> <y>``, so that every unit of a mirror is the same cell and sits on its
-origin.
-
-The calls that work in the trial:
+<parameters>``, which places the new cell with its lower left corner at the box.
+``make_unit`` generates each device once in a scratch cell and returns the same unit for
+equal parameters, and ``place_unit`` places it again with ``getcell <cell> child 0 0 parent
+<x> <y>``, so that every unit of a mirror is the same cell and sits on its origin.
 
 =====================================  =====================================================
 generator                              parameters
 =====================================  =====================================================
-``sky130_fd_pr__nfet_01v8``            ``w 8 l 4 nf 2 m 1 guard 0 topc 0 botc 1``
-``sky130_fd_pr__nfet_01v8``            ``w 3 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1``
-``sky130_fd_pr__cap_mim_m3_1``         ``w 20 l 20 nx 1 ny 1``
-``sky130::guard_ring``                 ``psd``/``psc`` on ``psub``, ``full_metal 1``, ``viag*``
-                                       under 100 with the kit's rule set merged in
+``sky130_fd_pr__nfet_01v8``            ``w <finger> l <L> nf <fingers> m 1 guard 0 topc 0
+                                       botc 1``, the same for ``pfet_01v8``
+``sky130_fd_pr__cap_mim_m3_1``         ``w <side> l <side> nx 1 ny 1``
+``sky130_fd_pr__res_xhigh_po_0p35``    its draw procedure, called directly with ``w 1 l 17``
+``sky130::guard_ring``                 ``psd``/``psc`` on ``psub``, or ``nsd``/``nsc`` on
+                                       ``nwell``, ``full_metal 1``, ``viag*`` under 100 with
+                                       the kit's rule set merged in
 =====================================  =====================================================
 
 Note the following about these generators:
 
-- ``w`` is the width of one finger. A schematic device of W 16 um and nf 2 is drawn as
-  ``w 8 nf 2``. LVS merges the fingers and the parallel units, so the schematic keeps
-  ``m`` for the ten output units.
-- With ``guard 0`` a device has no tap of its own. The trial relies on the shared ring, so
-  the ring must enclose every nfet of the cell.
-- Below an L of 0.26 um the gate contacts alternate between the ends of the fingers. With
-  one finger and ``botc 1`` the contact is at the bottom. A cascode with more fingers must
-  be wired at both ends.
+- ``w`` is the width of one finger. A schematic device of W 96 um drawn as 4 fingers is
+  ``w 24 nf 4``. LVS merges the fingers and the parallel units, so the schematic keeps
+  ``m``.
+- With ``guard 0`` a device has no tap of its own, so every device must stand inside a ring.
+- Below an L of 0.26 um the gate contacts alternate between the ends of the fingers. Short
+  devices are therefore drawn with one finger and their gate contact at the bottom.
 - The generator gives no terminal labels. The script reads the first-metal shapes back from
   the saved cell, joins touching tiles, and takes the tall ones as source and drain columns
   and the flat ones as gate contacts.
@@ -97,22 +197,11 @@ Note the following about these generators:
 - ``sky130::guard_ring`` draws mcon rows that meet at the corners closer than mcon.2
   allows. We stop each row 1 um short of a corner and paint a continuous first-metal ring
   over the rows.
-- The MIM capacitor's top plate (fourth metal) is its first terminal in LVS, so the
-  schematic lists the ``vcas`` plate first (``XC1 vcas vss ...``).
+- The MIM generator also draws metal4 over the via3 row of the bottom plate, so the top
+  plate is read from the capacitor contact layer alone. The top plate is the first terminal
+  in LVS, so the schematic lists it first.
+- The xhigh_po generator forces the width named in its cell, so R1 (W 1 um) is drawn by
+  calling ``sky130::sky130_fd_pr__res_xhigh_po_0p35_draw`` with the width given. From the
+  GDS it extracts as ``sky130_fd_pr__res_xhigh_po`` with ``w=1 l=17``.
 - Only ``vss`` may tap the substrate. A second ground with its own tap is shorted to it in
   extraction.
-
-Merged cell
------------
-
-The merged cell takes the trial's procedures once ``xschem/pdvc_pump.sch`` is final. It
-will need:
-
-- a branch for ``pdvc_pump`` in the script's cell switch, drawing the PDVC, the UP and DN
-  mirrors and switches, the OTA buffer and its reservoir capacitor with the same procedures
-- pfet mirrors for the UP side in an nwell, with an n+ ring tied to ``vdd``
-- the labels ``up up_b dn dn_b en ipump ipdvc out vint vdd vss`` on metal in the top cell, in
-  the order of the schematic
-- the ``layout`` key of ``pdvc_pump`` in ``signoff/pdvc_pump.toml`` set to
-  ``build/layout/pdvc_pump.gds``, and the drawn boost row run on the extracted netlist
-- its picture rendered into ``doc/plots`` by ``layout/render.py``

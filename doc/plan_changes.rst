@@ -169,3 +169,45 @@ reference, so a late flag there moves no output:
   and one measurement (about 4.5 us at 31.7 MHz), when ``pll_en`` rises inside it. The
   rate cannot be measured while ``vctrl`` moves, because a rising ``vctrl`` would make an
   early window read slow for a clock that later runs under 25 ns.
+
+PDVC and pump in one cell
+-------------------------
+
+The PDVC and the charge pump are one leaf, ``pdvc_pump``, because the boost reference,
+its clamp and the idle-node buffer are shared by both and are matched inside one drawn
+cell. ``iboost`` becomes an internal net, and each half takes its own 10 uA copy from
+the bias leaf.
+
+=========  ============================================================
+block      ports
+=========  ============================================================
+pdvc_pump  up up_b dn dn_b en ipump ipdvc out vint vdd vss
+=========  ============================================================
+
+The base pump is unchanged in function: cascoded mirrors of 100 uA into ``out``
+(``vctrl``), switched above the nMOS cascode and below the pMOS cascode, and turned off
+by ``en``. The PDVC is built as follows:
+
+- A 30 uA source charges the ramp node while the OR of UP and DN is high. Between pulses
+  the ramp is reset to the gate voltage of a replica of the resistor leg, and the bottom
+  plate of a step capacitor sits at ``vdd``. When a pulse starts, that plate falls to
+  ground, so the ramp restarts below the replica level and reaches it after vdd times
+  the step capacitance over the ramp current. The knee is set there, so it follows
+  neither the threshold nor the gate capacitance of the leg.
+- The leg is an nMOS whose gate is the ramp, so its conductance follows the ramp's
+  increment above the knee. It is the voltage-controlled resistor beside the fixed base
+  mirror.
+- The leg's current is limited by a cascoded tail of about 180 uA mirrored from
+  ``ipdvc`` and steered to an UP or a DN reference diode by the same gate signals as the
+  pump switches. Each reference is copied twice into ``vint``, so the boost is clamped
+  near 360 uA and is the same for both signs at any pulse width.
+- Between pulses the references, the leg's drain and the nMOS boost gate rest at preset
+  levels of about 0.25 uA, so nothing creeps and no charge is shared when a pulse starts.
+- The idle switch nodes of the base pump and of both boost outputs are held at ``vctrl``
+  by a one-stage OTA with low-Vt nMOS and pMOS input pairs in parallel, so one of them
+  works at each end of the window, and by a 5.4 pF reservoir on its output.
+
+The cell must hold the pump rows of the specification at every corner and at the
+crossings: 100 uA within 10 % under 4 ns, at most 110 uA at 4 ns and at least 400 uA at
+10 ns, with UP and DN within 5 %. The largest boost must stay low enough for the boosted
+phase margin at the low-R, low-MIM corner.

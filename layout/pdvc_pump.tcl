@@ -3,7 +3,40 @@ units internal
 snap internal
 tech unlock *
 
+# SHARED PROCEDURES
+# Both halves of pdvc_pump use these. Coordinates are internal units (5 nm) unless named um.
+#   um value                                  -> internal units of value um
+#   paint_box layer x1 y1 x2 y2               paints a rectangle, corners in any order
+#   paint_centered layer x y width height
+#   via_stack x y from to                     pads on metal from..to with the vias between
+#   port_label name layer x1 y1 x2 y2 index   paints, labels and makes port index
+#   make_unit generator params                -> unit dict (cell bbox columns pads, or bbox top bottom
+#                                                for a MIM); equal calls return the same unit; may
+#                                                leave generator_scratch loaded, so make every unit
+#                                                before loading the cell being drawn
+#   place_unit unit name x y                  -> placed dict, the unit's geometry moved to x y
+#   column_via column                         via1 over a first-metal column
+#   column_strap column y_from y_to           via1 plus a metal2 strap from y_from to y_to
+#   column_end_strap column y_to length       via1 over length um at the end nearest y_to, metal2
+#                                                from there to y_to
+#   center_x rect
+#   tie_dummy device                          shorts a placed dummy's terminals at its gate pads
+#   guard_ring x1 y1 x2 y2                    p+ ring with metal1 on its centre line, for vss
+#   nwell_ring x1 y1 x2 y2                    n+ ring in an nwell covering the box, metal1 on its
+#                                                centre line, for vdd
+#   place_row unit prefix kinds x y gap       -> list of placed devices, left to right, one per kind,
+#                                                each named prefix_kind_index, gap between bboxes
+#   interface_pin name edge_x y side          metal3 pin 1.2 um tall centred on y, 2 um deep, its
+#                                                outer side on edge_x; side is right (pump half) or left
+#                                                (control half); the port index is the net's place in
+#                                                interface_nets
+#   interface_nets                            vss up dn up_g dn_g vbuf out up_ref dn_nref vdd
+# The top cell reads each half's interface pins back from its labels, so a pin can sit at any
+# height, in that order from bottom to top and 4 um apart. Nothing of a half may reach past its
+# pin edge, because the joining straps cross the gap between the halves on metal3 and metal4.
+
 # CELL AND OUTPUT FOLDER
+set script_dir [file dirname [file normalize [info script]]]
 set top_cell pdvc_pump_trial
 if {[info exists env(LAYOUT_CELL)]} {set top_cell $env(LAYOUT_CELL)}
 set out_dir build/layout
@@ -122,6 +155,10 @@ proc shift {rect dx dy} {
 # Each device is generated once in a scratch cell and placed by its origin, so every unit
 # of a mirror is the same cell. Its first-metal shapes are read back from the saved cell.
 proc make_unit {generator params} {
+    global made_units
+    if {[info exists made_units([list $generator $params])]} {
+        return $made_units([list $generator $params])
+    }
     load generator_scratch -silent
     set instance unit[incr ::unit_count]
     box values 0 0 0 0
@@ -133,7 +170,8 @@ proc make_unit {generator params} {
     dict set geometry bbox [bounds [mag_rects $path {nmos pmos ndiff pdiff poly locali metal1 metal2 metal3 metal4 mimcap}]]
     if {[string match *cap_mim* $generator]} {
         dict set geometry bottom [bounds [mag_rects $path {metal3}]]
-        dict set geometry top [bounds [mag_rects $path {metal4}]]
+        dict set geometry top [bounds [mag_rects $path {mimcapcontact}]]
+        set made_units([list $generator $params]) $geometry
         return $geometry
     }
     set columns {}
@@ -144,6 +182,7 @@ proc make_unit {generator params} {
     }
     dict set geometry columns [lsort -integer -index 0 $columns]
     dict set geometry pads [lsort -integer -index 0 $pads]
+    set made_units([list $generator $params]) $geometry
     return $geometry
 }
 
@@ -181,6 +220,30 @@ proc column_strap {column y_from y_to} {
         [expr {$center + [um 0.13]}] [expr {max($y_to, $y2)}]
 }
 
+# A strap from the end of a column nearest y_to, with via1 over at most length um of it, so
+# that a tall column carries no metal2 beside its neighbour. Both metals reach 0.1 um past
+# the via, and the via stops that far short of the column's end, because Magic spaces the
+# cuts of a via1 area by its length and a flush end can miss the end enclosure (via.5a, m2.5).
+proc column_end_strap {column y_to length} {
+    lassign $column x1 y1 x2 y2
+    set center [expr {($x1 + $x2) / 2}]
+    set inset [um 0.1]
+    set span [um $length]
+    if {$y_to < $y1} {
+        set via_y1 [expr {$y1 + $inset}]
+        set via_y2 [expr {min($y2 - $inset, $via_y1 + $span)}]
+    } else {
+        set via_y2 [expr {$y2 - $inset}]
+        set via_y1 [expr {max($y1 + $inset, $via_y2 - $span)}]
+    }
+    if {$via_y2 - $via_y1 < [um 0.26]} {error "column at $center too short for via1"}
+    paint_box metal1 [expr {$center - [um 0.13]}] [expr {$via_y1 - $inset}] \
+        [expr {$center + [um 0.13]}] [expr {$via_y2 + $inset}]
+    paint_box via1 [expr {$center - [um 0.13]}] $via_y1 [expr {$center + [um 0.13]}] $via_y2
+    paint_box metal2 [expr {$center - [um 0.13]}] [expr {min($y_to, $via_y1 - $inset)}] \
+        [expr {$center + [um 0.13]}] [expr {max($y_to, $via_y2 + $inset)}]
+}
+
 proc center_x {rect} {
     lassign $rect x1 y1 x2 y2
     return [expr {($x1 + $x2) / 2}]
@@ -215,6 +278,52 @@ proc guard_ring {x1 y1 x2 y2} {
     paint_box metal1 [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
     paint_box metal1 [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
     paint_box metal1 [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+}
+
+# The n+ ring sits in an nwell that covers the whole box, so every pfet inside shares it.
+proc nwell_ring {x1 y1 x2 y2} {
+    box values [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] \
+        [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+    set width [expr {($x2 - $x1) / 200.0}]
+    set height [expr {($y2 - $y1) / 200.0}]
+    set across [expr {100.0 * ($width - 2.17) / ($width - 0.17)}]
+    set along [expr {100.0 * ($height - 2.17) / ($height - 0.17)}]
+    set params [dict merge $sky130::ruleset [dict create \
+        plus_diff_type nsd plus_contact_type nsc sub_type nwell full_metal 1 \
+        viagb $across viagt $across viagl $along viagr $along]]
+    sky130::guard_ring $width $height $params
+
+    set half [um 0.15]
+    set well [um 0.6]
+    paint_box nwell [expr {$x1 - $well}] [expr {$y1 - $well}] [expr {$x2 + $well}] [expr {$y2 + $well}]
+    paint_box metal1 [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+    paint_box metal1 [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    paint_box metal1 [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+    paint_box metal1 [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+}
+
+# ROWS OF UNITS
+proc place_row {unit prefix kinds x y gap} {
+    lassign [dict get $unit bbox] ux1 uy1 ux2 uy2
+    set placed {}
+    set index 0
+    foreach kind $kinds {
+        lappend placed [place_unit $unit ${prefix}_${kind}_$index [expr {$x - $ux1}] [expr {$y - $uy1}]]
+        set x [expr {$x + $ux2 - $ux1 + $gap}]
+        incr index
+    }
+    return $placed
+}
+
+# INTERFACE BETWEEN THE HALVES
+set interface_nets {vss up dn up_g dn_g vbuf out up_ref dn_nref vdd}
+
+proc interface_pin {name edge_x y side} {
+    set index [expr {[lsearch -exact $::interface_nets $name] + 1}]
+    if {$index == 0} {error "$name is not an interface net"}
+    set depth [expr {$side eq "right" ? -[um 2.0] : [um 2.0]}]
+    port_label $name metal3 [expr {$edge_x + $depth}] [expr {$y - [um 0.6]}] \
+        $edge_x [expr {$y + [um 0.6]}] $index
 }
 
 # CASCODED MIRROR WITH ITS FILTER CAPACITOR
@@ -369,6 +478,706 @@ proc draw_cascoded_mirror {name ratio mirror_params cascode_params cap_params} {
         [expr {$ring_mid + [um 0.3]}] $vss_y2 4
 }
 
+# PUMP HALF SIZES
+# Each device: generator, W and L of one schematic unit, unit count m, fingers of a unit, and
+# its drain, gate and source (a resistor's or capacitor's two ends in the drain and source
+# places). A switch wider than switch_width is drawn as parallel units.
+set switch_width 6
+set pump_devices {
+    R1  {res_xhigh_po 1 17 1 1 vbn - ipump}
+    C1  {cap_mim_m3_1 22 22 1 1 ipump - vss}
+    M1  {nfet_01v8 3 0.15 1 1 vbn ipump nref}
+    M2  {nfet_01v8 16 4 1 2 nref vbn vss}
+    M9  {nfet_01v8 16 4 2 2 copy_s vbn vss}
+    M10 {nfet_01v8 3 0.15 2 1 vbp ipump copy_s}
+    M11 {pfet_01v8 96 2 2 4 pref vbp vdd}
+    M12 {pfet_01v8 16 0.15 2 1 vbp vcp pref}
+    M13 {nfet_01v8 16 4 1 2 vcp vbn vss}
+    M14 {pfet_01v8 48 2 1 2 vcp vcp vdd}
+    M3  {nfet_01v8 16 4 10 2 dn_s vbn vss}
+    M4  {nfet_01v8 3 0.15 10 1 dn_x ipump dn_s}
+    M5  {nfet_01v8 5 0.15 1 1 out dn_g dn_x}
+    M6  {pfet_01v8 10 0.15 1 1 out dn_bg dn_x}
+    M7  {nfet_01v8 5 0.15 1 1 vbuf dn_bg dn_x}
+    M8  {pfet_01v8 10 0.15 1 1 vbuf dn_g dn_x}
+    M15 {pfet_01v8 96 2 10 4 up_s vbp vdd}
+    M16 {pfet_01v8 16 0.15 10 1 up_x vcp up_s}
+    M17 {pfet_01v8 10 0.15 1 1 out up_bg up_x}
+    M18 {nfet_01v8 5 0.15 1 1 out up_g up_x}
+    M19 {pfet_01v8 10 0.15 1 1 vbuf up_g up_x}
+    M20 {nfet_01v8 5 0.15 1 1 vbuf up_bg up_x}
+    M21 {pfet_01v8 1 0.15 1 1 en_b en vdd}
+    M22 {nfet_01v8 0.5 0.15 1 1 en_b en vss}
+    M23 {pfet_01v8 8 0.15 1 1 up_bg up vdd}
+    M24 {pfet_01v8 8 0.15 1 1 up_bg en vdd}
+    M25 {nfet_01v8 12 0.15 1 1 up_bg up up_nand}
+    M26 {nfet_01v8 12 0.15 1 1 up_nand en vss}
+    M27 {pfet_01v8 24 0.15 1 1 up_nor up_b vdd}
+    M28 {pfet_01v8 24 0.15 1 1 up_g en_b up_nor}
+    M29 {nfet_01v8 4 0.15 1 1 up_g up_b vss}
+    M30 {nfet_01v8 4 0.15 1 1 up_g en_b vss}
+    M31 {pfet_01v8 8 0.15 1 1 dn_bg dn vdd}
+    M32 {pfet_01v8 8 0.15 1 1 dn_bg en vdd}
+    M33 {nfet_01v8 12 0.15 1 1 dn_bg dn dn_nand}
+    M34 {nfet_01v8 12 0.15 1 1 dn_nand en vss}
+    M35 {pfet_01v8 24 0.15 1 1 dn_nor dn_b vdd}
+    M36 {pfet_01v8 24 0.15 1 1 dn_g en_b dn_nor}
+    M37 {nfet_01v8 4 0.15 1 1 dn_g dn_b vss}
+    M38 {nfet_01v8 4 0.15 1 1 dn_g en_b vss}
+    M82 {pfet_01v8 86 0.5 2 4 up_bx up_ref vdd}
+    M83 {pfet_01v8 20 0.15 1 1 vint up_bg up_bx}
+    M84 {nfet_01v8 10 0.15 1 1 vint up_g up_bx}
+    M85 {pfet_01v8 4 0.15 1 1 vbuf up_g up_bx}
+    M86 {nfet_01v8 2 0.15 1 1 vbuf up_bg up_bx}
+    M90 {nfet_01v8 16 0.5 2 2 dn_bx dn_nref vss}
+    M91 {nfet_01v8 10 0.15 1 1 vint dn_g dn_bx}
+    M92 {pfet_01v8 20 0.15 1 1 vint dn_bg dn_bx}
+    M93 {nfet_01v8 2 0.15 1 1 vbuf dn_bg dn_bx}
+    M94 {pfet_01v8 4 0.15 1 1 vbuf dn_g dn_bx}
+}
+
+# Rows from the bottom, each with the terminal that leaves downward. An array item is a
+# matched group named from the outside in: its units are split evenly about the centre, with
+# a dummy at each end.
+set pump_rows {
+    n_mirror  source {{array M3 M9 M2 M13} {array M90}}
+    n_cascode source {{array M4 M10 M1}}
+    n_switch  source {M25 M26 M20 M86 M84 M18 M29 M30 M22 M37 M38 M5 M7 M91 M93 M33 M34}
+    p_switch  source {M23 M24 M17 M83 M85 M19 M27 M28 M21 M35 M36 M8 M6 M94 M92 M31 M32}
+    p_cascode drain {{array M16 M12}}
+    p_mirror  drain {{array M15 M11 M14} {array M82}}
+}
+
+# ROUTING GRID
+# Every source and drain column leaves its row in metal2 toward the channel above or below,
+# and every gate leaves downward in metal1. A channel holds, from the top, the tracks of the
+# upper row's downward columns, then its gates, then the lower row's upward columns, so
+# verticals of different kinds never meet. Tracks are metal3, and a net with tracks in several
+# places is joined on its own metal4 spine.
+set track_pitch [um 1.0]
+set track_half [um 0.3]
+set channel_margin [um 1.2]
+set ring_margin [um 1.6]
+set unit_gap [um 1.2]
+
+# DEVICE UNITS
+proc device_nets {name} {
+    return [lrange [dict get $::pump_devices $name] 5 7]
+}
+
+# The kit's generator takes the width of one finger.
+proc device_unit {name} {
+    global switch_width
+    lassign [dict get $::pump_devices $name] generator w l m nf
+    set split 1
+    if {$nf == 1 && $w > $switch_width} {set split [expr {int(ceil($w / double($switch_width)))}]}
+    set finger [expr {round(100.0 * $w / $nf / $split) / 100.0}]
+    set params [list w $finger l $l nf $nf m 1 guard 0 topc 0 botc 1]
+    return [list [make_unit sky130_fd_pr__$generator $params] [expr {$m * $split}]]
+}
+
+proc centroid_order {names} {
+    set left {}
+    set middle {}
+    foreach name $names {
+        set count [lindex [device_unit $name] 1]
+        lappend left {*}[lrepeat [expr {$count / 2}] $name]
+        if {$count % 2} {lappend middle $name}
+    }
+    return [concat [list dummy] $left $middle [lreverse $left] [list dummy]]
+}
+
+proc row_units {items} {
+    set units {}
+    foreach item $items {
+        if {[lindex $item 0] eq "array"} {
+            set names [lrange $item 1 end]
+            set dummy_unit [lindex [device_unit [lindex $names 0]] 0]
+            foreach name [centroid_order $names] {
+                if {$name eq "dummy"} {
+                    lappend units [list dummy $dummy_unit]
+                } else {
+                    lappend units [list $name [lindex [device_unit $name] 0]]
+                }
+            }
+        } else {
+            lassign [device_unit $item] unit count
+            for {set index 0} {$index < $count} {incr index} {lappend units [list $item $unit]}
+        }
+    }
+    return $units
+}
+
+# The resistor generator forces the width of its own name, so its draw procedure is called
+# directly with the schematic's width.
+proc make_resistor {name} {
+    lassign [dict get $::pump_devices $name] generator w l
+    set cell pump_[string tolower $name]
+    load $cell -silent
+    box values 0 0 0 0
+    set params [dict merge $sky130::ruleset [sky130::sky130_fd_pr__${generator}_0p35_defaults] \
+        [dict create w $w l $l nx 1 m 1 guard 0]]
+    sky130::sky130_fd_pr__${generator}_0p35_draw $params
+    writeall force $cell
+    set ends [lsort -integer -index 1 [merge_rects [mag_rects $cell.mag {metal1}]]]
+    return [dict create cell $cell bottom [lindex $ends 0] top [lindex $ends end] \
+        bbox [bounds [mag_rects $cell.mag {xpolycontact xpolyres metal1}]]]
+}
+
+# FREE HEIGHTS OVER THE ROWS
+# Rows carry no metal3, so exits and pins cross the cell at heights taken from the row spans.
+proc take_height {spans_name taken_name target spacing {direction near} {far {}} {far_spacing 0}} {
+    upvar $spans_name spans $taken_name taken
+    set best ""
+    foreach span $spans {
+        lassign $span low high
+        for {set y $low} {$y <= $high} {incr y [um 0.5]} {
+            if {$direction eq "up" && $y < $target} {continue}
+            if {$direction eq "down" && $y > $target} {continue}
+            set clear 1
+            foreach other $taken {
+                if {abs($other - $y) < $spacing} {set clear 0; break}
+            }
+            foreach other $far {
+                if {abs($other - $y) < $far_spacing} {set clear 0; break}
+            }
+            if {!$clear} {continue}
+            if {$best eq "" || abs($y - $target) < abs($best - $target)} {set best $y}
+        }
+    }
+    if {$best eq ""} {error "no free height near $target"}
+    lappend taken $best
+    return $best
+}
+
+# PUMP HALF
+proc draw_pdvc_pump_out {} {
+    global pump_rows pump_devices track_pitch track_half channel_margin ring_margin \
+        unit_gap interface_nets
+
+    # UNITS
+    set rows {}
+    foreach {row_name direction items} $pump_rows {
+        lappend rows [list $row_name $direction [row_units $items]]
+    }
+    set resistor [make_resistor R1]
+    lassign [dict get $pump_devices C1] - cap_w cap_l
+    set capacitor [make_unit sky130_fd_pr__cap_mim_m3_1 [list w $cap_w l $cap_l nx 1 ny 1]]
+    load pdvc_pump_out -silent
+    box values 0 0 0 0
+
+    # ZONE NETS
+    # Each row lists the nets of its downward columns, its gates and its upward columns.
+    set row_nets {}
+    foreach row $rows {
+        lassign $row row_name direction units
+        set rail [expr {[string match n_* $row_name] ? "vss" : "vdd"}]
+        set down {}; set gates {}; set up {}
+        foreach entry $units {
+            lassign $entry name
+            if {$name eq "dummy"} {
+                if {$rail ni $gates} {lappend gates $rail}
+                continue
+            }
+            lassign [device_nets $name] drain gate source
+            if {$direction eq "source"} {set low $source; set high $drain} else {set low $drain; set high $source}
+            if {$low ni $down} {lappend down $low}
+            if {$high ni $up} {lappend up $high}
+            if {$gate ni $gates} {lappend gates $gate}
+        }
+        lappend row_nets [list $rail $down $gates $up]
+    }
+
+    # FLOORPLAN
+    set rail_height [um 3.0]
+    lassign [dict get $capacitor bbox] kx1 ky1 kx2 ky2
+    lassign [dict get $resistor bbox] rx1 ry1 rx2 ry2
+    set cap_x [expr {[um 1.0] - $kx1}]
+    set cap_y [expr {$rail_height + [um 2.5] - $ky1}]
+    set ring_left [expr {$cap_x + $kx2 + [um 2.5]}]
+    set resistor_x [expr {$ring_left + [um 2.5] - $rx1}]
+    set rows_x [expr {$resistor_x + $rx2 + [um 3.0]}]
+
+    # Heights from the bottom: the vss rail, the nfet rows in their p+ ring, the pfet rows in
+    # their nwell ring, the vdd rail.
+    set nfet_rows {}
+    set pfet_rows {}
+    set index 0
+    foreach row $rows {
+        if {[string match n_* [lindex $row 0]]} {lappend nfet_rows $index} else {lappend pfet_rows $index}
+        incr index
+    }
+    set regions [list $nfet_rows $pfet_rows]
+    set track_y [dict create]
+    set row_y {}
+    set ring_lines {}
+    set tap_lines {}
+    set tap_offset [um 1.0]
+    set y [expr {$rail_height + [um 1.5]}]
+    foreach region $regions {
+        set ring_bottom $y
+        set count [llength $region]
+        for {set channel 0} {$channel <= $count} {incr channel} {
+            set lower [expr {$channel > 0 ? [lindex $region [expr {$channel - 1}]] : ""}]
+            set upper [expr {$channel < $count ? [lindex $region $channel] : ""}]
+            set zones {}
+            if {$lower ne ""} {lappend zones [list up $lower [lindex $row_nets $lower 3]]}
+            if {$upper ne ""} {
+                lappend zones [list gate $upper [lindex $row_nets $upper 2]]
+                lappend zones [list down $upper [lindex $row_nets $upper 1]]
+            }
+            if {$lower ne ""} {
+                lappend tap_lines [list $lower [expr {$y + $tap_offset}]]
+                set y [expr {$y + 2 * $tap_offset}]
+            }
+            set y [expr {$y + ($lower eq "" ? $ring_margin : $channel_margin)}]
+            set first 1
+            foreach zone $zones {
+                lassign $zone kind row nets
+                foreach net $nets {
+                    if {!$first} {set y [expr {$y + $track_pitch}]}
+                    set first 0
+                    dict set track_y $kind $row $net $y
+                }
+            }
+            set y [expr {$y + ($upper eq "" ? $ring_margin : $channel_margin)}]
+            if {$upper ne ""} {
+                lappend tap_lines [list $upper [expr {$y + $tap_offset}]]
+                set y [expr {$y + 2 * $tap_offset}]
+                set height 0
+                foreach entry [lindex $rows $upper 2] {
+                    lassign [dict get [lindex $entry 1] bbox] - uy1 - uy2
+                    set height [expr {max($height, $uy2 - $uy1)}]
+                }
+                lappend row_y [list $y [expr {$y + $height}]]
+                set y [expr {$y + $height}]
+            }
+        }
+        lappend ring_lines [list $ring_bottom $y]
+        set y [expr {$y + [um 3.5]}]
+    }
+
+    # PLACEMENT
+    set placed_rows {}
+    set row_right {}
+    foreach row $rows span $row_y {
+        lassign $row row_name direction units
+        set x $rows_x
+        set placed {}
+        set index 0
+        foreach entry $units {
+            lassign $entry name unit
+            lassign [dict get $unit bbox] ux1 uy1 ux2 uy2
+            set device [place_unit $unit ${row_name}_${name}_$index [expr {$x - $ux1}] [expr {[lindex $span 0] - $uy1}]]
+            lappend placed [list $name $device]
+            set x [expr {$x + $ux2 - $ux1 + $unit_gap}]
+            incr index
+        }
+        lappend placed_rows $placed
+        lappend row_right [expr {$x - $unit_gap}]
+    }
+
+    # LANES
+    # Even columns carry the downward net and odd columns the upward one.
+    set tracks [dict create]
+    set row_index 0
+    foreach row $rows placed $placed_rows nets $row_nets {
+        lassign $row row_name direction
+        set rail [lindex $nets 0]
+        foreach entry $placed {
+            lassign $entry name device
+            set pads [dict get $device pads]
+            lassign [bounds $pads] px1 py1 px2 py2
+            paint_box metal1 $px1 $py1 $px2 $py2
+            set gate_x [center_x [lindex $pads 0]]
+            if {$name eq "dummy"} {
+                tie_dummy $device
+                set gate $rail
+            } else {
+                lassign [device_nets $name] drain gate source
+                if {$direction eq "source"} {set low $source; set high $drain} else {set low $drain; set high $source}
+                set column_index 0
+                foreach column [dict get $device columns] {
+                    set kind [expr {$column_index % 2 ? "up" : "down"}]
+                    set net [expr {$column_index % 2 ? $high : $low}]
+                    set lane_y [dict get $track_y $kind $row_index $net]
+                    column_end_strap $column $lane_y 1.0
+                    via_stack [center_x $column] $lane_y 2 3
+                    dict lappend tracks [list $net $lane_y] [center_x $column]
+                    incr column_index
+                }
+            }
+            set lane_y [dict get $track_y gate $row_index $gate]
+            paint_box metal1 [expr {$gate_x - [um 0.15]}] $lane_y [expr {$gate_x + [um 0.15]}] $py2
+            via_stack $gate_x $lane_y 1 3
+            dict lappend tracks [list $gate $lane_y] $gate_x
+        }
+        incr row_index
+    }
+
+    # RINGS AND RAILS
+    set nfet_right [expr {[tcl::mathfunc::max {*}[lmap index $nfet_rows {lindex $row_right $index}]] + [um 1.5]}]
+    set pfet_right [expr {[tcl::mathfunc::max {*}[lmap index $pfet_rows {lindex $row_right $index}]] + [um 1.5]}]
+    lassign [lindex $ring_lines 0] nfet_ring_bottom nfet_ring_top
+    lassign [lindex $ring_lines 1] pfet_ring_bottom pfet_ring_top
+    guard_ring $ring_left $nfet_ring_bottom $nfet_right $nfet_ring_top
+    nwell_ring [expr {$rows_x - [um 1.5]}] $pfet_ring_bottom $pfet_right $pfet_ring_top
+
+    # A tap line runs above and below every row, because the rings alone leave a row farther
+    # than 15 um from a tap (LU.2, LU.3). The nfet lines stop right of the resistor.
+    foreach line $tap_lines {
+        lassign $line row tap_y
+        if {$row in $nfet_rows} {
+            set diffusion psubstratepdiff; set contact psubstratepcontact
+            set x1 [expr {$resistor_x + $rx2 + [um 1.0]}]; set x2 $nfet_right
+        } else {
+            set diffusion nsubstratendiff; set contact nsubstratencontact
+            set x1 [expr {$rows_x - [um 1.5]}]; set x2 $pfet_right
+        }
+        paint_box $diffusion $x1 [expr {$tap_y - [um 0.25]}] $x2 [expr {$tap_y + [um 0.25]}]
+        paint_box $contact [expr {$x1 + [um 0.3]}] [expr {$tap_y - [um 0.085]}] \
+            [expr {$x2 - [um 0.3]}] [expr {$tap_y + [um 0.085]}]
+        paint_box locali $x1 [expr {$tap_y - [um 0.17]}] $x2 [expr {$tap_y + [um 0.17]}]
+    }
+
+    set track_count [dict create]
+    dict for {key lanes} $tracks {
+        dict incr track_count [lindex $key 0]
+    }
+
+    # RESISTOR AND CAPACITOR
+    set resistor_y [expr {[lindex $row_y 0 0] + [um 2.0] - $ry1}]
+    box values $resistor_x $resistor_y $resistor_x $resistor_y
+    getcell [dict get $resistor cell] child 0 0 parent $resistor_x $resistor_y
+    identify R1
+    set cap [place_unit $capacitor C1 $cap_x $cap_y]
+
+    # Exits run from the left to a spine and pins from a spine to the right edge, both in
+    # metal3 over the rows, so each takes a height of its own.
+    set spans {}
+    foreach span $row_y {
+        lassign $span low high
+        lappend spans [list [expr {$low + [um 1.0]}] [expr {$high - [um 1.0]}]]
+    }
+    set heights {}
+    set exits [dict create]
+
+    # Resistor ends rise in metal2 to a free height.
+    lassign [device_nets R1] top_net - bottom_net
+    foreach end {top bottom} net [list $top_net $bottom_net] direction {up down} {
+        set pad [shift [dict get $resistor $end] $resistor_x $resistor_y]
+        set pad_x [center_x $pad]
+        set pad_y [expr {([lindex $pad 1] + [lindex $pad 3]) / 2}]
+        set exit_y [take_height spans heights $pad_y [um 2.0] $direction]
+        via_stack $pad_x $pad_y 1 2
+        paint_box metal2 [expr {$pad_x - [um 0.3]}] $pad_y [expr {$pad_x + [um 0.3]}] $exit_y
+        via_stack $pad_x $exit_y 2 3
+        dict lappend exits $net [list $exit_y $pad_x]
+    }
+
+    # The bottom plate drops to the vss rail, the top plate rises in metal4 over the capacitor.
+    lassign [dict get $cap bottom] bx1 by1 bx2 by2
+    lassign [dict get $cap top] tx1 ty1 tx2 ty2
+    set rail_y [expr {$rail_height / 2}]
+    paint_box metal3 $bx1 $rail_y [expr {$bx1 + [um 2.0]}] $by1
+    via_stack [expr {$bx1 + [um 1.0]}] $rail_y 2 3
+    lassign [device_nets C1] plate_net
+    set riser_x [expr {($tx1 + $tx2) / 2}]
+    set exit_y [take_height spans heights [expr {$by2 + [um 2.0]}] [um 2.0] up]
+    paint_box metal4 [expr {$riser_x - [um 0.3]}] [expr {$ty2 - [um 1.0]}] [expr {$riser_x + [um 0.3]}] $exit_y
+    via_stack $riser_x $exit_y 3 4
+    dict lappend exits $plate_net [list $exit_y $riser_x]
+
+    # Ports that only this half carries leave at its left edge, clear of the capacitor.
+    set port_index 11
+    foreach net {up_b dn_b en ipump vint} {
+        set exit_y [take_height spans heights [expr {$by2 + [um 3.0]}] [um 2.0] up]
+        dict lappend exits $net [list $exit_y 0]
+        port_label $net metal3 0 [expr {$exit_y - [um 0.3]}] [um 1.0] [expr {$exit_y + [um 0.3]}] $port_index
+        incr port_index
+    }
+
+    # Interface pins in order, 4 um apart.
+    set interface_inner [lrange $interface_nets 1 end-1]
+    set pin_y [dict create]
+    set pin_heights {}
+    set previous [lindex $row_y 0 0]
+    foreach net $interface_inner {
+        set y [take_height spans heights [expr {$previous + [um 4.0]}] [um 2.0] up $pin_heights [um 4.0]]
+        lappend pin_heights $y
+        set previous $y
+        dict set pin_y $net $y
+    }
+    set vdd_rail_y [expr {$pfet_ring_top + $rail_height / 2}]
+
+    # SPINES
+    # A net joined in several places gets a metal4 spine near the middle of its lanes, moved
+    # sideways until it clears every spine beside it. Short spines keep the switch nodes light.
+    set spined {}
+    dict for {net count} $track_count {
+        if {$count > 1 || [dict exists $exits $net] || $net in $interface_nets} {lappend spined $net}
+    }
+    dict for {net points} $exits {
+        if {$net ni $spined} {lappend spined $net}
+    }
+    set spine_range [dict create]
+    set spine_lanes [dict create]
+    dict for {key lanes} $tracks {
+        lassign $key net lane_y
+        dict lappend spine_lanes $net {*}$lanes
+        dict lappend spine_range $net $lane_y
+    }
+    dict for {net points} $exits {
+        foreach point $points {dict lappend spine_range $net [lindex $point 0]}
+    }
+    dict for {net y} $pin_y {dict lappend spine_range $net $y}
+    dict lappend spine_range vss $rail_y
+    dict lappend spine_range vdd $vdd_rail_y
+
+    set spine_x [dict create]
+    set placed_spines {}
+    set spine_clearance [um 1.0]
+    set rails {vss vdd}
+    foreach net [concat [lmap net $spined {expr {$net in $rails ? [continue] : $net}}] $rails] {
+        set ys [dict get $spine_range $net]
+        set low [expr {[tcl::mathfunc::min {*}$ys] - [um 1.0]}]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + [um 1.0]}]
+        set lanes [lsort -integer [expr {[dict exists $spine_lanes $net] ? [dict get $spine_lanes $net] : [list $rows_x]}]]
+        set want [lindex $lanes [expr {[llength $lanes] / 2}]]
+        set want [expr {max($want, $rows_x)}]
+        for {set step 0} {1} {incr step} {
+            set offset [expr {($step + 1) / 2 * [um 0.5] * ($step % 2 ? 1 : -1)}]
+            set x [expr {$want + $offset}]
+            if {$x < $rows_x} {continue}
+            set clear 1
+            foreach other $placed_spines {
+                lassign $other other_x other_low other_high
+                if {abs($other_x - $x) < $spine_clearance && $other_low < $high && $low < $other_high} {
+                    set clear 0
+                    break
+                }
+            }
+            if {$clear} {break}
+        }
+        dict set spine_x $net $x
+        lappend placed_spines [list $x $low $high]
+    }
+    set edge_x [expr {max($nfet_right, $pfet_right) + [um 3.0]}]
+    foreach other $placed_spines {set edge_x [expr {max($edge_x, [lindex $other 0] + [um 3.0])}]}
+
+    # TRACKS
+    dict for {key lanes} $tracks {
+        lassign $key net lane_y
+        set x1 [tcl::mathfunc::min {*}$lanes]
+        set x2 [tcl::mathfunc::max {*}$lanes]
+        if {$net in $spined} {
+            set spine [dict get $spine_x $net]
+            set x1 [expr {min($x1, $spine)}]
+            set x2 [expr {max($x2, $spine)}]
+            via_stack $spine $lane_y 3 4
+        }
+        paint_box metal3 [expr {$x1 - $track_half}] [expr {$lane_y - $track_half}] \
+            [expr {$x2 + $track_half}] [expr {$lane_y + $track_half}]
+    }
+
+    # EXITS AND PINS
+    dict for {net points} $exits {
+        set spine [dict get $spine_x $net]
+        foreach point $points {
+            lassign $point point_y point_x
+            paint_box metal3 [expr {min($point_x, $spine) - $track_half}] [expr {$point_y - $track_half}] \
+                [expr {max($point_x, $spine) + $track_half}] [expr {$point_y + $track_half}]
+            via_stack $spine $point_y 3 4
+        }
+    }
+    dict for {net y} $pin_y {
+        set spine [dict get $spine_x $net]
+        paint_box metal3 [expr {$spine - $track_half}] [expr {$y - $track_half}] $edge_x [expr {$y + $track_half}]
+        via_stack $spine $y 3 4
+        interface_pin $net $edge_x $y right
+    }
+    via_stack [dict get $spine_x vss] $rail_y 2 4
+    via_stack [dict get $spine_x vdd] $vdd_rail_y 2 4
+    dict for {net x} $spine_x {
+        set ys [dict get $spine_range $net]
+        paint_box metal4 [expr {$x - $track_half}] [tcl::mathfunc::min {*}$ys] \
+            [expr {$x + $track_half}] [tcl::mathfunc::max {*}$ys]
+    }
+
+    # RAILS
+    # Each ring line meets its rail, with via1 along it.
+    paint_box metal2 0 0 $edge_x [expr {$nfet_ring_bottom + [um 0.3]}]
+    paint_box metal2 0 [expr {$pfet_ring_top - [um 0.3]}] $edge_x [expr {$pfet_ring_top + $rail_height}]
+    for {set x [expr {$ring_left + [um 2.0]}]} {$x < $nfet_right - [um 1.0]} {incr x [um 10.0]} {
+        via_stack $x $nfet_ring_bottom 1 2
+    }
+    for {set x [expr {$rows_x + [um 1.0]}]} {$x < $pfet_right - [um 1.0]} {incr x [um 10.0]} {
+        via_stack $x $pfet_ring_top 1 2
+    }
+    via_stack [expr {$edge_x - [um 1.0]}] $rail_y 2 3
+    interface_pin vss $edge_x $rail_y right
+    via_stack [expr {$edge_x - [um 1.0]}] $vdd_rail_y 2 3
+    interface_pin vdd $edge_x $vdd_rail_y right
+}
+
+# TOP CELL
+# Labels of a saved cell: a list of {name layer x1 y1 x2 y2}.
+proc cell_labels {cell} {
+    writeall force $cell
+    set labels {}
+    set handle [open $cell.mag r]
+    while {[gets $handle line] >= 0} {
+        if {[regexp {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> layer x1 y1 x2 y2 name]} {
+            lappend labels [list $name $layer $x1 $y1 $x2 $y2]
+        }
+    }
+    close $handle
+    return $labels
+}
+
+proc cell_bbox {cell} {
+    load $cell -silent
+    select top cell
+    set bbox [box values]
+    select clear
+    return $bbox
+}
+
+proc label_rect {labels name layer} {
+    foreach label $labels {
+        if {[lindex $label 0] eq $name && [lindex $label 1] eq $layer} {return [lrange $label 2 5]}
+    }
+    error "no $layer label $name"
+}
+
+proc label_layer {labels name} {
+    foreach label $labels {
+        if {[lindex $label 0] eq $name && [string match metal* [lindex $label 1]]} {return [lindex $label 1]}
+    }
+    error "no label $name on metal"
+}
+
+proc pin_center {labels name} {
+    lassign [label_rect $labels $name metal3] x1 y1 x2 y2
+    return [expr {($y1 + $y2) / 2}]
+}
+
+# Straps between the halves: metal3 out of each pin and a metal4 jog in the gap. Returns the
+# first order and offset of the right half that keep unequal nets' metal3 apart.
+proc plan_straps {left_y right_y jog_x0 pitch} {
+    set nets $::interface_nets
+    set clearance [um 1.6]
+    foreach shift_um {0 1 -1 2 -2 3 -3 4 -4 5 -5 6 -6 8 -8 10 -10 12 -12 16 -16 20 -20} {
+        set shift [um $shift_um]
+        foreach order [list $nets [lreverse $nets]] {
+            set jog [dict create]
+            set x $jog_x0
+            foreach net $order {dict set jog $net $x; incr x $pitch}
+            set clear 1
+            foreach a $nets {
+                foreach b $nets {
+                    if {$a eq $b} {continue}
+                    # the left piece of a against the right piece of b
+                    set ya [dict get $left_y $a]
+                    set yb [expr {[dict get $right_y $b] + $shift}]
+                    if {[dict get $jog $b] < [dict get $jog $a] && abs($ya - $yb) < $clearance} {set clear 0}
+                    if {abs($ya - [dict get $left_y $b]) < $clearance} {set clear 0}
+                    if {abs([dict get $right_y $a] - [dict get $right_y $b]) < $clearance} {set clear 0}
+                }
+            }
+            if {$clear} {return [list $jog $shift]}
+        }
+    }
+    error "no clear strap plan between the halves"
+}
+
+proc draw_pdvc_pump {} {
+    global interface_nets
+    draw_pdvc_pump_out
+    draw_pdvc_pump_ctl
+    set out_labels [cell_labels pdvc_pump_out]
+    set ctl_labels [cell_labels pdvc_pump_ctl]
+    lassign [cell_bbox pdvc_pump_out] ax1 ay1 ax2 ay2
+    lassign [cell_bbox pdvc_pump_ctl] bx1 by1 bx2 by2
+
+    # PLACEMENT
+    # The right half sits a gap away with its vss rail level with the left one, then moves up
+    # or down until no two straps meet.
+    set gap [um 20.0]
+    set jog_pitch [um 1.4]
+    set left_y [dict create]
+    set right_y [dict create]
+    foreach net $interface_nets {
+        dict set left_y $net [pin_center $out_labels $net]
+        dict set right_y $net [expr {[pin_center $ctl_labels $net] - [pin_center $ctl_labels vss] \
+            + [pin_center $out_labels vss]}]
+    }
+    set jog_x0 [expr {$ax2 + ($gap - [llength $interface_nets] * $jog_pitch) / 2}]
+    lassign [plan_straps $left_y $right_y $jog_x0 $jog_pitch] jog shift
+    set right_x [expr {$ax2 + $gap - $bx1}]
+    set right_dy [expr {[pin_center $out_labels vss] - [pin_center $ctl_labels vss] + $shift}]
+
+    load pdvc_pump -silent
+    box values 0 0 0 0
+    getcell pdvc_pump_out child 0 0 parent 0 0
+    identify pump
+    box values $right_x $right_dy $right_x $right_dy
+    getcell pdvc_pump_ctl child 0 0 parent $right_x $right_dy
+    identify control
+
+    # STRAPS
+    set edge_left $ax2
+    set edge_right [expr {$bx1 + $right_x}]
+    set half [um 0.6]
+    foreach net $interface_nets {
+        set y1 [dict get $left_y $net]
+        set y2 [expr {[dict get $right_y $net] + $shift}]
+        set x [dict get $jog $net]
+        paint_box metal3 [expr {$edge_left - [um 1.0]}] [expr {$y1 - $half}] [expr {$x + [um 0.3]}] [expr {$y1 + $half}]
+        paint_box metal3 [expr {$x - [um 0.3]}] [expr {$y2 - $half}] [expr {$edge_right + [um 1.0]}] [expr {$y2 + $half}]
+        if {$y1 != $y2} {
+            via_stack $x $y1 3 4
+            via_stack $x $y2 3 4
+            paint_box metal4 [expr {$x - [um 0.3]}] $y1 [expr {$x + [um 0.3]}] $y2
+        }
+    }
+
+    # SUPPLIES
+    # The rails also join in metal2, 3 um wide, which the straps leave free in the gap.
+    set rail_half [um 1.5]
+    set riser_x [expr {$edge_left + [um 2.0]}]
+    foreach net {vss vdd} {
+        set y1 [dict get $left_y $net]
+        set y2 [expr {[dict get $right_y $net] + $shift}]
+        paint_box metal2 [expr {$edge_left - [um 1.0]}] [expr {$y1 - $rail_half}] \
+            [expr {$riser_x + $rail_half}] [expr {$y1 + $rail_half}]
+        paint_box metal2 [expr {$riser_x - $rail_half}] [expr {min($y1, $y2) - $rail_half}] \
+            [expr {$riser_x + $rail_half}] [expr {max($y1, $y2) + $rail_half}]
+        paint_box metal2 [expr {$riser_x - $rail_half}] [expr {$y2 - $rail_half}] \
+            [expr {$edge_right + [um 1.0]}] [expr {$y2 + $rail_half}]
+    }
+
+    # PORTS
+    set ports {up up_b dn dn_b en ipump ipdvc out vint vdd vss}
+    set index 1
+    foreach net $ports {
+        if {$net in $interface_nets} {
+            set y [dict get $left_y $net]
+            port_label $net metal3 [expr {$edge_left + [um 0.5]}] [expr {$y - $half}] \
+                [expr {$edge_left + [um 1.5]}] [expr {$y + $half}] $index
+        } elseif {$net eq "ipdvc"} {
+            set layer [label_layer $ctl_labels ipdvc]
+            lassign [label_rect $ctl_labels ipdvc $layer] x1 y1 x2 y2
+            port_label $net $layer [expr {$x1 + $right_x}] [expr {$y1 + $right_dy}] \
+                [expr {$x2 + $right_x}] [expr {$y2 + $right_dy}] $index
+        } else {
+            lassign [label_rect $out_labels $net metal3] x1 y1 x2 y2
+            port_label $net metal3 $x1 $y1 $x2 $y2 $index
+        }
+        incr index
+    }
+}
+
 # CELLS
 set unit_count 0
 switch $top_cell {
@@ -378,6 +1187,17 @@ switch $top_cell {
             {w 8 l 4 nf 2 m 1 guard 0 topc 0 botc 1} \
             {w 3 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1} \
             {w 20 l 20 nx 1 ny 1}
+    }
+    pdvc_pump_out {
+        draw_pdvc_pump_out
+    }
+    pdvc_pump_ctl {
+        source [file join $script_dir pdvc_pump_ctl.tcl]
+        draw_pdvc_pump_ctl
+    }
+    pdvc_pump {
+        source [file join $script_dir pdvc_pump_ctl.tcl]
+        draw_pdvc_pump
     }
     default {
         puts stderr "no layout procedure for $top_cell"

@@ -11,7 +11,7 @@ def layer_properties():
     return os.path.join(root, "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 
-def render(gds, png, cell=None, width=1200, height=800, properties=None):
+def render(gds, png, cell=None, width=1200, height=None, properties=None):
     layout = db.Layout()
     layout.read(gds)
     if cell is None:
@@ -25,6 +25,9 @@ def render(gds, png, cell=None, width=1200, height=800, properties=None):
             raise ValueError(f"{gds} has no cell {cell}")
     if top.bbox().empty():
         raise ValueError(f"cell {top.name} in {gds} is empty")
+    if height is None:
+        box = top.bbox()
+        height = max(200, min(2 * width, round(width * box.height() / box.width()) + 40))
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -50,7 +53,7 @@ def main(argv=None):
     parser.add_argument("png")
     parser.add_argument("--cell")
     parser.add_argument("--width", type=int, default=1200)
-    parser.add_argument("--height", type=int, default=800)
+    parser.add_argument("--height", type=int, help="pixels, by default from the cell's aspect")
     args = parser.parse_args(argv)
     name = render(args.gds, args.png, args.cell, args.width, args.height)
     print(f"rendered {name} to {args.png}")

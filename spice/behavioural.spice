@@ -47,29 +47,24 @@ adrive [dup dup_b ddn ddn_b dwide] [up up_b dn dn_b wide] bhv_drive
 bmiss ref_miss vss v=0
 .ends
 
-* PDVC
-* A ramp of 0.1 V/ns runs while up or dn is high and is reset between pulses. The
-* boost level on iboost (0 to 1 V for 0 to 300 uA) starts at 4 ns and is full at 10 ns.
-* The transistor pump takes a current there instead, so PDVC and pump are swapped together.
-.subckt pdvc up dn ibias iboost vdd vss
-rbias ibias vss 70k
+* PDVC AND PUMP
+* 100 uA base current into out and the boost current into vint, both gated by en. A ramp of 0.1 V/ns
+* runs while up or dn is high and is reset between pulses, and the boost follows it from 0 at 4 ns to
+* its 300 uA clamp at 10 ns. The headroom factors stand in for the current sources leaving saturation
+* near the rails.
+.subckt pdvc_pump up up_b dn dn_b en ipump ipdvc out vint vdd vss
+rpump ipump vss 70k
+rpdvc ipdvc vss 70k
 bramp vss ramp i=1e-4*max(v(up, vss), v(dn, vss))/v(vdd, vss)*u(1.2 - v(ramp, vss)) - 1e-3*v(ramp, vss)*(1 - max(v(up, vss), v(dn, vss))/v(vdd, vss))
 cramp ramp vss 1p
-bboost iboost vss v=min(1, max(0, (v(ramp, vss) - 0.4)/0.6))
-.ends
-
-* PUMP
-* 100 uA base current into out and the boost current into vint, both gated by en. The
-* headroom factors stand in for the current sources leaving saturation near the rails.
-.subckt pump up up_b dn dn_b en ibias iboost out vint vdd vss
-rbias ibias vss 70k
+bboost boost vss v=min(1, max(0, (v(ramp, vss) - 0.4)/0.6))
 bgate gate vss v=0.5*(1 + tanh((v(en, vss) - 0.5*v(vdd, vss))/0.05))
 bsrc srcl vss v=v(gate)*0.5*(1 + tanh((v(up, vss) - 0.5*v(vdd, vss))/0.05))
 bsnk snkl vss v=v(gate)*0.5*(1 + tanh((v(dn, vss) - 0.5*v(vdd, vss))/0.05))
 bup vdd out i=100u*v(srcl)*max(0, tanh(v(vdd, out)/0.15))
 bdn out vss i=100u*v(snkl)*max(0, tanh(v(out, vss)/0.15))
-bboostup vdd vint i=300u*v(iboost, vss)*v(srcl)*max(0, tanh(v(vdd, vint)/0.15))
-bboostdn vint vss i=300u*v(iboost, vss)*v(snkl)*max(0, tanh(v(vint, vss)/0.15))
+bboostup vdd vint i=300u*v(boost)*v(srcl)*max(0, tanh(v(vdd, vint)/0.15))
+bboostdn vint vss i=300u*v(boost)*v(snkl)*max(0, tanh(v(vint, vss)/0.15))
 .ends
 
 * LOOP FILTER

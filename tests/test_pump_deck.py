@@ -130,6 +130,11 @@ def missing_commands():
     return [line.strip() for line in text.splitlines() if line.strip().startswith(("let ", "alter @"))]
 
 
+def pump_off_commands():
+    text = DECK.split("* PULSES WITH THE PUMP OFF", 1)[1].split("tran 50p 110n", 1)[0]
+    return [line.strip() for line in text.splitlines() if line.strip().startswith(("let ", "alter @"))]
+
+
 @needs_ngspice
 def test_window_run_visits_three_levels(tmp_path):
     time, probe = simulate(tmp_path, [], "232n", ["v(hold)"])
@@ -163,6 +168,28 @@ def test_missing_edge_clocks(tmp_path):
     # Each source is low while its clock is high, and samples within 0.1 ns of an edge are skipped.
     ref_high = [(1e-9, 13.5e-9), (30e-9, 42.5e-9)]
     div_high = [(3e-9 + 25e-9 * cycle, 15.5e-9 + 25e-9 * cycle) for cycle in range(6)]
+    for pulses, node in ((ref_high, "v(ref_src)"), (div_high, "v(div_src)")):
+        edges = np.array([edge for pulse in pulses for edge in pulse])
+        settled = np.min(np.abs(time[:, None] - edges[None, :]), axis=1) > 0.1e-9
+        clock_high = np.zeros(time.size, bool)
+        for first, last in pulses:
+            clock_high |= (time > first) & (time < last)
+        assert np.all(probe[node][clock_high & settled] < 1e-6), node
+        assert np.all(probe[node][~clock_high & settled] > VDD - 1e-6), node
+
+
+@needs_ngspice
+def test_pump_off_clocks(tmp_path):
+    """A clearing edge on both clocks, then 22 ns of UP and 22 ns of DN lead, with the pulse sources silent."""
+    commands = missing_commands() + pump_off_commands()
+    assert "alter ven $supply" in DECK.split("* PULSES WITH THE PUMP OFF", 1)[1].split("tran 50p 110n", 1)[0]
+    time, probe = simulate(tmp_path, commands, "110n", ["v(ref_src)", "v(div_src)", "v(ref_a)", "v(div_a)"])
+    assert np.max(np.abs(probe["v(ref_a)"])) < 1e-9
+    assert np.max(np.abs(probe["v(div_a)"])) < 1e-9
+
+    # Edges at the middle of each 80 ps ramp. The div pulse width counts from the end of its fall.
+    ref_high = [(0.24e-9, 11.04e-9), (18.24e-9, 29.04e-9), (102.24e-9, 110e-9)]
+    div_high = [(0.24e-9, 11.12e-9), (40.24e-9, 51.12e-9), (80.24e-9, 91.12e-9)]
     for pulses, node in ((ref_high, "v(ref_src)"), (div_high, "v(div_src)")):
         edges = np.array([edge for pulse in pulses for edge in pulse])
         settled = np.min(np.abs(time[:, None] - edges[None, :]), axis=1) > 0.1e-9

@@ -14,9 +14,9 @@ bypass to the PLL.
 
 ```
  ref_clk ──┬──────────────────────────────────────────────┐
-           │   ┌─────┐ up/dn ┌──────┐ ┌──────┐ vctrl ┌─────┐ vp/vn ┌────────┐ clk_pll ┌────────┐
-           └──►│ pfd ├──────►│ pdvc ├►│ pump ├──────►│ vco ├──────►│ outbuf ├────────►│ clkmux ├─► clk_out
-           ┌──►│     ├─wide  └──────┘ └──┬───┘  lpf  └──▲──┘       └───┬────┘         └───▲────┘
+           │   ┌─────┐ up/dn ┌───────────────┐ vctrl ┌─────┐ vp/vn ┌────────┐ clk_pll ┌────────┐
+           └──►│ pfd ├──────►│   pdvc_pump   ├──────►│ vco ├──────►│ outbuf ├────────►│ clkmux ├─► clk_out
+           ┌──►│     ├─wide  └───────┬───────┘  lpf  └──▲──┘       └───┬────┘         └───▲────┘
            │   └─────┘ ref_miss       bias (ibias)     band[3:0]      │                  │ sel
            │  div ┌─────────────────┐                                  │                  │
            └──────┤ mmd (4 x div23) │◄─────────────────────────────────┘                  │
@@ -27,9 +27,10 @@ bypass to the PLL.
                   └─────────────────────────────────────────────────────────────────────────────┘
 ```
 
-The pump feeds its base current to `vctrl` and its boost current straight into the
-filter's C1, so the boost never drops across the zero resistor (see Changes to the plan,
-"Boost current into C1").
+The PDVC and the pump are one cell, `pdvc_pump`, the one block drawn by hand (see Layout
+below). The pump feeds its base current to `vctrl` and its boost current straight into
+the filter's C1, so the boost never drops across the zero resistor (see Changes to the
+plan, "Boost current into C1").
 
 ## Results
 
