@@ -10,7 +10,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlist rtl test loop-tt signoff clean
 
-all: netlist rtl
+all: netlist rtl layout extracted
 
 rtl: $(BUILD)/cosim/waspclk_ctrl_cosim.so $(BUILD)/synth/waspclk_ctrl.v synth-check
 
@@ -128,7 +128,7 @@ layout: $(patsubst %,$(BUILD)/layout/%.png,$(LAYOUT_CELLS))
 .PRECIOUS: $(BUILD)/layout/%.gds
 
 # Magic exits 0 after an error in its script, so the recipe checks that the GDS was written.
-$(BUILD)/layout/%.gds: layout/pdvc_pump.tcl layout/pdvc_pump_ctl.tcl
+$(BUILD)/layout/%.gds: layout/pdvc_pump.tcl
 	mkdir -p $(BUILD)/layout
 	LAYOUT_CELL=$* LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  layout/pdvc_pump.tcl < /dev/null > $(BUILD)/layout/$*.log 2>&1
@@ -136,6 +136,16 @@ $(BUILD)/layout/%.gds: layout/pdvc_pump.tcl layout/pdvc_pump_ctl.tcl
 
 $(BUILD)/layout/%.png: $(BUILD)/layout/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
+
+# EXTRACTED CELL
+# Magic's C-only extraction of pdvc_pump through signoff, with its parallel units merged into
+# one instance each, because the loop's benches run three times slower on the units.
+.PHONY: extracted
+extracted: $(BUILD)/extracted/pdvc_pump_merged.spice
+
+$(BUILD)/extracted/pdvc_pump_merged.spice: $(BUILD)/layout/pdvc_pump.gds $(BUILD)/xschem/pdvc_pump.spice layout/merge_units.py
+	signoff extract signoff/pdvc_pump.toml pdvc_pump
+	python3 layout/merge_units.py $(BUILD)/extracted/pdvc_pump.spice $@
 
 # SIGN-OFF
 signoff: all

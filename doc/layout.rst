@@ -11,10 +11,10 @@ kit's model. The cell is made of two halves side by side:
 - ``pdvc_pump_ctl`` on the right holds the PDVC with its references and preset, the clamp
   tail bias and the idle-node buffer with its reservoir
 
-The script draws the pump half itself and sources ``layout/pdvc_pump_ctl.tcl`` for the other.
-Both use the same helper procedures, which are listed with their arguments at the top of the
-script. ``make layout`` writes ``build/layout/pdvc_pump.gds`` with its ``.mag`` files in
-``build/layout/pdvc_pump/``, and renders the picture with ``layout/render.py``.
+The one script holds the helper procedures, listed with their arguments at its top, the
+procedures of both halves and the top cell. ``make layout`` writes
+``build/layout/pdvc_pump.gds`` with its ``.mag`` files in ``build/layout/pdvc_pump/``, and
+renders the picture below with ``layout/render.py``.
 
 .. image:: plots/pdvc_pump_layout.png
 
@@ -24,9 +24,9 @@ Floorplan
 ==================  =====================  ==========================================
 cell                size (um)              placed
 ==================  =====================  ==========================================
-``pdvc_pump_out``   211.2 by 189.7         at the origin
-``pdvc_pump_ctl``   254.8 by 199.3         20 um right of the pump half
-``pdvc_pump``       486.0 by 199.3         top cell
+``pdvc_pump_out``   213.3 by 194.5         at the origin
+``pdvc_pump_ctl``   251.2 by 220.1         20 um right of the pump half
+``pdvc_pump``       484.4 by 220.1         top cell
 ==================  =====================  ==========================================
 
 Each half has a vss rail along its bottom and a vdd rail along its top, 3 um of metal2 or
@@ -63,7 +63,7 @@ on vdd. From the bottom:
 ================  =======================================  ===============================
 row               devices                                  unit
 ================  =======================================  ===============================
-``n_mirror``      M3, M9, M2, M13, then M90                16/4 as 2 fingers; 16/0.5
+``n_mirror``      M3, M9, M2, M13, then M90                16/4 as 2 fingers; 25.6/0.8 as 2
 ``n_cascode``     M4, M10, M1                              3/0.15
 ``n_switch``      M5, M7, M18, M20, M84, M86, M91, M93     one finger, 6 um at most
                   and the nfets of the drivers
@@ -100,11 +100,51 @@ The wiring follows one scheme for every row:
 Control half
 ------------
 
-The control half is drawn by its own procedures with the same helpers. Its devices and
-capacitors are listed in the tables at the top of ``layout/pdvc_pump_ctl.tcl``. The rows
-stand in bands, each segment of a band in its own ring, and the capacitors stand in columns
-on the right. The wire of ``ramp`` is kept away from ``bottom`` (the bottom plate of C3),
-because any capacitance between them adds to C3 and moves the knee.
+The control half is drawn from its own tables, ``ctl_sizes`` (generator, finger width,
+length, fingers and units of each device), ``ctl_capacitors`` (sides, array and plates) and
+``ctl_terminals``, so a change of size or count is again a one-line edit. The rows stand in
+six bands, each segment of a band in its own ring, and the large capacitors stand in two
+columns on the right (C6 and C7, then C5 and C2 as arrays of four), fed from the channel over
+band 1. From the bottom:
+
+====  ==========================================================================
+band  segments, left to right
+====  ==========================================================================
+0     M78 with M99 in the centre; M40 with M45 in the centre
+1     M81 and M110; M87 and M88 crossed; M43 and M44 crossed; M47 with M46
+2     M41 and M42 crossed, M50 and M51 crossed; M60, M61 and M102 with M111, then M97
+3     M116 with M89; M76 with M77, then M75; M74 and M73; C4 and C3
+4     M65, M66, M69, M71, M120, M119, M118; M112 to M115, M79, M80, M95, M67, M68,
+      M70, M72
+5     M63 with M62 and M64, M98 with M103, M96 and M117; M48 and M49 crossed, on ptail
+====  ==========================================================================
+
+Matched groups are centred or crossed (A B B A) with a dummy of the same unit at each end.
+M81 stands inside the dummies of the M110 array because it shares the finger of the pump's
+M82. The channels and spines follow the scheme of the pump half, except that every source
+and drain column here leaves on metal2 from its upper end.
+
+The ramp is the PDVC's timing node. Wiring to the bottom plate of C3 adds to C3 and moves
+the knee, and any other wiring slows the ramp after it. Its devices therefore share band 3:
+
+- M77 in the centre of its replica array, with M75 beside the array in the same ring
+- M74 and M73 in their own ring, then C4 and C3 outside any ring
+- M73 to M75 and both capacitors stand at the top of the row, so their straps up to the
+  channel are short and the ramp does not run beside ``rep`` or ``ramp_src``
+- the ramp has no spine; one metal4 riser at the gate of M77 joins its gate track under the
+  row to its drain track over it, and both capacitor plates reach that track straight up
+- under a row the ramp takes the track nearest the row, and over a row a track beside a
+  supply with an empty slot on each side, while ``bottom`` keeps the far end of every channel
+
+Note that a lone 5 um MIM capacitor of the kit extracts with 2.6 fF between its plates on top
+of the device, so C3 always shows about that much between ``ramp`` and ``bottom``, and C4 the
+same to vss.
+
+The boost references ``up_ref``, ``dn_ref`` and ``dn_nref`` keep an empty slot on either side
+in every channel and among the spines, and their spines are the ones nearest the rows. The
+switches of band 4 that carry them (M79, M80, M112 to M115) stand at the top of the row. Most
+of what they still carry is the wiring between bands 1 and 4 and the gate and column
+capacitance inside M81, M87, M88 and the pump's M82 and M90.
 
 Results
 -------
@@ -118,9 +158,29 @@ check                       ``pdvc_pump``                 ``pdvc_pump_trial``
 DRC, KLayout deck           no violation                  no violation
 DRC, Magic full rules       no violation                  no violation
 LVS (Magic and Netgen)      111 devices, 11 ports match   5 devices, 4 ports match
-area                        96840 um2                     4043.2 um2
-wiring capacitance          6993 fF                       191 fF
+area                        106603 um2                    4043.2 um2
+wiring capacitance          6854 fF                       191 fF
 ==========================  ============================  ============================
+
+The wiring of the critical nets is the sum of the wiring capacitors on each net in
+``build/extracted/pdvc_pump.spice``, written by ``signoff extract signoff/pdvc_pump.toml
+pdvc_pump``. The switching nets are those that move at a pulse edge (``bottom``, ``idle``,
+``busy``, ``up``, ``dn``, ``up_g``, ``dn_g``, ``up_bg``, ``dn_bg``, ``or_m``, ``ramp_src``).
+
+=========================================  ============  ==========
+wiring (extracted layout)                  aim (fF)      now (fF)
+=========================================  ============  ==========
+``ramp``, total                            15            17.2
+``ramp`` to ``bottom``                     2             2.83
+``ramp`` to any other switching net        0.5           1.16 (``ramp_src``)
+``up_ref``, total                          40            95.0
+``dn_ref``, total                          40            87.6
+``dn_nref``, total                         40            104.2
+=========================================  ============  ==========
+
+Of the ramp's 17.2 fF, 10.1 fF go to vss, which only changes the slope after the knee and
+can be taken back in C4. The ramp misses its aim by 2.2 fF and the references miss theirs by
+more than a factor of two.
 
 The drawn bench (``bench/pdvc_pump_drawn.sp``) reads the smaller of the UP and DN currents
 10 ns into a 12 ns pulse, with ``vctrl`` and ``vint`` held at 0.85 V. It ran as ``signoff sim
@@ -130,28 +190,22 @@ comparison, with ``--schematic``. The row ``drawn_boost`` needs 400 uA.
 ======  ==================  ==================  =====================
 corner  UP, extracted (uA)  DN, extracted (uA)  smaller, schematic
 ======  ==================  ==================  =====================
-tt      427.1               459.2               449.0
-ss      192.8               269.7               465.4
-ff      474.8               475.0               446.5
+tt      467.3               475.0               464.2
+ss      429.2               458.1               468.7
+ff      477.0               478.3               467.0
 ======  ==================  ==================  =====================
 
-The row misses at ss. To find where the current goes, we ran the same ss deck with some of
-the extracted wiring capacitors taken out of the netlist:
+The row is met at every corner, with 29.2 uA to spare at ss. To see where the rest of the ss
+current goes, we ran the same ss deck with some of the extracted wiring capacitors taken out
+of the netlist:
 
 =====================================================  =========  =========
 capacitors taken out                                   UP (uA)    DN (uA)
 =====================================================  =========  =========
-none                                                   192.8      269.7
-on ``ramp`` (64 fF, 28 fF of it to vss)                404.9      456.1
-on ``up_ref``, ``dn_ref`` and ``dn_nref``              271.6      385.6
-on ``up_bx`` and ``dn_bx``                             209.4      277.7
-on ``up_g`` and ``dn_g``                               204.3      276.5
-all                                                    455.5      457.4
+none                                                   429.2      458.1
+on ``ramp``                                            453.8      472.0
+on ``up_ref``, ``dn_ref`` and ``dn_nref``              453.1      473.0
 =====================================================  =========  =========
-
-Most of the loss comes from the wiring on ``ramp``, then from the reference nodes, and both
-lie mainly in the control half. Taking out the capacitors of the pump half's boost nodes or
-switch gates gains 11 to 17 uA of UP current.
 
 Trial cell
 ----------

@@ -115,8 +115,9 @@ Both plots are drawn by `doc/plots.py` from the run folders.
 ## Running it
 
 A fresh machine of this project's kind has ngspice, xschem, Icarus, Verilator, Yosys,
-OpenSTA and the SKY130 PDK. Install the Python packages and build every netlist and the
-logic, then run the typical closed loop and the tests:
+OpenSTA, Magic, Netgen, KLayout's Python module (named by `PYTHON_EXE`) and the SKY130
+PDK. Install the Python packages and build every netlist, the logic and the drawn cell
+with its extraction, then run the typical closed loop and the tests:
 
 ```
 python3 -m pip install -r requirements.txt && make all
@@ -157,6 +158,7 @@ run's own report) and their total, then the CPU of the whole job.
 | budget/ | Python measurements, loop, noise and spur budget, logic power, CPU report |
 | tb/ | SystemVerilog testbenches |
 | flow/ | synthesis and OpenSTA scripts |
+| layout/ | the Magic script that draws pdvc_pump, its picture and the merge of its extracted units |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest, its cases and the planted faults |
 | doc/ | design review, plan changes, logic and model notes, bring-up record, crossings, failure notes |
