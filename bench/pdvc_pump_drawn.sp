@@ -29,7 +29,6 @@ xen_drive en_n vss vss vdd vdd en sky130_fd_sc_hd__inv_1
 xdut up up_b dn dn_b en ipump ipdvc pump_out pump_vint vdd vss pdvc_pump
 vmeter_out pump_out vctrl 0
 vmeter_vint pump_vint vint 0
-xlpf vctrl vint vss vss vdd vss lpf
 
 * WIRE LOADS
 cup up 0 17f
@@ -40,7 +39,8 @@ cout pump_out 0 17f
 cvint pump_vint 0 17f
 
 * WINDOW HOLD
-* Both filter nodes are held at mid-window through 1 Ohm, so the meters read the pump alone.
+* Both filter nodes are held at mid-window through 1 Ohm in place of the loop filter, so the meters
+* read the pump alone and every cell of the bench is drawn.
 vhold hold 0 {level}
 rhold_ctrl hold vctrl 1
 rhold_int hold vint 1

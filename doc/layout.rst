@@ -207,6 +207,25 @@ on ``ramp``                                            453.8      472.0
 on ``up_ref``, ``dn_ref`` and ``dn_nref``              453.1      473.0
 =====================================================  =========  =========
 
+In the loop
+-----------
+
+Every bench of ``signoff/waspclk.toml`` simulates the extracted cell. ``make extracted`` runs
+``signoff extract signoff/pdvc_pump.toml pdvc_pump`` and then ``layout/merge_units.py``, which
+writes ``build/extracted/pdvc_pump_merged.spice``, the configuration's ``extracted`` netlist
+for the cell. Magic extracts every drawn unit and finger as a device of its own (511 of them
+against 111 in the schematic), and the pump bench took 425 s of CPU at tt on them against
+148 s on the schematic. The script merges devices of equal model, W, L and nets into one
+instance with ``m`` set, with the mean junction areas of its units, and drops dummies whose
+four terminals share one net. All wiring capacitors are kept. On one extraction the merged
+netlist read the pump bench's figures within 0.02 uA of the unmerged one (10 ns current
+405.721 against 405.72 uA at tt) in 134 s of CPU. Before it simulates, signoff matches the
+merged netlist against the schematic.
+
+A slip in the layout is planted by ``tests/faults/layout_boost_short.patch``: the UP boost
+switch M83 drawn with its drain on ``out`` in place of ``vint``. LVS of ``pdvc_pump`` fails on
+it (the port ``out`` gains a pfet terminal that ``vint`` lacks).
+
 Trial cell
 ----------
 
