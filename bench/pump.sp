@@ -111,6 +111,10 @@ save v(vdd) v(up) v(dn) v(wide) v(hold) v(vctrl) i(vmeter_out) i(vmeter_vint) i(
 * Each lead is the next pulse longer than 10 ns, and its level is read from the hold. Each current is averaged over 1 ns
 * around its instant, because trap integration rings on the held node. The knee is the pulse width at which the
 * charge above the 2 ns current reaches 50 fC, the threshold of the model bench's charge sweep.
+* Operating points go straight to gmin stepping. On the extracted cell at ff the first Newton
+* step of the 9.5 uA run overflows in the kit's poly resistor model, which ngspice reports as an
+* error although the run recovers. The ff figures are the same with it to the last digit printed.
+option noopiter
 foreach bias 10e-6 9.5e-6 10.5e-6
   if $bias eq 10e-6
     set stop = 232n

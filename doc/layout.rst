@@ -210,17 +210,34 @@ on ``up_ref``, ``dn_ref`` and ``dn_nref``              453.1      473.0
 In the loop
 -----------
 
-Every bench of ``signoff/waspclk.toml`` simulates the extracted cell. ``make extracted`` runs
-``signoff extract signoff/pdvc_pump.toml pdvc_pump`` and then ``layout/merge_units.py``, which
-writes ``build/extracted/pdvc_pump_merged.spice``, the configuration's ``extracted`` netlist
-for the cell. Magic extracts every drawn unit and finger as a device of its own (511 of them
-against 111 in the schematic), and the pump bench took 425 s of CPU at tt on them against
-148 s on the schematic. The script merges devices of equal model, W, L and nets into one
-instance with ``m`` set, with the mean junction areas of its units, and drops dummies whose
-four terminals share one net. All wiring capacitors are kept. On one extraction the merged
-netlist read the pump bench's figures within 0.02 uA of the unmerged one (10 ns current
-405.721 against 405.72 uA at tt) in 134 s of CPU. Before it simulates, signoff matches the
-merged netlist against the schematic.
+``make extracted`` runs ``signoff extract signoff/pdvc_pump.toml pdvc_pump`` and then
+``layout/merge_units.py``, which writes ``build/extracted/pdvc_pump_merged.spice``. Magic
+extracts every drawn unit and finger as a device of its own (511 of them against 111 in the
+schematic), and the pump bench took 425 s of CPU at tt on them against 148 s on the
+schematic. The script merges devices of equal model, W, L and nets into one instance with
+``m`` set, with the mean junction areas of its units, and drops dummies whose four terminals
+share one net. All wiring capacitors are kept. On one extraction the merged netlist read the
+pump bench's figures within 0.02 uA of the unmerged one (10 ns current 405.721 against
+405.72 uA at tt) in 134 s of CPU.
+
+With the merged netlist as the ``extracted`` netlist of ``pdvc_pump`` in
+``signoff/waspclk.toml``, we ran the pump, model and loop benches at tt, ss and ff through
+``signoff sim``:
+
+- the pump bench met its four rows at every corner and in the ten samples at tt (10 ns
+  current 429.2, 401.6 and 434.6 uA, worst sample 412.8 uA; 4 ns current 109.6 uA in the
+  worst sample)
+- the model bench's charge sweep read UP and DN gains of 75.2 and 77.1 uA, a static offset
+  of -0.94 ns and gains 7.9 % apart at tt (81.4, 78.3 uA, -0.52 ns and 3.8 % with every
+  wiring capacitor of the cell removed, -0.52 ns and 3.3 % with only those of ``up_x``,
+  ``dn_x``, ``up_bx``, ``dn_bx``, ``up_s`` and ``dn_s`` removed), so the spur rose to -27.3,
+  -27.9 and -20.1 dBc and ``bw_base`` fell to 0.68 MHz at tt
+- the loop bench settled at ss, but at ff the settling run slipped cycles to its end, and at
+  tt the ten-cycle run's start stopped with a time step too small at 42 ns
+
+The UP switch node carries 112 fF of wiring against 45 fF on the DN one, most of it beside
+the UP source and cascode columns. The configuration therefore still simulates the schematic
+of ``pdvc_pump``, and the extracted loop stands in the pending list.
 
 A slip in the layout is planted by ``tests/faults/layout_boost_short.patch``: the UP boost
 switch M83 drawn with its drain on ``out`` in place of ``vint``. LVS of ``pdvc_pump`` fails on

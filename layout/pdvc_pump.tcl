@@ -260,7 +260,7 @@ proc tie_dummy {device} {
 
 # The kit's mcon rows meet at the corners closer than mcon.2 allows, so each row stops
 # 1 um short of a corner and a continuous first-metal ring is painted over them.
-proc guard_ring {x1 y1 x2 y2} {
+proc tap_ring {x1 y1 x2 y2 diffusion contact substrate} {
     box values [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] \
         [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
     set width [expr {($x2 - $x1) / 200.0}]
@@ -268,7 +268,7 @@ proc guard_ring {x1 y1 x2 y2} {
     set across [expr {100.0 * ($width - 2.17) / ($width - 0.17)}]
     set along [expr {100.0 * ($height - 2.17) / ($height - 0.17)}]
     set params [dict merge $sky130::ruleset [dict create \
-        plus_diff_type psd plus_contact_type psc sub_type psub full_metal 1 \
+        plus_diff_type $diffusion plus_contact_type $contact sub_type $substrate full_metal 1 \
         viagb $across viagt $across viagl $along viagr $along]]
     sky130::guard_ring $width $height $params
 
@@ -279,26 +279,15 @@ proc guard_ring {x1 y1 x2 y2} {
     paint_box metal1 [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
 }
 
+proc guard_ring {x1 y1 x2 y2} {
+    tap_ring $x1 $y1 $x2 $y2 psd psc psub
+}
+
 # The n+ ring sits in an nwell that covers the whole box, so every pfet inside shares it.
 proc nwell_ring {x1 y1 x2 y2} {
-    box values [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] \
-        [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
-    set width [expr {($x2 - $x1) / 200.0}]
-    set height [expr {($y2 - $y1) / 200.0}]
-    set across [expr {100.0 * ($width - 2.17) / ($width - 0.17)}]
-    set along [expr {100.0 * ($height - 2.17) / ($height - 0.17)}]
-    set params [dict merge $sky130::ruleset [dict create \
-        plus_diff_type nsd plus_contact_type nsc sub_type nwell full_metal 1 \
-        viagb $across viagt $across viagl $along viagr $along]]
-    sky130::guard_ring $width $height $params
-
-    set half [um 0.15]
     set well [um 0.6]
     paint_box nwell [expr {$x1 - $well}] [expr {$y1 - $well}] [expr {$x2 + $well}] [expr {$y2 + $well}]
-    paint_box metal1 [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
-    paint_box metal1 [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
-    paint_box metal1 [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
-    paint_box metal1 [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    tap_ring $x1 $y1 $x2 $y2 nsd nsc nwell
 }
 
 # ROWS OF UNITS

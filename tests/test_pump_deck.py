@@ -159,15 +159,8 @@ def test_lead_runs_leave_missing_edge_sources_at_zero(tmp_path):
     assert np.max(np.abs(probe["v(div_src,div_a)"])) < 1e-9
 
 
-@needs_ngspice
-def test_missing_edge_clocks(tmp_path):
-    time, probe = simulate(tmp_path, missing_commands(), "135n", ["v(ref_src)", "v(div_src)", "v(ref_a)", "v(hold)"])
-    assert np.max(np.abs(probe["v(ref_a)"])) < 1e-9
-    assert np.max(np.abs(probe["v(hold)"] - 0.85)) < 1e-9
-
-    # Each source is low while its clock is high, and samples within 0.1 ns of an edge are skipped.
-    ref_high = [(1e-9, 13.5e-9), (30e-9, 42.5e-9)]
-    div_high = [(3e-9 + 25e-9 * cycle, 15.5e-9 + 25e-9 * cycle) for cycle in range(6)]
+def assert_clock_windows(time, probe, ref_high, div_high):
+    """Each source is low while its clock is high. Samples within 0.1 ns of an edge are skipped."""
     for pulses, node in ((ref_high, "v(ref_src)"), (div_high, "v(div_src)")):
         edges = np.array([edge for pulse in pulses for edge in pulse])
         settled = np.min(np.abs(time[:, None] - edges[None, :]), axis=1) > 0.1e-9
@@ -176,6 +169,17 @@ def test_missing_edge_clocks(tmp_path):
             clock_high |= (time > first) & (time < last)
         assert np.all(probe[node][clock_high & settled] < 1e-6), node
         assert np.all(probe[node][~clock_high & settled] > VDD - 1e-6), node
+
+
+@needs_ngspice
+def test_missing_edge_clocks(tmp_path):
+    time, probe = simulate(tmp_path, missing_commands(), "135n", ["v(ref_src)", "v(div_src)", "v(ref_a)", "v(hold)"])
+    assert np.max(np.abs(probe["v(ref_a)"])) < 1e-9
+    assert np.max(np.abs(probe["v(hold)"] - 0.85)) < 1e-9
+
+    ref_high = [(1e-9, 13.5e-9), (30e-9, 42.5e-9)]
+    div_high = [(3e-9 + 25e-9 * cycle, 15.5e-9 + 25e-9 * cycle) for cycle in range(6)]
+    assert_clock_windows(time, probe, ref_high, div_high)
 
 
 @needs_ngspice
@@ -190,14 +194,7 @@ def test_pump_off_clocks(tmp_path):
     # Edges at the middle of each 80 ps ramp. The div pulse width counts from the end of its fall.
     ref_high = [(0.24e-9, 11.04e-9), (18.24e-9, 29.04e-9), (102.24e-9, 110e-9)]
     div_high = [(0.24e-9, 11.12e-9), (40.24e-9, 51.12e-9), (80.24e-9, 91.12e-9)]
-    for pulses, node in ((ref_high, "v(ref_src)"), (div_high, "v(div_src)")):
-        edges = np.array([edge for pulse in pulses for edge in pulse])
-        settled = np.min(np.abs(time[:, None] - edges[None, :]), axis=1) > 0.1e-9
-        clock_high = np.zeros(time.size, bool)
-        for first, last in pulses:
-            clock_high |= (time > first) & (time < last)
-        assert np.all(probe[node][clock_high & settled] < 1e-6), node
-        assert np.all(probe[node][~clock_high & settled] > VDD - 1e-6), node
+    assert_clock_windows(time, probe, ref_high, div_high)
 
 
 # KNEE READING
