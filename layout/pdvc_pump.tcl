@@ -1142,6 +1142,13 @@ set ctl_terminals {
     M51  {vbuf pa vss vss}
 }
 
+# A first-metal point taken down to its metal3 track through a metal2 strap
+proc ctl_drop {x y_from y_track} {
+    via_stack $x $y_from 1 2
+    paint_box metal2 [expr {$x - [um 0.15]}] $y_track [expr {$x + [um 0.15]}] $y_from
+    via_stack $x $y_track 2 3
+}
+
 # ORDERS IN A ROW
 proc ctl_units {device} {
     return [lindex [dict get $::ctl_sizes $device] 4]
@@ -1517,9 +1524,7 @@ proc draw_pdvc_pump_ctl {} {
                 nwell_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
             }
             set y [dict get $gate_tracks $body]
-            via_stack $ring_x1 $ring_y1 1 2
-            paint_box metal2 [expr {$ring_x1 - [um 0.15]}] $y [expr {$ring_x1 + [um 0.15]}] $ring_y1
-            via_stack $ring_x1 $y 2 3
+            ctl_drop $ring_x1 $ring_y1 $y
             set key [list $band_index gate $body]
             dict set track_y $key $y
             set spans [ctl_extend $spans $key $ring_x1]
@@ -1538,11 +1543,9 @@ proc draw_pdvc_pump_ctl {} {
                 }
                 set gx [expr {($px1 + $px2) / 2}]
                 set via_y [expr {$py1 - [um 0.45]}]
-                via_stack $gx $via_y 1 2
                 paint_box metal1 [expr {$gx - [um 0.15]}] $via_y [expr {$gx + [um 0.15]}] $py2
                 set y [dict get $gate_tracks $gate]
-                paint_box metal2 [expr {$gx - [um 0.15]}] $y [expr {$gx + [um 0.15]}] $via_y
-                via_stack $gx $y 2 3
+                ctl_drop $gx $via_y $y
                 set key [list $band_index gate $gate]
                 dict set track_y $key $y
                 set spans [ctl_extend $spans $key $gx]
