@@ -364,21 +364,24 @@ arithmetic recomputed.
      - high
      - The limits hold the four pump rows at every corner on nominal devices.
      - Pump bench at tt, ss and ff, and at the crossings.
-     - met at tt, ss and ff on the schematic. The crossings miss and wait for the pump
-       rework, listed
+     - met at tt, ss and ff with ``pdvc_pump``, on the schematic and on the extracted
+       cell. At ss, 1.71 V, -40 C with high passives the 10 ns current reads 367 uA and
+       the mismatch 6.5 % (schematic, before the last size change), listed
    * - L4
      - Idle switch nodes parked away from ``vctrl`` give a static offset near 1 ns.
      - medium
      - Hold the idle nodes at ``vctrl`` with a buffer (pump rework).
      - Model bench charge sweep at 0.45, 0.85 and 1.25 V at every corner.
-     - open, listed. The sweep reads -1.6 ns at tt and ss and -1.9 ns at ff
+     - open, listed. With the buffer in ``pdvc_pump`` the sweep reads -0.48, -0.47 and
+       -0.55 ns at tt, ss and ff (schematic), and -0.94 ns at tt on the extracted cell
    * - L5
      - The PDVC steers a fixed tail, copied four times for DN and five for UP.
      - medium
      - A voltage-controlled-resistor bias, equal for UP and DN (PDVC rework).
      - Pump rows at every corner, the charge sweep and the model's ``pm_boost``.
-     - open, listed. The UP boost starts at 8.7 ns against 5.8 ns for DN, and the
-       largest boost is about 580 uA
+     - built. The ramp drives a voltage-controlled leg whose current one tail clamps for
+       both signs. The four pump rows hold at every corner, but ``pm_boost`` reads 29.3
+       deg at ff (schematic) and the charge sweep's gains differ by 3.8 to 4.0 %, listed
    * - L6
      - The mmd bench checks 7 ratios, C2 is 3.54 pF at the low MIM corner, the VCO is
        started by ``.ic``, and ``used_pll_ok`` has no row.
@@ -417,15 +420,18 @@ Review of the amended plan
      - high
      - Reset the ramp to a replica's gate voltage, knee near 4.8 ns.
      - Pump bench at 3.4, 4, 10 and 20 ns at every corner and the crossings.
-     - open, part of the PDVC rework, listed
+     - built, knee late. The 4 ns row holds at every corner and crossing (at most
+       109.8 uA), but the knee reads 5.5 to 6.4 ns on the pump bench at tt and 5.0 to
+       6.8 ns in the charge sweep over the corners (schematic), listed
    * - M2
      - The boost must lie between about 300 and 450 uA, and an unclamped leg reaches
        740 uA at the low-MIM corner.
      - high
      - Clamp the boost near 350 uA with a tail mirrored from ``ibias``.
      - Model bench ``pm_boost`` with the largest boost read at any pulse width.
-     - open, listed. The largest boost is 579 uA at tt and about 580 uA at ss and ff,
-       and ``pm_boost`` misses at ff
+     - built. The boost is clamped by a cascoded tail from ``ipdvc`` at 389.8, 391.5 and
+       395.2 uA (schematic). ``pm_boost`` reads 29.3 deg at ff, and a lower clamp takes the
+       worst tt sample of the 10 ns row under 400 uA, listed
    * - M3
      - Between the UP and DN edges of a comparison the buffer alone carries 100 uA, so
        the lagging side switches in far from ``vctrl`` and the gains differ.
@@ -433,7 +439,9 @@ Review of the amended plan
      - A 4.5 pF reservoir and a one-stage OTA of 1 mS or more.
      - Charge sweep slopes for each sign, ±0.2 to ±3 ns, at three control voltages and
        every corner.
-     - open, listed. UP and DN gains differ by 2.8 % at tt and up to 4.1 % at ff
+     - built, gains apart. The OTA with 200 uA tails and a 5.4 pF reservoir holds the
+       idle nodes, but UP and DN gains differ by 3.8 to 4.0 % (schematic) and by 7.9 % at
+       tt on the extracted cell, listed
    * - M4
      - The two-run form as first written may never boost, drifts over ten cycles from a
        5 mV start, and compares unlike MASH words.
@@ -496,9 +504,10 @@ sizing the circuit does not have. The status says what the circuit does.
        the ramp's total capacitance.
      - Pump rows at 4 ns at every corner and crossing. The ramp's lowest level during a
        pulse.
-     - met at the corners run. The ramp carries C4 (equal to C3) and the leg gate, so
-       the step is 0.49 V and the ramp falls from 0.54 V to 0.05 V at ff. The 4 ns row
-       holds at tt, ss, ff and the four crossings (at most 109.8 uA)
+     - met where run. The ramp carries C4 (equal to C3) and the leg gate, so the step is
+       0.49 V and the ramp fell from 0.54 V to 0.05 V at ff (one run of the drawn bench
+       on an early extraction, before the last size change, with the ramp probed). The
+       4 ns row holds at tt, ss, ff and the four crossings (at most 109.8 uA)
    * - P3
      - At the late knee (ss, high MIM, ``ibias`` 5 % low) the ramp rises only about
        0.39 V by 10 ns, too little for the leg to reach its tail.
@@ -536,8 +545,8 @@ sizing the circuit does not have. The status says what the circuit does.
      - medium
      - Reset from a copy of the replica level that settles within 5 mV in 10 ns.
      - Ramp level before a pulse that follows a long pulse.
-     - met. The replica runs at 5 uA. At ff the ramp is 0.7 mV above the replica level
-       23 ns after a 12 ns pulse (one run of the drawn bench with the ramp probed)
+     - met where run. The replica runs at 5 uA. At ff the ramp was 0.7 mV above the
+       replica level 23 ns after a 12 ns pulse (the same probed run as P2)
    * - P7
      - A bench that reads the 10 ns row as charge over width can never reach 400 uA.
      - low
