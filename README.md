@@ -34,9 +34,12 @@ plan, "Boost current into C1").
 
 ## Results
 
-Every figure below was made by `signoff run signoff/waspclk.toml` in the clean-clone CI
-run of this version, on the schematic (junction areas and estimated wire loads, no
-layout). Block rows come from transistor benches, model rows from the real-number models
+The figures below come from `signoff sim` runs of this version of each bench at tt, ss and
+ff (`signoff sim signoff/waspclk.toml BENCH --corner ...`), on the schematic (junction
+areas and estimated wire loads), with the VCO, mux, mmd and logic rows from the clean-clone CI run
+of the version before the PDVC rework, whose blocks are unchanged. CI has not run on this
+version. The drawn `pdvc_pump` is judged on its own extraction (see Layout below), while
+these benches still simulate its schematic. Block rows come from transistor benches, model rows from the real-number models
 fitted by the model bench to the blocks at the same corner, and the closed-loop rows from
 the loop bench in the two-run form. Sampled pump rows are the worst of ten fixed-seed
 mismatch samples at tt. Jitter is an estimate from simulated impulse sensitivity and
@@ -47,59 +50,59 @@ mismatch samples at tt. Jitter is an estimate from simulated impulse sensitivity
 | lowest frequency, band 0 at 0.45 V, ibias +5 % | vco bench | at most 800 MHz | 606.6 | 615.1 | 605.5 | met |
 | highest frequency, band 15 at 1.25 V, ibias -5 % | vco bench | at least 1000 MHz | 1152 | 1043 | 1273 | met |
 | band overlap, share of a band step | vco bench | at least 30 % | 149.3 | 127.5 | 163.4 | met |
-| pump base current error, 2 ns into a pulse | pump bench | at most 10 % | 6.64 | 6.43 | 7.09 | met |
-| pump current 4 ns into a pulse | pump bench | at most 110 uA | 105.2 | 105.2 | 106.0 | met |
-| pump current 10 ns into a pulse | pump bench | at least 400 uA | 478.1 | 449.4 | 480.8 | met |
-| pump up/down mismatch | pump bench | at most 5 % | 2.42 | 3.03 | 2.51 | met |
+| pump base current error, 2 ns into a pulse | pump bench | at most 10 % | 7.59 | 7.63 | 7.93 | met |
+| pump current 4 ns into a pulse | pump bench | at most 110 uA | 108.2 | 108.0 | 104.2 | met |
+| pump current 10 ns into a pulse | pump bench | at least 400 uA | 428.8 | 431.1 | 428.8 | met |
+| pump up/down mismatch | pump bench | at most 5 % | 1.19 | 2.30 | 1.37 | met |
 | shortest output pulse, bypass to 1000 MHz PLL and back | mux bench | at least 400 ps | 466.6 | 496.1 | 417.1 | met |
-| lock time from sequencer release, worst of 7 N.f | model | at most 40 us | 18.0 | 19.0 | 17.25 | met |
-| phase margin at 100 uA, least over bands and N | model | at least 45 deg | 69.0 | 69.2 | 67.9 | met |
-| phase margin boosted, least over bands and N | model | at least 30 deg | 31.6 | 34.0 | 26.5 | missed at ff |
-| bandwidth at 100 uA | model | 0.7 to 1.3 MHz | 0.81 | | | met |
-| bandwidth boosted | model | at most 4 MHz | 1.06 | | | met |
-| worst fractional spur | model | at most -35 dBc | -40.6 | -38.5 | -34.4 | missed at ff |
-| integrated jitter, 10 kHz to 20 MHz (estimate) | model | at most 50 ps | 30.9 | 27.6 | 28.6 | met |
-| loss of reference flagged | model | at most 3 periods | 2.03 | 2.07 | 2.01 | met |
-| drift in 10 us after the flag | model | at most 2 % | 1.13 | 0.86 | 1.19 | met |
-| closed loop locks on transistors (two-run form) | loop bench | 1 | 1 | 1 | 1 | met |
-| model against transistors, response to a phase step | loop bench and model | at most 20 % | 9.4 | 26.2 | 9.0 | missed at ss |
-| power, analog 4.37 plus logic 0.74 mW (ten-cycle run, 960 MHz) | loop bench | at most 25 mW | 5.11 | | | met |
+| lock time from sequencer release, worst of 7 N.f | model | at most 40 us | 17.75 | 19.0 | 16.75 | met |
+| phase margin at 100 uA, least over bands and N | model | at least 45 deg | 69.3 | 69.7 | 66.9 | met |
+| phase margin boosted, least over bands and N | model | at least 30 deg | 35.3 | 38.4 | 29.3 | missed at ff |
+| bandwidth at 100 uA | model | 0.7 to 1.3 MHz | 0.72 | | | met |
+| bandwidth boosted | model | at most 4 MHz | 0.91 | | | met |
+| worst fractional spur | model | at most -35 dBc | -37.5 | -36.0 | -36.0 | met |
+| integrated jitter, 10 kHz to 20 MHz (estimate) | model | at most 50 ps | 30.3 | 27.9 | 26.0 | met |
+| loss of reference flagged | model | at most 3 periods | 2.03 | 2.03 | 1.99 | met |
+| drift in 10 us after the flag | model | at most 2 % | 1.11 | 0.83 | 1.19 | met |
+| closed loop locks on transistors (two-run form) | loop bench | 1 | 1 | 1 | 0 | missed at ff |
+| model against transistors, response to a phase step | loop bench and model | at most 20 % | 2.83 | 3.65 | | not measured at ff |
+| power, analog 4.75 plus logic 0.74 mW (ten-cycle run, 960 MHz) | loop bench | at most 25 mW | 5.49 | | | met |
 | logic bench failures, cases run | logic bench (model) | 0, at least 3 | 0, 3 | | | met |
 | outputs unknown after reset (Icarus) | logic bench | 0 | 0 | | | met |
 | band 8 drift from -40 to 125 C (own row) | vco bench | at most 3 % | 1.62 | 2.49 | 4.18 | missed at ff |
 | VCO start-up without an initial condition (own row) | vco bench | 1 | 1 | 1 | 1 | met |
 | divider ratio errors, all 16 ratios at 1 GHz (own row) | mmd bench | 0 | 0 | 0 | 0 | met |
 
-The sampled pump rows are met at tt, the worst of ten samples reading 8.15 % of base error,
-108.2 uA at 4 ns, 451.4 uA at 10 ns and 3.22 % of mismatch. The frequency excursion between
-the first missing reference edge and the flag is 2.35 % at tt, 1.52 % at ss and 2.67 % at
+The sampled pump rows are met at tt, the worst of ten samples reading 8.63 % of base error,
+109.2 uA at 4 ns, 405.7 uA at 10 ns and 2.54 % of mismatch. The frequency excursion between
+the first missing reference edge and the flag is 2.28 % at tt, 1.47 % at ss and 2.82 % at
 ff (model, highest-Kvco/f band).
 
 The loop bench runs the specification's two-run form at every corner. From its own scan
-of the transistor VCO through the bias leaf it chose band 10, 11 and 5 and ratios 24, 23
-and 22 at tt, ss and ff. The settling run (VCO and divider as a phase-integrating stand-in
-fitted at the corner, every other block on transistors, the real logic co-simulated)
-started 5.3, 4.9 and 7.5 % low, boosted on 8, 12 and 7 comparisons with pulses up to 15.3,
-17.0 and 11.9 ns, and read settled with every error inside 4 ns from 0.54, 0.66 and
-1.05 us after closure. The ten transistor cycles started in lock with first-cycle
-frequency errors of 0.095, 0.001 and -0.116 % and showed the right count and a correction
-of the right sign at every corner.
+of the transistor VCO through the bias leaf it chose band 10 and 11 and ratios 24 and 23 at
+tt and ss. The settling run (VCO and divider as a phase-integrating stand-in fitted at the
+corner, every other block on transistors, the real logic co-simulated) started 5.3 and
+4.9 % low, boosted on 8 and 12 comparisons with pulses up to 15.3 and 17.0 ns, and read
+settled with every error inside 4 ns from 0.54 and 0.66 us after closure. The ten
+transistor cycles started in lock with first-cycle frequency errors of 0.103 and -0.004 %.
+At ff the settling run settled by 1.2 us, but at 2.05 us the PFD kept UP and DN high after
+both had risen, so `vctrl` fell to the rail and the run failed. The PFD is the one that
+locked at ff before the PDVC rework, in a settling run that stopped at about 1.1 us. The
+cause is not found yet.
 
 The model, refitted in the loop bench's own folder and run from each transistor run's
-start with the same divider words, follows the settling paths within 3.6, 4.5 and 9.0 %
-of their excursion and the ten cycles within 3.9, 4.7 and 2.9 % of the step. At ss it
-settles inside 4 ns in 0.83 us against 0.66 us on transistors, because its tail lingers
-about 0.5 ns nearer the window's edge, so `agree` reads 26.2 % there and stays pending.
-The same model with the PDVC's boost off settles from the same starts in 1.34, 1.83 and
-1.53 us, against 0.59, 0.83 and 1.05 us with it. In the cold start from sequencer
-release, where the band search leaves most pulses under the knee, the boost buys nothing,
-and the model locks 0.25 to 1 us later with it (18.0 against 17.5 us at tt, 19.0 against
-18.0 at ss). We have not yet looked into why.
+start with the same divider words, follows the settling paths within 2.8 and 3.3 % of their
+excursion and the ten cycles within 2.8 and 1.2 % of the step, and settles in 0.54 and
+0.69 us against 0.54 and 0.66 us on transistors. The same model with the PDVC's boost off
+settles from the same starts in 1.34 and 1.83 us. In the cold start from sequencer release,
+where the band search leaves most pulses under the knee, the boost buys nothing (17.75
+against 17.5 us at tt, 19.0 against 18.0 at ss). We have not yet looked into why.
 
-The boosted margin and the spur at ff, the model's agreement at ss, the OpenROAD flow and
-the parts not built yet stand in `signoff/pending` with their reasons. CI took 3782 s on
-8 cores, and its benches 222 core-minutes (loop 128, model 47, pump 25, mux 7.5, mmd 6.6,
-vco 6.5, logic 1.4), over the 100 aimed at, which is listed.
+The boosted margin at ff, the loop at ff, the OpenROAD flow and the parts not built yet
+stand in `signoff/pending` with their reasons. The last clean-clone CI run, of the version
+before the PDVC rework, took 3782 s on 8 cores, and its benches 222 core-minutes (loop 128,
+model 47, pump 25, mux 7.5, mmd 6.6, vco 6.5, logic 1.4), over the 100 aimed at, which is
+listed.
 
 The design review table (`doc/design_review.rst`) gives the status of every review case.
 
