@@ -13,6 +13,8 @@ it back. The pump bench at ff met the same error in an operating point of the pu
 xhigh_po resistor R1 (an overflow in that model's body expression), which it survives
 through gmin stepping.
 
-Not fixed yet. The reset delay is to be built without a behavioural resistor (an inverter
-or current-starved delay, or a poly resistor of another kind checked at ff and -40 C), and
-the ff loop rerun past 3 us.
+R1 is now a high_po resistor of 0.35 by 10.5 um (11.4 kOhm at tt, against 11.6 kOhm for the
+xhigh_po it replaces), whose model has no voltage coefficient. With it the same batch deck ran
+to 3 us with ``reset_rc`` at most 1.51 V, and the pump bench's rows, PFD rows included, read
+as before at tt, ss and ff. The other xhigh_po resistors of the PFD are 9.6 and 11.8 um long,
+so their model turns negative only above about 130 V across them.
