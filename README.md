@@ -60,7 +60,7 @@ mismatch samples at tt. Jitter is an estimate from simulated impulse sensitivity
 | phase margin boosted, least over bands and N | model | at least 30 deg | 35.3 | 38.4 | 29.3 | missed at ff |
 | bandwidth at 100 uA | model | 0.7 to 1.3 MHz | 0.72 | | | met |
 | bandwidth boosted | model | at most 4 MHz | 0.91 | | | met |
-| worst fractional spur | model | at most -35 dBc | -37.5 | -36.0 | -36.0 | met |
+| worst fractional spur | model | at most -35 dBc | -37.2 | -35.8 | -35.6 | met |
 | integrated jitter, 10 kHz to 20 MHz (estimate) | model | at most 50 ps | 30.3 | 27.9 | 26.0 | met |
 | loss of reference flagged | model | at most 3 periods | 2.03 | 2.03 | 1.99 | met |
 | drift in 10 us after the flag | model | at most 2 % | 1.11 | 0.83 | 1.19 | met |
