@@ -85,10 +85,11 @@ corner, every other block on transistors, the real logic co-simulated) started 5
 4.9 % low, boosted on 8 and 12 comparisons with pulses up to 15.3 and 17.0 ns, and read
 settled with every error inside 4 ns from 0.54 and 0.66 us after closure. The ten
 transistor cycles started in lock with first-cycle frequency errors of 0.103 and -0.004 %.
-At ff the settling run settled by 1.2 us, but at 2.05 us the PFD kept UP and DN high after
-both had risen, so `vctrl` fell to the rail and the run failed. The PFD is the one that
-locked at ff before the PDVC rework, in a settling run that stopped at about 1.1 us. The
-cause is not found yet.
+At ff, with the kit's xhigh_po resistor in the PFD's reset delay, the settling run settled
+by 1.2 us, but at 2.05 us that resistor's model ran away (its far end reached 500 V), the
+PFD held UP and DN high and the run failed. With a high_po resistor of the same value the
+ff settling run settles, and its ten-cycle run had not finished when this was written
+(failure note on the PFD reset resistor).
 
 The model, refitted in the loop bench's own folder and run from each transistor run's
 start with the same divider words, follows the settling paths within 2.8 and 3.3 % of their
@@ -98,7 +99,7 @@ settles from the same starts in 1.34 and 1.83 us. In the cold start from sequenc
 where the band search leaves most pulses under the knee, the boost buys nothing (17.75
 against 17.5 us at tt, 19.0 against 18.0 at ss). We have not yet looked into why.
 
-The boosted margin at ff, the loop at ff, the OpenROAD flow and the parts not built yet
+The boosted margin at ff, the loop and `agree` at ff, the OpenROAD flow and the parts not built yet
 stand in `signoff/pending` with their reasons. The last clean-clone CI run, of the version
 before the PDVC rework, took 3782 s on 8 cores, and its benches 222 core-minutes (loop 128,
 model 47, pump 25, mux 7.5, mmd 6.6, vco 6.5, logic 1.4), over the 100 aimed at, which is
