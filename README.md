@@ -65,7 +65,7 @@ mismatch samples at tt. Jitter is an estimate from simulated impulse sensitivity
 | loss of reference flagged | model | at most 3 periods | 2.03 | 2.03 | 1.99 | met |
 | drift in 10 us after the flag | model | at most 2 % | 1.11 | 0.83 | 1.19 | met |
 | closed loop locks on transistors (two-run form) | loop bench | 1 | 1 | 1 | 0 | missed at ff |
-| model against transistors, response to a phase step | loop bench and model | at most 20 % | 2.83 | 3.65 | | not measured at ff |
+| model against transistors, response to a phase step | loop bench and model | at most 20 % | 2.82 | 3.65 | | not measured at ff |
 | power, analog 4.75 plus logic 0.74 mW (ten-cycle run, 960 MHz) | loop bench | at most 25 mW | 5.49 | | | met |
 | logic bench failures, cases run | logic bench (model) | 0, at least 3 | 0, 3 | | | met |
 | outputs unknown after reset (Icarus) | logic bench | 0 | 0 | | | met |
@@ -84,7 +84,7 @@ tt and ss. The settling run (VCO and divider as a phase-integrating stand-in fit
 corner, every other block on transistors, the real logic co-simulated) started 5.3 and
 4.9 % low, boosted on 8 and 12 comparisons with pulses up to 15.3 and 17.0 ns, and read
 settled with every error inside 4 ns from 0.54 and 0.66 us after closure. The ten
-transistor cycles started in lock with first-cycle frequency errors of 0.103 and -0.004 %.
+transistor cycles started in lock with first-cycle frequency errors of 0.089 and 0.008 %.
 At ff, with the kit's xhigh_po resistor in the PFD's reset delay, the settling run settled
 by 1.2 us, but at 2.05 us that resistor's model ran away (its far end reached 500 V), the
 PFD held UP and DN high and the run failed. With a high_po resistor of the same value the
