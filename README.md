@@ -64,8 +64,8 @@ mismatch samples at tt. Jitter is an estimate from simulated impulse sensitivity
 | integrated jitter, 10 kHz to 20 MHz (estimate) | model | at most 50 ps | 30.3 | 27.9 | 26.0 | met |
 | loss of reference flagged | model | at most 3 periods | 2.03 | 2.03 | 1.99 | met |
 | drift in 10 us after the flag | model | at most 2 % | 1.11 | 0.83 | 1.19 | met |
-| closed loop locks on transistors (two-run form) | loop bench | 1 | 1 | 1 | 0 | missed at ff |
-| model against transistors, response to a phase step | loop bench and model | at most 20 % | 2.82 | 3.65 | | not measured at ff |
+| closed loop locks on transistors (two-run form) | loop bench | 1 | 1 | 1 | 1 | met |
+| model against transistors, response to a phase step | loop bench and model | at most 20 % | 2.82 | 3.65 | 5.89 | met |
 | power, analog 4.75 plus logic 0.74 mW (ten-cycle run, 960 MHz) | loop bench | at most 25 mW | 5.49 | | | met |
 | logic bench failures, cases run | logic bench (model) | 0, at least 3 | 0, 3 | | | met |
 | outputs unknown after reset (Icarus) | logic bench | 0 | 0 | | | met |
@@ -85,21 +85,21 @@ corner, every other block on transistors, the real logic co-simulated) started 5
 4.9 % low, boosted on 8 and 12 comparisons with pulses up to 15.3 and 17.0 ns, and read
 settled with every error inside 4 ns from 0.54 and 0.66 us after closure. The ten
 transistor cycles started in lock with first-cycle frequency errors of 0.089 and 0.008 %.
-At ff, with the kit's xhigh_po resistor in the PFD's reset delay, the settling run settled
-by 1.2 us, but at 2.05 us that resistor's model ran away (its far end reached 500 V), the
-PFD held UP and DN high and the run failed. With a high_po resistor of the same value the
-ff settling run settles, and its ten-cycle run had not finished when this was written
-(failure note on the PFD reset resistor).
+At ff the settling run read settled from 0.85 us and the ten cycles started with a
+first-cycle error of -0.069 %. Before that, with the kit's xhigh_po resistor in the PFD's
+reset delay, the ff settling run failed at 2.05 us when that resistor's model ran away (its
+far end reached 500 V) and the PFD held UP and DN high. A high_po resistor of the same value
+replaced it (failure note on the PFD reset resistor).
 
 The model, refitted in the loop bench's own folder and run from each transistor run's
-start with the same divider words, follows the settling paths within 2.8 and 3.3 % of their
+start with the same divider words, follows the settling paths at tt and ss within 2.8 and 3.3 % of their
 excursion and the ten cycles within 2.8 and 1.2 % of the step, and settles in 0.54 and
 0.69 us against 0.54 and 0.66 us on transistors. The same model with the PDVC's boost off
 settles from the same starts in 1.34 and 1.83 us. In the cold start from sequencer release,
 where the band search leaves most pulses under the knee, the boost buys nothing (17.75
 against 17.5 us at tt, 19.0 against 18.0 at ss). We have not yet looked into why.
 
-The boosted margin at ff, the loop and `agree` at ff, the OpenROAD flow and the parts not built yet
+The boosted margin at ff, the OpenROAD flow and the parts not built yet
 stand in `signoff/pending` with their reasons. The last clean-clone CI run, of the version
 before the PDVC rework, took 3782 s on 8 cores, and its benches 222 core-minutes (loop 128,
 model 47, pump 25, mux 7.5, mmd 6.6, vco 6.5, logic 1.4), over the 100 aimed at, which is
