@@ -350,6 +350,11 @@ def control(saved, stop, max_step, data, sparse=False, session=False):
         "* ngspice cuts trtol to 1 when XSPICE devices are present. Here they are bridges and the",
         "* stand-in's oscillator, whose edges are breakpoints, so the usual value is restored.",
         ".option xtrtol=7",
+        "* The start's operating point at ff and -40 C with the extracted pump took more than the",
+        "* default 100 Newton iterations of a gmin step, and the transient that followed ngspice's",
+        "* fallback lost the filter's .ic (vctrl 0.11 V against 0.59 V). A converged point is the",
+        "* same with the higher limit.",
+        ".option itl1=1000",
     ]
     if session:
         return [*options, f".save {' '.join(saved)}", ".end"]

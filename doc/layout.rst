@@ -74,9 +74,12 @@ row               devices                                  unit
                                                            86/0.5 as 4 fingers
 ================  =======================================  ===============================
 
-In the switch rows the switches are grouped with the drivers of their gates, and each boost
-switch stands next to its idle-node switch, so that ``up_g``, ``dn_g`` and the boost nodes
-stay short.
+In the switch rows the switches are grouped with the drivers of their gates, and the
+switches of one switch node stand side by side, so that ``up_g``, ``dn_g`` and the switch
+nodes stay short. The two switch rows face each other: the nfet switch row leaves downward
+with its drains and the pfet switch row with its sources, so all four switch nodes (``up_x``,
+``up_bx``, ``dn_x``, ``dn_bx``) meet their switches in the one channel between the rows and
+each reaches its cascode or boost mirror through one spine.
 
 Every matched group is an array with its units split evenly about the centre and a dummy of
 the same unit at each end, for example ``dummy, M3 x5, M9, M2, M13, M9, M3 x5, dummy``. A
@@ -91,6 +94,11 @@ The wiring follows one scheme for every row:
 - every gate leaves downward in metal1 from its contact
 - a channel holds metal3 tracks, from the top: the upper row's downward nets, its gates,
   then the lower row's upward nets, so verticals of different kinds never meet
+- in the gate tracks under a row the UP drives (``up``, ``up_b``, ``up_g``, ``up_bg`` and
+  the drivers' inner nodes) come first and the DN drives last, and a track of one drive
+  stands a track farther from one of the other drive or of a bias (``vbn``, ``vbp``,
+  ``vcp``, ``ipump``, ``nref``, ``pref``, ``copy_s``), because the two drives switch at
+  different times and the biases must stay still
 - a net with more than one track, a pin or an exit has its own metal4 spine, placed near
   the middle of its lanes and moved sideways until it clears every other spine
 - pins and exits cross the half in metal3 over the rows, which carry no metal3
@@ -139,6 +147,11 @@ the knee, and any other wiring slows the ramp after it. Its devices therefore sh
 Note that a lone 5 um MIM capacitor of the kit extracts with 2.6 fF between its plates on top
 of the device, so C3 always shows about that much between ``ramp`` and ``bottom``, and C4 the
 same to vss.
+
+In every channel and among the spines, ``up`` and ``up_g`` take the first slots and ``dn``
+and ``dn_g`` the last, each kept an empty slot from the nets between them. Before this the
+gate channel of band 4 ran ``up`` beside ``dn`` (17.3 fF) and ``up_g`` beside ``dn_g``
+(11.9 fF), and each DN edge kicked the idle UP drive (failure note on the pump drives).
 
 The boost references ``up_ref``, ``dn_ref`` and ``dn_nref`` keep an empty slot on either side
 in every channel and among the spines, and their spines are the ones nearest the rows. The

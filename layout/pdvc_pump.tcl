@@ -526,12 +526,13 @@ set pump_devices {
 
 # Rows from the bottom, each with the terminal that leaves downward. An array item is a
 # matched group named from the outside in: its units are split evenly about the centre, with
-# a dummy at each end.
+# a dummy at each end. The two switch rows face each other: their sources, the switch nodes,
+# meet in the one channel between them, and the switches of one node stand side by side.
 set pump_rows {
     n_mirror  source {{array M3 M9 M2 M13} {array M90}}
     n_cascode source {{array M4 M10 M1}}
-    n_switch  source {M25 M26 M20 M86 M84 M18 M29 M30 M22 M37 M38 M5 M7 M91 M93 M33 M34}
-    p_switch  source {M23 M24 M17 M83 M85 M19 M27 M28 M21 M35 M36 M8 M6 M94 M92 M31 M32}
+    n_switch  drain  {M25 M26 M20 M18 M86 M84 M29 M30 M22 M37 M38 M5 M7 M91 M93 M33 M34}
+    p_switch  source {M23 M24 M17 M19 M83 M85 M27 M28 M21 M35 M36 M8 M6 M94 M92 M31 M32}
     p_cascode drain {{array M16 M12}}
     p_mirror  drain {{array M15 M11 M14} {array M82}}
 }
@@ -639,6 +640,35 @@ proc take_height {spans_name taken_name target spacing {direction near} {far {}}
 }
 
 # PUMP HALF
+# DRIVES AND BIASES
+# The UP and DN drives switch at different times and the biases must stay still, so a track of
+# one drive never lies next to one of the other drive or of a bias: such neighbours stand a
+# track apart, and the gates under a row run UP drives, then the rest, then DN drives.
+set up_drives {up up_b up_g up_bg up_nand up_nor}
+set dn_drives {dn dn_b dn_g dn_bg dn_nand dn_nor}
+set quiet_biases {vbn vbp vcp ipump nref pref copy_s}
+
+proc drive_side {net} {
+    if {$net in $::up_drives} {return up}
+    if {$net in $::dn_drives} {return dn}
+    if {$net in $::quiet_biases} {return bias}
+    return other
+}
+
+proc drives_apart {a b} {
+    set sa [drive_side $a]
+    set sb [drive_side $b]
+    if {$sa eq "other" || $sb eq "other" || $sa eq $sb} {return 0}
+    return 1
+}
+
+proc drive_order {nets} {
+    set up [lmap net $nets {expr {[drive_side $net] eq "up" ? $net : [continue]}}]
+    set dn [lmap net $nets {expr {[drive_side $net] eq "dn" ? $net : [continue]}}]
+    set rest [lmap net $nets {expr {[drive_side $net] in {up dn} ? [continue] : $net}}]
+    return [concat $up $rest $dn]
+}
+
 proc draw_pdvc_pump_out {} {
     global pump_rows pump_devices track_pitch track_half channel_margin ring_margin \
         unit_gap interface_nets
@@ -719,12 +749,15 @@ proc draw_pdvc_pump_out {} {
                 set y [expr {$y + 2 * $tap_offset}]
             }
             set y [expr {$y + ($lower eq "" ? $ring_margin : $channel_margin)}]
-            set first 1
+            set previous ""
             foreach zone $zones {
                 lassign $zone kind row nets
+                if {$kind eq "gate"} {set nets [drive_order $nets]}
                 foreach net $nets {
-                    if {!$first} {set y [expr {$y + $track_pitch}]}
-                    set first 0
+                    if {$previous ne ""} {
+                        set y [expr {$y + $track_pitch * ([drives_apart $previous $net] ? 2 : 1)}]
+                    }
+                    set previous $net
                     dict set track_y $kind $row $net $y
                 }
             }
@@ -1244,8 +1277,21 @@ set ctl_quiet_nets {up_ref dn_ref dn_nref}
 # side and the bottom plate goes to the far end, and among the spines the bottom plate takes
 # the one farthest from the rows. Under a row the ramp takes the track nearest the row, for
 # the shortest gate drop to M77.
+# The UP and DN drives (up, up_g against dn, dn_g) change at different times, so a wire of one
+# beside a wire of the other kicks the switch that is still idle, and one beside a bias kicks
+# the bias. UP nets take the first slots and DN nets the last, each kept an empty slot from
+# the other nets between them.
+set ctl_up_nets {up up_g}
+set ctl_dn_nets {dn dn_g}
+
 proc ctl_slots {nets {spines 0} {gates 0}} {
     set slots [lsearch -all -inline -not -regexp $nets {^(ramp|bottom)$}]
+    set up_side [lmap net $slots {expr {$net in $::ctl_up_nets ? $net : [continue]}}]
+    set dn_side [lmap net $slots {expr {$net in $::ctl_dn_nets ? $net : [continue]}}]
+    set middle [lmap net $slots {expr {$net in $::ctl_up_nets || $net in $::ctl_dn_nets ? [continue] : $net}}]
+    if {[llength $up_side]} {lappend up_side ""}
+    if {[llength $dn_side]} {set dn_side [concat {""} $dn_side]}
+    set slots [concat $up_side $middle $dn_side]
     set ramp [expr {[lsearch -exact $nets ramp] >= 0}]
     set bottom [expr {[lsearch -exact $nets bottom] >= 0}]
     if {$spines} {
