@@ -112,6 +112,45 @@ def read_summary(text, benches, corners):
     return figures, failures
 
 
+LOG_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_run_logs(folder, benches, corners):
+    """Figures that a bench printed as "name = value" lines in its run's log.
+
+    The run line of signoff sim names only the first figures of a run, so the rest are read
+    from build/crossings/run/spec/BENCH/CORNER/command.log (a command bench) or run.log (a
+    deck). A name printed twice with different values is left out, as in the run line.
+    """
+    figures = {}
+    for bench in benches:
+        for corner in corners:
+            logs = [Path(folder) / "spec" / bench / corner / name for name in ("command.log", "run.log")]
+            seen, clashing = {}, set()
+            for log in logs:
+                if not log.is_file():
+                    continue
+                for line in log.read_text(errors="replace").splitlines():
+                    found = LOG_FIGURE.match(line)
+                    if not found or not NUMBER.match(found.group(2)):
+                        continue
+                    name, value = found.group(1), float(found.group(2))
+                    if name in seen and seen[name] != value:
+                        clashing.add(name)
+                    seen[name] = value
+            if seen:
+                figures[(bench, corner)] = {name: value for name, value in seen.items() if name not in clashing}
+    return figures
+
+
+def merge_figures(summary, logs):
+    """The run line's figures, with those it left out taken from the logs of runs that gave one."""
+    merged = {}
+    for key, figures in summary.items():
+        merged[key] = {**logs.get(key, {}), **figures}
+    return merged
+
+
 def verdict(row, value):
     if value is None:
         return "no value"
@@ -202,7 +241,9 @@ def main():
 
     try:
         summary = (folder / "sim.log").read_text(errors="replace")
-        figures, failures = read_summary(summary, benches, [corner["name"] for corner in CROSSINGS])
+        names = [corner["name"] for corner in CROSSINGS]
+        figures, failures = read_summary(summary, benches, names)
+        figures = merge_figures(figures, read_run_logs(out, benches, names))
         text, silent = record(rows, figures, failures)
     except (OSError, CrossingError) as error:
         print(f"crossings: {error}", file=sys.stderr)
