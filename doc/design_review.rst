@@ -365,23 +365,24 @@ arithmetic recomputed.
      - The limits hold the four pump rows at every corner on nominal devices.
      - Pump bench at tt, ss and ff, and at the crossings.
      - met at tt, ss and ff with ``pdvc_pump``, on the schematic and on the extracted
-       cell. At ss, 1.71 V, -40 C with high passives the 10 ns current reads 367 uA and
-       the mismatch 6.5 % (schematic, before the last size change), listed
+       cell. At ss, 1.71 V, -40 C with high passives the 10 ns current reads 386.1 uA and
+       the mismatch 6.11 % (``make crossings``, schematic), listed
    * - L4
      - Idle switch nodes parked away from ``vctrl`` give a static offset near 1 ns.
      - medium
      - Hold the idle nodes at ``vctrl`` with a buffer (pump rework).
      - Model bench charge sweep at 0.45, 0.85 and 1.25 V at every corner.
-     - open, listed. With the buffer in ``pdvc_pump`` the sweep reads -0.48, -0.47 and
-       -0.55 ns at tt, ss and ff (schematic), and -0.94 ns at tt on the extracted cell
+     - open, listed. With the buffer in ``pdvc_pump`` the sweep reads -0.93, -0.92 and
+       -1.06 ns at tt, ss and ff on the extracted cell, each at the low end of the window
+       (0.45 V), and within 0.3 ns at 0.85 and 1.25 V
    * - L5
      - The PDVC steers a fixed tail, copied four times for DN and five for UP.
      - medium
      - A voltage-controlled-resistor bias, equal for UP and DN (PDVC rework).
      - Pump rows at every corner, the charge sweep and the model's ``pm_boost``.
      - built. The ramp drives a voltage-controlled leg whose current one tail clamps for
-       both signs. The four pump rows hold at every corner, but ``pm_boost`` reads 29.3
-       deg at ff (schematic) and the charge sweep's gains differ by 3.8 to 4.0 %, listed
+       both signs. The four pump rows hold at every corner, but ``pm_boost`` reads 26.3
+       deg at ff on the extracted cell (29.3 on the schematic), listed
    * - L6
      - The mmd bench checks 7 ratios, C2 is 3.54 pF at the low MIM corner, the VCO is
        started by ``.ic``, and ``used_pll_ok`` has no row.
@@ -421,17 +422,17 @@ Review of the amended plan
      - Reset the ramp to a replica's gate voltage, knee near 4.8 ns.
      - Pump bench at 3.4, 4, 10 and 20 ns at every corner and the crossings.
      - built, knee late. The 4 ns row holds at every corner and crossing (at most
-       109.8 uA), but the knee reads 5.5 to 6.4 ns on the pump bench at tt and 5.0 to
-       6.8 ns in the charge sweep over the corners (schematic), listed
+       109.8 uA on the schematic), but the knee reads 5.9 to 7.2 ns in the charge sweep
+       over the corners on the extracted cell (5.0 to 6.8 on the schematic), listed
    * - M2
      - The boost must lie between about 300 and 450 uA, and an unclamped leg reaches
        740 uA at the low-MIM corner.
      - high
      - Clamp the boost near 350 uA with a tail mirrored from ``ibias``.
      - Model bench ``pm_boost`` with the largest boost read at any pulse width.
-     - built. The boost is clamped by a cascoded tail from ``ipdvc`` at 389.8, 391.5 and
-       395.2 uA (schematic). ``pm_boost`` reads 29.3 deg at ff, and a lower clamp takes the
-       worst tt sample of the 10 ns row under 400 uA, listed
+     - built. The boost is clamped by a cascoded tail from ``ipdvc`` at 398.9, 393.9 and
+       412.0 uA at tt, ss and ff on the extracted cell. ``pm_boost`` reads 26.3 deg at ff,
+       and a lower clamp takes the worst tt sample of the 10 ns row under 400 uA, listed
    * - M3
      - Between the UP and DN edges of a comparison the buffer alone carries 100 uA, so
        the lagging side switches in far from ``vctrl`` and the gains differ.
@@ -439,9 +440,11 @@ Review of the amended plan
      - A 4.5 pF reservoir and a one-stage OTA of 1 mS or more.
      - Charge sweep slopes for each sign, ±0.2 to ±3 ns, at three control voltages and
        every corner.
-     - built, gains apart. The OTA with 200 uA tails and a 5.4 pF reservoir holds the
-       idle nodes, but UP and DN gains differ by 3.8 to 4.0 % (schematic) and by 7.9 % at
-       tt on the extracted cell, listed
+     - built, gains within 2 % at tt and ss. The OTA with 200 uA tails and a 5.4 pF
+       reservoir holds the idle nodes. On the extracted cell the UP and DN gains differ
+       by at most 1.98 and 1.90 % at tt and ss and 4.59 % at ff (at 1.25 V), listed.
+       Before the UP and DN drives were drawn apart they differed by 6.8 % at tt
+       (failure note on the pump drives)
    * - M4
      - The two-run form as first written may never boost, drifts over ten cycles from a
        5 mV start, and compares unlike MASH words.
@@ -517,8 +520,8 @@ sizing the circuit does not have. The status says what the circuit does.
      - Pump bench at 10 ns at every corner and crossing, at the window ends and at
        9.5 uA of bias.
      - open. The tail sits on the leg's source through its cascode. The 10 ns row is
-       met at tt, ss and ff and at three crossings, but reads 367 uA at ss, 1.71 V,
-       -40 C with high passives and 9.5 uA of bias, listed
+       met at tt, ss and ff and at three crossings, but reads 386.1 uA at ss, 1.71 V,
+       -40 C with high passives and 9.5 uA of bias (``make crossings``, schematic), listed
    * - P4
      - The knee spreads from 3.8 to 6.0 ns with vdd, MIM and ``ibias`` alone, so the
        4 ns row depends on the leg current at the knee, which the plan does not state.
@@ -537,8 +540,8 @@ sizing the circuit does not have. The status says what the circuit does.
      - Pump bench UP and DN currents (``pump_match_corner``) and the charge sweep's UP
        and DN gains.
      - open. The DN boost passes a pMOS copy and an nMOS diode that the UP boost does
-       not. The match row is met at tt, ss and ff, but the charge sweep's gains differ
-       by about 4 % (L4) and ``pump_match_corner`` reads 6.5 % at ss, -40 C, listed
+       not. The match row is met at tt, ss and ff, but ``pump_match_corner`` reads 6.11 %
+       at ss, 1.71 V, -40 C (``make crossings``, schematic), listed
    * - P6
      - A reset source at 0.25 uA leaves about 76 mV on the ramp 15 ns after a 10 ns
        pulse, so the next knee comes 0.75 ns early.

@@ -24,9 +24,9 @@ Floorplan
 ==================  =====================  ==========================================
 cell                size (um)              placed
 ==================  =====================  ==========================================
-``pdvc_pump_out``   213.3 by 194.5         at the origin
-``pdvc_pump_ctl``   251.2 by 220.1         20 um right of the pump half
-``pdvc_pump``       484.4 by 220.1         top cell
+``pdvc_pump_out``   213.3 by 197.5         at the origin
+``pdvc_pump_ctl``   253.6 by 222.1         20 um right of the pump half
+``pdvc_pump``       486.8 by 222.1         top cell
 ==================  =====================  ==========================================
 
 Each half has a vss rail along its bottom and a vdd rail along its top, 3 um of metal2 or
@@ -162,8 +162,8 @@ capacitance inside M81, M87, M88 and the pump's M82 and M90.
 Results
 -------
 
-The checks ran as ``signoff run signoff/pdvc_pump.toml --only drc,lvs,pex`` on the GDS from
-``make layout``. Capacitance is extracted without resistance.
+The checks ran as ``signoff run signoff/pdvc_pump.toml`` on the GDS from ``make layout``
+(SIGNOFF PASS, the layout fault caught). Capacitance is extracted without resistance.
 
 ==========================  ============================  ============================
 check                       ``pdvc_pump``                 ``pdvc_pump_trial``
@@ -171,8 +171,8 @@ check                       ``pdvc_pump``                 ``pdvc_pump_trial``
 DRC, KLayout deck           no violation                  no violation
 DRC, Magic full rules       no violation                  no violation
 LVS (Magic and Netgen)      111 devices, 11 ports match   5 devices, 4 ports match
-area                        106603 um2                    4043.2 um2
-wiring capacitance          6854 fF                       191 fF
+area                        108105 um2                    4043.2 um2
+wiring capacitance          6922 fF                       191 fF
 ==========================  ============================  ============================
 
 The wiring of the critical nets is the sum of the wiring capacitors on each net in
@@ -186,9 +186,9 @@ wiring (extracted layout)                  aim (fF)      now (fF)
 ``ramp``, total                            15            17.2
 ``ramp`` to ``bottom``                     2             2.83
 ``ramp`` to any other switching net        0.5           1.16 (``ramp_src``)
-``up_ref``, total                          40            95.0
-``dn_ref``, total                          40            87.6
-``dn_nref``, total                         40            104.2
+``up_ref``, total                          40            96.0
+``dn_ref``, total                          40            87.8
+``dn_nref``, total                         40            104.7
 =========================================  ============  ==========
 
 Of the ramp's 17.2 fF, 10.1 fF go to vss, which only changes the slope after the knee and
@@ -203,14 +203,14 @@ comparison, with ``--schematic``. The row ``drawn_boost`` needs 400 uA.
 ======  ==================  ==================  =====================
 corner  UP, extracted (uA)  DN, extracted (uA)  smaller, schematic
 ======  ==================  ==================  =====================
-tt      467.3               475.0               464.2
-ss      429.2               458.1               468.7
-ff      477.0               478.3               467.0
+tt      468.3               475.4               464.2
+ss      430.7               459.9               468.7
+ff      477.8               479.0               467.0
 ======  ==================  ==================  =====================
 
-The row is met at every corner, with 29.2 uA to spare at ss. To see where the rest of the ss
-current goes, we ran the same ss deck with some of the extracted wiring capacitors taken out
-of the netlist:
+The row is met at every corner, with 30.7 uA to spare at ss. To see where the rest of the ss
+current goes, we ran the same ss deck on the extraction before the drive separation, with
+some of the extracted wiring capacitors taken out of the netlist:
 
 =====================================================  =========  =========
 capacitors taken out                                   UP (uA)    DN (uA)

@@ -118,3 +118,9 @@ def test_run_logs_do_not_give_figures_to_a_failed_run(tmp_path):
     (folder / "run.log").write_text("miss_extra = 0\n")
     logs = crossings.read_run_logs(tmp_path, ("pump",), ("ss_cold",))
     assert crossings.merge_figures({}, logs) == {}
+
+
+def test_record_names_the_extracted_cells():
+    assert crossings.netlists_text(CONFIG) == "the schematic"
+    drawn = {**CONFIG, "cell": [{"name": "pump", "layout": "x.gds", "extracted": "x.spice"}]}
+    assert crossings.netlists_text(drawn) == "the schematic, with the extracted netlist of pump"

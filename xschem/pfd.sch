@@ -23,14 +23,14 @@ C {lab_pin.sym} 1100 0 0 1 {name=l12 sig_type=std_logic lab=both_b}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 sig_type=std_logic lab=both}
 C {sky130_fd_pr/res_high_po.sym} 1520 0 0 0 {name=R1
 W=0.35
-L=10.5
+L=22.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1520 -30 0 0 {name=l14 sig_type=std_logic lab=both}
 C {lab_pin.sym} 1520 30 0 0 {name=l15 sig_type=std_logic lab=reset_rc}
 C {lab_pin.sym} 1500 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {reset delay: 430 ps from both_b to clear_b at tt (with xhigh_po). high_po, 11.4 kOhm like the xhigh_po it replaces, because that model turns negative above some tens of volts and ran away at ff} 1460 50 0 0 0.2 0.2 {}
+T {high_po, about 24 kOhm: the xhigh_po model turns negative above some tens of volts and ran away at ff. 22.5 um long so that the reset pulse reaching the drawn pump stays above 0.4 ns at ff; with 10.5 um (11.4 kOhm) it read 0.50 ns at tt and 0.30 ns at ff there, and the pump's charge bent near zero error} 1460 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 0 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1900 -30 0 0 {name=l17 sig_type=std_logic lab=reset_rc}
 C {lab_pin.sym} 1900 30 0 0 {name=l18 sig_type=std_logic lab=vss}
