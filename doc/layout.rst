@@ -233,24 +233,44 @@ share one net. All wiring capacitors are kept. On one extraction the merged netl
 pump bench's figures within 0.02 uA of the unmerged one (10 ns current 405.721 against
 405.72 uA at tt) in 134 s of CPU.
 
-With the merged netlist as the ``extracted`` netlist of ``pdvc_pump`` in
-``signoff/waspclk.toml``, we ran the pump, model and loop benches at tt, ss and ff through
-``signoff sim``:
+The merged netlist is the ``extracted`` netlist of ``pdvc_pump`` in
+``signoff/waspclk.toml``, so every bench there, the closed loop included, simulates the
+drawn cell. What extraction moved, from the model bench run through ``signoff sim`` at tt,
+ss and ff on this version, once with ``--schematic`` and once on the extraction (the
+figures of the charge sweep are the worst over its three control voltages):
 
-- the pump bench met its four rows at every corner and in the ten samples at tt (10 ns
-  current 429.2, 401.6 and 434.6 uA, worst sample 412.8 uA; 4 ns current 109.6 uA in the
-  worst sample)
-- the model bench's charge sweep read UP and DN gains of 75.2 and 77.1 uA, a static offset
-  of -0.94 ns and gains 7.9 % apart at tt (81.4, 78.3 uA, -0.52 ns and 3.8 % with every
-  wiring capacitor of the cell removed, -0.52 ns and 3.3 % with only those of ``up_x``,
-  ``dn_x``, ``up_bx``, ``dn_bx``, ``up_s`` and ``dn_s`` removed), so the spur rose to -27.3,
-  -27.9 and -20.1 dBc and ``bw_base`` fell to 0.68 MHz at tt
-- the loop bench settled at ss, but at ff the settling run slipped cycles to its end, and at
-  tt the ten-cycle run's start stopped with a time step too small at 42 ns
+==================================  =========================  =========================
+figure (model bench)                schematic, tt / ss / ff    extracted, tt / ss / ff
+==================================  =========================  =========================
+knee of the charge sweep (ns)       5.96 / 6.77 / 4.98         6.78 / 7.23 / 5.89
+largest boost (uA)                  389.8 / 391.4 / 395.1      398.9 / 393.9 / 412.0
+static offset (ns)                  -0.49 / -0.47 / -0.57      -0.93 / -0.92 / -1.06
+UP and DN gains apart (%)           3.92 / 4.23 / 4.13         1.98 / 1.90 / 4.59
+reset pulse at the pump (ns)        0.78 / 1.10 / 0.54         0.69 / 1.02 / 0.44
+lock time (us)                      17.75 / 19.0 / 16.75       18.0 / 19.0 / 17.0
+worst fractional spur (dBc)         -39.4 / -35.8 / -36.2      -29.7 / -34.2 / -26.7
+``bw_base`` at tt (MHz)             0.721                      0.671
+``pm_boost`` (deg)                  35.4 / 38.4 / 29.4         33.1 / 36.9 / 26.3
+jitter, an estimate (ps)            30.4 / 27.9 / 26.0         30.2 / 28.2 / 24.7
+==================================  =========================  =========================
 
-The UP switch node carries 112 fF of wiring against 45 fF on the DN one, most of it beside
-the UP source and cascode columns. The configuration therefore still simulates the schematic
-of ``pdvc_pump``, and the extracted loop stands in the pending list.
+The offset is largest at the low end of the window (0.45 V) in both; at 0.85 and 1.25 V
+the extracted sweep stays within 0.3 ns. The spur and ``bw_base`` miss on the extraction
+and stand in the pending list with their attempts. Two things were mended on the way:
+
+- the UP and DN drives ran side by side in the control half, so each DN edge kicked the
+  idle UP drive and the gains read 6.8 % apart at 0.85 V at tt (failure note on the pump
+  drives); they are now drawn apart
+- the reset pulse that reaches the drawn pump was 0.09 to 0.12 ns shorter than on the
+  schematic, 0.30 ns at ff, and the pump's charge bent near zero error. The PFD's reset
+  resistor is now a high_po of 0.35 by 22.5 um in place of 0.35 by 10.5 um
+
+The pump bench on the extraction (``signoff sim``, corners without samples) reads base
+errors of 7.64, 8.81 and 8.57 %, 4 ns currents of 108.4, 108.1 and 109.4 uA, 10 ns
+currents of 429.7, 403.9 and 434.6 uA and mismatches of 2.50, 3.61 and 1.99 % at tt, ss
+and ff; in its ten samples at tt the worst are 8.86 %, 109.66 uA, 412.5 uA and 3.25 %.
+The closed loop locks at tt, ss and ff on the extraction; its figures are in the README's
+results from the clean-clone CI run.
 
 A slip in the layout is planted by ``tests/faults/layout_boost_short.patch``: the UP boost
 switch M83 drawn with its drain on ``out`` in place of ``vint``. LVS of ``pdvc_pump`` fails on

@@ -122,18 +122,17 @@ The PDVC and pump, `pdvc_pump`, are drawn by one Magic script (`layout/pdvc_pump
 the kit's device generators, matched mirrors in common-centroid arrays with dummies, guard
 rings and the PDVC's MIM capacitors. `make layout` builds the GDS and its picture, and `make
 extracted` extracts it through `signoff extract` and merges its parallel units for the loop's
-benches. The cell is signed off on its own by `signoff run signoff/pdvc_pump.toml`. The benches of
-`signoff/waspclk.toml` still simulate its schematic, because the closed loop does not yet
-settle at ff with the extracted cell (see `doc/layout.rst`, In the loop, and the pending
-list).
+benches. The cell is signed off on its own by `signoff run signoff/pdvc_pump.toml`, and every
+bench of `signoff/waspclk.toml`, the closed loop included, simulates its merged extraction
+(see `doc/layout.rst`, In the loop).
 
 | check | result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS (Magic and Netgen) | 111 devices, 11 ports match |
-| area | 106603 um2 (484 by 220 um) |
-| wiring capacitance, C only | 6854 fF |
-| smaller of the UP and DN currents 10 ns into a pulse, extracted (`drawn_boost`, at least 400 uA) | 467.3, 429.2 and 477.0 uA at tt, ss and ff |
+| area | 108105 um2 (487 by 222 um) |
+| wiring capacitance, C only | 6922 fF |
+| smaller of the UP and DN currents 10 ns into a pulse, extracted (`drawn_boost`, at least 400 uA) | 468.3, 430.7 and 477.8 uA at tt, ss and ff |
 | layout fault (UP boost switch drain on `out`) | caught by LVS |
 
 ![pdvc_pump layout](doc/plots/pdvc_pump_layout.png)
