@@ -18,3 +18,6 @@ xhigh_po it replaces), whose model has no voltage coefficient. With it the same 
 to 3 us with ``reset_rc`` at most 1.51 V, and the pump bench's rows, PFD rows included, read
 as before at tt, ss and ff. The other xhigh_po resistors of the PFD are 9.6 and 11.8 um long,
 so their model turns negative only above about 130 V across them.
+
+R1 was later lengthened to 0.35 by 22.5 um, because the reset pulse reaching the drawn pump
+was too short (failure note on the short reset pulse).
