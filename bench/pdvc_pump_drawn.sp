@@ -86,5 +86,7 @@ if missing eq 0
 else
   echo "pdvc_pump bench: $&missing measurements missing, no figure printed"
 end
+* CPU and time points for the CI's CPU report
+rusage all
 .endc
 .end
