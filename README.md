@@ -34,76 +34,73 @@ plan, "Boost current into C1").
 
 ## Results
 
-The figures below come from `signoff sim` runs of this version of each bench at tt, ss and
-ff (`signoff sim signoff/waspclk.toml BENCH --corner ...`), on the schematic (junction
-areas and estimated wire loads), with the VCO, mux, mmd and logic rows from the clean-clone CI run
-of the version before the PDVC rework, whose blocks are unchanged. CI has not run on this
-version. The drawn `pdvc_pump` is judged on its own extraction (see Layout below), while
-these benches still simulate its schematic. Block rows come from transistor benches, model rows from the real-number models
-fitted by the model bench to the blocks at the same corner, and the closed-loop rows from
-the loop bench in the two-run form. Sampled pump rows are the worst of ten fixed-seed
-mismatch samples at tt. Jitter is an estimate from simulated impulse sensitivity and
-`.noise`, not a periodic noise analysis.
+The figures below come from the clean-clone CI run of this version (`.ci/run`, 3350 s of
+wall time on 8 cores), through `signoff run signoff/waspclk.toml` at tt, ss and ff. The
+pump, model and loop benches simulate the drawn `pdvc_pump` from its merged C-only
+extraction (see Layout below) and every other block from its schematic (junction areas and
+estimated wire loads); signoff labels these mixed runs "schematic". Block rows come from
+transistor benches, model rows from the real-number models fitted by the model bench to the
+blocks at the same corner, and the closed-loop rows from the loop bench in the two-run
+form. Sampled pump rows are the worst of ten fixed-seed mismatch samples at tt. Jitter is
+an estimate from simulated impulse sensitivity and `.noise`, not a periodic noise analysis.
 
 | row | source | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
 | lowest frequency, band 0 at 0.45 V, ibias +5 % | vco bench | at most 800 MHz | 606.6 | 615.1 | 605.5 | met |
 | highest frequency, band 15 at 1.25 V, ibias -5 % | vco bench | at least 1000 MHz | 1152 | 1043 | 1273 | met |
 | band overlap, share of a band step | vco bench | at least 30 % | 149.3 | 127.5 | 163.4 | met |
-| pump base current error, 2 ns into a pulse | pump bench | at most 10 % | 7.59 | 7.63 | 7.93 | met |
-| pump current 4 ns into a pulse | pump bench | at most 110 uA | 108.2 | 108.0 | 104.2 | met |
-| pump current 10 ns into a pulse | pump bench | at least 400 uA | 428.8 | 431.1 | 428.8 | met |
-| pump up/down mismatch | pump bench | at most 5 % | 1.19 | 2.30 | 1.37 | met |
+| pump base current error, 2 ns into a pulse | pump bench, extracted pump | at most 10 % | 7.64 | 8.81 | 8.57 | met |
+| pump current 4 ns into a pulse | pump bench, extracted pump | at most 110 uA | 108.4 | 108.1 | 109.4 | met |
+| pump current 10 ns into a pulse | pump bench, extracted pump | at least 400 uA | 429.7 | 403.9 | 434.6 | met |
+| pump up/down mismatch | pump bench, extracted pump | at most 5 % | 2.50 | 3.61 | 1.99 | met |
 | shortest output pulse, bypass to 1000 MHz PLL and back | mux bench | at least 400 ps | 466.6 | 496.1 | 417.1 | met |
-| lock time from sequencer release, worst of 7 N.f | model | at most 40 us | 17.75 | 19.0 | 16.75 | met |
-| phase margin at 100 uA, least over bands and N | model | at least 45 deg | 69.3 | 69.7 | 66.9 | met |
-| phase margin boosted, least over bands and N | model | at least 30 deg | 35.3 | 38.4 | 29.3 | missed at ff |
-| bandwidth at 100 uA | model | 0.7 to 1.3 MHz | 0.72 | | | met |
-| bandwidth boosted | model | at most 4 MHz | 0.91 | | | met |
-| worst fractional spur | model | at most -35 dBc | -37.2 | -35.8 | -35.6 | met |
-| integrated jitter, 10 kHz to 20 MHz (estimate) | model | at most 50 ps | 30.3 | 27.9 | 26.0 | met |
+| lock time from sequencer release, worst of 7 N.f | model | at most 40 us | 18.0 | 19.0 | 17.0 | met |
+| phase margin at 100 uA, least over bands and N | model | at least 45 deg | 69.2 | 70.0 | 66.2 | met |
+| phase margin boosted, least over bands and N | model | at least 30 deg | 33.1 | 36.9 | 26.3 | missed at ff |
+| bandwidth at 100 uA | model | 0.7 to 1.3 MHz | 0.671 | | | missed |
+| bandwidth boosted | model | at most 4 MHz | 0.883 | | | met |
+| worst fractional spur | model | at most -35 dBc | -29.7 | -34.2 | -26.7 | missed |
+| integrated jitter, 10 kHz to 20 MHz (estimate) | model | at most 50 ps | 30.2 | 28.2 | 24.7 | met |
 | loss of reference flagged | model | at most 3 periods | 2.03 | 2.03 | 1.99 | met |
-| drift in 10 us after the flag | model | at most 2 % | 1.11 | 0.83 | 1.19 | met |
+| drift in 10 us after the flag | model | at most 2 % | 1.09 | 0.80 | 1.19 | met |
 | closed loop locks on transistors (two-run form) | loop bench | 1 | 1 | 1 | 1 | met |
-| model against transistors, response to a phase step | loop bench and model | at most 20 % | 2.82 | 3.65 | 5.89 | met |
-| power, analog 4.75 plus logic 0.74 mW (ten-cycle run, 960 MHz) | loop bench | at most 25 mW | 5.49 | | | met |
+| model against transistors, response to a phase step | loop bench and model | at most 20 % | 5.52 | 24.06 | 4.63 | missed at ss |
+| power, analog 4.43 plus logic 0.74 mW (ten-cycle run, 880 MHz) | loop bench | at most 25 mW | 5.17 | | | met |
 | logic bench failures, cases run | logic bench (model) | 0, at least 3 | 0, 3 | | | met |
 | outputs unknown after reset (Icarus) | logic bench | 0 | 0 | | | met |
 | band 8 drift from -40 to 125 C (own row) | vco bench | at most 3 % | 1.62 | 2.49 | 4.18 | missed at ff |
 | VCO start-up without an initial condition (own row) | vco bench | 1 | 1 | 1 | 1 | met |
 | divider ratio errors, all 16 ratios at 1 GHz (own row) | mmd bench | 0 | 0 | 0 | 0 | met |
 
-The sampled pump rows are met at tt, the worst of ten samples reading 8.63 % of base error,
-109.2 uA at 4 ns, 405.7 uA at 10 ns and 2.54 % of mismatch. The frequency excursion between
-the first missing reference edge and the flag is 2.28 % at tt, 1.47 % at ss and 2.82 % at
-ff (model, highest-Kvco/f band).
+The sampled pump rows are met at tt, the worst of ten samples reading 8.86 % of base error,
+109.66 uA at 4 ns, 412.5 uA at 10 ns and 3.25 % of mismatch. The frequency excursion
+between the first missing reference edge and the flag is 2.21 % at tt, 1.43 % at ss and
+2.80 % at ff (model, highest-Kvco/f band).
 
 The loop bench runs the specification's two-run form at every corner. From its own scan
-of the transistor VCO through the bias leaf it chose band 10 and 11 and ratios 24 and 23 at
-tt and ss. The settling run (VCO and divider as a phase-integrating stand-in fitted at the
-corner, every other block on transistors, the real logic co-simulated) started 5.3 and
-4.9 % low, boosted on 8 and 12 comparisons with pulses up to 15.3 and 17.0 ns, and read
-settled with every error inside 4 ns from 0.54 and 0.66 us after closure. The ten
-transistor cycles started in lock with first-cycle frequency errors of 0.089 and 0.008 %.
-At ff the settling run read settled from 0.85 us and the ten cycles started with a
-first-cycle error of -0.069 %. Before that, with the kit's xhigh_po resistor in the PFD's
-reset delay, the ff settling run failed at 2.05 us when that resistor's model ran away (its
-far end reached 500 V) and the PFD held UP and DN high. A high_po resistor of the same value
-replaced it (failure note on the PFD reset resistor).
+of the transistor VCO through the bias leaf it chose band 7, 11 and 5 and ratios 22, 23
+and 22 at tt, ss and ff. The settling run (VCO and divider as a phase-integrating stand-in
+fitted at the corner, every other block on transistors with the extracted pump, the real
+logic co-simulated) started 8.7, 4.9 and 7.5 % low, boosted on 20, 12 and 5 comparisons
+with pulses up to 16.9, 17.2 and 11.8 ns, and read settled with every error inside 4 ns
+from 1.04, 0.83 and 0.85 us after closure. The ten transistor cycles started in lock with
+first-cycle frequency errors of 0.060, -0.023 and -0.056 %.
 
 The model, refitted in the loop bench's own folder and run from each transistor run's
-start with the same divider words, follows the settling paths at tt and ss within 2.8 and 3.3 % of their
-excursion and the ten cycles within 2.8 and 1.2 % of the step, and settles in 0.54 and
-0.69 us against 0.54 and 0.66 us on transistors. The same model with the PDVC's boost off
-settles from the same starts in 1.34 and 1.83 us. In the cold start from sequencer release,
-where the band search leaves most pulses under the knee, the boost buys nothing (17.75
-against 17.5 us at tt, 19.0 against 18.0 at ss). We have not yet looked into why.
+start with the same divider words, follows the settling paths within 5.5, 5.3 and 4.6 % of
+their excursion and the ten cycles within 3.5, 1.0 and 1.4 % of the step. It settles in
+1.04, 1.04 and 0.85 us against 1.04, 0.83 and 0.85 us on transistors, so ``agree`` reads
+24.1 % at ss, which is listed. The same model with the PDVC's boost off settles from the
+same starts in 2.62, 1.99 and 1.53 us. In the cold start from sequencer release, where the
+band search leaves most pulses under the knee, the boost buys little (18.0 against 17.5 us
+at tt, 19.0 against 18.25 at ss). We have not yet looked into why.
 
-The boosted margin at ff, the OpenROAD flow and the parts not built yet
-stand in `signoff/pending` with their reasons. The last clean-clone CI run, of the version
-before the PDVC rework, took 3782 s on 8 cores, and its benches 222 core-minutes (loop 128,
-model 47, pump 25, mux 7.5, mmd 6.6, vco 6.5, logic 1.4), over the 100 aimed at, which is
-listed.
+Extraction moved the spur, ``bw_base`` and ``pm_boost`` at ff out of their limits; the
+schematic of the same version meets the spur (-39.4, -35.8 and -36.2 dBc) and ``bw_base``
+(0.721 MHz), see `doc/layout.rst`, In the loop. These rows, ``agree`` at ss, the band drift
+at ff, the OpenROAD flow and the parts not built yet stand in `signoff/pending` with their
+reasons. The benches of this CI run took 205.8 core-minutes (loop 111.4, model 40.3, pump
+35.5, mux 6.3, vco 6.0, mmd 4.9, logic 1.3), over the 100 aimed at, which is listed.
 
 The design review table (`doc/design_review.rst`) gives the status of every review case.
 
