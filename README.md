@@ -89,15 +89,16 @@ first-cycle frequency errors of 0.060, -0.023 and -0.056 %.
 The model, refitted in the loop bench's own folder and run from each transistor run's
 start with the same divider words, follows the settling paths within 5.5, 5.3 and 4.6 % of
 their excursion and the ten cycles within 3.5, 1.0 and 1.4 % of the step. It settles in
-1.04, 1.04 and 0.85 us against 1.04, 0.83 and 0.85 us on transistors, so ``agree`` reads
+1.04, 1.04 and 0.85 us against 1.04, 0.83 and 0.85 us on transistors, so `agree` reads
 24.1 % at ss, which is listed. The same model with the PDVC's boost off settles from the
 same starts in 2.62, 1.99 and 1.53 us. In the cold start from sequencer release, where the
 band search leaves most pulses under the knee, the boost buys little (18.0 against 17.5 us
 at tt, 19.0 against 18.25 at ss). We have not yet looked into why.
 
-Extraction moved the spur, ``bw_base`` and ``pm_boost`` at ff out of their limits; the
-schematic of the same version meets the spur (-39.4, -35.8 and -36.2 dBc) and ``bw_base``
-(0.721 MHz), see `doc/layout.rst`, In the loop. These rows, ``agree`` at ss, the band drift
+Extraction moved the spur and `bw_base` out of their limits and `pm_boost` at ff
+further below its own (29.4 to 26.3 deg); the schematic of the same version meets the spur
+(-39.4, -35.8 and -36.2 dBc) and `bw_base` (0.721 MHz), see `doc/layout.rst`, In the
+loop. These rows, `agree` at ss, the band drift
 at ff, the OpenROAD flow and the parts not built yet stand in `signoff/pending` with their
 reasons. The benches of this CI run took 205.8 core-minutes (loop 111.4, model 40.3, pump
 35.5, mux 6.3, vco 6.0, mmd 4.9, logic 1.3), over the 100 aimed at, which is listed.
