@@ -352,8 +352,9 @@ def control(saved, stop, max_step, data, sparse=False, session=False):
         ".option xtrtol=7",
         "* The start's operating point at ff and -40 C with the extracted pump took more than the",
         "* default 100 Newton iterations of a gmin step, and the transient that followed ngspice's",
-        "* fallback lost the filter's .ic (vctrl 0.11 V against 0.59 V). A converged point is the",
-        "* same with the higher limit.",
+        "* fallback lost the filter's .ic (vctrl 0.11 V against 0.59 V). The limit holds for every",
+        "* deck here, so every operating point may take another route: with no other change to its",
+        "* deck, the VCO scan at tt then led the bench to band 7 and N 22 in place of 10 and 24.",
         ".option itl1=1000",
     ]
     if session:

@@ -1277,21 +1277,14 @@ set ctl_quiet_nets {up_ref dn_ref dn_nref}
 # side and the bottom plate goes to the far end, and among the spines the bottom plate takes
 # the one farthest from the rows. Under a row the ramp takes the track nearest the row, for
 # the shortest gate drop to M77.
-# The UP and DN drives (up, up_g against dn, dn_g) change at different times, so a wire of one
-# beside a wire of the other kicks the switch that is still idle, and one beside a bias kicks
-# the bias. UP nets take the first slots and DN nets the last, each kept an empty slot from
-# the other nets between them.
-set ctl_up_nets {up up_g}
-set ctl_dn_nets {dn dn_g}
-
+# The UP and DN drives (here up, up_g against dn, dn_g) take the first and the last slots, as
+# under the pump half's rows (drive_order), each kept an empty slot from the nets between.
 proc ctl_slots {nets {spines 0} {gates 0}} {
-    set slots [lsearch -all -inline -not -regexp $nets {^(ramp|bottom)$}]
-    set up_side [lmap net $slots {expr {$net in $::ctl_up_nets ? $net : [continue]}}]
-    set dn_side [lmap net $slots {expr {$net in $::ctl_dn_nets ? $net : [continue]}}]
-    set middle [lmap net $slots {expr {$net in $::ctl_up_nets || $net in $::ctl_dn_nets ? [continue] : $net}}]
-    if {[llength $up_side]} {lappend up_side ""}
-    if {[llength $dn_side]} {set dn_side [concat {""} $dn_side]}
-    set slots [concat $up_side $middle $dn_side]
+    set slots [drive_order [lsearch -all -inline -not -regexp $nets {^(ramp|bottom)$}]]
+    set first [lsearch -exact -not [lmap net $slots {drive_side $net}] up]
+    if {$first > 0} {set slots [linsert $slots $first ""]}
+    set last [lsearch -exact [lmap net $slots {drive_side $net}] dn]
+    if {$last > 0} {set slots [linsert $slots $last ""]}
     set ramp [expr {[lsearch -exact $nets ramp] >= 0}]
     set bottom [expr {[lsearch -exact $nets bottom] >= 0}]
     if {$spines} {
