@@ -120,7 +120,7 @@ fault-model:
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := pdvc_pump_trial pdvc_pump
+LAYOUT_CELLS := pdvc_pump
 
 .PHONY: layout
 layout: $(patsubst %,$(BUILD)/layout/%.png,$(LAYOUT_CELLS))

@@ -165,15 +165,15 @@ Results
 The checks ran as ``signoff run signoff/pdvc_pump.toml`` on the GDS from ``make layout``
 (SIGNOFF PASS, the layout fault caught). Capacitance is extracted without resistance.
 
-==========================  ============================  ============================
-check                       ``pdvc_pump``                 ``pdvc_pump_trial``
-==========================  ============================  ============================
-DRC, KLayout deck           no violation                  no violation
-DRC, Magic full rules       no violation                  no violation
-LVS (Magic and Netgen)      111 devices, 11 ports match   5 devices, 4 ports match
-area                        108105 um2                    4043.2 um2
-wiring capacitance          6922 fF                       191 fF
-==========================  ============================  ============================
+==========================  ============================
+check                       ``pdvc_pump``
+==========================  ============================
+DRC, KLayout deck           no violation
+DRC, Magic full rules       no violation
+LVS (Magic and Netgen)      111 devices, 11 ports match
+area                        108105 um2
+wiring capacitance          6922 fF
+==========================  ============================
 
 The wiring of the critical nets is the sum of the wiring capacitors on each net in
 ``build/extracted/pdvc_pump.spice``, written by ``signoff extract signoff/pdvc_pump.toml
@@ -275,13 +275,6 @@ results from the clean-clone CI run.
 A slip in the layout is planted by ``tests/faults/layout_boost_short.patch``: the UP boost
 switch M83 drawn with its drain on ``out`` in place of ``vint``. LVS of ``pdvc_pump`` fails on
 it (the port ``out`` gains a pfet terminal that ``vint`` lacks).
-
-Trial cell
-----------
-
-The trial cell ``pdvc_pump_trial`` is the 1:10 cascoded DN sink with one MIM capacitor, drawn
-by ``draw_cascoded_mirror`` with the same helpers. It stays in the build as the smallest
-check of the generators, with its schematic in ``tests/cases/pdvc_pump_trial.spice``.
 
 Generators
 ----------

@@ -16,7 +16,6 @@ tech unlock *
 #                                                before loading the cell being drawn
 #   place_unit unit name x y                  -> placed dict, the unit's geometry moved to x y
 #   column_via column                         via1 over a first-metal column
-#   column_strap column y_from y_to           via1 plus a metal2 strap from y_from to y_to
 #   column_end_strap column y_to length       via1 over length um at the end nearest y_to, metal2
 #                                                from there to y_to
 #   center_x rect
@@ -24,8 +23,6 @@ tech unlock *
 #   guard_ring x1 y1 x2 y2                    p+ ring with metal1 on its centre line, for vss
 #   nwell_ring x1 y1 x2 y2                    n+ ring in an nwell covering the box, metal1 on its
 #                                                centre line, for vdd
-#   place_row unit prefix kinds x y gap       -> list of placed devices, left to right, one per kind,
-#                                                each named prefix_kind_index, gap between bboxes
 #   interface_pin name edge_x y side          metal3 pin 1.2 um tall centred on y, 2 um deep, its
 #                                                outer side on edge_x; side is right (pump half) or left
 #                                                (control half); the port index is the net's place in
@@ -36,7 +33,7 @@ tech unlock *
 # pin edge, because the joining straps cross the gap between the halves on metal3 and metal4.
 
 # CELL AND OUTPUT FOLDER
-set top_cell pdvc_pump_trial
+set top_cell pdvc_pump
 if {[info exists env(LAYOUT_CELL)]} {set top_cell $env(LAYOUT_CELL)}
 set out_dir build/layout
 if {[info exists env(LAYOUT_DIR)]} {set out_dir $env(LAYOUT_DIR)}
@@ -211,14 +208,6 @@ proc column_via {column} {
     paint_box via1 [expr {$center - [um 0.13]}] $y1 [expr {$center + [um 0.13]}] $y2
 }
 
-proc column_strap {column y_from y_to} {
-    lassign $column x1 y1 x2 y2
-    set center [expr {($x1 + $x2) / 2}]
-    column_via $column
-    paint_box metal2 [expr {$center - [um 0.13]}] [expr {min($y_from, $y1)}] \
-        [expr {$center + [um 0.13]}] [expr {max($y_to, $y2)}]
-}
-
 # A strap from the end of a column nearest y_to, with via1 over at most length um of it, so
 # that a tall column carries no metal2 beside its neighbour. Both metals reach 0.1 um past
 # the via, and the via stops that far short of the column's end, because Magic spaces the
@@ -290,19 +279,6 @@ proc nwell_ring {x1 y1 x2 y2} {
     tap_ring $x1 $y1 $x2 $y2 nsd nsc nwell
 }
 
-# ROWS OF UNITS
-proc place_row {unit prefix kinds x y gap} {
-    lassign [dict get $unit bbox] ux1 uy1 ux2 uy2
-    set placed {}
-    set index 0
-    foreach kind $kinds {
-        lappend placed [place_unit $unit ${prefix}_${kind}_$index [expr {$x - $ux1}] [expr {$y - $uy1}]]
-        set x [expr {$x + $ux2 - $ux1 + $gap}]
-        incr index
-    }
-    return $placed
-}
-
 # INTERFACE BETWEEN THE HALVES
 set interface_nets {vss up dn up_g dn_g vbuf out up_ref dn_nref vdd}
 
@@ -312,158 +288,6 @@ proc interface_pin {name edge_x y side} {
     set depth [expr {$side eq "right" ? -[um 2.0] : [um 2.0]}]
     port_label $name metal3 [expr {$edge_x + $depth}] [expr {$y - [um 0.6]}] \
         $edge_x [expr {$y + [um 0.6]}] $index
-}
-
-# CASCODED MIRROR WITH ITS FILTER CAPACITOR
-# The reference sits in the middle of its outputs with one dummy at each end. The mirror
-# devices carry a gate contact below them and the cascodes one below theirs, so every
-# gate strip runs in first metal under its row.
-proc draw_cascoded_mirror {name ratio mirror_params cascode_params cap_params} {
-    set mirror [make_unit sky130_fd_pr__nfet_01v8 $mirror_params]
-    set cascode [make_unit sky130_fd_pr__nfet_01v8 $cascode_params]
-    set capacitor [make_unit sky130_fd_pr__cap_mim_m3_1 $cap_params]
-
-    load $name -silent
-    box values 0 0 0 0
-
-    # PLACEMENT
-    set half [expr {$ratio / 2}]
-    set kinds [concat dummy [lrepeat $half out] ref [lrepeat [expr {$ratio - $half}] out] dummy]
-    lassign [dict get $mirror bbox] mx1 my1 mx2 my2
-    lassign [dict get $cascode bbox] cx1 cy1 cx2 cy2
-    set pitch [expr {$mx2 - $mx1 + [um 1.4]}]
-    set cascode_y [expr {$my2 - $cy1 + [um 3.0]}]
-
-    set mirrors {}
-    set cascodes {}
-    set index 0
-    foreach kind $kinds {
-        set x [expr {$index * $pitch}]
-        lappend mirrors [place_unit $mirror m_${kind}_$index $x 0]
-        lappend cascodes [place_unit $cascode c_${kind}_$index $x $cascode_y]
-        incr index
-    }
-
-    set first_active [lindex $mirrors 1]
-    set last_active [lindex $mirrors end-1]
-    lassign [bounds [dict get $first_active pads]] gate_x1 gate_y1
-    lassign [bounds [dict get $last_active pads]] - - gate_x2 gate_y2
-    lassign [dict get [lindex $mirrors 0] bbox] array_x1 array_y1
-    lassign [dict get [lindex $mirrors end] bbox] - - array_x2
-    lassign [dict get [lindex $cascodes 0] bbox] - - - cascode_top
-
-    set vss_y1 [expr {$gate_y1 - [um 1.7]}]
-    set vss_y2 [expr {$gate_y1 - [um 0.7]}]
-    set iin_y [expr {$cascode_top + [um 1.2]}]
-    set out_y [expr {$cascode_top + [um 2.6]}]
-    set bus_half [um 0.4]
-
-    # MIRROR GATES AND SOURCES
-    paint_box metal1 $gate_x1 $gate_y1 $gate_x2 $gate_y2
-    paint_box metal2 $array_x1 $vss_y1 $array_x2 $vss_y2
-    foreach device $mirrors kind $kinds {
-        set columns [dict get $device columns]
-        foreach column [list [lindex $columns 0] [lindex $columns end]] {
-            column_strap $column $vss_y1 $vss_y1
-        }
-        if {$kind eq "dummy"} {tie_dummy $device}
-    }
-
-    # MIRROR TO CASCODE
-    # The output legs share one tail node, joined in third metal over the ref's own jog.
-    set jog_y1 [expr {$my2 + [um 0.6]}]
-    set jog_y2 [expr {$jog_y1 + [um 0.3]}]
-    set tail_y [expr {($jog_y1 + $jog_y2) / 2}]
-    set tail_x {}
-    foreach device $mirrors upper $cascodes kind $kinds {
-        set lower_column [lindex [dict get $device columns] 1]
-        set upper_column [lindex [dict get $upper columns] 0]
-        if {$kind eq "dummy"} {
-            tie_dummy $upper
-            column_strap $upper_column $vss_y1 $vss_y1
-            continue
-        }
-        column_strap $lower_column $jog_y2 $jog_y2
-        column_strap $upper_column $jog_y1 $jog_y1
-        set lower_x [center_x $lower_column]
-        set upper_x [center_x $upper_column]
-        paint_box metal2 [expr {min($lower_x, $upper_x) - [um 0.13]}] $jog_y1 \
-            [expr {max($lower_x, $upper_x) + [um 0.13]}] $jog_y2
-        if {$kind eq "out"} {
-            set jog_x [expr {($lower_x + $upper_x) / 2}]
-            via_stack $jog_x $tail_y 2 3
-            lappend tail_x $jog_x
-        }
-    }
-    paint_box metal3 [lindex $tail_x 0] [expr {$tail_y - [um 0.3]}] \
-        [lindex $tail_x end] [expr {$tail_y + [um 0.3]}]
-
-    # CASCODE GATES
-    lassign [bounds [dict get [lindex $cascodes 1] pads]] vcas_x1 vcas_y1
-    lassign [bounds [dict get [lindex $cascodes end-1] pads]] - - vcas_x2 vcas_y2
-    set vcas_exit [expr {[center_x [dict get [lindex $cascodes end-1] bbox]] + $pitch / 2}]
-    paint_box metal1 $vcas_x1 $vcas_y1 [expr {$vcas_exit + [um 0.3]}] $vcas_y2
-    set vcas_y [expr {($vcas_y1 + $vcas_y2) / 2}]
-    via_stack $vcas_exit $vcas_y 1 3
-
-    # DRAINS TO THE BUSES
-    paint_box metal3 $array_x1 [expr {$iin_y - $bus_half}] $array_x2 [expr {$iin_y + $bus_half}]
-    paint_box metal3 $array_x1 [expr {$out_y - $bus_half}] $array_x2 [expr {$out_y + $bus_half}]
-    foreach upper $cascodes kind $kinds {
-        if {$kind eq "dummy"} {continue}
-        set drain [lindex [dict get $upper columns] end]
-        set bus_y [expr {$kind eq "ref" ? $iin_y : $out_y}]
-        column_strap $drain $bus_y $bus_y
-        via_stack [center_x $drain] $bus_y 2 3
-    }
-
-    # REFERENCE GATE TO ITS DRAIN
-    set ref_index [expr {$half + 1}]
-    set link_x [expr {$ref_index * $pitch + $pitch / 2}]
-    set link_y [expr {($gate_y1 + $gate_y2) / 2}]
-    via_stack $link_x $link_y 1 2
-    paint_box metal2 [expr {$link_x - [um 0.15]}] $link_y [expr {$link_x + [um 0.15]}] $iin_y
-    via_stack $link_x $iin_y 2 3
-
-    # GUARD RING
-    set ring_x1 [expr {$array_x1 - [um 1.5]}]
-    set ring_x2 [expr {$array_x2 + [um 1.5]}]
-    set ring_y1 [expr {$vss_y1 - [um 1.0]}]
-    set ring_y2 [expr {$out_y + $bus_half + [um 1.0]}]
-    guard_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
-    set ring_mid [expr {($array_x1 + $array_x2) / 2}]
-    paint_box metal2 [expr {$ring_mid - [um 0.3]}] $ring_y1 [expr {$ring_mid + [um 0.3]}] $vss_y2
-    via_stack $ring_mid $ring_y1 1 2
-
-    # CAPACITOR
-    lassign [dict get $capacitor bbox] kx1 ky1 kx2 ky2
-    set cap_x [expr {$ring_x2 - $kx1 + [um 4.0]}]
-    set cap_y [expr {$vcas_y - ($ky1 + $ky2) / 2}]
-    set cap [place_unit $capacitor cap $cap_x $cap_y]
-    lassign [dict get $cap top] tx1 ty1 tx2 ty2
-    lassign [dict get $cap bottom] bx1 by1 bx2 by2
-
-    set vcas_corner [expr {$bx1 - [um 1.5]}]
-    paint_box metal3 $vcas_exit [expr {$vcas_y - [um 0.3]}] $vcas_corner [expr {$vcas_y + [um 0.3]}]
-    via_stack $vcas_corner $vcas_y 3 4
-    paint_box metal4 $vcas_corner [expr {$vcas_y - [um 0.3]}] [expr {$tx1 + [um 1.0]}] [expr {$vcas_y + [um 0.3]}]
-
-    # The bottom plate reaches the ring below the capacitor, clear of the vcas wire.
-    set plate_x [expr {($bx1 + $bx2) / 2}]
-    paint_box metal3 [expr {$plate_x - [um 0.5]}] $ring_y1 [expr {$plate_x + [um 0.5]}] $by1
-    paint_box metal3 $ring_x2 [expr {$ring_y1 - [um 0.5]}] [expr {$plate_x + [um 0.5]}] [expr {$ring_y1 + [um 0.5]}]
-    via_stack $ring_x2 $ring_y1 1 3
-
-    # PORTS
-    set label_half [um 0.3]
-    port_label iin metal3 [expr {$array_x1}] [expr {$iin_y - $bus_half}] \
-        [expr {$array_x1 + [um 1.0]}] [expr {$iin_y + $bus_half}] 1
-    port_label vcas metal3 [expr {$vcas_corner - [um 1.0]}] [expr {$vcas_y - $label_half}] \
-        $vcas_corner [expr {$vcas_y + $label_half}] 2
-    port_label out metal3 [expr {$array_x1}] [expr {$out_y - $bus_half}] \
-        [expr {$array_x1 + [um 1.0]}] [expr {$out_y + $bus_half}] 3
-    port_label vss metal2 [expr {$ring_mid - [um 0.3]}] $vss_y1 \
-        [expr {$ring_mid + [um 0.3]}] $vss_y2 4
 }
 
 # PUMP HALF SIZES
@@ -1969,13 +1793,6 @@ proc draw_pdvc_pump {} {
 # CELLS
 set unit_count 0
 switch $top_cell {
-    pdvc_pump_trial {
-        # The pump's DN sink: 1:10, 4 um mirror devices and 0.15 um cascodes.
-        draw_cascoded_mirror pdvc_pump_trial 10 \
-            {w 8 l 4 nf 2 m 1 guard 0 topc 0 botc 1} \
-            {w 3 l 0.15 nf 1 m 1 guard 0 topc 0 botc 1} \
-            {w 20 l 20 nx 1 ny 1}
-    }
     pdvc_pump_out {
         draw_pdvc_pump_out
     }
