@@ -37,6 +37,8 @@ CLOCK_HIGH = 10.8e-9         # as in the pump bench, so the PFD's delayed clocks
 EDGE = 80e-12
 HOLD_OHM = 1500              # 0.3 us with C1, slow against one comparison
 GAIN_SPAN = (0.15e-9, 3.05e-9)
+BASE_SPAN = (1.95e-9, 3.05e-9)    # long pulses still under the knee
+BOOST_SPAN = (9.5e-9, 20.5e-9)    # pulses well past the knee
 KNEE_CHARGE = 50e-15         # vint charge that marks the boost's start (350 uA for 0.15 ns)
 BOOST_AVERAGE = 1e-9         # trap integration rings on the held node, so currents are averaged
 PUMP_STEP = 200e-12          # gains within 0.1 % of a 50 ps step, at half the CPU
@@ -422,7 +424,7 @@ def moving_average(time, value, span):
 
 
 # SWEEP FIGURES
-def side_gain(errors, charges, sign, span=GAIN_SPAN):
+def side_gain(errors, charges, sign, span=GAIN_SPAN, least=3):
     """Charge per second of error on one side of zero, by a least-squares line over the span."""
     errors = np.asarray(errors, dtype=float)
     charges = np.asarray(charges, dtype=float)
@@ -431,8 +433,9 @@ def side_gain(errors, charges, sign, span=GAIN_SPAN):
     if np.isnan(errors).any() or np.isnan(charges).any():
         raise BenchError("side_gain: NaN in input")
     chosen = (sign * errors >= span[0]) & (sign * errors <= span[1])
-    if np.count_nonzero(chosen) < 3:
-        raise BenchError(f"side_gain: {np.count_nonzero(chosen)} points on the {'+' if sign > 0 else '-'} side, need 3")
+    if np.count_nonzero(chosen) < least:
+        raise BenchError(f"side_gain: {np.count_nonzero(chosen)} points on the {'+' if sign > 0 else '-'} side, "
+                         f"need {least}")
     slope, _ = np.polyfit(errors[chosen], charges[chosen], 1)
     return slope
 
@@ -461,6 +464,20 @@ def static_offset(errors, charges):
     return min(crossings, key=abs)
 
 
+def boost_share(errors, q_ctrl, q_int, sign):
+    """Boost current into vctrl as a share of that into vint, on one side of zero.
+
+    On long pulses the vctrl charge rises by the base current plus the share, so the base slope
+    taken on long pulses under the knee is removed first.
+    """
+    base = side_gain(errors, q_ctrl, sign, BASE_SPAN, least=2)
+    boosted = side_gain(errors, q_ctrl, sign, BOOST_SPAN, least=2) - base
+    into_int = side_gain(errors, q_int, sign, BOOST_SPAN, least=2)
+    if into_int <= 0:
+        raise BenchError(f"boost_share: no boost into vint on the {'+' if sign > 0 else '-'} side")
+    return boosted / into_int
+
+
 def knee_width(widths, charges, threshold=KNEE_CHARGE):
     """Pulse width at which the charge, signed along the pulse, first passes the threshold, interpolated."""
     widths = np.asarray(widths, dtype=float)
@@ -480,12 +497,15 @@ def knee_width(widths, charges, threshold=KNEE_CHARGE):
 
 
 def sweep_figures(sweeps):
-    """Gains, offset, knee and largest boost over every control voltage of the sweep."""
+    """Gains, offset, knee, largest boost and its share into vctrl over every control voltage of the sweep."""
     figures = {"gain_up": [], "gain_dn": [], "offset": [], "knee_up": [], "knee_dn": [], "reverse": [],
-               "boost": [], "reset": []}
+               "boost": [], "reset": [], "share": []}
     for level, rows in sweeps.items():
         errors = np.array([row["error"] for row in rows])
-        total = np.array([row["q_ctrl"] + row["q_int"] for row in rows])
+        q_ctrl = np.array([row["q_ctrl"] for row in rows])
+        q_int = np.array([row["q_int"] for row in rows])
+        total = q_ctrl + q_int
+        figures["share"] += [boost_share(errors, q_ctrl, q_int, sign) for sign in (+1, -1)]
         figures["gain_up"].append(side_gain(errors, total, +1))
         figures["gain_dn"].append(side_gain(errors, total, -1))
         figures["offset"].append(static_offset(errors, total))
@@ -509,6 +529,8 @@ def sweep_figures(sweeps):
         "knee_dn": min(figures["knee_dn"]),
         "reverse": max(figures["reverse"]),
         "boost": max(figures["boost"]),
+        "share": min(figures["share"]),
+        "share_max": max(figures["share"]),
         "reset": float(np.mean(figures["reset"])),
     }
 

@@ -187,7 +187,7 @@ def loop_budget(table, sweep, filter_values):
     rows = [(band, vctrl, frequency) for (band, vctrl), frequency in table.items()]
     return budget.loop_figures(rows, sweep["gain_up"], sweep["gain_dn"], sweep["boost"], filter_values["r"],
                                filter_values["c1"], filter_values["c2"], nominal_band(table), NOMINAL_N, FREF,
-                               window_v=WINDOW)
+                               window_v=WINDOW, boost_ctrl_a=sweep["share"] * sweep["boost"])
 
 
 def nominal_band(table):
@@ -245,6 +245,8 @@ def main():
         "pump_knee_dn_ns": sweep["knee_dn"] * 1e9,
         "pump_int_reverse_fc": sweep["reverse"] * 1e15,
         "pump_boost_max_ua": sweep["boost"] * 1e6,
+        "pump_share_pct": sweep["share"] * 100,
+        "pump_share_max_pct": sweep["share_max"] * 100,
         "pump_reset_ns": sweep["reset"] * 1e9,
         "leak_na": abs(leak["hot"]) * 1e9,
         "kvco_f_min": min(kvco.values()),

@@ -46,21 +46,25 @@ class Loop:
     fref_hz: float = 40e6
     boost_a: float = 0.0    # boost current into vint
     sampling_delay: bool = True
+    boost_ctrl_a: float = 0.0   # share of the boost into vctrl
 
     def __post_init__(self):
         for name in ("kvco_hz_v", "n", "pump_a", "r_ohm", "c1_f", "fref_hz"):
             _finite(name, getattr(self, name), low=0.0)
         _finite("c2_f", self.c2_f, low=0.0, allow_zero=True)
         _finite("boost_a", self.boost_a, low=0.0, allow_zero=True)
+        # The base current may dip while the boost runs, so the share may be a little negative
+        if _finite("boost_ctrl_a", self.boost_ctrl_a) + self.pump_a <= 0.0:
+            raise ValueError("boost_ctrl_a: the current into vctrl is not positive while boosting")
 
     @property
     def f_out_hz(self):
         return self.n * self.fref_hz
 
     def charge_gain(self, s):
-        """Vctrl per unit phase error rate: Ib * Z_ctrl + Ibst * Z_int."""
+        """Vctrl per unit phase error rate: (Ib + Ishare) * Z_ctrl + Ibst * Z_int."""
         z_ctrl, z_int = transimpedances(s, self.r_ohm, self.c1_f, self.c2_f)
-        return self.pump_a * z_ctrl + self.boost_a * z_int
+        return (self.pump_a + self.boost_ctrl_a) * z_ctrl + self.boost_a * z_int
 
     def _delay(self, s):
         if not self.sampling_delay:
@@ -182,12 +186,13 @@ def operating_points(vco_table, fref_hz=40e6, n_values=N_VALUES, window_v=WINDOW
 # FIGURES
 
 def loop_figures(vco_table, gain_up_a, gain_dn_a, boost_a, r_ohm, c1_f, c2_f,
-                 band, n, fref_hz=40e6, n_values=N_VALUES, window_v=WINDOW_V):
+                 band, n, fref_hz=40e6, n_values=N_VALUES, window_v=WINDOW_V, boost_ctrl_a=0.0):
     """Margins and bandwidths of the loop at one corner.
 
     Gains are the pump's charge per comparison divided by the phase error (A),
     read separately for UP and DN. The boost is the largest extra current into
-    vint at any pulse width. Margins are the least over both gains and every
+    vint at any pulse width, and boost_ctrl_a the share of it that the pump sends
+    into vctrl at the same time. Margins are the least over both gains and every
     (band, N) that can lock inside the window. The nominal bandwidths take the
     mean gain at the named band and N, and the ranges cover every case.
     The nominal loops are returned too (base_loop, boost_loop) for the jitter
@@ -195,13 +200,15 @@ def loop_figures(vco_table, gain_up_a, gain_dn_a, boost_a, r_ohm, c1_f, c2_f,
     """
     gains = [_finite("gain_up_a", gain_up_a, low=0.0), _finite("gain_dn_a", gain_dn_a, low=0.0)]
     boost_a = _finite("boost_a", boost_a, low=0.0, allow_zero=True)
+    boost_ctrl_a = _finite("boost_ctrl_a", boost_ctrl_a)
+    boosts = {"base": (0.0, 0.0), "boost": (boost_a, boost_ctrl_a)}
     points = operating_points(vco_table, fref_hz, n_values, window_v)
 
     cases = {"base": [], "boost": []}
     for point_band, point_n, vctrl, kvco in points:
         for gain in gains:
-            for mode, boost in (("base", 0.0), ("boost", boost_a)):
-                loop = Loop(kvco, point_n, gain, r_ohm, c1_f, c2_f, fref_hz, boost)
+            for mode, (boost, share) in boosts.items():
+                loop = Loop(kvco, point_n, gain, r_ohm, c1_f, c2_f, fref_hz, boost, boost_ctrl_a=share)
                 cases[mode].append({"band": point_band, "n": point_n, "vctrl_v": vctrl,
                                     "kvco_hz_v": kvco, "gain_a": gain,
                                     "pm_deg": loop.phase_margin_deg(),
@@ -217,10 +224,10 @@ def loop_figures(vco_table, gain_up_a, gain_dn_a, boost_a, r_ohm, c1_f, c2_f,
     mean_gain = 0.5 * (gains[0] + gains[1])
 
     figures = {"nominal_vctrl_v": nominal_vctrl, "nominal_kvco_hz_v": nominal_kvco}
-    for mode, boost in (("base", 0.0), ("boost", boost_a)):
+    for mode, (boost, share) in boosts.items():
         worst = min(cases[mode], key=lambda case: case["pm_deg"])
         bandwidths = [case["bw_hz"] for case in cases[mode]]
-        loop = Loop(nominal_kvco, float(n), mean_gain, r_ohm, c1_f, c2_f, fref_hz, boost)
+        loop = Loop(nominal_kvco, float(n), mean_gain, r_ohm, c1_f, c2_f, fref_hz, boost, boost_ctrl_a=share)
         figures[f"pm_{mode}_deg"] = worst["pm_deg"]
         figures[f"pm_{mode}_worst"] = worst
         figures[f"bw_{mode}_mhz"] = loop.crossover_hz() / 1e6

@@ -64,9 +64,9 @@ def test_slot_charges_nan():
 ERRORS = np.array([0.2, -0.2, 0.5, -0.5, 1, -1, 2, -2, 3, -3, 8, -8]) * 1e-9
 
 
-def charges(up, down, offset=0.0):
+def charges(up, down, offset=0.0, errors=ERRORS):
     """Net charge of a pump with separate UP and DN gains and a static offset."""
-    shifted = ERRORS - offset
+    shifted = errors - offset
     return np.where(shifted > 0, up * shifted, down * shifted)
 
 
@@ -115,12 +115,15 @@ def test_knee_width_never_reached():
         blocks.knee_width([1e-9, 2e-9], [0.0, 10e-15], threshold=50e-15)
 
 
-def sweep_rows(up, down, offset, boost):
+LONG_ERRORS = np.concatenate([ERRORS, np.array([10, -10, 20, -20]) * 1e-9])
+
+
+def sweep_rows(up, down, offset, boost, share=0.0):
     rows = []
-    for error, total in zip(ERRORS, charges(up, down, offset)):
+    for error, total in zip(LONG_ERRORS, charges(up, down, offset, LONG_ERRORS)):
         width = abs(error) + 0.5e-9
         extra = boost * max(0.0, width - 4.5e-9) * np.sign(error)
-        rows.append({"planned": error, "error": error, "q_ctrl": total, "q_int": extra,
+        rows.append({"planned": error, "error": error, "q_ctrl": total + share * extra, "q_int": extra,
                      "up_width": width if error > 0 else 0.5e-9, "dn_width": width if error < 0 else 0.5e-9,
                      "boost_peak": boost})
     aligned = (up if offset < 0 else down) * -offset
@@ -139,6 +142,40 @@ def test_sweep_figures_take_the_worst_level(order):
     assert figures["boost"] == pytest.approx(450e-6)
     assert figures["reset"] == pytest.approx(0.5e-9)
     assert figures["gain_gap"] == pytest.approx(10 / 95, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0.45, 1.25), (1.25, 0.45)])
+def test_sweep_figures_boost_share(order):
+    levels = {0.45: sweep_rows(100e-6, 90e-6, 0.0, 300e-6, share=0.12),
+              1.25: sweep_rows(95e-6, 105e-6, 0.0, 450e-6, share=0.06)}
+    figures = blocks.sweep_figures({level: levels[level] for level in order})
+    assert figures["share"] == pytest.approx(0.06, rel=1e-6)
+    assert figures["share_max"] == pytest.approx(0.12, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_boost_share_each_side(sign):
+    rows = sweep_rows(100e-6, 80e-6, 0.0, 400e-6, share=0.08)
+    errors = np.array([row["error"] for row in rows])
+    q_ctrl = np.array([row["q_ctrl"] for row in rows])
+    q_int = np.array([row["q_int"] for row in rows])
+    assert blocks.boost_share(errors, q_ctrl, q_int, sign) == pytest.approx(0.08, rel=1e-6)
+    assert blocks.boost_share(errors, q_ctrl + 0.5 * q_int, q_int, sign) == pytest.approx(0.58, rel=1e-6)
+
+
+def test_boost_share_needs_long_pulses():
+    errors = np.array(ERRORS)
+    total = charges(100e-6, 100e-6)
+    with pytest.raises(blocks.BenchError):
+        blocks.boost_share(errors, total, np.zeros_like(total), +1)
+
+
+def test_boost_share_needs_a_boost():
+    rows = sweep_rows(100e-6, 100e-6, 0.0, 0.0)
+    errors = np.array([row["error"] for row in rows])
+    q_ctrl = np.array([row["q_ctrl"] for row in rows])
+    with pytest.raises(blocks.BenchError):
+        blocks.boost_share(errors, q_ctrl, np.zeros_like(q_ctrl), -1)
 
 
 # WAVEFORM FILES
@@ -286,7 +323,7 @@ def test_parameter_file_holds_every_key():
 
 def test_parameter_file_pump_grid():
     records = [line.split() for line in parameter_file().splitlines() if line.startswith("pump_q")]
-    assert len(records) == 3 * (len(ERRORS) + 1)
+    assert len(records) == 3 * (len(LONG_ERRORS) + 1)
     errors = {level: sorted(float(record[2]) for record in records if record[1] == level)
               for level in ("0.45", "0.85", "1.25")}
     assert errors["0.45"] == errors["0.85"] == errors["1.25"]

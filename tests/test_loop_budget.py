@@ -66,6 +66,30 @@ def test_boost_enters_integral_path_only():
     assert loop.phase_margin_deg() == pytest.approx(math.degrees(math.atan(omega * tau)), abs=1e-4)
 
 
+def test_boost_share_enters_proportional_path():
+    # With C2 = 0 the share adds to the proportional path, so the zero sits at R C1 (Ib + Is) / Itotal
+    base, share, boost = 100e-6, 30e-6, 300e-6
+    loop = Loop(200e6, 25, base, R, C1, 0.0, FREF, boost_a=boost, sampling_delay=False, boost_ctrl_a=share)
+    total = base + share + boost
+    tau = R * C1 * (base + share) / total
+    omega = type2_crossover(200e6, 25, total, tau / C1, C1)
+    assert loop.crossover_hz() == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+    assert loop.phase_margin_deg() == pytest.approx(math.degrees(math.atan(omega * tau)), abs=1e-4)
+
+
+def test_boost_share_raises_the_boosted_margin():
+    without = Loop(200e6, 25, 75e-6, R, C1, C2, FREF, boost_a=400e-6)
+    with_share = Loop(200e6, 25, 75e-6, R, C1, C2, FREF, boost_a=400e-6, boost_ctrl_a=35e-6)
+    assert with_share.phase_margin_deg() > without.phase_margin_deg() + 5.0
+    assert with_share.crossover_hz() > without.crossover_hz()
+
+
+@pytest.mark.parametrize("share", [math.nan, -100e-6, -150e-6])
+def test_garbled_share_raises(share):
+    with pytest.raises(ValueError):
+        Loop(200e6, 25, 100e-6, R, C1, C2, FREF, boost_a=300e-6, boost_ctrl_a=share)
+
+
 def test_nominal_loop_matches_loop_equations():
     base = Loop(200e6, 25, 100e-6, R, C1, C2, FREF)
     boost = Loop(200e6, 25, 100e-6, R, C1, C2, FREF, boost_a=300e-6)
