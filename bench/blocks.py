@@ -30,7 +30,7 @@ DRIFT_TEMPS = (-40.0, 125.0)
 PUMP_LEVELS = (0.45, 0.85, 1.25)
 # The boost is at or near its limit from 10 to 20 ns, so no comparison lies between them. Filled in
 # from those two, the charges at 12 and 15 ns were within 1.2 % at tt, ss and ff.
-ERRORS_NS = (0.2, 0.5, 1, 2, 3, 4, 5, 6, 8, 10, 20)
+ERRORS_NS = (0.1, 0.2, 0.3, 0.5, 1, 2, 3, 4, 5, 6, 8, 10, 20)
 WARMUP = 2                   # aligned comparisons before the table, to clear the power-up state
 LEAD = 3e-9                  # first edge after the start of its slot
 CLOCK_HIGH = 10.8e-9         # as in the pump bench, so the PFD's delayed clocks rise at ss
@@ -39,6 +39,7 @@ HOLD_OHM = 1500              # 0.3 us with C1, slow against one comparison
 GAIN_SPAN = (0.15e-9, 3.05e-9)
 BASE_SPAN = (1.95e-9, 3.05e-9)    # long pulses still under the knee
 BOOST_SPAN = (9.5e-9, 20.5e-9)    # pulses well past the knee
+BEND_SPAN = 0.55e-9               # where the MASH phase spends its time in lock
 KNEE_CHARGE = 50e-15         # vint charge that marks the boost's start (350 uA for 0.15 ns)
 BOOST_AVERAGE = 1e-9         # trap integration rings on the held node, so currents are averaged
 PUMP_STEP = 200e-12          # gains within 0.1 % of a 50 ps step, at half the CPU
@@ -464,6 +465,21 @@ def static_offset(errors, charges):
     return min(crossings, key=abs)
 
 
+def line_departure(errors, charges, span=BEND_SPAN):
+    """Largest distance of the charge from its least-squares line over errors within the span."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.size != charges.size:
+        raise BenchError("line_departure: errors and charges differ in length")
+    if np.isnan(errors).any() or np.isnan(charges).any():
+        raise BenchError("line_departure: NaN in input")
+    chosen = np.abs(errors) <= span
+    if np.count_nonzero(errors[chosen] > 0) < 2 or np.count_nonzero(errors[chosen] < 0) < 2:
+        raise BenchError("line_departure: need two points on each side of zero")
+    slope, intercept = np.polyfit(errors[chosen], charges[chosen], 1)
+    return float(np.max(np.abs(charges[chosen] - slope * errors[chosen] - intercept)))
+
+
 def boost_share(errors, q_ctrl, q_int, sign):
     """Boost current into vctrl as a share of that into vint, on one side of zero.
 
@@ -499,13 +515,14 @@ def knee_width(widths, charges, threshold=KNEE_CHARGE):
 def sweep_figures(sweeps):
     """Gains, offset, knee, largest boost and its share into vctrl over every control voltage of the sweep."""
     figures = {"gain_up": [], "gain_dn": [], "offset": [], "knee_up": [], "knee_dn": [], "reverse": [],
-               "boost": [], "reset": [], "share": []}
+               "boost": [], "reset": [], "share": [], "bend": []}
     for level, rows in sweeps.items():
         errors = np.array([row["error"] for row in rows])
         q_ctrl = np.array([row["q_ctrl"] for row in rows])
         q_int = np.array([row["q_int"] for row in rows])
         total = q_ctrl + q_int
         figures["share"] += [boost_share(errors, q_ctrl, q_int, sign) for sign in (+1, -1)]
+        figures["bend"].append(line_departure(errors, total))
         figures["gain_up"].append(side_gain(errors, total, +1))
         figures["gain_dn"].append(side_gain(errors, total, -1))
         figures["offset"].append(static_offset(errors, total))
@@ -531,6 +548,8 @@ def sweep_figures(sweeps):
         "boost": max(figures["boost"]),
         "share": min(figures["share"]),
         "share_max": max(figures["share"]),
+        "bend": max(figures["bend"]),
+        "bend_levels": figures["bend"],
         "reset": float(np.mean(figures["reset"])),
     }
 

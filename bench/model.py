@@ -247,6 +247,8 @@ def main():
         "pump_boost_max_ua": sweep["boost"] * 1e6,
         "pump_share_pct": sweep["share"] * 100,
         "pump_share_max_pct": sweep["share_max"] * 100,
+        "pump_bend_fc": sweep["bend"] * 1e15,
+        **{f"pump_bend_{name}_fc": bend * 1e15 for name, bend in zip(("bottom", "middle", "top"), sweep["bend_levels"])},
         "pump_reset_ns": sweep["reset"] * 1e9,
         "leak_na": abs(leak["hot"]) * 1e9,
         "kvco_f_min": min(kvco.values()),

@@ -2,7 +2,9 @@
 
 * FILTER
 * R is the same high_po poly as the VCO's V-to-I resistor, so R times Kvco holds over the sheet corners.
-XR1 vctrl vint vss sky130_fd_pr__res_high_po w=1.41 l=26.1 mult=1 m=1
+* 8.2 kOhm at typical: the pump's charge gain is 75 uA, not 100, and the boost's share into vctrl
+* needs the proportional path this large to keep the boosted zero below the crossover.
+XR1 vctrl vint vss sky130_fd_pr__res_high_po w=1.41 l=34.4 mult=1 m=1
 * C1 is 200 pF, because the boost enters here and adds only integral gain.
 * At 125 pF the boosted zero sat on the crossover and the margin fell under 30 deg at the low corner.
 XC1 vint vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.8 mult=111 m=111

@@ -153,6 +153,35 @@ def test_sweep_figures_boost_share(order):
     assert figures["share_max"] == pytest.approx(0.12, rel=1e-6)
 
 
+def test_line_departure_of_a_bump_at_zero():
+    # A 3 fC bump at zero among seven symmetric points lifts the fitted line by 3/7 fC
+    errors = np.array([0.0, 0.1, -0.1, 0.2, -0.2, 0.3, -0.3, 0.5, -0.5, 1.0, -1.0]) * 1e-9
+    charges = 75e-6 * errors + 2e-15 + np.where(errors == 0.0, 3e-15, 0.0)
+    assert blocks.line_departure(errors, charges) == pytest.approx(3e-15 * (1 - 1 / 9), rel=1e-6)
+    assert blocks.line_departure(errors, 75e-6 * errors) == pytest.approx(0.0, abs=1e-21)
+
+
+def test_line_departure_of_a_gain_gap():
+    # Slopes of 80 and 70 uA each side: on errors 0, +-0.2, +-0.5 the line leaves 5 uA times |e| less its mean
+    errors = np.array([0.0, 0.2, -0.2, 0.5, -0.5]) * 1e-9
+    charges = np.where(errors > 0, 80e-6, 70e-6) * errors
+    bent = 5e-6 * np.abs(errors)
+    expected = np.max(np.abs(bent - bent.mean()))
+    assert blocks.line_departure(errors, charges) == pytest.approx(expected, rel=1e-6)
+    assert blocks.line_departure(errors[::-1], charges[::-1]) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("errors", [[0.0, 0.2e-9, 0.5e-9, -0.2e-9], [0.0, 1e-9, -1e-9, 2e-9, -2e-9]])
+def test_line_departure_needs_points_each_side(errors):
+    with pytest.raises(blocks.BenchError):
+        blocks.line_departure(errors, np.array(errors) * 75e-6)
+
+
+def test_line_departure_refuses_nan():
+    with pytest.raises(blocks.BenchError):
+        blocks.line_departure([0.0, 0.1e-9, -0.1e-9, 0.2e-9, -0.2e-9], [0.0, 1e-14, math.nan, 2e-14, -2e-14])
+
+
 @pytest.mark.parametrize("sign", [+1, -1])
 def test_boost_share_each_side(sign):
     rows = sweep_rows(100e-6, 80e-6, 0.0, 400e-6, share=0.08)
