@@ -302,7 +302,7 @@ def pump_body(vdd, ref_pwl, div_pwl, enable):
         "xdut up up_b dn dn_b en ipump ipdvc pump_out pump_vint vdd vss pdvc_pump",
         "vmeter_out pump_out vctrl 0",
         "vmeter_vint pump_vint vint 0",
-        "xlpf vctrl vint preset preset vdd vss lpf",
+        "xlpf vctrl vint preset preset ref_miss vdd vss lpf",
         *[f"c{node} {node} 0 {WIRE['pulse']}" for node in ("up", "up_b", "dn", "dn_b")],
         f"cout pump_out 0 {WIRE['filter']}",
         f"cvint pump_vint 0 {WIRE['filter']}",
@@ -561,7 +561,7 @@ def filter_body(vdd):
         "vground vss 0 0",
         "vpreset1 preset1 0 0",
         "vpreset0 preset0 0 0",
-        "xlpf vctrl vint preset1 preset0 vdd vss lpf",
+        "xlpf vctrl vint preset1 preset0 vss vdd vss lpf",
         "vdrive_ctrl vctrl 0 dc 0.85 ac 0",
         "vdrive_int vint 0 dc 0.85 ac 0",
     ]
@@ -602,7 +602,7 @@ def preset_taps(simulator):
         "vground vss 0 0",
         "vpreset1 preset1 0 0",
         "vpreset0 preset0 0 0",
-        "xlpf vctrl vint preset1 preset0 vdd vss lpf",
+        "xlpf vctrl vint preset1 preset0 vss vdd vss lpf",
     ])
     control = []
     for code in (1, 2, 3):

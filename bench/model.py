@@ -20,6 +20,7 @@ N_STEPS = 1 << 16
 # N.f of the cold starts: 20.0, 21.0, 22.5, 23.3, 24.2, 24.9 and 25.0
 LOCK_CASES = ((20, 0), (21, 0), (22, 32768), (23, 19661), (24, 13107), (24, 58982), (25, 0))
 NOMINAL_N = 22.5
+LOR_OFFSETS = range(-64, 65, 16)   # fraction codes about the chosen one: the held pulse follows the MASH phase
 MODEL_SOURCES = ["model/params.sv", "model/filter.sv", "model/vco.sv", "model/divider.sv", "model/pfd_pump.sv",
                  "model/clkmux.sv", "model/waspclk_model.sv", "rtl/mash111.sv", "rtl/waspclk_ctrl.sv",
                  "tb/model_figures.sv"]
@@ -164,12 +165,12 @@ def lor_case(table, kvco):
     raise ModelError("no band reaches N.f 20 to 25 inside its window")
 
 
-def loss_of_reference(icarus, params, temp, band, integer_part, fraction):
-    output = icarus.case("lor", params, temp, "lor", f"{integer_part},{fraction},{band}")
+def loss_of_reference(icarus, params, temp, band, integer_part, fraction, name="lor"):
+    output = icarus.case(name, params, temp, "lor", f"{integer_part},{fraction},{band}")
     found = re.findall(r"^lor\s+(high|low) band=(\d+) lock_us=\S+ flag_periods=(\S+) excursion_pct=(\S+) "
                        r"drift_pct=(\S+) pump_en=(\S)", output, re.M)
     if sorted(item[0] for item in found) != ["high", "low"]:
-        raise ModelError(f"loss-of-reference cases printed {len(found)} of 2 lines, see lor.log")
+        raise ModelError(f"loss-of-reference cases printed {len(found)} of 2 lines, see {name}.log")
     for stop, _, _, _, _, pump_en in found:
         if pump_en != "0":
             raise ModelError(f"reference stopped {stop}: the pump is still enabled after the flag")
@@ -178,6 +179,21 @@ def loss_of_reference(icarus, params, temp, band, integer_part, fraction):
         "lor_excursion_pct": max(float(item[3]) for item in found),
         "lor_drift_pct": max(float(item[4]) for item in found),
     }
+
+
+def loss_of_reference_nearby(icarus, params, temp, band, integer_part, fraction, offsets=LOR_OFFSETS):
+    """Worst of each loss-of-reference figure over the fractions about the chosen one, with the N.f of the worst drift."""
+    worst, worst_nf = {}, None
+    for offset in offsets:
+        code = integer_part * N_STEPS + fraction + offset
+        figures = loss_of_reference(icarus, params, temp, band, code // N_STEPS, code % N_STEPS,
+                                    name=f"lor_{code // N_STEPS}_{code % N_STEPS}")
+        if worst_nf is None or figures["lor_drift_pct"] > worst["lor_drift_pct"]:
+            worst_nf = code / N_STEPS
+        worst = {key: max(value, worst.get(key, value)) for key, value in figures.items()}
+    if worst_nf is None:
+        raise ModelError("no loss-of-reference fraction given")
+    return worst, worst_nf
 
 
 # LOOP BUDGET
@@ -300,7 +316,9 @@ def main():
             band, integer_part, fraction = lor_case(table, kvco)
             print(f"lor_band = {band}")
             print(f"lor_nf = {integer_part + fraction / N_STEPS:.5f}")
-            return loss_of_reference(icarus, hot, temp, band, integer_part, fraction)
+            figures, worst_nf = loss_of_reference_nearby(icarus, hot, temp, band, integer_part, fraction)
+            print(f"lor_nf_worst = {worst_nf:.5f}")
+            return figures
 
         attempt(["lor_flag_periods", "lor_drift_pct", "lor_excursion_pct"], holdover)
 

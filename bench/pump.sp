@@ -55,7 +55,7 @@ xpfd ref div hold_en up up_b dn dn_b wide ref_miss vdd vss pfd
 xdut up up_b dn dn_b en ibias_pump ibias_pdvc pump_out pump_vint vdd vss pdvc_pump
 vmeter_out pump_out vctrl 0
 vmeter_vint pump_vint vint 0
-xlpf vctrl vint vss vss vdd vss lpf
+xlpf vctrl vint vss vss ref_miss vdd vss lpf
 
 * WIRE LOADS
 * 2 fF plus 0.15 fF/um: 200 um for the clocks, 100 um for the pulses and the filter nets.

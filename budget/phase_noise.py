@@ -588,7 +588,7 @@ def loop_deck(header, netlist, vdd, vctrl):
         "Hsense_out sense_out 0 Vhold_out 1",
         "Hsense_vint sense_vint 0 Vhold_vint 1",
         "* filter released, both ends held",
-        "Xlpf filter_ctrl filter_int vss vss vdd vss lpf",
+        "Xlpf filter_ctrl filter_int vss vss vss vdd vss lpf",
         f"Vhold_ctrl filter_ctrl 0 {vctrl}",
         f"Vhold_int filter_int 0 {vctrl}",
         "Hsense_filter sense_filter 0 Vhold_ctrl 1",

@@ -6,6 +6,7 @@ module filter (
     input  real        i_ctrl,      // into vctrl and C2
     input  real        i_int,       // into vint and C1
     input  logic [1:0] preset,
+    input  logic       joined,      // vctrl and vint joined by the switch across R
     output real        seg_start,
     output real        ctrl_a,
     output real        ctrl_c,
@@ -42,6 +43,16 @@ module filter (
             int_c = v_int - target;
             slope = 0.0;
             seg_tau = preset_tau_s;
+        end else if (joined) begin
+            // The switch is 1.8 kOhm at worst (ss, mid-window), 9 ns on C2, so the nodes are taken as equal at once
+            total = filter_c1_f + filter_c2_f;
+            mean = (filter_c1_f * v_int + filter_c2_f * v_ctrl) / total;
+            slope = (i_ctrl + i_int) / total;
+            ctrl_a = mean;
+            ctrl_c = 0.0;
+            int_a = mean;
+            int_c = 0.0;
+            seg_tau = filter_r_ohm * filter_c1_f * filter_c2_f / total;
         end else begin
             total = filter_c1_f + filter_c2_f;
             mean = (filter_c1_f * v_int + filter_c2_f * v_ctrl) / total;
@@ -73,7 +84,7 @@ module filter (
         seg_tau = 1.0;
     end
 
-    always @(i_ctrl, i_int, preset)
+    always @(i_ctrl, i_int, preset, joined)
         if (loaded) restart(ctrl_at(now()), int_at(now()));
 
 endmodule

@@ -66,7 +66,7 @@ module waspclk_model #(
     );
 
     filter loop_filter (
-        .i_ctrl (i_ctrl), .i_int (i_int), .preset (preset),
+        .i_ctrl (i_ctrl), .i_int (i_int), .preset (preset), .joined (ref_miss),
         .seg_start (seg_start), .ctrl_a (ctrl_a), .ctrl_c (ctrl_c), .int_a (int_a), .int_c (int_c),
         .slope (slope), .seg_tau (seg_tau), .segment (segment)
     );

@@ -69,7 +69,7 @@ bboostdn vint vss i=300u*v(boost)*v(snkl)*max(0, tanh(v(vint, vss)/0.15))
 
 * LOOP FILTER
 * The preset taps (0.45, 0.85 and 1.25 V) are reached through 100 Ohm.
-.subckt lpf vctrl vint preset1 preset0 vdd vss
+.subckt lpf vctrl vint preset1 preset0 join vdd vss
 r1 vctrl vint 6.3k
 c1 vint vss 125p
 c2 vctrl vss 4p

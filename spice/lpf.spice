@@ -1,4 +1,4 @@
-.subckt lpf vctrl vint preset1 preset0 vdd vss
+.subckt lpf vctrl vint preset1 preset0 join vdd vss
 
 * FILTER
 * R is the same high_po poly as the VCO's V-to-I resistor, so R times Kvco holds over the sheet corners.
@@ -11,6 +11,11 @@ XC1 vint vss sky130_fd_pr__cap_mim_m3_1 w=30 l=29.8 mult=111 m=111
 * C2 is sized for 4 pF at the low MIM corner, where the kit gives 1.78 fF/um2 and widens each side by
 * 0.055 um only. It comes to 4.05 pF there and 4.59 pF at typical.
 XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=27.5 l=27.5 mult=3 m=3
+
+* JOIN
+* Closed while the PFD's missing-edge latch is set, so the one held pulse after a missing
+* reference edge shares onto C1 before the flag and holdover starts from a settled filter.
+Xjoin vctrl vint join vdd vss lpf_pass
 
 * PRESET DECODE
 XM1 preset1_b preset1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29

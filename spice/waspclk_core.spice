@@ -13,7 +13,7 @@ xbias ibias ivco ipump ipdvc avdd avss bias
 * PHASE DETECTOR AND PUMP
 xpfd ref_clk div hold_en up up_b dn dn_b wide ref_miss dvdd dvss pfd
 xpdvc_pump up up_b dn dn_b pump_en ipump ipdvc vctrl vint avdd avss pdvc_pump
-xlpf vctrl vint preset1 preset0 avdd avss lpf
+xlpf vctrl vint preset1 preset0 ref_miss avdd avss lpf
 
 * OSCILLATOR
 xvco vctrl band3 band2 band1 band0 vco_en vp vn ivco avdd avss vco

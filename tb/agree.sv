@@ -38,7 +38,7 @@ module agree;
     );
 
     filter loop_filter (
-        .i_ctrl (i_ctrl), .i_int (i_int), .preset (2'b00),
+        .i_ctrl (i_ctrl), .i_int (i_int), .preset (2'b00), .joined (ref_miss),
         .seg_start (seg_start), .ctrl_a (ctrl_a), .ctrl_c (ctrl_c), .int_a (int_a), .int_c (int_c),
         .slope (slope), .seg_tau (seg_tau), .segment (segment)
     );

@@ -432,6 +432,35 @@ def test_loss_of_reference_bad_output(text):
         model.loss_of_reference(FakeIcarus(lambda values, extra: text), "p", 27, 6, 21, 0)
 
 
+@pytest.mark.parametrize("worst", [-64, 0, 48])
+def test_loss_of_reference_nearby_keeps_the_worst(worst):
+    asked = []
+
+    def answers(values, extra):
+        integer_part, fraction, band = (int(value) for value in values.split(","))
+        asked.append((integer_part, fraction))
+        offset = integer_part * model.N_STEPS + fraction - (21 * model.N_STEPS + 30)
+        drift = 1.9 if offset == worst else 0.4 + 0.001 * offset
+        flag = 2.5 if offset == -worst else 2.0
+        return (f"lor high band={band} lock_us=2.1 flag_periods={flag} excursion_pct=2.0 drift_pct={drift} pump_en=0\n"
+                f"lor  low band={band} lock_us=2.0 flag_periods=1.9 excursion_pct=1.5 drift_pct=0.1 pump_en=0\n")
+
+    figures, worst_nf = model.loss_of_reference_nearby(FakeIcarus(answers), "p", 27, 6, 21, 30)
+    assert len(asked) == len(model.LOR_OFFSETS)
+    assert (20, model.N_STEPS - 34) in asked and (21, 94) in asked
+    assert figures["lor_drift_pct"] == pytest.approx(1.9)
+    assert figures["lor_flag_periods"] == pytest.approx(2.5)
+    assert worst_nf == pytest.approx(21 + (30 + worst) / model.N_STEPS)
+
+
+def test_loss_of_reference_nearby_fails_on_a_bad_case():
+    def answers(values, extra):
+        return LOR_TEXT if values != "21,46,6" else LOR_TEXT.replace("pump_en=0", "pump_en=1")
+
+    with pytest.raises(model.ModelError):
+        model.loss_of_reference_nearby(FakeIcarus(answers), "p", 27, 6, 21, 30)
+
+
 def test_lor_case_picks_the_steepest_band_that_locks():
     table = {}
     for band in range(16):

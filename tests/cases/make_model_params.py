@@ -89,7 +89,7 @@ vpreset1 p1 0 0
 vpreset0 p0 0 0
 vctrl vctrl 0 dc 0.85 ac 1
 vint vint 0 dc 0.80 ac 0
-xlpf vctrl vint p1 p0 vdd 0 lpf
+xlpf vctrl vint p1 p0 0 vdd 0 lpf
 .control
 set num_threads=1
 op
@@ -119,7 +119,7 @@ def preset_deck(header, vdd, code):
 vsupply vdd 0 {vdd}
 vpreset1 p1 0 {bit1}
 vpreset0 p0 0 {bit0}
-xlpf vctrl vint p1 p0 vdd 0 lpf
+xlpf vctrl vint p1 p0 0 vdd 0 lpf
 .ic v(vctrl)=0 v(vint)=0
 .control
 set num_threads=1

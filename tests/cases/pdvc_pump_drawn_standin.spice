@@ -22,7 +22,7 @@ rpump ipump vss 10k
 rpdvc ipdvc vss 10k
 .ends
 
-.subckt lpf vctrl vint preset1 preset0 vdd vss
+.subckt lpf vctrl vint preset1 preset0 join vdd vss
 c2 vctrl vss 4p
 c1 vint vss 200p
 r1 vctrl vint 10k
