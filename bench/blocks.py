@@ -47,6 +47,10 @@ PUMP_STEP = 200e-12          # gains within 0.1 % of a 50 ps step, at half the C
 # charges moved enough to raise the spur estimate at ss from -39 to -27 dBc.
 SWEEP_VECTORS = ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(vmeter_out)", "i(vmeter_vint)"]
 LEAK_TEMP = 125.0
+TIMER_ERRORS_NS = tuple(2.5 + 0.5 * step for step in range(10))   # 2.5 to 7 ns
+TIMER_STEP = 100e-12
+DRIVER_GATES = 50e-15       # the pump's switch drivers on each PFD output, about 25 um of 0.15 um gate
+TIMER_VECTORS = ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(wide)", "v(ref_miss)"]
 PRESET_START = 100e-9
 PRESET_STOP = 6e-6
 PRESET_STEP = 10e-9
@@ -552,6 +556,96 @@ def sweep_figures(sweeps):
         "bend_levels": figures["bend"],
         "reset": float(np.mean(figures["reset"])),
     }
+
+
+# PFD TIMERS
+def timer_plan(sizes_ns=TIMER_ERRORS_NS):
+    """Errors of the timer run: each size of each sign after an aligned comparison, so every flag clears."""
+    errors = [0.0] * WARMUP
+    for size in sizes_ns:
+        errors += [0.0, size * 1e-9, 0.0, -size * 1e-9]
+    return errors
+
+
+def timer_body(vdd, ref_pwl, div_pwl):
+    lines = [
+        f"vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        f"vref_src ref_src 0 pwl({ref_pwl})",
+        f"vdiv_src div_src 0 pwl({div_pwl})",
+        *driver_lines("ref", "ref_src", "ref", vdd, WIRE["clock"]),
+        *driver_lines("div", "div_src", "div", vdd, WIRE["clock"]),
+        "vhold_n hold_n 0 0",
+        "xhold_drive hold_n vss vss vdd vdd hold_en sky130_fd_sc_hd__inv_1",
+        "xpfd ref div hold_en up up_b dn dn_b wide ref_miss vdd vss pfd",
+        *[f"c{node} {node} 0 {WIRE['pulse'] + DRIVER_GATES:.4g}" for node in ("up", "up_b", "dn", "dn_b")],
+        f"cwide wide 0 {WIRE['pulse']}",
+        f"cref_miss ref_miss 0 {WIRE['pulse']}",
+    ]
+    return "\n".join(lines)
+
+
+def flag_threshold(errors, fired, sign):
+    """Smallest error of one sign at which the flag fires, halfway from the largest one at which it did not."""
+    errors = np.asarray(errors, dtype=float)
+    fired = np.asarray(fired, dtype=bool)
+    side = sign * errors > 0
+    sizes = sign * errors[side]
+    hits = fired[side]
+    order = np.argsort(sizes)
+    sizes, hits = sizes[order], hits[order]
+    if not hits.any():
+        return math.inf
+    first = int(np.argmax(hits))
+    if first == 0:
+        raise BenchError(f"flag_threshold: the flag fires at the smallest error of the {'+' if sign > 0 else '-'} side")
+    if not hits[first:].all():
+        raise BenchError(f"flag_threshold: the flag fires at {sizes[first]:.3g} s but not at every longer error")
+    return 0.5 * (sizes[first - 1] + sizes[first])
+
+
+def pfd_timers(simulator):
+    """Errors at which the PFD's wide flag and missing-edge latch fire, the smaller of the two signs."""
+    vdd = simulator.vdd
+    errors = timer_plan()
+    ref_pwl, div_pwl, starts = clock_sources(errors, vdd)
+    saved = " ".join(TIMER_VECTORS)
+    control = f"tran {TIMER_STEP:.3g} {starts[-1]:.5e} 0 {TIMER_STEP:.3g}\nwrdata timers.dat {saved}"
+    simulator.run("pfd_timers", f"PFD timers at {simulator.corner}", timer_body(vdd, ref_pwl, div_pwl), control,
+                  outputs=["timers.dat"])
+    data = measure.read_wrdata(os.path.join(simulator.folder, "timers.dat"), TIMER_VECTORS)
+    return timer_figures(data, starts, errors, vdd)
+
+
+def timer_figures(data, starts, errors, vdd):
+    time, ref, div, wide, miss = unique_times(data["time"], data["v(ref)"], data["v(div)"], data["v(wide)"],
+                                              data["v(ref_miss)"])
+    ref_edges = measure.crossings(time, ref, vdd / 2, rising=True)
+    div_edges = measure.crossings(time, div, vdd / 2, rising=True)
+    wide_rises = measure.crossings(time, wide, vdd / 2, rising=True)
+    miss_rises = measure.crossings(time, miss, vdd / 2, rising=True)
+    measured, wide_fired, miss_fired = [], [], []
+    for index, planned in enumerate(errors):
+        start, stop = starts[index], starts[index + 1]
+        ref_here = ref_edges[(ref_edges >= start) & (ref_edges < stop)]
+        div_here = div_edges[(div_edges >= start) & (div_edges < stop)]
+        if ref_here.size != 1 or div_here.size != 1:
+            raise BenchError(f"timers: slot {index} has {ref_here.size} reference and {div_here.size} divided edges")
+        error = div_here[0] - ref_here[0]
+        if abs(error - planned) > 0.1e-9:
+            raise BenchError(f"timers: slot {index} error {error:.4g} s against {planned:.4g} s planned")
+        measured.append(error)
+        wide_fired.append(bool(np.any((wide_rises >= start) & (wide_rises < stop))))
+        miss_fired.append(bool(np.any((miss_rises >= start) & (miss_rises < stop))))
+    aligned = [index for index, planned in enumerate(errors) if planned == 0.0]
+    if any(wide_fired[index] or miss_fired[index] for index in aligned):
+        raise BenchError("timers: a flag fired on an aligned comparison")
+    figures = {}
+    for name, fired in (("wide", wide_fired), ("miss", miss_fired)):
+        figures[name] = min(flag_threshold(measured, fired, sign) for sign in (+1, -1))
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"timers: the {name} flag never fired up to {max(TIMER_ERRORS_NS):g} ns")
+    return figures
 
 
 # FILTER AND LEAKAGE

@@ -13,8 +13,7 @@ from bench import blocks  # noqa: E402
 
 FREF = 40e6
 WINDOW = (0.45, 1.25)
-PFD_WIDE = 5e-9
-PFD_MISS = 6e-9
+LOCKED_ENDS = (0.47, 1.23)          # lock voltages of the locked-pulse cases, just inside the window
 N_STEPS = 1 << 16
 
 # N.f of the cold starts: 20.0, 21.0, 22.5, 23.3, 24.2, 24.9 and 25.0
@@ -50,7 +49,7 @@ def pump_grid(rows, errors):
 
 
 def parameter_text(corner, temp, vdd, table, tempco, sweeps, reset, leak, filter_values, taps, preset_tau,
-                   divider_delay, run_name):
+                   divider_delay, timers, run_name):
     lines = [
         f"# Measured by bench/model.py at {corner} in run folder {run_name}.",
         f"corner {corner}",
@@ -82,9 +81,10 @@ def parameter_text(corner, temp, vdd, table, tempco, sweeps, reset, leak, filter
         "",
         "# DIVIDER AND PFD",
         f"div_delay_s {divider_delay:.4e}",
-        "# The PFD's flag thresholds are its design values, not measured here.",
-        f"pfd_wide_s {PFD_WIDE:g}",
-        f"pfd_miss_s {PFD_MISS:g}",
+        "# The PFD's flags, measured as the lead at which each fires. The model's wide flag",
+        "# counts the reset pulse too, so the reset is added to its lead.",
+        f"pfd_wide_s {timers['wide'] + reset:.4e}",
+        f"pfd_miss_s {timers['miss']:.4e}",
     ]
     return "\n".join(lines) + "\n"
 
@@ -150,6 +150,48 @@ def lock_time(icarus, params, temp, boost=True):
             raise ModelError(f"N.f {integer_part + fraction / N_STEPS:.4f} was not locked and settled 40 us after pll_en")
         worst = max(worst, lock_us)
     return worst
+
+
+def locked_cases(table, ends=LOCKED_ENDS):
+    """At each end of the window, the band and N.f with the longest VCO period that lock there."""
+    cases = []
+    for level in ends:
+        best = None
+        for band in sorted({band for band, _ in table}):
+            levels = sorted(vctrl for other, vctrl in table if other == band)
+            frequency = float(np.interp(level, levels, [table[(band, vctrl)] for vctrl in levels]))
+            ratio = frequency / FREF
+            if 20.0 <= ratio <= 25.0 and (best is None or ratio < best[1]):
+                best = (band, ratio)
+        if best is None:
+            raise ModelError(f"no band locks N.f 20 to 25 at {level:g} V")
+        band, ratio = best
+        code = int(round(ratio * N_STEPS))
+        cases.append((level, band, code // N_STEPS, code % N_STEPS))
+    return cases
+
+
+def locked_pulses(icarus, params, temp, cases):
+    """Longest locked lead over both window ends, and the wide and missing-edge counts."""
+    figures = {"longest": 0.0, "wide": 0, "miss": 0}
+    for level, band, integer_part, fraction in cases:
+        name = f"locked_{integer_part}_{fraction}"
+        output = icarus.case(name, params, temp, "locked", f"{integer_part},{fraction},{band}")
+        found = re.findall(r"^locked band=(\d+) lock_us=(\S+) vctrl=(\S+) hold_en=(\S) comparisons=(\d+) "
+                           r"longest_ns=(\S+) wide=(\d+) miss=(\d+)\s*$", output, re.M)
+        if len(found) != 1:
+            raise ModelError(f"{name}: {len(found)} locked lines, see {name}.log")
+        _, _, vctrl, hold_en, count, longest_ns, wide, miss = found[0]
+        if hold_en != "1":
+            raise ModelError(f"{name}: hold_en is {hold_en} in lock, so the missing-edge latch cannot act")
+        if int(count) < 10000:
+            raise ModelError(f"{name}: {count} comparisons, fewer than 10000")
+        if abs(float(vctrl) - level) > 0.05:
+            raise ModelError(f"{name}: locked at {vctrl} V, not near {level:g} V")
+        figures["longest"] = max(figures["longest"], float(longest_ns) * 1e-9)
+        figures["wide"] += int(wide)
+        figures["miss"] += int(miss)
+    return figures
 
 
 def lor_case(table, kvco):
@@ -238,6 +280,7 @@ def main():
         filter_values = blocks.filter_values(simulator)
         taps, preset_tau = blocks.preset_taps(simulator)
         divider_delay = blocks.divider_delay(simulator, os.path.join(ROOT, "spice/mmd.spice"))
+        timers = blocks.pfd_timers(simulator)
     except (blocks.BenchError, ValueError, OSError) as error:
         fail(str(error))
 
@@ -246,7 +289,7 @@ def main():
     tempco = (drift[blocks.DRIFT_TEMPS[1]] - drift[blocks.DRIFT_TEMPS[0]]) / middle / (
         blocks.DRIFT_TEMPS[1] - blocks.DRIFT_TEMPS[0])
     text = parameter_text(corner, temp, vdd, table, tempco, sweeps, sweep["reset"], leak, filter_values, taps,
-                          preset_tau, divider_delay, os.path.basename(folder))
+                          preset_tau, divider_delay, timers, os.path.basename(folder))
     params = os.path.join(folder, "model.params")
     with open(params, "w") as handle:
         handle.write(text)
@@ -274,6 +317,8 @@ def main():
         "filter_c1_pf": filter_values["c1"] * 1e12,
         "filter_c2_pf": filter_values["c2"] * 1e12,
         "div_delay_ps": divider_delay * 1e12,
+        "pfd_wide_ns": timers["wide"] * 1e9,
+        "pfd_miss_ns": timers["miss"] * 1e9,
     }
     for name, value in figures.items():
         if not np.isfinite(value):
@@ -321,6 +366,15 @@ def main():
             return figures
 
         attempt(["lor_flag_periods", "lor_drift_pct", "lor_excursion_pct"], holdover)
+
+        def locked():
+            found = locked_pulses(icarus, params, temp, locked_cases(table))
+            longest = found["longest"]
+            return {"locked_pulse_ns": (longest + sweep["reset"]) * 1e9, "locked_wide": found["wide"],
+                    "locked_miss": found["miss"],
+                    "locked_margin_ns": (min(timers["wide"], timers["miss"]) - longest) * 1e9}
+
+        attempt(["locked_pulse_ns", "locked_wide", "locked_miss", "locked_margin_ns"], locked)
 
     # NOISE AND SPURS
     def loops():

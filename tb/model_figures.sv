@@ -135,12 +135,41 @@ module model_figures;
                  100.0 * drift, pump_en);
     endtask
 
+    // LOCKED PULSES
+    // The longest lead of either sign over 10,000 comparisons of a settled loop, and how often
+    // the wide flag and the missing-edge latch rose meanwhile.
+    localparam int  LOCKED_COMPARISONS = 10000;
+    localparam real LOCKED_SETTLE_US = 20.0;
+
+    task automatic locked_pulses(int integer_part, int fraction, int manual_band);
+        real lock_us, longest = 0.0;
+        int  first, wide_count = 0, miss_count = 0;
+        power_up(integer_part, fraction, 1, manual_band);
+        wait_lock(lock_us);
+        if (lock_us < 0.0) begin
+            $display("locked lock_us=-1");
+            return;
+        end
+        #(LOCKED_SETTLE_US * 1e6);
+        first = comparisons;
+        fork : counting
+            forever begin @(posedge wide); wide_count++; end
+            forever begin @(posedge ref_miss); miss_count++; end
+            forever begin @(comparisons); longest = $max(longest, $abs(error_s)); end
+        join_none
+        wait (comparisons >= first + LOCKED_COMPARISONS);
+        disable counting;
+        $display("locked band=%0d lock_us=%.4f vctrl=%.4f hold_en=%b comparisons=%0d longest_ns=%.4f wide=%0d miss=%0d",
+                 band, lock_us, model.loop_filter.ctrl_at($realtime * 1e-12), hold_en, comparisons - first,
+                 longest * 1e9, wide_count, miss_count);
+    endtask
+
     // CASES
     initial begin
         string cases, values;
         int integer_part, fraction, manual_band;
         if (!$value$plusargs("temp_c=%f", temperature)) $fatal(1, "model_figures: no +temp_c=<C>");
-        if (!$value$plusargs("cases=%s", cases)) $fatal(1, "model_figures: no +cases=lock or +cases=lor");
+        if (!$value$plusargs("cases=%s", cases)) $fatal(1, "model_figures: no +cases=lock, lor or locked");
         if (!$value$plusargs("nf=%s", values)) $fatal(1, "model_figures: no +nf=<n_int>,<n_frac>[,<band>]");
         if (cases == "lock") begin
             if ($sscanf(values, "%d,%d", integer_part, fraction) != 2)
@@ -151,6 +180,10 @@ module model_figures;
                 $fatal(1, "model_figures: +nf=%s is not <n_int>,<n_frac>,<band>", values);
             reference_loss(1, integer_part, fraction, manual_band);
             reference_loss(0, integer_part, fraction, manual_band);
+        end else if (cases == "locked") begin
+            if ($sscanf(values, "%d,%d,%d", integer_part, fraction, manual_band) != 3)
+                $fatal(1, "model_figures: +nf=%s is not <n_int>,<n_frac>,<band>", values);
+            locked_pulses(integer_part, fraction, manual_band);
         end else begin
             $fatal(1, "model_figures: unknown +cases=%s", cases);
         end

@@ -340,7 +340,7 @@ def parameter_file():
     sweeps = {level: sweep_rows(100e-6, 98e-6, 0.0, 350e-6) for level in (0.45, 0.85, 1.25)}
     return model.parameter_text("tt", 27, 1.8, table, -2e-4, sweeps, 0.5e-9, {"corner": 1e-12, "hot": 3e-9},
                                 {"r": 6.3e3, "c1": 200e-12, "c2": 4.6e-12}, {1: 0.47, 2: 0.89, 3: 1.31}, 1.3e-6,
-                                220e-12, "run")
+                                220e-12, {"wide": 4.1e-9, "miss": 5.3e-9}, "run")
 
 
 def test_parameter_file_holds_every_key():
@@ -348,6 +348,12 @@ def test_parameter_file_holds_every_key():
     assert keys == {"corner", "temp_c", "vdd_v", "fref_hz", "window_v", "vco_point", "vco_tempco_per_c",
                     "pump_q", "pump_reset_s", "pump_leak_a", "pump_leak_hot_a", "filter_r_ohm", "filter_c1_f",
                     "filter_c2_f", "preset_v", "preset_tau_s", "div_delay_s", "pfd_wide_s", "pfd_miss_s"}
+
+
+def test_parameter_file_timers():
+    records = {line.split()[0]: float(line.split()[1]) for line in parameter_file().splitlines()
+               if line.startswith("pfd_")}
+    assert records == {"pfd_wide_s": pytest.approx(4.6e-9), "pfd_miss_s": pytest.approx(5.3e-9)}
 
 
 def test_parameter_file_pump_grid():
@@ -500,3 +506,108 @@ def test_simulator_refuses_a_run_without_points(tmp_path, monkeypatch):
     simulator = simulator_with_fake_ngspice(tmp_path, monkeypatch, "echo done\n")
     with pytest.raises(blocks.BenchError, match="time points"):
         simulator.run("deck", "deck", "r1 a 0 1k", "op")
+
+
+# PFD TIMERS
+
+SIZES = np.array([2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0]) * 1e-9
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_flag_threshold_each_side(flip):
+    errors = np.concatenate([SIZES, -SIZES])
+    fired = np.concatenate([SIZES >= 4.5e-9, SIZES >= 5e-9])
+    if flip:
+        errors, fired = errors[::-1], fired[::-1]
+    assert blocks.flag_threshold(errors, fired, +1) == pytest.approx(4.25e-9)
+    assert blocks.flag_threshold(errors, fired, -1) == pytest.approx(4.75e-9)
+
+
+def test_flag_threshold_never_fired():
+    assert blocks.flag_threshold(SIZES, np.zeros(SIZES.size, dtype=bool), +1) == math.inf
+
+
+@pytest.mark.parametrize("fired", [SIZES >= 1e-9, (SIZES >= 4e-9) & (SIZES != 5e-9)])
+def test_flag_threshold_refuses_odd_patterns(fired):
+    with pytest.raises(blocks.BenchError):
+        blocks.flag_threshold(SIZES, fired, +1)
+
+
+def timer_data(errors, wide_ns, miss_ns, vdd=1.8, shift=0.0):
+    """Waveforms of the timer run: each flag rises 0.3 ns after the lead passes its threshold."""
+    _, _, starts = blocks.clock_sources(errors, vdd)
+    time = np.union1d(np.arange(0.0, starts[-1], 20e-12), [starts[-1]])
+    columns = {name: np.zeros_like(time) for name in blocks.TIMER_VECTORS}
+    for start, error in zip(starts[:-1], errors):
+        ref_edge = start + blocks.LEAD + max(0.0, -error)
+        div_edge = start + blocks.LEAD + max(0.0, error) + shift
+        columns["v(ref)"][(time >= ref_edge) & (time < ref_edge + 5e-9)] = vdd
+        columns["v(div)"][(time >= div_edge) & (time < div_edge + 5e-9)] = vdd
+        lead_start = min(ref_edge, div_edge)
+        for name, threshold in (("v(wide)", wide_ns), ("v(ref_miss)", miss_ns)):
+            if abs(error) > threshold * 1e-9:
+                rise = lead_start + threshold * 1e-9 + 0.3e-9
+                columns[name][(time >= rise) & (time < rise + 8e-9)] = vdd
+    return {"time": time, **columns}, starts
+
+
+def test_timer_figures_known_thresholds():
+    errors = blocks.timer_plan()
+    data, starts = timer_data(errors, 3.6, 4.4)
+    figures = blocks.timer_figures(data, starts, errors, 1.8)
+    assert figures["wide"] == pytest.approx(3.75e-9, abs=0.02e-9)
+    assert figures["miss"] == pytest.approx(4.25e-9, abs=0.02e-9)
+
+
+def test_timer_figures_flag_never_fires():
+    errors = blocks.timer_plan()
+    data, starts = timer_data(errors, 3.6, 9.0)
+    with pytest.raises(blocks.BenchError):
+        blocks.timer_figures(data, starts, errors, 1.8)
+
+
+def test_timer_figures_wrong_error():
+    errors = blocks.timer_plan()
+    data, starts = timer_data(errors, 3.6, 4.4, shift=0.3e-9)
+    with pytest.raises(blocks.BenchError):
+        blocks.timer_figures(data, starts, errors, 1.8)
+
+
+# LOCKED PULSES
+
+def test_locked_cases_take_the_longest_period_at_each_end():
+    table = {}
+    for band in range(16):
+        for vctrl in (0.45, 0.85, 1.25):
+            table[(band, vctrl)] = 700e6 + 25e6 * band + 200e6 * (vctrl - 0.45)
+    cases = model.locked_cases(table)
+    low, high = cases
+    assert low[:2] == (0.47, 4) and high[:2] == (1.23, 0)
+    assert low[2] + low[3] / model.N_STEPS == pytest.approx((800e6 + 4e6) / 40e6, abs=1e-4)
+    assert high[2] + high[3] / model.N_STEPS == pytest.approx((700e6 + 156e6) / 40e6, abs=1e-4)
+
+
+def test_locked_cases_refuse_an_unreachable_end():
+    table = {(band, vctrl): 600e6 + 5e6 * band for band in range(16) for vctrl in (0.45, 0.85, 1.25)}
+    with pytest.raises(model.ModelError):
+        model.locked_cases(table)
+
+
+def locked_line(vctrl=0.47, longest=2.1, wide=0, miss=0, hold_en=1, count=10000):
+    return (f"locked band=3 lock_us=4.2 vctrl={vctrl} hold_en={hold_en} comparisons={count} "
+            f"longest_ns={longest} wide={wide} miss={miss}\ndone\n")
+
+
+def test_locked_pulses_keep_the_longest_and_count():
+    texts = {"20,100,3": locked_line(0.47, 3.2, 2, 1), "24,7,9": locked_line(1.23, 2.5, 1, 0)}
+    cases = [(0.47, 3, 20, 100), (1.23, 9, 24, 7)]
+    for order in (cases, cases[::-1]):
+        figures = model.locked_pulses(FakeIcarus(lambda values, extra: texts[values]), "p", 27, order)
+        assert figures == {"longest": pytest.approx(3.2e-9), "wide": 3, "miss": 1}
+
+
+@pytest.mark.parametrize("text", [locked_line(hold_en=0), locked_line(count=9999), locked_line(vctrl=0.6),
+                                  "locked lock_us=-1\ndone\n", locked_line().replace("wide=0", "wide=")])
+def test_locked_pulses_bad_output(text):
+    with pytest.raises(model.ModelError):
+        model.locked_pulses(FakeIcarus(lambda values, extra: text), "p", 27, [(0.47, 3, 20, 100)])
