@@ -47,7 +47,7 @@ PUMP_STEP = 200e-12          # gains within 0.1 % of a 50 ps step, at half the C
 # charges moved enough to raise the spur estimate at ss from -39 to -27 dBc.
 SWEEP_VECTORS = ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(vmeter_out)", "i(vmeter_vint)"]
 LEAK_TEMP = 125.0
-TIMER_ERRORS_NS = tuple(2.5 + 0.5 * step for step in range(10))   # 2.5 to 7 ns
+TIMER_ERRORS_NS = tuple(2.0 + 0.5 * step for step in range(11))   # 2 to 7 ns
 TIMER_STEP = 100e-12
 DRIVER_GATES = 50e-15       # the pump's switch drivers on each PFD output, about 25 um of 0.15 um gate
 TIMER_VECTORS = ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(wide)", "v(ref_miss)"]
@@ -560,10 +560,13 @@ def sweep_figures(sweeps):
 
 # PFD TIMERS
 def timer_plan(sizes_ns=TIMER_ERRORS_NS):
-    """Errors of the timer run: each size of each sign after an aligned comparison, so every flag clears."""
+    """Errors of the timer run: the sizes rising on one sign, then on the other after an aligned comparison.
+
+    Only the first rise of each flag on a side counts, because the wide flag is held for a period.
+    """
     errors = [0.0] * WARMUP
-    for size in sizes_ns:
-        errors += [0.0, size * 1e-9, 0.0, -size * 1e-9]
+    for sign in (+1, -1):
+        errors += [0.0] + [sign * size * 1e-9 for size in sizes_ns]
     return errors
 
 
@@ -586,7 +589,7 @@ def timer_body(vdd, ref_pwl, div_pwl):
 
 
 def flag_threshold(errors, fired, sign):
-    """Smallest error of one sign at which the flag fires, halfway from the largest one at which it did not."""
+    """Error of one sign at which the flag first fires, halfway from the largest one below it."""
     errors = np.asarray(errors, dtype=float)
     fired = np.asarray(fired, dtype=bool)
     side = sign * errors > 0
@@ -599,8 +602,6 @@ def flag_threshold(errors, fired, sign):
     first = int(np.argmax(hits))
     if first == 0:
         raise BenchError(f"flag_threshold: the flag fires at the smallest error of the {'+' if sign > 0 else '-'} side")
-    if not hits[first:].all():
-        raise BenchError(f"flag_threshold: the flag fires at {sizes[first]:.3g} s but not at every longer error")
     return 0.5 * (sizes[first - 1] + sizes[first])
 
 
@@ -610,7 +611,7 @@ def pfd_timers(simulator):
     errors = timer_plan()
     ref_pwl, div_pwl, starts = clock_sources(errors, vdd)
     saved = " ".join(TIMER_VECTORS)
-    control = f"tran {TIMER_STEP:.3g} {starts[-1]:.5e} 0 {TIMER_STEP:.3g}\nwrdata timers.dat {saved}"
+    control = f"tran {TIMER_STEP:.3g} {starts[-1]:.5e}\nwrdata timers.dat {saved}"
     simulator.run("pfd_timers", f"PFD timers at {simulator.corner}", timer_body(vdd, ref_pwl, div_pwl), control,
                   outputs=["timers.dat"])
     data = measure.read_wrdata(os.path.join(simulator.folder, "timers.dat"), TIMER_VECTORS)
@@ -638,7 +639,7 @@ def timer_figures(data, starts, errors, vdd):
         wide_fired.append(bool(np.any((wide_rises >= start) & (wide_rises < stop))))
         miss_fired.append(bool(np.any((miss_rises >= start) & (miss_rises < stop))))
     aligned = [index for index, planned in enumerate(errors) if planned == 0.0]
-    if any(wide_fired[index] or miss_fired[index] for index in aligned):
+    if any(miss_fired[index] for index in aligned) or any(wide_fired[index] for index in aligned[:WARMUP + 1]):
         raise BenchError("timers: a flag fired on an aligned comparison")
     figures = {}
     for name, fired in (("wide", wide_fired), ("miss", miss_fired)):

@@ -527,14 +527,21 @@ def test_flag_threshold_never_fired():
     assert blocks.flag_threshold(SIZES, np.zeros(SIZES.size, dtype=bool), +1) == math.inf
 
 
-@pytest.mark.parametrize("fired", [SIZES >= 1e-9, (SIZES >= 4e-9) & (SIZES != 5e-9)])
-def test_flag_threshold_refuses_odd_patterns(fired):
+def test_flag_threshold_takes_the_first_rise():
+    fired = (SIZES == 4e-9) | (SIZES == 5.5e-9)
+    assert blocks.flag_threshold(SIZES, fired, +1) == pytest.approx(3.75e-9)
+
+
+def test_flag_threshold_refuses_a_flag_at_the_smallest_error():
     with pytest.raises(blocks.BenchError):
-        blocks.flag_threshold(SIZES, fired, +1)
+        blocks.flag_threshold(SIZES, SIZES >= 1e-9, +1)
 
 
 def timer_data(errors, wide_ns, miss_ns, vdd=1.8, shift=0.0):
-    """Waveforms of the timer run: each flag rises 0.3 ns after the lead passes its threshold."""
+    """Waveforms of the timer run: each flag rises 0.3 ns after the lead passes its threshold.
+
+    A threshold may be a pair, for positive and negative errors.
+    """
     _, _, starts = blocks.clock_sources(errors, vdd)
     time = np.union1d(np.arange(0.0, starts[-1], 20e-12), [starts[-1]])
     columns = {name: np.zeros_like(time) for name in blocks.TIMER_VECTORS}
@@ -545,6 +552,8 @@ def timer_data(errors, wide_ns, miss_ns, vdd=1.8, shift=0.0):
         columns["v(div)"][(time >= div_edge) & (time < div_edge + 5e-9)] = vdd
         lead_start = min(ref_edge, div_edge)
         for name, threshold in (("v(wide)", wide_ns), ("v(ref_miss)", miss_ns)):
+            if isinstance(threshold, tuple):
+                threshold = threshold[0] if error > 0 else threshold[1]
             if abs(error) > threshold * 1e-9:
                 rise = lead_start + threshold * 1e-9 + 0.3e-9
                 columns[name][(time >= rise) & (time < rise + 8e-9)] = vdd
@@ -554,6 +563,15 @@ def timer_data(errors, wide_ns, miss_ns, vdd=1.8, shift=0.0):
 def test_timer_figures_known_thresholds():
     errors = blocks.timer_plan()
     data, starts = timer_data(errors, 3.6, 4.4)
+    figures = blocks.timer_figures(data, starts, errors, 1.8)
+    assert figures["wide"] == pytest.approx(3.75e-9, abs=0.02e-9)
+    assert figures["miss"] == pytest.approx(4.25e-9, abs=0.02e-9)
+
+
+@pytest.mark.parametrize("wide, miss", [((3.6, 5.1), (4.4, 4.9)), ((5.1, 3.6), (4.9, 4.4))])
+def test_timer_figures_take_the_earlier_side(wide, miss):
+    errors = blocks.timer_plan()
+    data, starts = timer_data(errors, wide, miss)
     figures = blocks.timer_figures(data, starts, errors, 1.8)
     assert figures["wide"] == pytest.approx(3.75e-9, abs=0.02e-9)
     assert figures["miss"] == pytest.approx(4.25e-9, abs=0.02e-9)
