@@ -226,8 +226,12 @@ def loss_of_reference(icarus, params, temp, band, integer_part, fraction, name="
 def loss_of_reference_nearby(icarus, params, temp, band, integer_part, fraction, offsets=LOR_OFFSETS):
     """Worst of each loss-of-reference figure over the fractions about the chosen one, with the N.f of the worst drift."""
     worst, worst_nf = {}, None
+    chosen = integer_part * N_STEPS + fraction
+
+    # The codes are moved as a group to stay inside N.f 20 to 25
+    shift = max(0, 20 * N_STEPS - (chosen + min(offsets))) - max(0, chosen + max(offsets) - 25 * N_STEPS)
     for offset in offsets:
-        code = integer_part * N_STEPS + fraction + offset
+        code = chosen + offset + shift
         figures = loss_of_reference(icarus, params, temp, band, code // N_STEPS, code % N_STEPS,
                                     name=f"lor_{code // N_STEPS}_{code % N_STEPS}")
         if worst_nf is None or figures["lor_drift_pct"] > worst["lor_drift_pct"]:

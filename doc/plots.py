@@ -33,19 +33,28 @@ def tuning(runs, output):
 
 
 def lock(folder, output):
-    data = measure.read_wrdata(folder / "loop.txt", ["v(xcore.vctrl)", "v(xcore.vint)"])
-    errors = np.loadtxt(folder / "phase_errors.txt")
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
-    top.plot(data["time"] * 1e6, data["v(xcore.vctrl)"], lw=0.5, label="vctrl")
-    top.plot(data["time"] * 1e6, data["v(xcore.vint)"], label="vint")
-    top.set_ylabel("V")
-    top.legend()
-    bottom.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e9, ".", ms=3)
-    bottom.axhline(4, color="0.6")
-    bottom.axhline(-4, color="0.6")
-    bottom.set_ylabel("phase error (ns)")
-    bottom.set_xlabel("time (us)")
-    top.set_title("Closed loop on transistors at tt, schematic")
+    """Settling run (stand-in VCO and divider) and ten cycles on transistors, from one loop bench run."""
+    settling = measure.read_wrdata(folder / "settling.txt", ["v(xcore.vctrl)", "v(xcore.vint)"])
+    settling_errors = np.loadtxt(folder / "settling_errors.txt")
+    cycles = measure.read_wrdata(folder / "cycles.txt", ["v(xcore.vctrl)", "v(xcore.vint)"])
+    cycles_errors = np.loadtxt(folder / "cycles_errors.txt")
+    figure, axes = plt.subplots(2, 2, sharex="col", figsize=(8, 4.5), dpi=100,
+                                gridspec_kw={"width_ratios": (3, 2)})
+    for column, (data, errors, title) in enumerate((
+            (settling, settling_errors, "settling run"),
+            (cycles, cycles_errors, "ten cycles on transistors"))):
+        top, bottom = axes[0, column], axes[1, column]
+        top.plot(data["time"] * 1e6, data["v(xcore.vctrl)"], lw=0.5, label="vctrl")
+        top.plot(data["time"] * 1e6, data["v(xcore.vint)"], label="vint")
+        top.set_title(title, fontsize=9)
+        bottom.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e9, ".", ms=3)
+        bottom.set_xlabel("time (us)")
+    for level in (4, -4):
+        axes[1, 0].axhline(level, color="0.6")
+    axes[0, 0].set_ylabel("V")
+    axes[0, 0].legend(fontsize=8)
+    axes[1, 0].set_ylabel("phase error (ns)")
+    figure.suptitle("Closed loop at tt, extracted pdvc_pump, other blocks schematic", fontsize=10)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -459,6 +459,20 @@ def test_loss_of_reference_nearby_keeps_the_worst(worst):
     assert worst_nf == pytest.approx(21 + (30 + worst) / model.N_STEPS)
 
 
+@pytest.mark.parametrize("integer_part, fraction", [(20, 0), (25, 0), (24, 65530)])
+def test_loss_of_reference_nearby_stays_in_range(integer_part, fraction):
+    asked = []
+
+    def answers(values, extra):
+        asked.append(tuple(int(value) for value in values.split(",")[:2]))
+        return LOR_TEXT
+
+    model.loss_of_reference_nearby(FakeIcarus(answers), "p", 27, 6, integer_part, fraction)
+    codes = [i * model.N_STEPS + f for i, f in asked]
+    assert len(set(codes)) == len(model.LOR_OFFSETS)
+    assert min(codes) >= 20 * model.N_STEPS and max(codes) <= 25 * model.N_STEPS
+
+
 def test_loss_of_reference_nearby_fails_on_a_bad_case():
     def answers(values, extra):
         return LOR_TEXT if values != "21,46,6" else LOR_TEXT.replace("pump_en=0", "pump_en=1")
