@@ -341,21 +341,13 @@ set pump_devices {
     M84 {nfet_01v8 10 0.15 1 1 vint up_g up_bx}
     M85 {pfet_01v8 4 0.15 1 1 vbuf up_g up_bx}
     M86 {nfet_01v8 2 0.15 1 1 vbuf up_bg up_bx}
-    M121 {pfet_01v8 15 0.5 1 2 up_sx up_ref vdd}
-    M122 {pfet_01v8 4 0.15 1 1 out up_bg up_sx}
-    M123 {nfet_01v8 2 0.15 1 1 out up_g up_sx}
-    M124 {pfet_01v8 4 0.15 1 1 vbuf up_g up_sx}
-    M125 {nfet_01v8 2 0.15 1 1 vbuf up_bg up_sx}
+    M121 {pfet_01v8 15 0.5 1 2 up_x up_ref vdd}
     M90 {nfet_01v8 25.6 0.8 2 2 dn_bx dn_nref vss}
     M91 {nfet_01v8 10 0.15 1 1 vint dn_g dn_bx}
     M92 {pfet_01v8 20 0.15 1 1 vint dn_bg dn_bx}
     M93 {nfet_01v8 2 0.15 1 1 vbuf dn_bg dn_bx}
     M94 {pfet_01v8 4 0.15 1 1 vbuf dn_g dn_bx}
-    M126 {nfet_01v8 4.5 0.8 1 1 dn_sx dn_nref vss}
-    M127 {nfet_01v8 2 0.15 1 1 out dn_g dn_sx}
-    M128 {pfet_01v8 4 0.15 1 1 out dn_bg dn_sx}
-    M129 {nfet_01v8 2 0.15 1 1 vbuf dn_bg dn_sx}
-    M130 {pfet_01v8 4 0.15 1 1 vbuf dn_g dn_sx}
+    M126 {nfet_01v8 4.5 0.8 1 1 dn_x dn_nref vss}
 }
 
 # Rows from the bottom, each with the terminal that leaves downward. An array item is a
@@ -365,8 +357,8 @@ set pump_devices {
 set pump_rows {
     n_mirror  source {{array M3 M9 M2 M13} {array M90 M126}}
     n_cascode source {{array M4 M10 M1}}
-    n_switch  drain  {M25 M26 M20 M18 M86 M84 M125 M123 M29 M30 M22 M37 M38 M5 M7 M91 M93 M127 M129 M33 M34}
-    p_switch  source {M23 M24 M17 M19 M83 M85 M122 M124 M27 M28 M21 M35 M36 M8 M6 M94 M92 M130 M128 M31 M32}
+    n_switch  drain  {M25 M26 M20 M18 M86 M84 M29 M30 M22 M37 M38 M5 M7 M91 M93 M33 M34}
+    p_switch  source {M23 M24 M17 M19 M83 M85 M27 M28 M21 M35 M36 M8 M6 M94 M92 M31 M32}
     p_cascode drain {{array M16 M12}}
     p_mirror  drain {{array M15 M11 M14} {array M82 M121}}
 }
