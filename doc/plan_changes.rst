@@ -211,3 +211,34 @@ The cell must hold the pump rows of the specification at every corner and at the
 crossings: 100 uA within 10 % under 4 ns, at most 110 uA at 4 ns and at least 400 uA at
 10 ns, with UP and DN within 5 %. The largest boost must stay low enough for the boosted
 phase margin at the low-R, low-MIM corner.
+
+Boost share and filter join
+---------------------------
+
+The drawn pump's boost raised the integral gain five to six times, because the charge gain
+of the base pump reads 70 to 75 uA and the boost enters C1 alone. The boosted zero then sat
+on the crossover, and the boosted margin fell to 26 deg at ff. Two changes follow the
+review of the drawn pump in the loop (findings D1 and D3):
+
+- Each boost mirror has a share unit of 8.7 % of its outputs (15/0.5 on the UP side,
+  4.5/0.8 on the DN side). Its drain is the base pump's switch node (``up_x`` or ``dn_x``),
+  so its current reaches ``vctrl`` through the base switches during a pulse and the buffer
+  between pulses. The share units have no switches of their own, because eight more
+  switches on the drive nets bent the charge per comparison near zero error (failure note
+  on the share switches).
+- The filter resistor is 8.2 kOhm (high_po 1.41 by 34.4 um), 1.3 times the first value,
+  for the pump's 75 uA charge gain.
+- A transmission gate joins ``vctrl`` and ``vint`` while ``ref_miss`` is set, so the one
+  held pulse after a missing reference edge shares onto C1 before the flag.
+
+By the loop equations on the tables of the model bench, the boosted margin is 46, 48 and
+42 deg at tt, ss and ff and the base bandwidth 0.80 MHz at tt (model, the version with
+separate share switches, whose currents are the same).
+
+Ports that change:
+
+=========  ============================================================
+block      ports
+=========  ============================================================
+lpf        vctrl vint preset1 preset0 join vdd vss
+=========  ============================================================
