@@ -575,3 +575,72 @@ sizing the circuit does not have. The status says what the circuit does.
      - met in part. The buffer's tails are 200 uA each, since near a window end one
        half works alone (failure note on the buffer range). The idle node itself is
        not probed
+
+Review of the drawn pump in the loop
+------------------------------------
+
+The design with the drawn ``pdvc_pump`` in every bench was read as a design review: the
+netlists, the charge sweep's tables, the settling waveform at tt and a clean-clone CI run,
+with the open rows worked through the project's own loop and spur code. Its findings carry
+their own ids, D1 to D6, apart from those of the review of the search-time flag above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 25 9
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - D1
+     - The clamped boost of 394 to 412 uA on a charge gain of 70 to 75 uA raises the
+       integral gain 5.3 to 5.9 times, so the boosted zero sits on the crossover:
+       ``pm_boost`` 26.3 deg at ff, ``bw_base`` 0.671 MHz at tt.
+     - high
+     - A share of about 8 % of the boost into ``vctrl`` and R 1.3 times larger.
+     - Model bench at every corner (``pm_base``, ``pm_boost``, ``bw_base``,
+       ``bw_boost``, ``jitter``), the pump rows, the boosted pulses of the settling run.
+     - @D1@
+   * - D2
+     - The spur follows the charge per comparison within 0.5 ns of zero error, which
+       departs from a straight line by 3.5 to 5.8 fC on the extraction.
+     - high
+     - Find the bend's source one suspect at a time and remove it in circuit and layout,
+       without moving the knee or the PFD's timers into the locked pulses.
+     - The charge sweep with points at 0.1 and 0.3 ns prints its departure at each
+       control voltage; the same sweep at a tighter tolerance; ``spur`` at every corner.
+     - @D2@
+   * - D3
+     - The one held DN pulse after a missing edge puts about 0.6 pC on C2, a step near
+       3 % that relaxes through R C2 and is still there at the flag. A larger R makes it
+       worse.
+     - medium
+     - A switch that joins ``vctrl`` and ``vint`` while ``ref_miss`` is set.
+     - Model bench ``lor_hold`` and the excursion at the worst of nine fractions about
+       the chosen one, at every corner; the pump bench's missing-edge run at 125 C.
+     - @D3@
+   * - D4
+     - At ff, N.f 20 and 0.45 V a locked DN pulse reaches about 3.95 ns against the
+       ``wide`` delay and the missing-edge timer.
+     - medium
+     - Remove the static offset at the low end of the window, or move the timers.
+     - The model's locked run at both ends of the window at every corner counts ``wide``
+       and ``ref_miss`` over 10,000 comparisons and prints the longest locked pulse
+       against the PFD's timers measured at the corner.
+     - @D4@
+   * - D5
+     - ``agree`` at ss turns on one comparison near the 4 ns settle bound.
+     - medium
+     - After D1, the charge that the boost's idle nodes share into ``vint`` in the
+       model's pump table.
+     - Loop bench at ss, ``agree``.
+     - @D5@
+   * - D6
+     - The trial cell is signed off as a cell of the IP, ``power`` is read at 880 MHz,
+       and the README's lock plot is a run that never settled.
+     - low
+     - Take out the trial cell, read the power at 1 GHz, plot this version's runs.
+     - ``signoff run signoff/pdvc_pump.toml`` lists one cell; loop bench ``power``.
+     - @D6@

@@ -24,9 +24,9 @@ Floorplan
 ==================  =====================  ==========================================
 cell                size (um)              placed
 ==================  =====================  ==========================================
-``pdvc_pump_out``   213.3 by 197.5         at the origin
+``pdvc_pump_out``   215.8 by 199.5         at the origin
 ``pdvc_pump_ctl``   253.6 by 222.1         20 um right of the pump half
-``pdvc_pump``       486.8 by 222.1         top cell
+``pdvc_pump``       489.4 by 222.1         top cell
 ==================  =====================  ==========================================
 
 Each half has a vss rail along its bottom and a vdd rail along its top, 3 um of metal2 or
@@ -162,17 +162,18 @@ capacitance inside M81, M87, M88 and the pump's M82 and M90.
 Results
 -------
 
-The checks ran as ``signoff run signoff/pdvc_pump.toml`` on the GDS from ``make layout``
-(SIGNOFF PASS, the layout fault caught). Capacitance is extracted without resistance.
+The checks ran as ``signoff run signoff/pdvc_pump.toml`` on the GDS from ``make layout`` in
+the clean-clone CI run of this version (SIGNOFF PASS, the layout fault caught). Capacitance
+is extracted without resistance.
 
 ==========================  ============================
 check                       ``pdvc_pump``
 ==========================  ============================
 DRC, KLayout deck           no violation
 DRC, Magic full rules       no violation
-LVS (Magic and Netgen)      111 devices, 11 ports match
-area                        108105 um2
-wiring capacitance          6922 fF
+LVS (Magic and Netgen)      124 devices, 11 ports match
+area                        108678 um2
+wiring capacitance          7044 fF
 ==========================  ============================
 
 The wiring of the critical nets is the sum of the wiring capacitors on each net in
@@ -186,9 +187,9 @@ wiring (extracted layout)                  aim (fF)      now (fF)
 ``ramp``, total                            15            17.2
 ``ramp`` to ``bottom``                     2             2.83
 ``ramp`` to any other switching net        0.5           1.16 (``ramp_src``)
-``up_ref``, total                          40            96.0
+``up_ref``, total                          40            100.5
 ``dn_ref``, total                          40            87.8
-``dn_nref``, total                         40            104.7
+``dn_nref``, total                         40            107.1
 =========================================  ============  ==========
 
 Of the ramp's 17.2 fF, 10.1 fF go to vss, which only changes the slope after the knee and
@@ -203,13 +204,15 @@ comparison, with ``--schematic``. The row ``drawn_boost`` needs 400 uA.
 ======  ==================  ==================  =====================
 corner  UP, extracted (uA)  DN, extracted (uA)  smaller, schematic
 ======  ==================  ==================  =====================
-tt      468.3               475.4               464.2
-ss      430.7               459.9               468.7
-ff      477.8               479.0               467.0
+tt      500.5               506.3               464.2
+ss      448.3               485.8               468.7
+ff      513.7               510.4               467.0
 ======  ==================  ==================  =====================
 
-The row is met at every corner, with 30.7 uA to spare at ss. To see where the rest of the ss
-current goes, we ran the same ss deck on the extraction before the drive separation, with
+The extracted columns come from the clean-clone CI run of this version, in which the share
+units add their 8.7 % to the boost. The schematic column is from the version before the
+share. The row is met at every corner, with 48.3 uA to spare at ss. To see where the ss current
+went before the share, we ran the same ss deck on the extraction before the drive separation, with
 some of the extracted wiring capacitors taken out of the netlist:
 
 =====================================================  =========  =========
@@ -236,27 +239,35 @@ pump bench's figures within 0.02 uA of the unmerged one (10 ns current 405.721 a
 The merged netlist is the ``extracted`` netlist of ``pdvc_pump`` in
 ``signoff/waspclk.toml``, so every bench there, the closed loop included, simulates the
 drawn cell. What extraction moved, from the model bench run through ``signoff sim`` at tt,
-ss and ff on this version, once with ``--schematic`` and once on the extraction (the
-figures of the charge sweep are the worst over its three control voltages):
+ss and ff on the version before the boost share, once with ``--schematic`` and once on the
+extraction, and the same figures on the extraction of this version with the boost share
+and the 8.2 kOhm filter, from its clean-clone CI run (the figures of the charge sweep are the
+worst over its three control voltages):
 
-==================================  =========================  =========================
-figure (model bench)                schematic, tt / ss / ff    extracted, tt / ss / ff
-==================================  =========================  =========================
-knee of the charge sweep (ns)       5.96 / 6.77 / 4.98         6.78 / 7.23 / 5.89
-largest boost (uA)                  389.8 / 391.4 / 395.1      398.9 / 393.9 / 412.0
-static offset (ns)                  -0.49 / -0.47 / -0.57      -0.93 / -0.92 / -1.06
-UP and DN gains apart (%)           3.92 / 4.23 / 4.13         1.98 / 1.90 / 4.59
-reset pulse at the pump (ns)        0.78 / 1.10 / 0.54         0.69 / 1.02 / 0.44
-lock time (us)                      17.75 / 19.0 / 16.75       18.0 / 19.0 / 17.0
-worst fractional spur (dBc)         -39.4 / -35.8 / -36.2      -29.7 / -34.2 / -26.7
-``bw_base`` at tt (MHz)             0.721                      0.671
-``pm_boost`` (deg)                  35.4 / 38.4 / 29.4         33.1 / 36.9 / 26.3
-jitter, an estimate (ps)            30.4 / 27.9 / 26.0         30.2 / 28.2 / 24.7
-==================================  =========================  =========================
+==================================  ======================  ======================  ======================
+figure (model bench)                schematic, before share extracted, before share extracted, this version
+                                    tt / ss / ff            tt / ss / ff            tt / ss / ff
+==================================  ======================  ======================  ======================
+knee of the charge sweep (ns)       5.96 / 6.77 / 4.98      6.78 / 7.23 / 5.89      6.80 / 7.27 / 5.99
+largest boost (uA)                  389.8 / 391.4 / 395.1   398.9 / 393.9 / 412.0   399.2 / 392.4 / 416.2
+static offset (ns)                  -0.49 / -0.47 / -0.57   -0.93 / -0.92 / -1.06   -0.95 / -0.93 / -1.09
+UP and DN gains apart (%)           3.92 / 4.23 / 4.13      1.98 / 1.90 / 4.59      2.08 / 1.39 / 4.11
+reset pulse at the pump (ns)        0.78 / 1.10 / 0.54      0.69 / 1.02 / 0.44      0.69 / 1.02 / 0.44
+departure within 0.55 ns (fC)       not read                not read                2.68 / 2.41 / 3.65
+lock time (us)                      17.75 / 19.0 / 16.75    18.0 / 19.0 / 17.0      18.5 / 19.75 / 17.75
+worst fractional spur (dBc)         -39.4 / -35.8 / -36.2   -29.7 / -34.2 / -26.7   -27.2 / -29.8 / -24.2
+``bw_base`` at tt (MHz)             0.721                   0.671                   0.844
+``pm_boost`` (deg)                  35.4 / 38.4 / 29.4      33.1 / 36.9 / 26.3      46.5 / 47.8 / 43.5
+jitter, an estimate (ps)            30.4 / 27.9 / 26.0      30.2 / 28.2 / 24.7      29.2 / 26.6 / 25.4
+==================================  ======================  ======================  ======================
 
-The offset is largest at the low end of the window (0.45 V) in both; at 0.85 and 1.25 V
-the extracted sweep stays within 0.3 ns. The spur and ``bw_base`` miss on the extraction
-and stand in the pending list with their attempts. Two things were mended on the way:
+The offset is largest at the low end of the window (0.45 V) in all three; at 0.85 and 1.25 V
+the extracted sweep stays within 0.3 ns. With the boost share and the larger filter
+resistor, ``pm_boost`` and ``bw_base`` are met at every corner. The spur misses on the
+extraction and stands in the pending list with its attempts. The wider loop passes more of
+the pump's bend, so the spur moved 2.5 to 4.4 dB up with the share although the departure
+stayed near its old size (failure note on the share switches for the form that bent it
+further). Two things were mended on the way:
 
 - the UP and DN drives ran side by side in the control half, so each DN edge kicked the
   idle UP drive and the gains read 6.8 % apart at 0.85 V at tt (failure note on the pump
@@ -265,10 +276,11 @@ and stand in the pending list with their attempts. Two things were mended on the
   schematic, 0.30 ns at ff, and the pump's charge bent near zero error. The PFD's reset
   resistor is now a high_po of 0.35 by 22.5 um in place of 0.35 by 10.5 um
 
-The pump bench on the extraction (``signoff sim``, corners without samples) reads base
-errors of 7.64, 8.81 and 8.57 %, 4 ns currents of 108.4, 108.1 and 109.4 uA, 10 ns
-currents of 429.7, 403.9 and 434.6 uA and mismatches of 2.50, 3.61 and 1.99 % at tt, ss
-and ff; in its ten samples at tt the worst are 8.86 %, 109.66 uA, 412.5 uA and 3.25 %.
+The pump bench on the extraction (``signoff sim`` of this version, corners without
+samples) reads base errors of 7.86, 9.04 and 8.79 %, 4 ns currents of 108.7, 108.4 and
+109.7 uA, 10 ns currents of 459.8, 422.5 and 466.4 uA and mismatches of 3.13, 3.78 and
+1.99 % at tt, ss and ff; in its ten samples at tt the worst are 8.38 %, 109.30 uA,
+439.9 uA and 4.29 %.
 The closed loop locks at tt, ss and ff on the extraction; its figures are in the README's
 results from the clean-clone CI run.
 
