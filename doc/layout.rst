@@ -267,7 +267,7 @@ resistor, ``pm_boost`` and ``bw_base`` are met at every corner. The spur misses 
 extraction and stands in the pending list with its attempts. The wider loop passes more of
 the pump's bend, so the spur moved 2.5 to 4.4 dB up with the share although the departure
 stayed near its old size (failure note on the share switches for the form that bent it
-further). Two things were mended on the way:
+further). Two things were mended on the way to the extracted figures before the share:
 
 - the UP and DN drives ran side by side in the control half, so each DN edge kicked the
   idle UP drive and the gains read 6.8 % apart at 0.85 V at tt (failure note on the pump
