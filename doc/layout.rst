@@ -245,7 +245,8 @@ and the 8.2 kOhm filter, from its clean-clone CI run (the figures of the charge 
 worst over its three control voltages):
 
 ==================================  ======================  ======================  ======================
-figure (model bench)                schematic, before share extracted, before share extracted, this version
+figure (model bench)                schematic               extracted               extracted
+                                    before the share        before the share        this version
                                     tt / ss / ff            tt / ss / ff            tt / ss / ff
 ==================================  ======================  ======================  ======================
 knee of the charge sweep (ns)       5.96 / 6.77 / 4.98      6.78 / 7.23 / 5.89      6.80 / 7.27 / 5.99
@@ -253,7 +254,8 @@ largest boost (uA)                  389.8 / 391.4 / 395.1   398.9 / 393.9 / 412.
 static offset (ns)                  -0.49 / -0.47 / -0.57   -0.93 / -0.92 / -1.06   -0.95 / -0.93 / -1.09
 UP and DN gains apart (%)           3.92 / 4.23 / 4.13      1.98 / 1.90 / 4.59      2.08 / 1.39 / 4.11
 reset pulse at the pump (ns)        0.78 / 1.10 / 0.54      0.69 / 1.02 / 0.44      0.69 / 1.02 / 0.44
-departure within 0.55 ns (fC)       not read                not read                2.68 / 2.41 / 3.65
+departure, 0, 0.2, 0.5 ns (fC)      not read                2.44 / 1.45 / 3.43      2.63 / 1.83 / 4.07
+departure, dense points (fC)        not read                not read                2.68 / 2.41 / 3.65
 lock time (us)                      17.75 / 19.0 / 16.75    18.0 / 19.0 / 17.0      18.5 / 19.75 / 17.75
 worst fractional spur (dBc)         -39.4 / -35.8 / -36.2   -29.7 / -34.2 / -26.7   -27.2 / -29.8 / -24.2
 ``bw_base`` at tt (MHz)             0.721                   0.671                   0.844
@@ -265,9 +267,9 @@ The offset is largest at the low end of the window (0.45 V) in all three; at 0.8
 the extracted sweep stays within 0.3 ns. With the boost share and the larger filter
 resistor, ``pm_boost`` and ``bw_base`` are met at every corner. The spur misses on the
 extraction and stands in the pending list with its attempts. The wider loop passes more of
-the pump's bend, so the spur moved 2.5 to 4.4 dB up with the share although the departure
-stayed near its old size (failure note on the share switches for the form that bent it
-further). Two things were mended on the way to the extracted figures before the share:
+the pump's bend, so the spur moved 2.5 to 4.4 dB up with the share, while the departure on
+the sweep's old points grew by 0.2 to 0.6 fC (failure note on the share switches for the
+form that bent it further). Two things were mended on the way to the extracted figures before the share:
 
 - the UP and DN drives ran side by side in the control half, so each DN edge kicked the
   idle UP drive and the gains read 6.8 % apart at 0.85 V at tt (failure note on the pump
