@@ -71,6 +71,10 @@ zero error is added. Stretches of the table with a constant slope cost one event
   gates UP and DN until the next reference rising edge clears it. As in the PFD schematic,
   the latch does not reset the PFD. The edge that ends a gated pulse still ends its
   comparison, and the releasing reference edge starts no pulse of its own.
+* While ``ref_miss`` is set the filter's join switch ties ``vctrl`` and ``vint``. The
+  switch is 1.8 kOhm at worst (ss, middle of the window), 9 ns on C2, so the model sets
+  both nodes to their charge-weighted mean at once and keeps them equal until the latch
+  clears.
 * With ``pump_en`` low the pump is tristated and only ``pump_leak_a`` leaves ``vctrl``.
 * The plusarg ``+no_boost`` (or the parameter ``NO_BOOST``) drops the ``vint`` charge, which
   leaves the base path alone.
@@ -114,9 +118,15 @@ record                                           meaning
 ``preset_v CODE V``                              tap voltage of preset codes 1, 2 and 3
 ``preset_tau_s T``                               time constant of a preset
 ``div_delay_s T``                                divided edge after the VCO edge
-``pfd_wide_s T``                                 pulse width that sets ``wide``
-``pfd_miss_s T``                                 pulse width that sets ``ref_miss``
+``pfd_wide_s T``                                 pulse width that sets ``wide``, reset
+                                                 overlap included
+``pfd_miss_s T``                                 lead that sets ``ref_miss``
 ===============================================  ==========================================
+
+The model bench writes the file from its block runs at the corner. The two PFD timers come
+from a transient of the PFD alone (the pump's driver gates as loads, ``hold_en`` high) with
+leads rising from 2 to 7 ns in 0.5 ns steps on each sign, each timer taken halfway between
+the last lead that did not set its flag and the first that did.
 
 The files in ``tests/cases/model_{tt,ss,ff}.params`` are written by
 ``tests/cases/make_model_params.py`` from the VCO bench runs on the schematic
