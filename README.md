@@ -107,10 +107,11 @@ The design review table (`doc/design_review.rst`) gives the status of every revi
 
 ![VCO tuning curves](doc/plots/tuning.png)
 
-The tuning curves come from the vco bench of an earlier run on the same VCO schematic.
-The lock transient below is the whole transistor run at tt of the first loop bench
-(bring-up record). By the tightened lock test that run was still pulling in at its end.
-Both plots are drawn by `doc/plots.py` from the run folders.
+The tuning curves come from the vco bench of the clean-clone CI run of this version. The
+lock plot below is the loop bench's run at tt in the same CI run: the settling run (stand-in
+VCO and divider, every other block on transistors) on the left, read settled at its end,
+and the ten transistor cycles after a 2 ns phase step on the right. Both plots are drawn by
+`doc/plots.py` from the run folders.
 
 ![Closed loop at tt](doc/plots/lock_tt.png)
 
