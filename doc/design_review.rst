@@ -602,7 +602,14 @@ their own ids, D1 to D6, apart from those of the review of the search-time flag 
      - A share of about 8 % of the boost into ``vctrl`` and R 1.3 times larger.
      - Model bench at every corner (``pm_base``, ``pm_boost``, ``bw_base``,
        ``bw_boost``, ``jitter``), the pump rows, the boosted pulses of the settling run.
-     - @D1@
+     - fixed. A share unit of 8.7 % on each boost mirror feeds the base pump's switch node, and
+       R is 8.2 kOhm. ``pm_boost`` reads 46.5, 47.8 and 43.5 deg and ``pm_base`` 67.9, 66.8
+       and 68.8 deg at tt, ss and ff, ``bw_base`` 0.844 MHz at tt (0.760 and 0.771 at ss and
+       ff), ``bw_boost`` at most 1.26 MHz and the jitter estimate 29.2, 26.6 and 25.4 ps
+       (model bench on the extraction, clean-clone CI run). The pump rows hold at every
+       corner. The settling runs boosted on 6, 8 and 1 comparisons with pulses up to 20.9, 17.2 and 10.1 ns and read settled from 0.33, 1.33 and 1.35 us after closure (loop bench, clean-clone CI run). The share's first form, with switches of its own, bent the
+       charge per comparison (failure note). The base charge's shortfall is open in part,
+       listed
    * - D2
      - The spur follows the charge per comparison within 0.5 ns of zero error, which
        departs from a straight line by 3.5 to 5.8 fC on the extraction.
@@ -611,7 +618,15 @@ their own ids, D1 to D6, apart from those of the review of the search-time flag 
        without moving the knee or the PFD's timers into the locked pulses.
      - The charge sweep with points at 0.1 and 0.3 ns prints its departure at each
        control voltage; the same sweep at a tighter tolerance; ``spur`` at every corner.
-     - @D2@
+     - built in part, listed. The sweep has points at 0.1 and 0.3 ns and reads a departure
+       of 2.68, 2.41 and 3.65 fC at tt, ss and ff, and ``spur`` reads -27.2, -29.8 and
+       -24.2 dBc. The bend's source, found on the extracted cell at ff by 42 single-level
+       sweeps with one suspect removed at a time, is the extracted wiring on the eight
+       switch-drive nets with the short reset pulse at the pump: the UP switch node does not
+       settle inside the aligned pulse. Without that wiring the departure is 1.04 fC, as on
+       the schematic. The boost and steering switches move it by 0.2 to 0.6 fC. A tighter
+       tolerance moves no point by more than 0.44 fC (scratch runs, not a make target). The
+       layout fix, drivers beside the switches, is not built
    * - D3
      - The one held DN pulse after a missing edge puts about 0.6 pC on C2, a step near
        3 % that relaxes through R C2 and is still there at the flag. A larger R makes it
@@ -620,7 +635,11 @@ their own ids, D1 to D6, apart from those of the review of the search-time flag 
      - A switch that joins ``vctrl`` and ``vint`` while ``ref_miss`` is set.
      - Model bench ``lor_hold`` and the excursion at the worst of nine fractions about
        the chosen one, at every corner; the pump bench's missing-edge run at 125 C.
-     - @D3@
+     - fixed. The join switch is in the filter and the model. ``lor_hold`` reads 0.0002,
+       0.0001 and 0.0003 % and the excursion before the flag 1.79, 1.65 and 1.86 % at tt,
+       ss and ff, each the worst of nine fractions about the chosen one (model bench, clean-
+       clone CI run). The pump bench's missing-edge run at ss (125 C) reads one held pulse
+       and no more with the join in place
    * - D4
      - At ff, N.f 20 and 0.45 V a locked DN pulse reaches about 3.95 ns against the
        ``wide`` delay and the missing-edge timer.
@@ -629,18 +648,23 @@ their own ids, D1 to D6, apart from those of the review of the search-time flag 
      - The model's locked run at both ends of the window at every corner counts ``wide``
        and ``ref_miss`` over 10,000 comparisons and prints the longest locked pulse
        against the PFD's timers measured at the corner.
-     - @D4@
+     - test built, fails, listed. The PFD's ``wide`` fires at a lead of 3.75, 5.24 and
+       2.75 ns and its latch at 4.75, 6.74 and 3.25 ns at tt, ss and ff, against locked
+       leads up to 3.33, 3.22 and 3.44 ns. At ff ``wide`` rose 192 times and ``ref_miss``
+       15 times in 10,000 comparisons, and at tt the margin is 0.41 ns. Neither the offset
+       nor the timers is mended
    * - D5
      - ``agree`` at ss turns on one comparison near the 4 ns settle bound.
      - medium
      - After D1, the charge that the boost's idle nodes share into ``vint`` in the
        model's pump table.
      - Loop bench at ss, ``agree``.
-     - @D5@
+     - open, listed. ``agree`` reads 15.2, 3.7 and 22.1 % at tt, ss and ff (clean-clone CI run): met at ss now, missed at ff, where the model settles in 1.05 us against 1.35 us on transistors while the paths agree within 4.8 %. The model's pump table still holds both filter nodes at one level
    * - D6
      - The trial cell is signed off as a cell of the IP, ``power`` is read at 880 MHz,
        and the README's lock plot is a run that never settled.
      - low
      - Take out the trial cell, read the power at 1 GHz, plot this version's runs.
      - ``signoff run signoff/pdvc_pump.toml`` lists one cell; loop bench ``power``.
-     - @D6@
+     - in part. ``signoff run signoff/pdvc_pump.toml`` lists one cell (SIGNOFF PASS), and
+       the README's lock plot is this version's settling run and ten cycles at tt. The power is still read in the ten-cycle run at 880 MHz, listed

@@ -231,9 +231,9 @@ review of the drawn pump in the loop (findings D1 and D3):
 - A transmission gate joins ``vctrl`` and ``vint`` while ``ref_miss`` is set, so the one
   held pulse after a missing reference edge shares onto C1 before the flag.
 
-By the loop equations on the tables of the model bench, the boosted margin is 46, 48 and
-42 deg at tt, ss and ff and the base bandwidth 0.80 MHz at tt (model, the version with
-separate share switches, whose currents are the same).
+By the loop equations on the tables of the model bench, the boosted margin is 46.5, 47.8
+and 43.5 deg at tt, ss and ff and the base bandwidth 0.844 MHz at tt (model bench on the
+extracted cell, clean-clone CI run of this version).
 
 Ports that change:
 

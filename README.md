@@ -30,11 +30,13 @@ bypass to the PLL.
 The PDVC and the pump are one cell, `pdvc_pump`, the one block drawn by hand (see Layout
 below). The pump feeds its base current to `vctrl` and its boost current straight into
 the filter's C1, so the boost never drops across the zero resistor (see Changes to the
-plan, "Boost current into C1").
+plan, "Boost current into C1"). A share of 8.7 % of the boost goes to `vctrl` with the base
+current, and the filter joins `vctrl` and `vint` while the PFD's missing-edge latch is set
+(see Changes to the plan, "Boost share and filter join").
 
 ## Results
 
-The figures below come from the clean-clone CI run of this version (`.ci/run`, 3350 s of
+The figures below come from the clean-clone CI run of this version (`.ci/run`, 5203 s of
 wall time on 8 cores), through `signoff run signoff/waspclk.toml` at tt, ss and ff. The
 pump, model and loop benches simulate the drawn `pdvc_pump` from its merged C-only
 extraction (see Layout below) and every other block from its schematic (junction areas and
@@ -49,59 +51,78 @@ an estimate from simulated impulse sensitivity and `.noise`, not a periodic nois
 | lowest frequency, band 0 at 0.45 V, ibias +5 % | vco bench | at most 800 MHz | 606.6 | 615.1 | 605.5 | met |
 | highest frequency, band 15 at 1.25 V, ibias -5 % | vco bench | at least 1000 MHz | 1152 | 1043 | 1273 | met |
 | band overlap, share of a band step | vco bench | at least 30 % | 149.3 | 127.5 | 163.4 | met |
-| pump base current error, 2 ns into a pulse | pump bench, extracted pump | at most 10 % | 7.64 | 8.81 | 8.57 | met |
-| pump current 4 ns into a pulse | pump bench, extracted pump | at most 110 uA | 108.4 | 108.1 | 109.4 | met |
-| pump current 10 ns into a pulse | pump bench, extracted pump | at least 400 uA | 429.7 | 403.9 | 434.6 | met |
-| pump up/down mismatch | pump bench, extracted pump | at most 5 % | 2.50 | 3.61 | 1.99 | met |
+| pump base current error, 2 ns into a pulse | pump bench, extracted pump | at most 10 % | 7.86 | 9.04 | 8.79 | met |
+| pump current 4 ns into a pulse | pump bench, extracted pump | at most 110 uA | 108.7 | 108.4 | 109.7 | met |
+| pump current 10 ns into a pulse | pump bench, extracted pump | at least 400 uA | 459.8 | 422.5 | 466.4 | met |
+| pump up/down mismatch | pump bench, extracted pump | at most 5 % | 3.13 | 3.78 | 1.99 | met |
 | shortest output pulse, bypass to 1000 MHz PLL and back | mux bench | at least 400 ps | 466.6 | 496.1 | 417.1 | met |
-| lock time from sequencer release, worst of 7 N.f | model | at most 40 us | 18.0 | 19.0 | 17.0 | met |
-| phase margin at 100 uA, least over bands and N | model | at least 45 deg | 69.2 | 70.0 | 66.2 | met |
-| phase margin boosted, least over bands and N | model | at least 30 deg | 33.1 | 36.9 | 26.3 | missed at ff |
-| bandwidth at 100 uA | model | 0.7 to 1.3 MHz | 0.671 | | | missed |
-| bandwidth boosted | model | at most 4 MHz | 0.883 | | | met |
-| worst fractional spur | model | at most -35 dBc | -29.7 | -34.2 | -26.7 | missed |
-| integrated jitter, 10 kHz to 20 MHz (estimate) | model | at most 50 ps | 30.2 | 28.2 | 24.7 | met |
-| loss of reference flagged | model | at most 3 periods | 2.03 | 2.03 | 1.99 | met |
-| drift in 10 us after the flag | model | at most 2 % | 1.09 | 0.80 | 1.19 | met |
+| lock time from sequencer release, worst of 7 N.f | model | at most 40 us | 18.5 | 19.75 | 17.75 | met |
+| phase margin at 100 uA, least over bands and N | model | at least 45 deg | 67.9 | 66.8 | 68.8 | met |
+| phase margin boosted, least over bands and N | model | at least 30 deg | 46.5 | 47.8 | 43.5 | met |
+| bandwidth at 100 uA | model | 0.7 to 1.3 MHz | 0.844 | 0.760 | 0.771 | met |
+| bandwidth boosted | model | at most 4 MHz | 1.18 | 0.98 | 1.26 | met |
+| worst fractional spur | model | at most -35 dBc | -27.2 | -29.8 | -24.2 | missed |
+| integrated jitter, 10 kHz to 20 MHz (estimate) | model | at most 50 ps | 29.2 | 26.6 | 25.4 | met |
+| loss of reference flagged | model | at most 3 periods | 2.06 | 2.08 | 2.05 | met |
+| drift in 10 us after the flag | model | at most 2 % | 0.0002 | 0.0001 | 0.0003 | met |
 | closed loop locks on transistors (two-run form) | loop bench | 1 | 1 | 1 | 1 | met |
-| model against transistors, response to a phase step | loop bench and model | at most 20 % | 5.52 | 24.06 | 4.63 | missed at ss |
-| power, analog 4.43 plus logic 0.74 mW (ten-cycle run, 880 MHz) | loop bench | at most 25 mW | 5.17 | | | met |
+| model against transistors, response to a phase step | loop bench and model | at most 20 % | 15.2 | 3.70 | 22.1 | missed at ff |
+| power, analog 4.42 plus logic 0.74 mW (ten-cycle run, 880 MHz) | loop bench | at most 25 mW | 5.17 | | | met |
 | logic bench failures, cases run | logic bench (model) | 0, at least 3 | 0, 3 | | | met |
 | outputs unknown after reset (Icarus) | logic bench | 0 | 0 | | | met |
 | band 8 drift from -40 to 125 C (own row) | vco bench | at most 3 % | 1.62 | 2.49 | 4.18 | missed at ff |
 | VCO start-up without an initial condition (own row) | vco bench | 1 | 1 | 1 | 1 | met |
 | divider ratio errors, all 16 ratios at 1 GHz (own row) | mmd bench | 0 | 0 | 0 | 0 | met |
 
-The sampled pump rows are met at tt, the worst of ten samples reading 8.86 % of base error,
-109.66 uA at 4 ns, 412.5 uA at 10 ns and 3.25 % of mismatch. The frequency excursion
-between the first missing reference edge and the flag is 2.21 % at tt, 1.43 % at ss and
-2.80 % at ff (model, highest-Kvco/f band).
+The sampled pump rows are met at tt, the worst of ten samples reading 8.38 % of base error,
+109.30 uA at 4 ns, 439.9 uA at 10 ns and 4.29 % of mismatch. The frequency excursion
+between the first missing reference edge and the flag is 1.79 % at tt, 1.65 % at ss and
+1.86 % at ff (model, highest-Kvco/f band, worst of nine fractions about the chosen one).
+Since the filter joins `vctrl` and `vint` while the PFD's missing-edge latch is set, the
+held pulse has shared onto C1 by the flag, and the drift in the 10 us after it is leakage
+alone (under 0.001 %).
+
+The boost now sends a share of 8.7 % into `vctrl` through the base pump's switches, and the
+filter resistor is 8.2 kOhm, so the boosted zero sits below the crossover (see Changes to
+the plan, "Boost share and filter join"). Both margins and both bandwidths are met at every
+corner. The wider loop passes more of the pump's bend near zero error, and the spur moved
+2.5 to 4.4 dB up to -27.2, -29.8 and -24.2 dBc. The charge per comparison departs from a
+straight line within 0.55 ns of zero error by 2.68, 2.41 and 3.65 fC at tt, ss and ff (its
+own numerical spread is under 0.5 fC). Its source is traced to the extracted wiring on the
+eight switch-drive nets together with the short reset pulse at the pump (failure note on
+the short reset pulse), and the layout fix is not built yet.
+
+The model's locked run counts the PFD's flags over 10,000 comparisons at each end of the
+window, with the PFD's timers measured at the corner. The `wide` flag fires at a lead of
+3.75, 5.24 and 2.75 ns and the missing-edge latch at 4.75, 6.74 and 3.25 ns at tt, ss and
+ff, while the longest locked lead reaches 3.33, 3.22 and 3.44 ns. At ff `wide` rose 192
+times and `ref_miss` 15 times, and at tt the margin is 0.41 ns against the 1 ns aimed at.
+Both stand in the pending list.
 
 The loop bench runs the specification's two-run form at every corner. From its own scan
 of the transistor VCO through the bias leaf it chose band 7, 11 and 5 and ratios 22, 23
 and 22 at tt, ss and ff. The settling run (VCO and divider as a phase-integrating stand-in
 fitted at the corner, every other block on transistors with the extracted pump, the real
-logic co-simulated) started 8.7, 4.9 and 7.5 % low, boosted on 20, 12 and 5 comparisons
-with pulses up to 16.9, 17.2 and 11.8 ns, and read settled with every error inside 4 ns
-from 1.04, 0.83 and 0.85 us after closure. The ten transistor cycles started in lock with
-first-cycle frequency errors of 0.060, -0.023 and -0.056 %.
+logic co-simulated) started 5.5, 4.9 and 7.5 % low, boosted on 6, 8 and 1 comparisons with
+pulses up to 20.9, 17.2 and 10.1 ns, and read settled with every error inside 4 ns from
+0.33, 1.33 and 1.35 us after closure. The ten transistor cycles started in lock with
+first-cycle frequency errors of 0.080, -0.024 and -0.052 %.
 
 The model, refitted in the loop bench's own folder and run from each transistor run's
-start with the same divider words, follows the settling paths within 5.5, 5.3 and 4.6 % of
-their excursion and the ten cycles within 3.5, 1.0 and 1.4 % of the step. It settles in
-1.04, 1.04 and 0.85 us against 1.04, 0.83 and 0.85 us on transistors, so `agree` reads
-24.1 % at ss, which is listed. The same model with the PDVC's boost off settles from the
-same starts in 2.62, 1.99 and 1.53 us. In the cold start from sequencer release, where the
-band search leaves most pulses under the knee, the boost buys little (18.0 against 17.5 us
-at tt, 19.0 against 18.25 at ss). We have not yet looked into why.
+start with the same divider words, follows the settling paths within 4.1, 3.7 and 4.8 % of
+their excursion and the ten cycles within 2.9, 1.4 and 2.1 % of the step. It settles in
+0.38, 1.33 and 1.05 us against 0.33, 1.33 and 1.35 us on transistors, so `agree` reads
+15.2, 3.7 and 22.1 %, and the ff figure is listed. The same model with the PDVC's boost off
+settles from the same starts in 1.51, 2.31 and 1.85 us. The power is read in the ten-cycle
+run at 880 MHz (band 7, N 22 at tt), not at 1 GHz, which is listed.
 
-Extraction moved the spur and `bw_base` out of their limits and `pm_boost` at ff
-further below its own (29.4 to 26.3 deg); the schematic of the same version meets the spur
-(-39.4, -35.8 and -36.2 dBc) and `bw_base` (0.721 MHz), see `doc/layout.rst`, In the
-loop. These rows, `agree` at ss, the band drift
-at ff, the OpenROAD flow and the parts not built yet stand in `signoff/pending` with their
-reasons. The benches of this CI run took 205.8 core-minutes (loop 111.4, model 40.3, pump
-35.5, mux 6.3, vco 6.0, mmd 4.9, logic 1.3), over the 100 aimed at, which is listed.
+The spur, `agree` at ff, the band drift at ff, the locked pulses against the PFD's timers,
+the power at 1 GHz, the OpenROAD flow and the parts not built yet stand in
+`signoff/pending` with their reasons. The benches of this CI run took 282.6 core-minutes
+(loop 162.2, model 63.8, pump 37.5, mux 6.2, mmd 6.0, vco 5.5, logic 1.4) and the whole job
+302. That is over the 100 aimed at and over the 205.8 of the run before, because the
+settling runs take longer with the boost share (69 CPU-minutes at ff) and the model bench
+gained the sweep's small errors, the PFD timer run and the holdover fractions. It is listed.
 
 The design review table (`doc/design_review.rst`) gives the status of every review case.
 
@@ -128,10 +149,10 @@ bench of `signoff/waspclk.toml`, the closed loop included, simulates its merged 
 | check | result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
-| LVS (Magic and Netgen) | 111 devices, 11 ports match |
-| area | 108105 um2 (487 by 222 um) |
-| wiring capacitance, C only | 6922 fF |
-| smaller of the UP and DN currents 10 ns into a pulse, extracted (`drawn_boost`, at least 400 uA) | 468.3, 430.7 and 477.8 uA at tt, ss and ff |
+| LVS (Magic and Netgen) | 124 devices, 11 ports match |
+| area | 108678 um2 (489 by 222 um) |
+| wiring capacitance, C only | 7044 fF |
+| smaller of the UP and DN currents 10 ns into a pulse, extracted (`drawn_boost`, at least 400 uA) | 500.5, 448.3 and 510.4 uA at tt, ss and ff |
 | layout fault (UP boost switch drain on `out`) | caught by LVS |
 
 ![pdvc_pump layout](doc/plots/pdvc_pump_layout.png)
