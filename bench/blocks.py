@@ -384,17 +384,11 @@ def pulse_width(time, signal, level, start, stop):
     return falls[0] - rises[0]
 
 
-def comparisons(data, starts, errors, vdd, what):
-    """Per comparison: measured error, charges into vctrl and vint, pulse widths, peak vint current."""
-    time, *columns = unique_times(data["time"], data["v(ref)"], data["v(div)"], data["v(up)"], data["v(dn)"],
-                                  data["i(vmeter_out)"], data["i(vmeter_vint)"])
-    ref, div, up, dn, i_ctrl, i_int = columns
-    q_ctrl = slot_charges(time, i_ctrl, starts)
-    q_int = slot_charges(time, i_int, starts)
-    boost = moving_average(time, i_int, BOOST_AVERAGE)
+def slot_errors(time, ref, div, starts, errors, vdd, what):
+    """Measured phase error of each slot, the divided edge less the reference edge, checked against the plan."""
     ref_edges = measure.crossings(time, ref, vdd / 2, rising=True)
     div_edges = measure.crossings(time, div, vdd / 2, rising=True)
-    rows = []
+    measured = []
     for index, planned in enumerate(errors):
         start, stop = starts[index], starts[index + 1]
         ref_here = ref_edges[(ref_edges >= start) & (ref_edges < stop)]
@@ -404,6 +398,22 @@ def comparisons(data, starts, errors, vdd, what):
         error = div_here[0] - ref_here[0]
         if abs(error - planned) > 0.1e-9 + 0.02 * abs(planned):
             raise BenchError(f"{what}: slot {index} error {error:.4g} s against {planned:.4g} s planned")
+        measured.append(error)
+    return measured
+
+
+def comparisons(data, starts, errors, vdd, what):
+    """Per comparison: measured error, charges into vctrl and vint, pulse widths, peak vint current."""
+    time, *columns = unique_times(data["time"], data["v(ref)"], data["v(div)"], data["v(up)"], data["v(dn)"],
+                                  data["i(vmeter_out)"], data["i(vmeter_vint)"])
+    ref, div, up, dn, i_ctrl, i_int = columns
+    q_ctrl = slot_charges(time, i_ctrl, starts)
+    q_int = slot_charges(time, i_int, starts)
+    boost = moving_average(time, i_int, BOOST_AVERAGE)
+    measured = slot_errors(time, ref, div, starts, errors, vdd, what)
+    rows = []
+    for index, (planned, error) in enumerate(zip(errors, measured)):
+        start, stop = starts[index], starts[index + 1]
         inside = (time >= start) & (time < stop)
         rows.append({
             "planned": planned,
@@ -621,21 +631,12 @@ def pfd_timers(simulator):
 def timer_figures(data, starts, errors, vdd):
     time, ref, div, wide, miss = unique_times(data["time"], data["v(ref)"], data["v(div)"], data["v(wide)"],
                                               data["v(ref_miss)"])
-    ref_edges = measure.crossings(time, ref, vdd / 2, rising=True)
-    div_edges = measure.crossings(time, div, vdd / 2, rising=True)
+    measured = slot_errors(time, ref, div, starts, errors, vdd, "timers")
     wide_rises = measure.crossings(time, wide, vdd / 2, rising=True)
     miss_rises = measure.crossings(time, miss, vdd / 2, rising=True)
-    measured, wide_fired, miss_fired = [], [], []
-    for index, planned in enumerate(errors):
+    wide_fired, miss_fired = [], []
+    for index in range(len(errors)):
         start, stop = starts[index], starts[index + 1]
-        ref_here = ref_edges[(ref_edges >= start) & (ref_edges < stop)]
-        div_here = div_edges[(div_edges >= start) & (div_edges < stop)]
-        if ref_here.size != 1 or div_here.size != 1:
-            raise BenchError(f"timers: slot {index} has {ref_here.size} reference and {div_here.size} divided edges")
-        error = div_here[0] - ref_here[0]
-        if abs(error - planned) > 0.1e-9:
-            raise BenchError(f"timers: slot {index} error {error:.4g} s against {planned:.4g} s planned")
-        measured.append(error)
         wide_fired.append(bool(np.any((wide_rises >= start) & (wide_rises < stop))))
         miss_fired.append(bool(np.any((miss_rises >= start) & (miss_rises < stop))))
     aligned = [index for index, planned in enumerate(errors) if planned == 0.0]
