@@ -170,10 +170,10 @@ make loop-tt test
 ```
 
 `make loop-tt` runs the closed-loop testbench at the typical corner through `signoff sim`
-in the two-run form and prints its figures, which takes about 35 minutes of CPU.
+in the two-run form and prints its figures, which takes about 45 minutes of CPU (2699 s in the clean-clone CI run).
 `make test` runs the MASH, control and reset checks in Icarus and the Python tests.
 `make logic-bench` runs the self-checking logic bench on the model (about a minute), and
-`make model-tt` the model bench at tt (about 14 minutes). `make loop-ss` and `make
+`make model-tt` the model bench at tt (about 21 minutes of CPU). `make loop-ss` and `make
 loop-ff` run the loop bench at the other corners as CI does. The whole transistor loop
 (`make loop-whole-tt` and the other corners), the crossings (`make crossings`), the bias
 leaf's mismatch run (`make bias-mismatch`) and the pump fault on the model (`make
