@@ -439,14 +439,20 @@ def moving_average(time, value, span):
 
 
 # SWEEP FIGURES
-def side_gain(errors, charges, sign, span=GAIN_SPAN, least=3):
-    """Charge per second of error on one side of zero, by a least-squares line over the span."""
+def paired(name, errors, charges):
+    """Errors and charges as arrays of one length without NaN."""
     errors = np.asarray(errors, dtype=float)
     charges = np.asarray(charges, dtype=float)
     if errors.size != charges.size:
-        raise BenchError("side_gain: errors and charges differ in length")
+        raise BenchError(f"{name}: errors and charges differ in length")
     if np.isnan(errors).any() or np.isnan(charges).any():
-        raise BenchError("side_gain: NaN in input")
+        raise BenchError(f"{name}: NaN in input")
+    return errors, charges
+
+
+def side_gain(errors, charges, sign, span=GAIN_SPAN, least=3):
+    """Charge per second of error on one side of zero, by a least-squares line over the span."""
+    errors, charges = paired("side_gain", errors, charges)
     chosen = (sign * errors >= span[0]) & (sign * errors <= span[1])
     if np.count_nonzero(chosen) < least:
         raise BenchError(f"side_gain: {np.count_nonzero(chosen)} points on the {'+' if sign > 0 else '-'} side, "
@@ -481,12 +487,7 @@ def static_offset(errors, charges):
 
 def line_departure(errors, charges, span=BEND_SPAN):
     """Largest distance of the charge from its least-squares line over errors within the span."""
-    errors = np.asarray(errors, dtype=float)
-    charges = np.asarray(charges, dtype=float)
-    if errors.size != charges.size:
-        raise BenchError("line_departure: errors and charges differ in length")
-    if np.isnan(errors).any() or np.isnan(charges).any():
-        raise BenchError("line_departure: NaN in input")
+    errors, charges = paired("line_departure", errors, charges)
     chosen = np.abs(errors) <= span
     if np.count_nonzero(errors[chosen] > 0) < 2 or np.count_nonzero(errors[chosen] < 0) < 2:
         raise BenchError("line_departure: need two points on each side of zero")
