@@ -639,7 +639,7 @@ their own ids, D1 to D6, apart from those of the review of the search-time flag 
        0.0001 and 0.0003 % and the excursion before the flag 1.79, 1.65 and 1.86 % at tt,
        ss and ff, each the worst of nine fractions about the chosen one (model bench, clean-
        clone CI run). The pump bench's missing-edge run at ss (125 C) reads one held pulse
-       and no more with the join in place
+       and no more with the join in place (clean-clone CI run, extracted pump)
    * - D4
      - At ff, N.f 20 and 0.45 V a locked DN pulse reaches about 3.95 ns against the
        ``wide`` delay and the missing-edge timer.

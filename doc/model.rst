@@ -72,7 +72,8 @@ zero error is added. Stretches of the table with a constant slope cost one event
   the latch does not reset the PFD. The edge that ends a gated pulse still ends its
   comparison, and the releasing reference edge starts no pulse of its own.
 * While ``ref_miss`` is set the filter's join switch ties ``vctrl`` and ``vint``. The
-  switch is 1.8 kOhm at worst (ss, middle of the window), 9 ns on C2, so the model sets
+  switch is 1.8 kOhm at worst (ss, middle of the window; a DC run of the ``lpf`` schematic
+  with each corner's header, outside CI), 9 ns on C2, so the model sets
   both nodes to their charge-weighted mean at once and keeps them equal until the latch
   clears.
 * With ``pump_en`` low the pump is tristated and only ``pump_leak_a`` leaves ``vctrl``.
