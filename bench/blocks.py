@@ -318,7 +318,7 @@ def pump_body(vdd, ref_pwl, div_pwl, enable):
     return "\n".join(lines)
 
 
-def pump_sweep(simulator, levels=PUMP_LEVELS):
+def pump_sweep(simulator, levels=PUMP_LEVELS, step=PUMP_STEP):
     """Net charge into vctrl and vint per comparison over the sweep, one transient a control voltage."""
     vdd = simulator.vdd
     errors = comparison_plan()
@@ -326,7 +326,7 @@ def pump_sweep(simulator, levels=PUMP_LEVELS):
     saved = " ".join(SWEEP_VECTORS)
     control = []
     for index, level in enumerate(levels):
-        control += [f"alter vhold dc={level}", f"tran {PUMP_STEP:.3g} {starts[-1]:.5e} 0 {PUMP_STEP:.3g}",
+        control += [f"alter vhold dc={level}", f"tran {step:.3g} {starts[-1]:.5e} 0 {step:.3g}",
                     f"wrdata charge{index}.dat {saved}", "destroy all"]
     simulator.run("pump_charge", f"charge per comparison at {simulator.corner}",
                   pump_body(vdd, ref_pwl, div_pwl, True), "\n".join(control),

@@ -1,0 +1,308 @@
+#!/usr/bin/env python3
+import argparse
+import datetime
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from bench import blocks  # noqa: E402
+from bench.crossings import netlists_text, toml_text  # noqa: E402
+
+CONFIG = "signoff/waspclk.toml"
+LIMITS = "signoff/waspclk.limits.toml"
+FOLDER = "build/sweep-spread"
+RECORD = "doc/sweep_spread_{corner}.txt"
+MODEL_BENCH = "model"
+SPREAD_LIMIT = 0.5e-15
+RUN_MINUTES = 60
+
+# SETTINGS
+# The bench's run keeps the header's reltol, so it reads the same as the model bench.
+TIGHT_RELTOL = 1e-5
+SETTINGS = {
+    "bench": {"reltol": None, "step": blocks.PUMP_STEP},
+    "tight": {"reltol": TIGHT_RELTOL, "step": 50e-12},
+}
+KEYS = ("reltol", "step", "level", "cpu_s", "points")
+
+
+class SpreadError(Exception):
+    pass
+
+
+# HEADER
+def header_reltol(text):
+    found = re.findall(r"\breltol=(\S+)", text)
+    if len(found) != 1:
+        raise SpreadError(f"the header sets reltol {len(found)} times, expected once")
+    return float(found[0])
+
+
+def header_with_reltol(text, reltol):
+    """The kit corner header with its one reltol option replaced."""
+    header_reltol(text)
+    return re.sub(r"\breltol=\S+", f"reltol={reltol:g}", text)
+
+
+# CHARGE FILE
+def charges_text(settings, rows):
+    lines = [f"{key} {float(settings[key]):.17g}" for key in KEYS]
+    for index, row in enumerate(rows):
+        values = " ".join(f"{float(row[key]):.17g}" for key in ("planned", "error", "q_ctrl", "q_int"))
+        lines.append(f"comparison {index} {values}")
+    return "\n".join(lines) + "\n"
+
+
+def read_charges(text):
+    """Settings and comparisons of one sweep as its run wrote them, every line checked."""
+    settings, rows = {}, []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        try:
+            if len(fields) == 2 and fields[0] in KEYS and fields[0] not in settings:
+                settings[fields[0]] = float(fields[1])
+                continue
+            if len(fields) == 6 and fields[0] == "comparison" and int(fields[1]) == len(rows):
+                planned, error, q_ctrl, q_int = (float(field) for field in fields[2:])
+                if all(math.isfinite(value) for value in (planned, error, q_ctrl, q_int)):
+                    rows.append({"planned": planned, "error": error, "q_ctrl": q_ctrl, "q_int": q_int})
+                    continue
+        except ValueError:
+            pass
+        raise SpreadError(f"line {number} unparsed: '{line}'")
+    if missing := [key for key in KEYS if key not in settings]:
+        raise SpreadError(f"no {', '.join(missing)} in the charge file")
+    if not rows:
+        raise SpreadError("no comparisons in the charge file")
+    return settings, rows
+
+
+# COMPARISON
+def spread(bench_rows, tight_rows, span=blocks.BEND_SPAN):
+    """Net charge of each comparison near zero error at both settings, and the one that moved most.
+
+    A comparison counts if its measured error lies within the span in either run. Returns the
+    list of (planned, bench error, tight error, bench charge, tight charge, tight less bench)
+    and the index of the largest difference in it.
+    """
+    if [row["planned"] for row in bench_rows] != [row["planned"] for row in tight_rows]:
+        raise SpreadError("the two sweeps ran different plans")
+    points = []
+    for bench, tight in zip(bench_rows, tight_rows):
+        if min(abs(bench["error"]), abs(tight["error"])) > span:
+            continue
+        q_bench = bench["q_ctrl"] + bench["q_int"]
+        q_tight = tight["q_ctrl"] + tight["q_int"]
+        points.append((bench["planned"], bench["error"], tight["error"], q_bench, q_tight, q_tight - q_bench))
+    if not points:
+        raise SpreadError(f"no comparison within {span * 1e9:g} ns of zero error")
+    worst = max(range(len(points)), key=lambda index: abs(points[index][5]))
+    return points, worst
+
+
+def departure(rows):
+    errors = [row["error"] for row in rows]
+    charges = [row["q_ctrl"] + row["q_int"] for row in rows]
+    return blocks.line_departure(errors, charges)
+
+
+def verdict(largest, limit=SPREAD_LIMIT):
+    return "met" if math.isfinite(largest) and abs(largest) < limit else "missed"
+
+
+# RECORD
+def corner_text(corner):
+    text = f"{corner['process']} transistors, {corner['vdd']} V, {corner['temp']} C"
+    if "res" in corner:
+        text += f", {corner['res']} resistors, {corner['cap']} capacitors"
+    return text
+
+
+def record(stamp, corner, runs, netlists):
+    """The record of both sweeps, and whether the largest difference is met."""
+    points, worst = spread(runs["bench"][1], runs["tight"][1])
+    largest = points[worst][5]
+    result = verdict(largest)
+    bench, tight = runs["bench"][0], runs["tight"][0]
+    lines = [
+        f"Generated by bench/sweep_spread.py (make sweep-spread) from two signoff sim runs at {corner['name']} "
+        f"on {netlists}. Do not edit.",
+        "",
+        f"command   {stamp['command']}",
+        f"commit    {stamp['commit']}",
+        f"date      {stamp['date']}",
+        f"corner    {corner['name']}: {corner_text(corner)}",
+        f"level     {stamp['level']:g} V on the weak hold",
+        "",
+        "The model bench's charge sweep (pump_sweep in bench/blocks.py) at one control level, run once at",
+        "the bench's settings and once at a tighter tolerance and step, on the same cells and kit corner header.",
+        "",
+        "RUNS",
+        f"{'setting':<8}{'reltol':>9}{'step ps':>9}{'cpu s':>9}{'points':>9}",
+    ]
+    for name, settings in (("bench", bench), ("tight", tight)):
+        lines.append(f"{name:<8}{settings['reltol']:>9.0e}{settings['step'] * 1e12:>9.0f}{settings['cpu_s']:>9.0f}"
+                     f"{settings['points']:>9.0f}")
+    lines += ["", f"COMPARISONS WITHIN {blocks.BEND_SPAN * 1e9:g} NS OF ZERO ERROR",
+              "Errors are measured at the PFD. The charge is the net charge into vctrl and vint.",
+              "",
+              f"{'planned ns':>10}{'error ns':>10}{'error ns':>10}{'charge fC':>11}{'charge fC':>11}{'tight less':>12}",
+              f"{'':>10}{'bench':>10}{'tight':>10}{'bench':>11}{'tight':>11}{'bench fC':>12}"]
+    for planned, error_bench, error_tight, q_bench, q_tight, difference in points:
+        lines.append(f"{planned * 1e9:>10.2f}{error_bench * 1e9:>10.4f}{error_tight * 1e9:>10.4f}"
+                     f"{q_bench * 1e15:>11.3f}{q_tight * 1e15:>11.3f}{difference * 1e15:>12.3f}")
+    lines += [
+        "",
+        "RESULT",
+        f"{'figure':<52}{'value':>8}  unit",
+        f"{'largest difference, at ' + format(points[worst][0] * 1e9, '+.2f') + ' ns planned':<52}"
+        f"{abs(largest) * 1e15:>8.3f}  fC",
+        f"{'line departure at the bench settings':<52}{departure(runs['bench'][1]) * 1e15:>8.3f}  fC",
+        f"{'line departure at the tight settings':<52}{departure(runs['tight'][1]) * 1e15:>8.3f}  fC",
+        "",
+        f"The largest difference is {abs(largest) * 1e15:.3f} fC against under {SPREAD_LIMIT * 1e15:g} fC: {result}.",
+    ]
+    return "\n".join(lines) + "\n", result
+
+
+# SWEEP, RUN BY SIGNOFF SIM
+def sweep(name, level):
+    """One sweep at the named settings, in the folder signoff sim gives, written to charges.txt."""
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except (KeyError, ValueError) as error:
+        print(f"sweep spread: signoff environment: {error}", file=sys.stderr)
+        return 1
+
+    try:
+        text = Path(header).read_text()
+        reltol = SETTINGS[name]["reltol"]
+        if reltol is not None:
+            header = os.path.join(folder, "header_tight.spice")
+            Path(header).write_text(header_with_reltol(text, reltol))
+            text = Path(header).read_text()
+        simulator = blocks.Simulator(folder, header, netlist, vdd, corner, temp)
+        rows = blocks.pump_sweep(simulator, levels=(level,), step=SETTINGS[name]["step"])[level]
+        settings = {"reltol": header_reltol(text), "step": SETTINGS[name]["step"], "level": level,
+                    "cpu_s": simulator.cpu, "points": simulator.points}
+        Path(folder, "charges.txt").write_text(charges_text(settings, rows))
+        bend = departure(rows)
+    except (SpreadError, blocks.BenchError, ValueError, OSError) as error:
+        print(f"sweep spread: {name} sweep failed: {error}", file=sys.stderr)
+        return 1
+    print(f"bend_fc = {bend * 1e15:.4g}")
+    print(f"cpu_s = {simulator.cpu:.1f}")
+    return 0
+
+
+# CONFIGURATION
+def spread_config(config, limits, corner_name, level):
+    """A configuration of the model bench's cells at one corner, with one bench for each sweep."""
+    corners = [corner for corner in limits.get("corner", []) if corner["name"] == corner_name]
+    if len(corners) != 1:
+        raise SpreadError(f"no corner {corner_name} in {LIMITS}")
+    model = [bench for bench in config.get("bench", []) if bench["name"] == MODEL_BENCH]
+    if len(model) != 1:
+        raise SpreadError(f"no {MODEL_BENCH} bench in {CONFIG}")
+    benches = [{"name": f"spread_{name}", "command": f"python3 bench/sweep_spread.py --sweep {name} --level {level:g}",
+                "cell": model[0]["cell"], "minutes": RUN_MINUTES} for name in SETTINGS]
+    top = {"kind": limits["kind"], "kit": limits["kit"]}
+    tables = {key: config[key] for key in ("models", "library", "spice") if key in config}
+    arrays = {"corner": corners, "cell": config.get("cell", []), "bench": benches}
+    return toml_text(top, tables, arrays), corners[0]
+
+
+def git_commit():
+    done = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SpreadError(f"git rev-parse failed: {done.stderr.strip()}")
+    commit = done.stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True)
+    if changed.returncode != 0:
+        raise SpreadError(f"git status failed: {changed.stderr.strip()}")
+    if changed.stdout.strip():
+        commit += " with uncommitted changes"
+    return commit
+
+
+# MAIN
+def main():
+    parser = argparse.ArgumentParser(description="the model bench's charge sweep at its settings and tighter")
+    parser.add_argument("--corner", default="ff")
+    parser.add_argument("--level", type=float, default=0.85, help="control level on the weak hold, V")
+    parser.add_argument("--sweep", choices=sorted(SETTINGS), help="run one sweep, as signoff sim does")
+    parser.add_argument("--record-only", action="store_true", help="write the record from the last run")
+    options = parser.parse_args()
+    if options.sweep:
+        return sweep(options.sweep, options.level)
+
+    folder = ROOT / FOLDER / options.corner
+    out = folder / "run"
+    try:
+        with open(ROOT / CONFIG, "rb") as handle:
+            config = tomllib.load(handle)
+        with open(ROOT / LIMITS, "rb") as handle:
+            limits = tomllib.load(handle)
+        text, corner = spread_config(config, limits, options.corner, options.level)
+        benches = [f"spread_{name}" for name in SETTINGS]
+        generated = folder / "sweep_spread.toml"
+        command = ["signoff", "sim", str(generated.relative_to(ROOT)), *benches, "--corner", options.corner,
+                   "--samples", "0", "-j", str(len(benches)), "--out", str(out.relative_to(ROOT))]
+
+        if options.record_only:
+            stamp = json.loads((folder / "stamp.json").read_text())
+            if stamp["corner"] != options.corner or stamp["level"] != options.level:
+                raise SpreadError(f"the last run was at {stamp['corner']}, {stamp['level']:g} V")
+        else:
+            folder.mkdir(parents=True, exist_ok=True)
+            generated.write_text(text)
+            stamp = {"command": " ".join(["python3", "bench/sweep_spread.py", "--corner", options.corner, "--level",
+                                          f"{options.level:g}"]) + ", which runs " + " ".join(command),
+                     "commit": git_commit(),
+                     "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+                     "corner": options.corner, "level": options.level}
+            (folder / "stamp.json").write_text(json.dumps(stamp, indent=1) + "\n")
+            print(" ".join(command))
+            with open(folder / "sim.log", "w") as log:
+                status = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+            print((folder / "sim.log").read_text(errors="replace"), end="")
+            if status != 0:
+                raise SpreadError(f"signoff sim exited with {status}, log in {folder / 'sim.log'}")
+
+        runs = {}
+        for name in SETTINGS:
+            path = out / "spec" / f"spread_{name}" / options.corner / "charges.txt"
+            if not path.is_file():
+                raise SpreadError(f"no {path}")
+            runs[name] = read_charges(path.read_text())
+            if runs[name][0]["level"] != options.level:
+                raise SpreadError(f"{path} is at {runs[name][0]['level']:g} V, not {options.level:g} V")
+        text, result = record(stamp, corner, runs, netlists_text(config))
+    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError, SpreadError, blocks.BenchError) as error:
+        print(f"sweep spread: {error}", file=sys.stderr)
+        return 1
+
+    path = ROOT / RECORD.format(corner=options.corner)
+    path.write_text(text)
+    print(text, end="")
+    if result != "met":
+        print(f"sweep spread: the largest difference is missed (recorded in {path.relative_to(ROOT)})", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
