@@ -87,10 +87,13 @@ filter resistor is 8.2 kOhm, so the boosted zero sits below the crossover (see C
 the plan, "Boost share and filter join"). Both margins and both bandwidths are met at every
 corner. The wider loop passes more of the pump's bend near zero error, and the spur moved
 2.5 to 4.4 dB up to -27.2, -29.8 and -24.2 dBc. The charge per comparison departs from a
-straight line within 0.55 ns of zero error by 2.68, 2.41 and 3.65 fC at tt, ss and ff (its
-own numerical spread is under 0.5 fC). Its source is traced to the extracted wiring on the
-eight switch-drive nets together with the short reset pulse at the pump (failure note on
-the short reset pulse), and the layout fix is not built yet.
+straight line within 0.55 ns of zero error by 2.68, 2.41 and 3.65 fC at tt, ss and ff. The
+sweep's own numerical spread is under 0.5 fC. At 0.85 V, reltol 1e-5 and a 50 ps step moved
+no charge near zero error by more than 0.165, 0.191 and 0.485 fC at tt, ss and ff (`make
+sweep-spread`, recorded in `doc/sweep_spread_*.txt`), so the ff figure is close to the
+bound. The bend's source is traced to the extracted wiring on the eight switch-drive nets
+together with the short reset pulse at the pump (failure note on the short reset pulse),
+and the layout fix is not built yet.
 
 The model's locked run counts the PFD's flags over 10,000 comparisons at each end of the
 window, with the PFD's timers measured at the corner. The `wide` flag fires at a lead of
