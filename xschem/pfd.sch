@@ -286,7 +286,7 @@ mult=1}
 C {lab_pin.sym} 760 2670 0 0 {name=l99 sig_type=std_logic lab=timer_p}
 C {lab_pin.sym} 760 2730 0 0 {name=l100 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 740 2700 0 1 {name=l101 sig_type=std_logic lab=vss}
-T {about 96 kOhm: ref_miss fires at a lead of 5.5 to 7.5 ns, at least 0.9 ns after wide at each corner} 700 2750 0 0 0.2 0.2 {}
+T {about 96 kOhm: ref_miss fires at a lead of 5.5 to 7.5 ns, at least 0.8 ns after wide at each corner} 700 2750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 2700 0 0 {name=M6
 L=0.15
 W=1
