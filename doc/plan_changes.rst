@@ -276,9 +276,20 @@ tt, 1.71 V, 125 C        5.5 ns      6.5 ns
 tt, 1.89 V, -40 C        5.7 ns      6.7 ns
 =======================  ==========  ==============
 
-The widest UP or DN pulse of the timer run, which is also the pulse that the latch ends
-after a missing edge, is now 8.0, 9.1 and 6.7 ns at tt, ss and ff against 6.3, 8.1 and
-4.5 ns before. The charge of that held pulse grows by about a quarter at tt.
+The model bench at ff (``signoff sim``, extracted pump) counts no ``wide`` and no
+``ref_miss`` in its locked run, with 1.31 ns between the earlier timer and the longest
+locked lead. That run reached its 30-minute time-out on a shared machine during the phase
+noise runs, after it had printed the figures quoted here. The pump bench at ss (nominal devices) meets ``pfd_wide``, ``pfd_wide_lock``
+and ``pfd_miss``.
+
+The longer timers cost the loss-of-reference case. The widest UP or DN pulse of the timer
+run, which is also the pulse that the latch ends after a missing edge, is now 8.0, 9.1 and
+6.7 ns at tt, ss and ff against 6.3, 8.1 and 4.5 ns before, and the pump bench at ss reads
+a held pulse of 9.27 ns. At ff that pulse now passes the PDVC's knee (5.99 ns on the
+extracted cell), so the boost adds to the held charge. The model bench at ff reads a
+frequency excursion of 3.22 % before the flag against 1.86 % in the clean-clone CI run of
+the previous version, with the flag after 2.05 periods and a drift of 0.00025 % after it.
+The excursion is reported, not bounded.
 
 The two flip-flops and the pMOS capacitors add about 160 um2 of cells and devices and free
 three MIM capacitors of 49 um2. Each clock input now sees a flip-flop's clock pin (1.8 fF)
