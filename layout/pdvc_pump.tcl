@@ -1076,8 +1076,10 @@ proc ctl_flanked {device order} {
 
 # Bands from the bottom up, each of segments side by side with their own ring: well type,
 # body net, units left to right. A band's segments share its two routing channels.
-# Band 4 holds the leg switches with their own drivers, the UP driver at the left end and the
-# DN driver at the right, so their outputs stay in that band's channels.
+# The drivers of the leg switches stand at the right end of band 4, past the pulse OR and the
+# preset switches. Keep them out of the middle of the band: there they lengthened idle, busy
+# and leg and moved the knee up to 0.11 ns later. Keep them out of band 5 too, where up and dn
+# grew by 22 fF each and the charge bent more.
 proc ctl_bands {} {
     return [list \
         [list \
@@ -1097,8 +1099,9 @@ proc ctl_bands {} {
             [list n vss [concat [ctl_flanked M76 [ctl_centred M76 M77]] M75]] \
             [list p vdd {M74 M73}]] \
         [list \
-            [list p vdd [ctl_all {M131 M132 M135 M65 M66 M69 M71 M120 M119 M118 M141 M137 M138}]] \
-            [list n vss [ctl_all {M133 M134 M136 M112 M113 M114 M115 M79 M80 M95 M67 M68 M70 M72 M142 M139 M140}]]] \
+            [list p vdd [ctl_all {M65 M66 M69 M71 M120 M119 M118}]] \
+            [list n vss [ctl_all {M112 M113 M114 M115 M79 M80 M95 M67 M68 M70 M72 M133 M134 M136 M142 M139 M140}]] \
+            [list p vdd [ctl_all {M131 M132 M135 M141 M137 M138}]]] \
         [list \
             [list p vdd [concat [ctl_flanked M63 [ctl_centred M63 {M62 M64}]] \
                 [ctl_flanked M98 [ctl_centred M98 {M103 M96 M117}]]]] \
