@@ -668,3 +668,87 @@ their own ids, D1 to D6, apart from those of the review of the search-time flag 
      - ``signoff run signoff/pdvc_pump.toml`` lists one cell; loop bench ``power``.
      - in part. ``signoff run signoff/pdvc_pump.toml`` lists one cell (SIGNOFF PASS), and
        the README's lock plot is this version's settling run and ten cycles at tt. The power is still read in the ten-cycle run at 880 MHz, listed
+
+Review of the PFD timer change
+------------------------------
+
+The change "PFD timers" (see Changes to the plan) was reviewed by reading the specification,
+the plan, the change and the PFD's schematic, and by arithmetic. Nothing was simulated in
+the review. Its findings carry the ids T1 to T7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 25 9
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - The latch sets only while ``hold_en`` is high. A reference that stops during the
+       lock count or a reacquisition leaves DN on, boosted, until ``ref_lost`` two periods
+       later, with ``vctrl`` near the bottom of the window and ``vint`` about 80 mV off.
+       After the flag C2 relaxes onto C1 through R, about 6 % within 100 ns, against 2 %.
+       The gap is older than the timer change.
+     - high
+     - Hold UP and DN low and close the join at the first empty reading of the
+       reference latch, in every state.
+     - Model and logic benches with the reference stopped high and low during the lock
+       count and during a reacquisition, drift over 10 us after the flag.
+     - open, listed. The model's holdover case stops the reference in lock alone
+   * - T2
+     - The plan's loss-of-reference example samples ``ref_miss`` at divided edges, while
+       its control-logic section reads a latch of falling reference edges.
+     - medium
+     - Take ``ref_lost`` from the falling-edge latch alone.
+     - Logic bench, reference stopped high and low in every state.
+     - met in the logic. ``waspclk_ctrl`` takes ``ref_lost`` from the falling-edge
+       latch and leaves ``ref_miss`` unused (it gates the pump and the join in the PFD
+       and filter). The plan's example is the shared plan's text, not edited here
+   * - T3
+     - The held pulse after a missing edge (6.7 to 9.3 ns) now passes the knee at every
+       corner, so the boost adds to the held charge. By arithmetic the excursion before
+       the flag reaches 2.7 to 4.9 %, largest at ss.
+     - medium
+     - Report the excursion at every corner; hold the boost off while ``hold_en`` is
+       high.
+     - Model bench ``lor_excursion_pct`` at tt, ss and ff.
+     - reported, not bounded. The model bench prints the excursion at every corner
+       (clean-clone CI run, README). Holding the boost off in lock is not built, listed
+   * - T4
+     - The timers' evidence was one model bench run at ff that reached signoff's
+       time-out in its phase-noise part, the pump bench at ss alone and one sign of
+       lead.
+     - medium
+     - Run the model bench to its end and the pump bench with samples at every corner;
+       measure both signs.
+     - Clean-clone CI run (model bench at tt, ss and ff with the PFD-alone timer run on
+       both signs; pump bench at tt, ss and ff and ten samples at tt).
+     - covered by the clean-clone CI run. The UP pulse held after a missing divided edge
+       is not measured, listed
+   * - T5
+     - The timers are measured at tt, ss and ff and two supply and temperature corners at
+       tt, but not at the crossings of transistor and passive corners, where by estimate
+       ``wide`` can fire at a lead near 4.0 ns.
+     - medium
+     - Run the PFD timers, loaded by the pump, at the crossings.
+     - ``make crossings``.
+     - open, listed (crossing-runs)
+   * - T6
+     - As pulse widths, ``wide`` fires near 6.9 ns at tt and 8.1 ns at ss, past the knee,
+       so boosted comparisons count as clean in the lock count. No false lock was found,
+       because the 64-cycle count still needs the loop to settle.
+     - low
+     - Derive ``wide`` from the PDVC's boost, or place its threshold at the knee.
+     - Pump bench with a lead at the knee plus 0.5 ns at each corner.
+     - open, listed
+   * - T7
+     - The plan's pfd row, its paragraph on ``wide`` and its loss-of-reference example
+       still give 5 ns, 6 ns, one 6 ns pulse and a 24 ns relaxation.
+     - low
+     - Rewrite those lines.
+     - None, a document change.
+     - open. The change with its measured figures is in Changes to the plan, "PFD
+       timers"; the shared plan is not edited here
