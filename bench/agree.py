@@ -482,7 +482,7 @@ def judge(setup, fit, figures, temp):
     """Agreement figures of the loop bench's runs in setup.folder.
 
     setup gives folder, header, cells (the leaf netlist), corner and vdd. fit is the loop
-    bench's VCO fit (band, curve). figures holds the runs' own figures, and the settling run
+    bench's VCO fit (band and curve of each run). figures holds the runs' own figures, and the settling run
     is judged where it printed settle_us. The CPU and time points go into setup.runs["agree"].
     """
     folder = Path(setup.folder)
@@ -490,9 +490,10 @@ def judge(setup, fit, figures, temp):
     work.mkdir(exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     band, curve = int(fit["band"]), list(fit["curve"])
+    cycles_band, cycles_curve = int(fit["cycles_band"]), list(fit["cycles_curve"])
     settle = "settle_us" in figures
 
-    cycles = cycles_case(folder, setup.vdd, band)
+    cycles = cycles_case(folder, setup.vdd, cycles_band)
     settling = settling_case(folder, setup.vdd, band, curve) if settle else None
     levels = charge_levels([cycles.state[1]] + ([settling.state[1]] if settling else []))
     values = block_values(work, setup.header, setup.cells, setup.corner, setup.vdd, temp, levels)
@@ -506,9 +507,9 @@ def judge(setup, fit, figures, temp):
 
     # The open-loop scan runs the ring with fewer fine steps than the loop deck, so the model's
     # ring is scaled to the transistor ring's frequency over the last period before closure.
-    scale = cycles.notes["vco_hz"] / float(np.interp(cycles.notes["vco_vctrl"], *zip(*curve)))
+    scale = cycles.notes["vco_hz"] / float(np.interp(cycles.notes["vco_vctrl"], *zip(*cycles_curve)))
     image = compile_model(work)
-    edges = run_model(image, work, "agree_cycles", parameters("agree_cycles", model_curve(curve, scale)), cycles,
+    edges = run_model(image, work, "agree_cycles", parameters("agree_cycles", model_curve(cycles_curve, scale)), cycles,
                       source=f"{folder.name}/cycles.txt")
     errors = model_errors(cycles, edges)
     result = {

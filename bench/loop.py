@@ -27,6 +27,8 @@ SETTLE_FRACTION = 58982             # settling and whole runs at N.f = n_int - 0
 CYCLES_RATIO = (25, 0)              # 1000 MHz, every divided period is 25 VCO periods
 CYCLES_OTHER = (24, 23, 22, 21, 20) # where no band locks at 1000 MHz near the tap
 CYCLES_NEAR = 0.003                 # keep 25 while some band is this close at the tap
+POWER_CORNERS = ("tt",)             # the specification gives power at 1 GHz, at typical
+POWER_NEAR = 0.012                  # there, keep 25 while some band is this close at the tap
 TAP_FRACTION = 0.85 / 1.71          # middle preset tap, a fixed fraction of vdd
 SETTLE_DROP = 0.35                  # settling run starts this far under the tap, about 6 % in frequency
 SETTLE_CYCLES = {"tt": 280, "ss": 520, "ff": 400}   # at most
@@ -449,18 +451,9 @@ def lock_voltage(points, target):
     return min(inside, key=lambda root: abs(root - vctrl.mean()))
 
 
-def fit_vco(setup):
-    """Band, lock value and stand-in curve from the transistor VCO at this corner.
-
-    The ten-cycle run wants its lock value at the middle tap, where the logic's preset holds
-    the filter until closure. It takes N = 25 where a band comes that close, else the integer
-    ratio and band that come closest.
-    """
-    tap = TAP_FRACTION * setup.vdd
-    scan = [(band, tap) for band in SCAN_BANDS]
-    simulate(setup, "vco_scan", open_loop_deck(setup, scan, "vco_scan.txt"))
-    at_tap = dict(zip(SCAN_BANDS, segment_frequencies(setup, "vco_scan", len(scan))))
-
+def cycles_pair(at_tap, near):
+    """Ratio and band of the ten-cycle run: N = 25 where a band comes within near of it at the
+    tap, else the integer ratio and band that come closest."""
     def miss(pair):
         return abs(np.log(at_tap[pair[1]] / (pair[0] * F_REF)))
 
@@ -468,18 +461,42 @@ def fit_vco(setup):
     # at closure unknown when the divided clock matches the reference.
     bands = [band for band in SCAN_BANDS if band != BYPASS_BAND]
     pairs = [(CYCLES_RATIO[0], band) for band in bands]
-    if min(map(miss, pairs)) > CYCLES_NEAR:
+    if min(map(miss, pairs)) > near:
         pairs += [(n_int, band) for n_int in CYCLES_OTHER for band in bands]
-    n_int, band = min(pairs, key=miss)
-    cycles_target = n_int * F_REF
+    return min(pairs, key=miss)
+
+
+def fit_vco(setup):
+    """Bands, lock values and curves from the transistor VCO at this corner.
+
+    The ten-cycle run wants its lock value at the middle tap, where the logic's preset holds
+    the filter until closure. It takes N = 25 where a band comes that close, else the integer
+    ratio and band that come closest, and the settling run takes the same band. At the power
+    corners the ten-cycle run accepts a band further off, so that the power is read at 1 GHz,
+    while the settling run keeps its band, whose run is sized by SETTLE_CYCLES.
+    """
+    tap = TAP_FRACTION * setup.vdd
+    scan = [(band, tap) for band in SCAN_BANDS]
+    simulate(setup, "vco_scan", open_loop_deck(setup, scan, "vco_scan.txt"))
+    at_tap = dict(zip(SCAN_BANDS, segment_frequencies(setup, "vco_scan", len(scan))))
+
+    n_int, band = cycles_pair(at_tap, CYCLES_NEAR)
+    cycles_n, cycles_band = (cycles_pair(at_tap, POWER_NEAR) if setup.corner in POWER_CORNERS
+                             else (n_int, band))
 
     near = (tap - LOCK_SPAN, tap, tap + LOCK_SPAN)
     points = sorted({*CURVE_POINTS, *near})
-    simulate(setup, "vco_curve", open_loop_deck(setup, [(band, vctrl) for vctrl in points], "vco_curve.txt"))
-    curve = list(zip(points, segment_frequencies(setup, "vco_curve", len(points))))
+
+    def band_curve(name, chosen):
+        simulate(setup, name, open_loop_deck(setup, [(chosen, vctrl) for vctrl in points], f"{name}.txt"))
+        curve = list(zip(points, segment_frequencies(setup, name, len(points))))
+        if np.any(np.diff([f for _, f in curve]) <= 0):
+            raise LoopError(f"band {chosen}: frequency does not rise with vctrl: {[f for _, f in curve]}")
+        return curve
+
+    curve = band_curve("vco_curve", band)
+    cycles_curve = curve if cycles_band == band else band_curve("vco_curve_cycles", cycles_band)
     frequencies = [f for _, f in curve]
-    if np.any(np.diff(frequencies) <= 0):
-        raise LoopError(f"band {band}: frequency does not rise with vctrl: {frequencies}")
 
     settle_ratio = (n_int - 1, SETTLE_FRACTION)
     settle_target = (settle_ratio[0] + settle_ratio[1] / 65536) * F_REF
@@ -492,8 +509,10 @@ def fit_vco(setup):
         "curve": curve,
         "settle_lock": float(np.interp(settle_target, frequencies, points)),
         "settle_ratio": settle_ratio,
-        "cycles_n": n_int,
-        "cycles_lock": lock_voltage([point for point in curve if point[0] in near], cycles_target),
+        "cycles_band": cycles_band,
+        "cycles_curve": cycles_curve,
+        "cycles_n": cycles_n,
+        "cycles_lock": lock_voltage([point for point in cycles_curve if point[0] in near], cycles_n * F_REF),
     }
 
 
@@ -663,7 +682,7 @@ def pairs_up(band, last_two):
 
 def cycles_run(setup, fit):
     """Ten reference cycles of the whole transistor loop, started in lock with a phase step."""
-    band, start = fit["band"], fit["cycles_lock"]
+    band, start = fit["cycles_band"], fit["cycles_lock"]
     ratio = (fit["cycles_n"], 0)
     target = ratio[0] * F_REF
     placed = place_reference(setup, "cycles_start", ratio, band, start)
@@ -671,7 +690,7 @@ def cycles_run(setup, fit):
 
     # The open-loop runs see fewer fine time steps than the loop, whose ring runs a little
     # faster at the same vctrl, so the start is moved by the error the held run reads.
-    near = np.array([point for point in fit["curve"] if abs(point[0] - fit["tap"]) <= LOCK_SPAN + 1e-6])
+    near = np.array([point for point in fit["cycles_curve"] if abs(point[0] - fit["tap"]) <= LOCK_SPAN + 1e-6])
     gain = np.polyfit(near[:, 0], near[:, 1], 1)[0]
     start = start - (held - target) / gain
     shift = EDGE_SHIFT * (held / target - 1) * (placed["first"] - RELEASE)
@@ -720,6 +739,7 @@ def cycles_run(setup, fit):
                header="edge error ratio vco_periods, each of the period that ends at the edge")
     return {
         "cycles_n": ratio[0],
+        "cycles_band": band,
         "cycles_fit_lock_v": fit["cycles_lock"],
         "cycles_held_freq_error_pct": (held / target - 1) * 100,
         "cycles_start_v": start,
@@ -915,7 +935,13 @@ def two_run(setup, settle=True):
     figures.update(agree.judge(setup, fit, figures, float(os.environ.get("SIGNOFF_TEMP", "27"))))
     logic_mw = logic_power(setup, figures.pop("period_s"))
     figures["logic_power_mw"] = logic_mw
-    figures["power_mw"] = figures["analog_power_mw"] + logic_mw
+    figures["power_freq_mhz"] = figures["cycles_n"] * F_REF / 1e6
+
+    # The power row speaks of 1 GHz, so a run below it leaves the row without a figure.
+    if figures["cycles_n"] >= CYCLES_RATIO[0]:
+        figures["power_mw"] = figures["analog_power_mw"] + logic_mw
+    elif setup.corner in POWER_CORNERS:
+        print(f"loop: the ten cycles ran at {figures['power_freq_mhz']:.0f} MHz, so no power_mw", file=sys.stderr)
     if settle:
         figures["locked"] = int(figures["settle_locked"] and figures["cycles_count_ok"]
                                 and figures["cycles_sign_ok"])

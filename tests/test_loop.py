@@ -202,3 +202,27 @@ def test_settling_figures_refuse_a_short_run(tmp_path):
         loop.settling_figures(setup, FIT, settling_data(np.full(60, 0.1e-9), 0.0))
     with pytest.raises(loop.LoopError):
         loop.settling_figures(setup, FIT, settling_data(np.concatenate([np.full(130, 0.1e-9), [5e-9]]), 0.0))
+
+
+# Frequencies at the middle tap of the clean-clone CI run's VCO scans, MHz by band
+AT_TAP_TT = [630, 674, 716, 753, 792, 825, 859, 886, 916, 943, 968, 990, 1017, 1039, 1060, 1082]
+AT_TAP_SS = [625, 664, 700, 729, 762, 789, 815, 839, 858, 879, 900, 919, 939, 956, 974, 989]
+
+
+def scan(values):
+    return {band: value * 1e6 for band, value in enumerate(values)}
+
+
+def test_cycles_pair_takes_25_at_the_power_tolerance():
+    assert loop.cycles_pair(scan(AT_TAP_TT), loop.POWER_NEAR) == (25, 11)
+    assert loop.cycles_pair(scan(AT_TAP_TT), loop.CYCLES_NEAR) == (22, 7)
+
+
+def test_cycles_pair_falls_back_to_the_closest_ratio():
+    assert loop.cycles_pair(scan(AT_TAP_SS), loop.CYCLES_NEAR) == (23, 11)
+
+
+def test_cycles_pair_never_takes_the_bypass_band():
+    values = list(AT_TAP_TT)
+    values[8] = 1000
+    assert loop.cycles_pair(scan(values), loop.CYCLES_NEAR)[1] != loop.BYPASS_BAND
