@@ -23,7 +23,7 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky13
 # LOOP SETTINGS
 F_REF = 40e6
 T_REF = 1 / F_REF
-SETTLE_FRACTION = 58982             # settling and whole runs at N.f = n_int - 0.1, 996 MHz at tt
+SETTLE_FRACTION = 58982             # settling and whole runs at N.f = n_int - 0.1
 CYCLES_RATIO = (25, 0)              # 1000 MHz, every divided period is 25 VCO periods
 CYCLES_OTHER = (24, 23, 22, 21, 20) # where no band locks at 1000 MHz near the tap
 CYCLES_NEAR = 0.003                 # keep 25 while some band is this close at the tap

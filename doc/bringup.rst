@@ -119,7 +119,8 @@ figure                             run           meaning
 ``settle_final_error_ns``          settling      mean error of the last 120 comparisons
 ``settle_drift_ps``                settling      difference of the two half means
 ``settle_vint_slope_mv_us``        settling      slope of ``vint`` over the window
-``cycles_n``                       ten cycles    integer ratio
+``cycles_n``                       ten cycles    integer ratio, 25 at tt
+``cycles_band``                    ten cycles    band, at tt the one nearest 1 GHz at the tap
 ``cycles_fit_lock_v``              ten cycles    lock value from the open-loop runs
 ``cycles_held_freq_error_pct``     ten cycles    frequency error at that value, pump held
 ``cycles_start_v``                 ten cycles    ``.ic`` of ``vctrl`` and ``vint``
@@ -132,10 +133,13 @@ figure                             run           meaning
 ``cycles_sign_ok``                 ten cycles    1 when the VCO speeds up after a lag (slows
                                                  after a lead) and the error shrinks
 ``cycles_freq_change_pct``         ten cycles    mean VCO frequency change over the cycles
-``power_mw``                       ten cycles    ``analog_power_mw`` plus ``logic_power_mw``
+``power_mw``                       ten cycles    ``analog_power_mw`` plus ``logic_power_mw``,
+                                                 printed where the ten cycles run at 1 GHz
+``power_freq_mhz``                 ten cycles    ratio times 40 MHz
 ``RUN_cpu_s``, ``RUN_points``,     each run      CPU seconds, accepted and rejected time
 ``RUN_rejected``                                 points, for ``vco_scan``, ``vco_curve``,
-                                                 ``settling``, ``cycles_start``, ``cycles``
+                                                 ``settling``, ``cycles_start``, ``cycles``,
+                                                 ``vco_curve_cycles`` (tt)
 ``cpu_s``, ``points``              all runs      totals
 =================================  ============  =============================================
 
