@@ -126,7 +126,7 @@ record                                           meaning
 
 The model bench writes the file from its block runs at the corner. The two PFD timers come
 from a transient of the PFD alone (the pump's driver gates as loads, ``hold_en`` high) with
-leads rising from 3 to 8 ns in 0.5 ns steps on each sign, each timer taken halfway between
+leads rising from 2 to 7 ns in 0.5 ns steps on each sign, each timer taken halfway between
 the last lead that did not set its flag and the first that did.
 
 The files in ``tests/cases/model_{tt,ss,ff}.params`` are written by

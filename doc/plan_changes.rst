@@ -242,55 +242,3 @@ block      ports
 =========  ============================================================
 lpf        vctrl vint preset1 preset0 join vdd vss
 =========  ============================================================
-
-PFD timers
-----------
-
-The plan delays the clocks of the ``wide`` flip-flops by 5 ns and lets a pulse that
-outlasts 6 ns set ``ref_miss``. Those delays spread about 2:1 from ff to ss, and at ff both
-flags fired in lock, where the longest locked lead reaches 3.44 ns (failure note on the
-timer spread). We moved both timers so that each fires only beyond 4.5 ns, 1 ns past the
-longest locked lead, at every corner:
-
-- Each clock delay is a one-shot. A kit flip-flop clocked by ``div`` (or ``ref``) starts a
-  ramp through an xhigh_po resistor, and the ramp's threshold stage resets the flip-flop.
-  The delay then does not depend on how long the clock stays high, which matters because
-  the divided clock is high for eight VCO periods, 8 ns at 1 GHz.
-- The three ramps charge pMOS gates instead of MIM capacitors. The MIM capacitor moves with
-  the resistor at the corners and the gate oxide does not. The threshold stages are NOR3
-  gates with tied inputs.
-- The delayed clock edge comes 6.9 ns after the clock edge at tt (5.7 at ff, 8.1 at ss).
-  The lead that sets ``wide`` is shorter by the PFD's own reset path.
-- The missing-edge timer keeps its form and charges while UP or DN is high.
-
-The leads at which the flags fire, from the PFD-alone timer run with leads in 0.2 ns steps
-on one sign (each figure within 0.1 ns):
-
-=======================  ==========  ==============
-corner                   ``wide``    ``ref_miss``
-=======================  ==========  ==============
-tt, 1.8 V, 27 C          5.7 ns      6.7 ns
-ss, 1.71 V, 125 C        6.3 ns      7.5 ns
-ff, 1.89 V, -40 C        4.7 ns      5.5 ns
-tt, 1.71 V, 125 C        5.5 ns      6.5 ns
-tt, 1.89 V, -40 C        5.7 ns      6.7 ns
-=======================  ==========  ==============
-
-The model bench at ff (``signoff sim``, extracted pump) counts no ``wide`` and no
-``ref_miss`` in its locked run, with 1.31 ns between the earlier timer and the longest
-locked lead. That run reached its 30-minute time-out on a shared machine during the phase
-noise runs, after it had printed the figures quoted here. The pump bench at ss (nominal devices) meets ``pfd_wide``, ``pfd_wide_lock``
-and ``pfd_miss``.
-
-The longer timers cost the loss-of-reference case. The widest UP or DN pulse of the timer
-run, which is also the pulse that the latch ends after a missing edge, is now 8.0, 9.1 and
-6.7 ns at tt, ss and ff against 6.3, 8.1 and 4.5 ns before, and the pump bench at ss reads
-a held pulse of 9.27 ns. At ff that pulse now passes the PDVC's knee (5.99 ns on the
-extracted cell), so the boost adds to the held charge. The model bench at ff reads a
-frequency excursion of 3.22 % before the flag against 1.86 % in the clean-clone CI run of
-the previous version, with the flag after 2.05 periods and a drift of 0.00025 % after it.
-The excursion is reported, not bounded.
-
-The two flip-flops and the pMOS capacitors add about 160 um2 of cells and devices and free
-three MIM capacitors of 49 um2. Each clock input now sees a flip-flop's clock pin (1.8 fF)
-in place of an inverter's input (2.3 fF).
