@@ -25,27 +25,27 @@ Floorplan
 cell                size (um)              placed
 ==================  =====================  ==========================================
 ``pdvc_pump_out``   215.8 by 199.5         at the origin
-``pdvc_pump_ctl``   259.6 by 235.1         20 um right of the pump half
-``pdvc_pump``       495.4 by 235.1         top cell
+``pdvc_pump_ctl``   253.6 by 222.1         20 um right of the pump half
+``pdvc_pump``       489.4 by 222.1         top cell
 ==================  =====================  ==========================================
 
 Each half has a vss rail along its bottom and a vdd rail along its top, 3 um of metal2 or
-more. The nine nets between the halves leave each half on a metal3 pin, 1.2 um high, on the
-facing edge, in this order from the bottom: ``vss up dn en vbuf out up_ref dn_nref vdd``.
-The top cell reads the pins back from the labels of each saved half and joins every pair
-with metal3 out of both pins and a metal4 jog in the gap. The right half starts with its vss
-rail level with the left one and moves up or down until no two straps of different nets come
-closer than 1.6 um, so either half can move its pins without a change to the top cell (the
-present halves need no move). The vss and vdd rails of the halves are also joined in metal2,
-3 um wide, which no strap uses in the gap.
+more. The ten nets between the halves leave each half on a metal3 pin, 1.2 um high, on the
+facing edge, in this order from the bottom: ``vss up dn up_g dn_g vbuf out up_ref dn_nref
+vdd``. The top cell reads the pins back from the labels of each saved half and joins every
+pair with metal3 out of both pins and a metal4 jog in the gap. The right half starts with its
+vss rail level with the left one and moves up or down until no two straps of different nets
+come closer than 1.6 um, so either half can move its pins without a change to the top cell
+(the present halves need no move). The vss and vdd rails of the halves are also joined in
+metal2, 3 um wide, which no strap uses in the gap.
 
 The ports are labelled in the top cell, in the order of the schematic:
 
 =================================================  ==========================================
 port                                               labelled on
 =================================================  ==========================================
-``up``, ``dn``, ``en``, ``out``, ``vdd``, ``vss``  the metal3 strap between the halves
-``up_b``, ``dn_b``, ``ipump``, ``vint``            metal3 at the left edge of the pump half
+``up``, ``dn``, ``out``, ``vdd``, ``vss``          the metal3 strap between the halves
+``up_b``, ``dn_b``, ``en``, ``ipump``, ``vint``    metal3 at the left edge of the pump half
 ``ipdvc``                                          metal4 at the top edge of the control half
 =================================================  ==========================================
 
@@ -76,12 +76,10 @@ row               devices                                  unit
 
 In the switch rows the switches are grouped with the drivers of their gates, and the
 switches of one switch node stand side by side, so that ``up_g``, ``dn_g`` and the switch
-nodes stay short. The leg switches M79 and M80 of the control half have drivers of their own
-in band 4 (see Switch drives below), so the four gate nets of the pump's switches never
-leave the pump half. The two switch rows face each other: the nfet switch row leaves
-downward with its drains and the pfet switch row with its sources, so all four switch nodes
-(``up_x``, ``up_bx``, ``dn_x``, ``dn_bx``) meet their switches in the one channel between
-the rows and each reaches its cascode or boost mirror through one spine.
+nodes stay short. The two switch rows face each other: the nfet switch row leaves downward
+with its drains and the pfet switch row with its sources, so all four switch nodes (``up_x``,
+``up_bx``, ``dn_x``, ``dn_bx``) meet their switches in the one channel between the rows and
+each reaches its cascode or boost mirror through one spine.
 
 Every matched group is an array with its units split evenly about the centre and a dummy of
 the same unit at each end, for example ``dummy, M3 x5, M9, M2, M13, M9, M3 x5, dummy``. A
@@ -125,8 +123,7 @@ band  segments, left to right
 2     M41 and M42 crossed, M50 and M51 crossed; M60, M61 and M102 with M111, then M97
 3     M116 with M89; M76 with M77, then M75; M74 and M73; C4 and C3
 4     M65, M66, M69, M71, M120, M119, M118; M112 to M115, M79, M80, M95, M67, M68,
-      M70, M72, then M133, M134, M136, M142, M139, M140; M131, M132, M135, M141, M137,
-      M138
+      M70, M72
 5     M63 with M62 and M64, M98 with M103, M96 and M117; M48 and M49 crossed, on ptail
 ====  ==========================================================================
 
@@ -151,13 +148,10 @@ Note that a lone 5 um MIM capacitor of the kit extracts with 2.6 fF between its 
 of the device, so C3 always shows about that much between ``ramp`` and ``bottom``, and C4 the
 same to vss.
 
-In every channel and among the spines, ``up`` and the UP steering driver's nets take the
-first slots and ``dn`` and the DN ones the last, each kept an empty slot from the nets
-between them. Before this the gate channel of band 4 ran ``up`` beside ``dn`` (17.3 fF) and
-``up_g`` beside ``dn_g`` (11.9 fF), and each DN edge kicked the idle UP drive (failure note
-on the pump drives). ``up`` and ``dn`` also keep an empty slot from the steering driver they
-feed, whose NAND output falls as they rise. Beside it ``up`` carried 7.4 fF to
-``up_steer_b``, and now carries 1.7 fF.
+In every channel and among the spines, ``up`` and ``up_g`` take the first slots and ``dn``
+and ``dn_g`` the last, each kept an empty slot from the nets between them. Before this the
+gate channel of band 4 ran ``up`` beside ``dn`` (17.3 fF) and ``up_g`` beside ``dn_g``
+(11.9 fF), and each DN edge kicked the idle UP drive (failure note on the pump drives).
 
 The boost references ``up_ref``, ``dn_ref`` and ``dn_nref`` keep an empty slot on either side
 in every channel and among the spines, and their spines are the ones nearest the rows. The
@@ -165,127 +159,27 @@ switches of band 4 that carry them (M79, M80, M112 to M115) stand at the top of 
 of what they still carry is the wiring between bands 1 and 4 and the gate and column
 capacitance inside M81, M87, M88 and the pump's M82 and M90.
 
-Switch drives
--------------
-
-Each switch of the pump, base and boost, takes its gate from the NAND (``up_bg``, ``dn_bg``)
-or the NOR (``up_g``, ``dn_g``) of its side, drawn in the same switch rows. Only the leg
-switches M79 and M80 stand in the control half, in band 4, and until this version they took
-``up_g`` and ``dn_g`` across the halves. Each of those two nets then carried about 115 fF of
-wiring, most of it in the pin run across the pump half, the strap and the spine of the
-control half, and the slow NOR edge lifted the UP switch node at every comparison.
-
-M79 and M80 now have drivers of their own: a NAND of the pulse and ``en`` and an inverter,
-M131 to M136 for UP and M137 to M142 for DN, with the same logic as ``up_g`` and ``dn_g``.
-They take ``up`` and ``dn``, which the control half already has for the pulse OR, and
-``en``, which now crosses between the halves in place of the two gate nets. Their NANDs use
-1 um pMOS and 2 um nMOS, so each PFD output gains about 3 um of gate. The drivers stand at
-the right end of band 4, past the OR and the preset switches, because in the middle of the
-band they lengthened ``idle``, ``busy`` and ``leg`` and moved the knee (failure note on the
-steering drivers).
-
-The wiring of the eight drive nets, from ``build/extracted/pdvc_pump.spice`` of
-``make all`` before and after the change (extracted layout, wiring capacitors only):
-
-=========  ===========  ==========
-net        before (fF)  after (fF)
-=========  ===========  ==========
-``up``     83.4         84.6
-``up_b``   32.4         32.4
-``dn``     72.9         74.4
-``dn_b``   33.4         33.4
-``up_g``   113.0        46.5
-``up_bg``  46.1         45.6
-``dn_g``   116.1        49.0
-``dn_bg``  54.2         54.7
-total      551.4        420.5
-=========  ===========  ==========
-
-The departure of the charge per comparison from its least-squares line within 0.55 ns of
-zero error was read with single-level charge sweeps: the pump deck of the model bench
-(``pump_body`` in ``bench/blocks.py``) at one control voltage a run, with two aligned
-warm-up comparisons, then 0, +-0.1 to +-0.5, +-0.7, +-1 and +-2 ns and the line fitted over
-the points within 0.55 ns (``line_departure``). Both cells ran with the same PFD, filter,
-settings and bench code, on the extracted layout. The gains are lines over 0.1 to 2 ns of
-each side, and the offset is the error at which the net charge crosses zero.
-
-======  =========  ==============  =============  =============  =============  ================
-corner  vctrl (V)  departure (fC)  UP gain (uA)   DN gain (uA)   offset (ns)    reset pulse (ns)
-                   before, after   before, after  before, after  before, after  before, after
-======  =========  ==============  =============  =============  =============  ================
-tt      0.45       2.74, 1.00      72.3, 73.8     73.7, 70.5     -0.94, -0.75   0.688, 0.678
-tt      0.85       1.49, 1.80      86.2, 84.2     88.6, 84.4     -0.02, +0.01   0.688, 0.678
-tt      1.25       2.55, 1.70      84.5, 84.1     86.6, 83.2     -0.11, +0.06   0.689, 0.677
-ss      0.45       1.67, 1.00      76.7, 77.7     77.7, 74.1     -0.92, -0.75   1.017, 1.009
-ss      0.85       2.27, 1.72      87.1, 85.4     90.6, 86.4     +0.19, +0.30   1.022, 1.010
-ss      1.25       2.02, 1.73      80.9, 80.9     83.0, 79.9     +0.01, +0.18   1.019, 1.009
-ff      0.45       2.79, 1.84      65.8, 68.2     67.6, 65.8     -1.09, -0.85   0.444, 0.425
-ff      0.85       3.67, 2.59      86.4, 85.4     88.9, 85.8     -0.23, -0.21   0.443, 0.424
-ff      1.25       2.36, 1.91      85.4, 85.0     89.9, 86.8     -0.10, +0.05   0.443, 0.424
-======  =========  ==============  =============  =============  =============  ================
-
-The worst level of each corner fell from 2.74, 2.27 and 3.67 fC to 1.80, 1.73 and 2.59 fC
-at tt, ss and ff. At tt and 0.85 V alone the departure rose, by 0.31 fC, and ff at 0.85 V
-still misses the 2 fC that the spur needs. The reset pulse at the pump is 0.01 to 0.02 ns
-shorter, since ``up`` and ``dn`` now also drive the steering NANDs. The knee, read from the
-same deck with errors of 3 to 10 ns at 0.85 V, moved by 0.04 ns or less at tt and ss but
-0.10 ns later on both sides at ff (6.06 and 6.33 ns before, 6.16 and 6.42 ns after). The
-static offset came 0.17 to 0.24 ns closer to zero at 0.45 V and moved 0.11 and 0.17 ns away
-from it at ss, 0.85 and 1.25 V. The UP and DN gains came closer at 0.85 and 1.25 V, but at
-0.45 V they now stand 3.6 to 4.7 % apart against 1.3 to 2.7 % before.
-
-The pump bench on the extraction of this version (``signoff sim signoff/waspclk.toml pump
---corner CORNER --samples 0``, run in the worktree) against the clean-clone CI run of the
-version before:
-
-=====================================  =======================  =======================
-figure (pump bench, extracted)         before, tt / ss / ff     after, tt / ss / ff
-=====================================  =======================  =======================
-base current error, 2 ns (%)           7.86 / 9.04 / 8.79       7.65 / 7.55 / 8.55
-current 4 ns into a pulse (uA)         108.7 / 108.4 / 109.7    108.6 / 108.3 / 109.4
-current 10 ns into a pulse (uA)        459.8 / 422.5 / 466.4    461.4 / 407.3 / 467.6
-UP and DN mismatch (%)                 3.13 / 3.78 / 1.99       1.31 / 2.46 / 2.34
-=====================================  =======================  =======================
-
-The 10 ns current at ss keeps only 7.3 uA above its 400 uA row. It fell by 15.2 uA, as the
-drawn bench's UP current did. The later knee and the 3.7 to 6.2 fF more on the references
-are the likely causes, and the two have not been separated.
-
-What is left is on the UP side. At ff and 0.85 V the first 0.1 ns of UP error adds 11.6 fC
-and the next 0.4 ns add 6.4 to 8.5 fC per 0.1 ns, while the DN side adds 8.4 to 9.2 fC in
-every 0.1 ns. In a run that saved the drive nets (an earlier form of this change, ff, 0.85
-V) ``up_g`` still rose 0.22 ns after ``up_bg`` fell, against 0.24 ns before, and ``up_x``
-stepped 127 mV at the edge against 180 mV. Most of that lag is the PFD's ``up_b``, which
-falls 0.14 ns after ``up`` rises, and the NOR after it. A netlist trial on an earlier form
-that fed the NOR from ``up_bg`` in place of ``up_b`` cut the lag to 0.09 ns and the step to
-87 mV but read 2.83 fC against 2.57 fC, so the lag alone does not set the bend. The
-remaining wiring of the four gate nets, 46 to 55 fF each, is in the channels of the two
-switch rows and their spines, which the row scheme places 75 to 80 um apart. The drive
-inputs matter as much: with the steering drivers in band 5, ``up`` and ``dn`` carried 22 fF
-more each and the departure at ff, 0.85 V read 3.27 fC.
-
 Results
 -------
 
-The checks ran as ``signoff run signoff/pdvc_pump.toml`` on the GDS from ``make all`` of
-this version, in the worktree and not in a clean clone (SIGNOFF PASS, the layout fault
-caught). Capacitance is extracted without resistance.
+The checks ran as ``signoff run signoff/pdvc_pump.toml`` on the GDS from ``make layout`` in
+the clean-clone CI run of this version (SIGNOFF PASS, the layout fault caught). Capacitance
+is extracted without resistance.
 
 ==========================  ============================
 check                       ``pdvc_pump``
 ==========================  ============================
 DRC, KLayout deck           no violation
 DRC, Magic full rules       no violation
-LVS (Magic and Netgen)      125 devices, 11 ports match
-area                        116451 um2
-wiring capacitance          7237 fF
+LVS (Magic and Netgen)      124 devices, 11 ports match
+area                        108678 um2
+wiring capacitance          7044 fF
 ==========================  ============================
 
 The wiring of the critical nets is the sum of the wiring capacitors on each net in
 ``build/extracted/pdvc_pump.spice``, written by ``signoff extract signoff/pdvc_pump.toml
 pdvc_pump``. The switching nets are those that move at a pulse edge (``bottom``, ``idle``,
-``busy``, ``up``, ``dn``, ``up_g``, ``dn_g``, ``up_bg``, ``dn_bg``, the steering drivers'
-nets, ``or_m``, ``ramp_src``).
+``busy``, ``up``, ``dn``, ``up_g``, ``dn_g``, ``up_bg``, ``dn_bg``, ``or_m``, ``ramp_src``).
 
 =========================================  ============  ==========
 wiring (extracted layout)                  aim (fF)      now (fF)
@@ -293,36 +187,31 @@ wiring (extracted layout)                  aim (fF)      now (fF)
 ``ramp``, total                            15            17.2
 ``ramp`` to ``bottom``                     2             2.83
 ``ramp`` to any other switching net        0.5           1.16 (``ramp_src``)
-``up_ref``, total                          40            104.2
-``dn_ref``, total                          40            94.0
-``dn_nref``, total                         40            111.8
+``up_ref``, total                          40            100.5
+``dn_ref``, total                          40            87.8
+``dn_nref``, total                         40            107.1
 =========================================  ============  ==========
 
 Of the ramp's 17.2 fF, 10.1 fF go to vss, which only changes the slope after the knee and
 can be taken back in C4. The ramp misses its aim by 2.2 fF and the references miss theirs by
-more than a factor of two. The steering drivers made band 4 taller, which added 3.7, 6.2 and
-4.7 fF to the three references.
+more than a factor of two.
 
 The drawn bench (``bench/pdvc_pump_drawn.sp``) reads the smaller of the UP and DN currents
 10 ns into a 12 ns pulse, with ``vctrl`` and ``vint`` held at 0.85 V. It ran as ``signoff sim
 signoff/pdvc_pump.toml pdvc_pump --corner CORNER``, on the extracted cell and, for
 comparison, with ``--schematic``. The row ``drawn_boost`` needs 400 uA.
 
-======  ==================  ==================  =========================  =====================
-corner  UP, extracted (uA)  DN, extracted (uA)  UP, DN before the          smaller, schematic
-                                                steering drivers (uA)
-======  ==================  ==================  =========================  =====================
-tt      500.7               504.4               500.5, 506.3               464.2
-ss      432.9               473.8               448.3, 485.8               468.7
-ff      514.2               510.1               513.7, 510.4               467.0
-======  ==================  ==================  =========================  =====================
+======  ==================  ==================  =====================
+corner  UP, extracted (uA)  DN, extracted (uA)  smaller, schematic
+======  ==================  ==================  =====================
+tt      500.5               506.3               464.2
+ss      448.3               485.8               468.7
+ff      513.7               510.4               467.0
+======  ==================  ==================  =====================
 
-The first two columns come from ``signoff run signoff/pdvc_pump.toml`` of this version in the
-worktree, the third from the clean-clone CI run of the version before it, in which the share
+The extracted columns come from the clean-clone CI run of this version, in which the share
 units add their 8.7 % to the boost. The schematic column is from the version before the
-share. The row is met at every corner, with 32.9 uA to spare at ss. The steering drivers
-took 15.4 uA of UP and 12.0 uA of DN current at ss, where the boost at 10 ns is still
-rising from the knee and a later knee shows most. To see where the ss current
+share. The row is met at every corner, with 48.3 uA to spare at ss. To see where the ss current
 went before the share, we ran the same ss deck on the extraction before the drive separation, with
 some of the extracted wiring capacitors taken out of the netlist:
 
@@ -395,9 +284,7 @@ samples) reads base errors of 7.86, 9.04 and 8.79 %, 4 ns currents of 108.7, 108
 1.99 % at tt, ss and ff; in its ten samples at tt the worst are 8.38 %, 109.30 uA,
 439.9 uA and 4.29 %.
 The closed loop locks at tt, ss and ff on the extraction; its figures are in the README's
-results from the clean-clone CI run. The figures of this section come from the version
-before the steering drivers. Neither the model bench nor the closed loop has been run on
-this version, whose charge figures are the single-level sweeps under Switch drives.
+results from the clean-clone CI run.
 
 A slip in the layout is planted by ``tests/faults/layout_boost_short.patch``: the UP boost
 switch M83 drawn with its drain on ``out`` in place of ``vint``. LVS of ``pdvc_pump`` fails on

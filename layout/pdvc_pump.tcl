@@ -27,7 +27,7 @@ tech unlock *
 #                                                outer side on edge_x; side is right (pump half) or left
 #                                                (control half); the port index is the net's place in
 #                                                interface_nets
-#   interface_nets                            vss up dn en vbuf out up_ref dn_nref vdd
+#   interface_nets                            vss up dn up_g dn_g vbuf out up_ref dn_nref vdd
 # The top cell reads each half's interface pins back from its labels, so a pin can sit at any
 # height, in that order from bottom to top and 4 um apart. Nothing of a half may reach past its
 # pin edge, because the joining straps cross the gap between the halves on metal3 and metal4.
@@ -280,9 +280,7 @@ proc nwell_ring {x1 y1 x2 y2} {
 }
 
 # INTERFACE BETWEEN THE HALVES
-# The leg switches have their own drivers in the control half, so up_g and dn_g stay in the
-# pump half and en crosses instead.
-set interface_nets {vss up dn en vbuf out up_ref dn_nref vdd}
+set interface_nets {vss up dn up_g dn_g vbuf out up_ref dn_nref vdd}
 
 proc interface_pin {name edge_x y side} {
     set index [expr {[lsearch -exact $::interface_nets $name] + 1}]
@@ -472,8 +470,8 @@ proc take_height {spans_name taken_name target spacing {direction near} {far {}}
 # The UP and DN drives switch at different times and the biases must stay still, so a track of
 # one drive never lies next to one of the other drive or of a bias: such neighbours stand a
 # track apart, and the gates under a row run UP drives, then the rest, then DN drives.
-set up_drives {up up_b up_g up_bg up_nand up_nor up_steer up_steer_b up_steer_mid}
-set dn_drives {dn dn_b dn_g dn_bg dn_nand dn_nor dn_steer dn_steer_b dn_steer_mid}
+set up_drives {up up_b up_g up_bg up_nand up_nor}
+set dn_drives {dn dn_b dn_g dn_bg dn_nand dn_nor}
 set quiet_biases {vbn vbp vcp ipump nref pref copy_s}
 
 proc drive_side {net} {
@@ -739,7 +737,7 @@ proc draw_pdvc_pump_out {} {
 
     # Ports that only this half carries leave at its left edge, clear of the capacitor.
     set port_index 11
-    foreach net {up_b dn_b ipump vint} {
+    foreach net {up_b dn_b en ipump vint} {
         set exit_y [take_height spans heights [expr {$by2 + [um 3.0]}] [um 2.0] up]
         dict lappend exits $net [list $exit_y 0]
         port_label $net metal3 0 [expr {$exit_y - [um 0.3]}] [um 1.0] [expr {$exit_y + [um 0.3]}] $port_index
@@ -901,18 +899,6 @@ set ctl_sizes {
     M97  {nfet_01v8 1 2 1 1}
     M79  {nfet_01v8 4 0.15 1 4}
     M80  {nfet_01v8 4 0.15 1 4}
-    M131 {pfet_01v8 1 0.15 1 1}
-    M132 {pfet_01v8 1 0.15 1 1}
-    M133 {nfet_01v8 2 0.15 1 1}
-    M134 {nfet_01v8 2 0.15 1 1}
-    M135 {pfet_01v8 4 0.15 1 1}
-    M136 {nfet_01v8 2 0.15 1 1}
-    M137 {pfet_01v8 1 0.15 1 1}
-    M138 {pfet_01v8 1 0.15 1 1}
-    M139 {nfet_01v8 2 0.15 1 1}
-    M140 {nfet_01v8 2 0.15 1 1}
-    M141 {pfet_01v8 4 0.15 1 1}
-    M142 {nfet_01v8 2 0.15 1 1}
     M81  {pfet_01v8 20.75 0.5 4 1}
     M87  {pfet_01v8 7.5 0.35 4 2}
     M88  {pfet_01v8 7.5 0.35 4 2}
@@ -982,20 +968,8 @@ set ctl_terminals {
     M95  {clamp ncas clamp_tail vss}
     M96  {ncas pgate_aux vdd vdd}
     M97  {ncas ncas vss vss}
-    M79  {leg up_steer up_ref vss}
-    M80  {leg dn_steer dn_ref vss}
-    M131 {up_steer_b up vdd vdd}
-    M132 {up_steer_b en vdd vdd}
-    M133 {up_steer_b up up_steer_mid vss}
-    M134 {up_steer_mid en vss vss}
-    M135 {up_steer up_steer_b vdd vdd}
-    M136 {up_steer up_steer_b vss vss}
-    M137 {dn_steer_b dn vdd vdd}
-    M138 {dn_steer_b en vdd vdd}
-    M139 {dn_steer_b dn dn_steer_mid vss}
-    M140 {dn_steer_mid en vss vss}
-    M141 {dn_steer dn_steer_b vdd vdd}
-    M142 {dn_steer dn_steer_b vss vss}
+    M79  {leg up_g up_ref vss}
+    M80  {leg dn_g dn_ref vss}
     M81  {up_ref up_ref vdd vdd}
     M87  {dn_ref dn_ref vdd vdd}
     M88  {dn_nref dn_ref vdd vdd}
@@ -1076,10 +1050,6 @@ proc ctl_flanked {device order} {
 
 # Bands from the bottom up, each of segments side by side with their own ring: well type,
 # body net, units left to right. A band's segments share its two routing channels.
-# The drivers of the leg switches stand at the right end of band 4, past the pulse OR and the
-# preset switches. Keep them out of the middle of the band: there they lengthened idle, busy
-# and leg and moved the knee up to 0.11 ns later. Keep them out of band 5 too, where up and dn
-# grew by 22 fF each and the charge bent more.
 proc ctl_bands {} {
     return [list \
         [list \
@@ -1100,8 +1070,7 @@ proc ctl_bands {} {
             [list p vdd {M74 M73}]] \
         [list \
             [list p vdd [ctl_all {M65 M66 M69 M71 M120 M119 M118}]] \
-            [list n vss [ctl_all {M112 M113 M114 M115 M79 M80 M95 M67 M68 M70 M72 M133 M134 M136 M142 M139 M140}]] \
-            [list p vdd [ctl_all {M131 M132 M135 M141 M137 M138}]]] \
+            [list n vss [ctl_all {M112 M113 M114 M115 M79 M80 M95 M67 M68 M70 M72}]]] \
         [list \
             [list p vdd [concat [ctl_flanked M63 [ctl_centred M63 {M62 M64}]] \
                 [ctl_flanked M98 [ctl_centred M98 {M103 M96 M117}]]]] \
@@ -1134,26 +1103,14 @@ set ctl_quiet_nets {up_ref dn_ref dn_nref}
 # side and the bottom plate goes to the far end, and among the spines the bottom plate takes
 # the one farthest from the rows. Under a row the ramp takes the track nearest the row, for
 # the shortest gate drop to M77.
-# The UP and DN drives (up, dn and the steering drivers) take the first and the last slots, as
+# The UP and DN drives (here up, up_g against dn, dn_g) take the first and the last slots, as
 # under the pump half's rows (drive_order), each kept an empty slot from the nets between.
-# The steering drivers switch against the pulse that feeds them, so up and dn also keep an
-# empty slot from them.
 proc ctl_slots {nets {spines 0} {gates 0}} {
     set slots [drive_order [lsearch -all -inline -not -regexp $nets {^(ramp|bottom)$}]]
     set first [lsearch -exact -not [lmap net $slots {drive_side $net}] up]
     if {$first > 0} {set slots [linsert $slots $first ""]}
     set last [lsearch -exact [lmap net $slots {drive_side $net}] dn]
     if {$last > 0} {set slots [linsert $slots $last ""]}
-    set separated {}
-    foreach net $slots {
-        set previous [lindex $separated end]
-        if {$previous ne "" && $net ne "" && ($net in {up dn} || $previous in {up dn}) &&
-            [drive_side $net] eq [drive_side $previous]} {
-            lappend separated ""
-        }
-        lappend separated $net
-    }
-    set slots $separated
     set ramp [expr {[lsearch -exact $nets ramp] >= 0}]
     set bottom [expr {[lsearch -exact $nets bottom] >= 0}]
     if {$spines} {

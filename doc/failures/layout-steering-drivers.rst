@@ -34,3 +34,12 @@ they were. The channels of band 4 are still taller, so ``idle``, ``busy`` and ``
 82.5, 69.7 and 72.1 fF. The knee at ss is now 0.04 ns later on the UP side and 0.03 ns on
 the DN side than before the drivers, and at tt 0.04 and 0.02 ns, but at ff it is 0.10 ns
 later on both sides, which is not mended.
+
+In a clean-clone CI run at dcf2d03 the cell with the drivers at the right end of band 4
+read a departure of 1.76, 2.27 and 2.54 fC and a spur of -31.8, -29.3 and -29.3 dBc at tt,
+ss and ff (2.68, 2.41 and 3.65 fC and -27.2, -29.8 and -24.2 dBc before). The twelve new
+devices also moved the fixed-seed mismatch draws of every later device, and the fourth
+sample at tt then read 110.007 uA 4 ns into a pulse (base error 9.13 %), over the 110 uA
+of ``pump_knee``. The cell is back to its form before the drivers, and the drawn form is
+kept on the branch ``steering-drivers``. It needs about 0.5 uA more margin at 4 ns before
+it can come back.
