@@ -37,9 +37,10 @@ later on both sides, which is not mended.
 
 In a clean-clone CI run at dcf2d03 the cell with the drivers at the right end of band 4
 read a departure of 1.76, 2.27 and 2.54 fC and a spur of -31.8, -29.3 and -29.3 dBc at tt,
-ss and ff (2.68, 2.41 and 3.65 fC and -27.2, -29.8 and -24.2 dBc before). The twelve new
-devices also moved the fixed-seed mismatch draws of every later device, and the fourth
-sample at tt then read 110.007 uA 4 ns into a pulse (base error 9.13 %), over the 110 uA
-of ``pump_knee``. The cell is back to its form before the drivers, and the drawn form is
+ss and ff (2.68, 2.41 and 3.65 fC and -27.2, -29.8 and -24.2 dBc before). That run also
+had the PFD's one-shot timers (failure note on the one-shot timers). Its fourth mismatch
+sample at tt read 110.007 uA 4 ns into a pulse (base error 9.13 %), over the 110 uA of
+``pump_knee``, where the worst sample had read 109.30 uA without the drivers. The new
+devices change the cell's device list, so the fixed-seed samples are not the same draws. The cell is back to its form before the drivers, and the drawn form is
 kept on the branch ``steering-drivers``. It needs about 0.5 uA more margin at 4 ns before
 it can come back.
