@@ -624,9 +624,15 @@ their own ids, D1 to D6, apart from those of the review of the search-time flag 
        sweeps with one suspect removed at a time, is the extracted wiring on the eight
        switch-drive nets with the short reset pulse at the pump: the UP switch node does not
        settle inside the aligned pulse. Without that wiring the departure is 1.04 fC, as on
-       the schematic. The boost and steering switches move it by 0.2 to 0.6 fC. A tighter
-       tolerance moves no point by more than 0.44 fC (scratch runs, not a make target). The
-       layout fix, drivers beside the switches, is not built
+       the schematic. The boost and steering switches move it by 0.2 to 0.6 fC. At 0.85 V a
+       tighter tolerance moves no charge near zero error by more than 0.165, 0.191 and
+       0.485 fC at tt, ss and ff (``make sweep-spread``). The
+       leg's steering switches, the only ones driven from the far half of the cell, were
+       given drivers of their own beside them: the departure fell to 1.76, 2.27 and 2.54 fC
+       and the spur to -31.8, -29.3 and -29.3 dBc in a clean-clone CI run that also had
+       one-shot PFD timers, but a mismatch sample at tt read 110.007 uA at 4 ns, over
+       ``pump_knee``, so the cell is back to its earlier form (failure note on the steering
+       drivers)
    * - D3
      - The one held DN pulse after a missing edge puts about 0.6 pC on C2, a step near
        3 % that relaxes through R C2 and is still there at the flag. A larger R makes it
@@ -651,8 +657,11 @@ their own ids, D1 to D6, apart from those of the review of the search-time flag 
      - test built, fails, listed. The PFD's ``wide`` fires at a lead of 3.75, 5.24 and
        2.75 ns and its latch at 4.75, 6.74 and 3.25 ns at tt, ss and ff, against locked
        leads up to 3.33, 3.22 and 3.44 ns. At ff ``wide`` rose 192 times and ``ref_miss``
-       15 times in 10,000 comparisons, and at tt the margin is 0.41 ns. Neither the offset
-       nor the timers is mended
+       15 times in 10,000 comparisons, and at tt the margin is 0.41 ns (clean-clone CI run
+       before this version). One-shot timers cleared every locked run with at least
+       1.53 ns of margin, but the loop at ff then missed a divided edge once locked, so they
+       were taken back (failure note on the one-shot timers). Neither the offset nor the
+       timers is mended
    * - D5
      - ``agree`` at ss turns on one comparison near the 4 ns settle bound.
      - medium
@@ -672,9 +681,12 @@ their own ids, D1 to D6, apart from those of the review of the search-time flag 
 Review of the PFD timer change
 ------------------------------
 
-The change "PFD timers" (see Changes to the plan) was reviewed by reading the specification,
-the plan, the change and the PFD's schematic, and by arithmetic. Nothing was simulated in
-the review. Its findings carry the ids T1 to T7.
+A change of the PFD's timers to one-shots on pMOS gate capacitors was reviewed by reading
+the specification, the plan, the change and the PFD's schematic, and by arithmetic. Nothing
+was simulated in the review. Its findings carry the ids T1 to T7. The change itself was then
+taken back, because the loop at ff missed a divided edge with it (failure note on the
+one-shot timers), so the findings that concern its timers are void. T1 and T2 do not depend
+on it.
 
 .. list-table::
    :header-rows: 1
@@ -715,8 +727,7 @@ the review. Its findings carry the ids T1 to T7.
      - Report the excursion at every corner; hold the boost off while ``hold_en`` is
        high.
      - Model bench ``lor_excursion_pct`` at tt, ss and ff.
-     - reported, not bounded. The model bench prints the excursion at every corner
-       (clean-clone CI run, README). Holding the boost off in lock is not built, listed
+     - void, the change is taken back. The held pulse is again the earlier timer's
    * - T4
      - The timers' evidence was one model bench run at ff that reached signoff's
        time-out in its phase-noise part, the pump bench at ss alone and one sign of
@@ -726,8 +737,7 @@ the review. Its findings carry the ids T1 to T7.
        measure both signs.
      - Clean-clone CI run (model bench at tt, ss and ff with the PFD-alone timer run on
        both signs; pump bench at tt, ss and ff and ten samples at tt).
-     - covered by the clean-clone CI run. The UP pulse held after a missing divided edge
-       is not measured, listed
+     - void, the change is taken back
    * - T5
      - The timers are measured at tt, ss and ff and two supply and temperature corners at
        tt, but not at the crossings of transistor and passive corners, where by estimate
@@ -735,7 +745,7 @@ the review. Its findings carry the ids T1 to T7.
      - medium
      - Run the PFD timers, loaded by the pump, at the crossings.
      - ``make crossings``.
-     - open, listed (crossing-runs)
+     - void, the change is taken back
    * - T6
      - As pulse widths, ``wide`` fires near 6.9 ns at tt and 8.1 ns at ss, past the knee,
        so boosted comparisons count as clean in the lock count. No false lock was found,
@@ -743,12 +753,11 @@ the review. Its findings carry the ids T1 to T7.
      - low
      - Derive ``wide`` from the PDVC's boost, or place its threshold at the knee.
      - Pump bench with a lead at the knee plus 0.5 ns at each corner.
-     - open, listed
+     - void, the change is taken back
    * - T7
      - The plan's pfd row, its paragraph on ``wide`` and its loss-of-reference example
        still give 5 ns, 6 ns, one 6 ns pulse and a 24 ns relaxation.
      - low
      - Rewrite those lines.
      - None, a document change.
-     - open. The change with its measured figures is in Changes to the plan, "PFD
-       timers"; the shared plan is not edited here
+     - void, the change is taken back and the plan's figures stand
