@@ -675,8 +675,11 @@ their own ids, D1 to D6, apart from those of the review of the search-time flag 
      - low
      - Take out the trial cell, read the power at 1 GHz, plot this version's runs.
      - ``signoff run signoff/pdvc_pump.toml`` lists one cell; loop bench ``power``.
-     - in part. ``signoff run signoff/pdvc_pump.toml`` lists one cell (SIGNOFF PASS), and
-       the README's lock plot is this version's settling run and ten cycles at tt. The power is still read in the ten-cycle run at 880 MHz, listed
+     - fixed. ``signoff run signoff/pdvc_pump.toml`` lists one cell (SIGNOFF PASS), and
+       the README's lock plot is the settling run and ten cycles at tt of the clean-clone CI
+       run. At tt the ten cycles run at N 25 on band 11, the band nearest 1 GHz at the
+       middle tap, while the settling run keeps its band, and ``power`` reads 5.77 mW at
+       1 GHz (5.03 mW analog and 0.74 mW logic, loop bench, clean-clone CI run)
 
 Review of the PFD timer change
 ------------------------------

@@ -67,7 +67,7 @@ an estimate from simulated impulse sensitivity and `.noise`, not a periodic nois
 | drift in 10 us after the flag | model | at most 2 % | 0.0002 | 0.0001 | 0.0003 | met |
 | closed loop locks on transistors (two-run form) | loop bench | 1 | 1 | 1 | 1 | met |
 | model against transistors, response to a phase step | loop bench and model | at most 20 % | 15.2 | 3.70 | 22.1 | missed at ff |
-| power, analog 4.42 plus logic 0.74 mW (ten-cycle run, 880 MHz) | loop bench | at most 25 mW | 5.17 | | | met |
+| power, analog 5.03 plus logic 0.74 mW (ten-cycle run, 1 GHz) | loop bench | at most 25 mW | 5.77 | | | met |
 | logic bench failures, cases run | logic bench (model) | 0, at least 3 | 0, 3 | | | met |
 | outputs unknown after reset (Icarus) | logic bench | 0 | 0 | | | met |
 | band 8 drift from -40 to 125 C (own row) | vco bench | at most 3 % | 1.62 | 2.49 | 4.18 | missed at ff |
@@ -92,35 +92,43 @@ sweep's own numerical spread is under 0.5 fC. At 0.85 V, reltol 1e-5 and a 50 ps
 no charge near zero error by more than 0.165, 0.191 and 0.485 fC at tt, ss and ff (`make
 sweep-spread`, recorded in `doc/sweep_spread_*.txt`), so the ff figure is close to the
 bound. The bend's source is traced to the extracted wiring on the eight switch-drive nets
-together with the short reset pulse at the pump (failure note on the short reset pulse),
-and the layout fix is not built yet.
+together with the short reset pulse at the pump (failure note on the short reset pulse).
+Drivers of their own for the leg's steering switches, drawn beside them, brought the
+departure to 1.76, 2.27 and 2.54 fC and the spur to -31.8, -29.3 and -29.3 dBc in a
+clean-clone CI run, but a mismatch sample at tt then read 110.007 uA at 4 ns, over
+`pump_knee`, so the cell is back to its earlier form and the drawn drivers wait on the
+branch `steering-drivers` (failure note on the steering drivers).
 
 The model's locked run counts the PFD's flags over 10,000 comparisons at each end of the
 window, with the PFD's timers measured at the corner. The `wide` flag fires at a lead of
 3.75, 5.24 and 2.75 ns and the missing-edge latch at 4.75, 6.74 and 3.25 ns at tt, ss and
 ff, while the longest locked lead reaches 3.33, 3.22 and 3.44 ns. At ff `wide` rose 192
 times and `ref_miss` 15 times, and at tt the margin is 0.41 ns against the 1 ns aimed at.
-Both stand in the pending list.
+Both stand in the pending list. One-shot timers on pMOS gate capacitors cleared every
+locked run with at least 1.53 ns of margin, but with them the loop at ff missed a divided
+edge once locked, so they were taken back (failure note on the one-shot timers).
 
 The loop bench runs the specification's two-run form at every corner. From its own scan
 of the transistor VCO through the bias leaf it chose band 7, 11 and 5 and ratios 22, 23
-and 22 at tt, ss and ff. The settling run (VCO and divider as a phase-integrating stand-in
+and 22 at tt, ss and ff for the settling run. The settling run (VCO and divider as a phase-integrating stand-in
 fitted at the corner, every other block on transistors with the extracted pump, the real
 logic co-simulated) started 5.5, 4.9 and 7.5 % low, boosted on 6, 8 and 1 comparisons with
 pulses up to 20.9, 17.2 and 10.1 ns, and read settled with every error inside 4 ns from
-0.33, 1.33 and 1.35 us after closure. The ten transistor cycles started in lock with
-first-cycle frequency errors of 0.080, -0.024 and -0.052 %.
+0.33, 1.33 and 1.35 us after closure. The ten transistor cycles ran on the same band and
+ratio at ss and ff, and at tt on band 11 at N 25, the band nearest 1 GHz at the middle tap,
+so that the power is read at 1 GHz. They started in lock with first-cycle frequency errors
+of -0.034, -0.024 and -0.052 %.
 
 The model, refitted in the loop bench's own folder and run from each transistor run's
 start with the same divider words, follows the settling paths within 4.1, 3.7 and 4.8 % of
-their excursion and the ten cycles within 2.9, 1.4 and 2.1 % of the step. It settles in
+their excursion and the ten cycles within 5.1, 1.4 and 2.1 % of the step. It settles in
 0.38, 1.33 and 1.05 us against 0.33, 1.33 and 1.35 us on transistors, so `agree` reads
 15.2, 3.7 and 22.1 %, and the ff figure is listed. The same model with the PDVC's boost off
-settles from the same starts in 1.51, 2.31 and 1.85 us. The power is read in the ten-cycle
-run at 880 MHz (band 7, N 22 at tt), not at 1 GHz, which is listed.
+settles from the same starts in 1.51, 2.31 and 1.85 us. At tt the ten cycles at 1 GHz read
+5.77 mW, 5.03 mW analog and 0.74 mW of logic.
 
 The spur, `agree` at ff, the band drift at ff, the locked pulses against the PFD's timers,
-the power at 1 GHz, the OpenROAD flow and the parts not built yet stand in
+the OpenROAD flow and the parts not built yet stand in
 `signoff/pending` with their reasons. The benches of this CI run took 282.6 core-minutes
 (loop 162.2, model 63.8, pump 37.5, mux 6.2, mmd 6.0, vco 5.5, logic 1.4) and the whole job
 302. That is over the 100 aimed at and over the 205.8 of the run before, because the
