@@ -657,8 +657,7 @@ their own ids, D1 to D6, apart from those of the review of the search-time flag 
      - test built, fails, listed. The PFD's ``wide`` fires at a lead of 3.75, 5.24 and
        2.75 ns and its latch at 4.75, 6.74 and 3.25 ns at tt, ss and ff, against locked
        leads up to 3.33, 3.22 and 3.44 ns. At ff ``wide`` rose 192 times and ``ref_miss``
-       15 times in 10,000 comparisons, and at tt the margin is 0.41 ns (clean-clone CI run
-       before this version). One-shot timers cleared every locked run with at least
+       15 times in 10,000 comparisons, and at tt the margin is 0.41 ns (clean-clone CI run). One-shot timers cleared every locked run with at least
        1.53 ns of margin, but the loop at ff then missed a divided edge once locked, so they
        were taken back (failure note on the one-shot timers). Neither the offset nor the
        timers is mended

@@ -36,7 +36,7 @@ current, and the filter joins `vctrl` and `vint` while the PFD's missing-edge la
 
 ## Results
 
-The figures below come from the clean-clone CI run of this version (`.ci/run`, 5203 s of
+The figures below come from the clean-clone CI run of this version (`.ci/run`, 4349 s of
 wall time on 8 cores), through `signoff run signoff/waspclk.toml` at tt, ss and ff. The
 pump, model and loop benches simulate the drawn `pdvc_pump` from its merged C-only
 extraction (see Layout below) and every other block from its schematic (junction areas and
@@ -129,11 +129,13 @@ settles from the same starts in 1.51, 2.31 and 1.85 us. At tt the ten cycles at 
 
 The spur, `agree` at ff, the band drift at ff, the locked pulses against the PFD's timers,
 the OpenROAD flow and the parts not built yet stand in
-`signoff/pending` with their reasons. The benches of this CI run took 282.6 core-minutes
-(loop 162.2, model 63.8, pump 37.5, mux 6.2, mmd 6.0, vco 5.5, logic 1.4) and the whole job
-302. That is over the 100 aimed at and over the 205.8 of the run before, because the
-settling runs take longer with the boost share (69 CPU-minutes at ff) and the model bench
-gained the sweep's small errors, the PFD timer run and the holdover fractions. It is listed.
+`signoff/pending` with their reasons. The benches of this CI run took 250.7 core-minutes
+(loop 138.8, model 51.8, pump 41.1, vco 6.4, mux 6.3, mmd 5.2, logic 1.2), the whole job
+267, in 4349 s of wall time on 8 cores. That is over the 100 aimed at and over the 205.8 of
+the run before the boost share, because the settling runs take longer with it (36 CPU-minutes
+at ff) and the model bench gained the sweep's small errors, the PFD timer run and the
+holdover fractions. The clean-clone run before this one took 282.6 core-minutes for nearly
+the same benches, so the figure moves by some 10 % from run to run. It is listed.
 
 The design review table (`doc/design_review.rst`) gives the status of every review case.
 
