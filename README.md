@@ -94,10 +94,11 @@ sweep-spread`, recorded in `doc/sweep_spread_*.txt`), so the ff figure is close 
 bound. The bend's source is traced to the extracted wiring on the eight switch-drive nets
 together with the short reset pulse at the pump (failure note on the short reset pulse).
 Drivers of their own for the leg's steering switches, drawn beside them, brought the
-departure to 1.76, 2.27 and 2.54 fC and the spur to -31.8, -29.3 and -29.3 dBc in a
-clean-clone CI run, but a mismatch sample at tt then read 110.007 uA at 4 ns, over
-`pump_knee`, so the cell is back to its earlier form and the drawn drivers wait on the
-branch `steering-drivers` (failure note on the steering drivers).
+departure to 1.76, 2.27 and 2.54 fC and the spur to -31.8, -29.3 and -29.3 dBc (model bench
+on that extraction, clean-clone CI run at dcf2d03, which also had one-shot PFD timers), but
+a mismatch sample at tt then read 110.007 uA at 4 ns, over `pump_knee`, so the cell is back
+to its earlier form and the drawn drivers wait on the branch `steering-drivers` (failure
+note on the steering drivers).
 
 The model's locked run counts the PFD's flags over 10,000 comparisons at each end of the
 window, with the PFD's timers measured at the corner. The `wide` flag fires at a lead of
@@ -105,19 +106,20 @@ window, with the PFD's timers measured at the corner. The `wide` flag fires at a
 ff, while the longest locked lead reaches 3.33, 3.22 and 3.44 ns. At ff `wide` rose 192
 times and `ref_miss` 15 times, and at tt the margin is 0.41 ns against the 1 ns aimed at.
 Both stand in the pending list. One-shot timers on pMOS gate capacitors cleared every
-locked run with at least 1.53 ns of margin, but with them the loop at ff missed a divided
-edge once locked, so they were taken back (failure note on the one-shot timers).
+locked run with at least 1.53 ns of margin (model bench, clean-clone CI run at dcf2d03),
+but with them the loop at ff missed a divided edge once locked, so they were taken back
+(failure note on the one-shot timers).
 
-The loop bench runs the specification's two-run form at every corner. From its own scan
-of the transistor VCO through the bias leaf it chose band 7, 11 and 5 and ratios 22, 23
-and 22 at tt, ss and ff for the settling run. The settling run (VCO and divider as a phase-integrating stand-in
-fitted at the corner, every other block on transistors with the extracted pump, the real
-logic co-simulated) started 5.5, 4.9 and 7.5 % low, boosted on 6, 8 and 1 comparisons with
-pulses up to 20.9, 17.2 and 10.1 ns, and read settled with every error inside 4 ns from
-0.33, 1.33 and 1.35 us after closure. The ten transistor cycles ran on the same band and
-ratio at ss and ff, and at tt on band 11 at N 25, the band nearest 1 GHz at the middle tap,
-so that the power is read at 1 GHz. They started in lock with first-cycle frequency errors
-of -0.034, -0.024 and -0.052 %.
+The loop bench runs the specification's two-run form at every corner. From its own scan of
+the transistor VCO through the bias leaf it chose band 7, 11 and 5 and ratios 22, 23 and 22
+at tt, ss and ff for the settling run, which runs 0.1 under that ratio. The settling run
+(VCO and divider as a phase-integrating stand-in fitted at the corner, every other block on
+transistors with the extracted pump, the real logic co-simulated) started 5.5, 4.9 and 7.5
+% low, boosted on 6, 8 and 1 comparisons with pulses up to 20.9, 17.2 and 10.1 ns, and read
+settled with every error inside 4 ns from 0.33, 1.33 and 1.35 us after closure. The ten
+transistor cycles ran on the same band and ratio at ss and ff, and at tt on band 11 at N
+25, the band nearest 1 GHz at the middle tap, so that the power is read at 1 GHz. They
+started in lock with first-cycle frequency errors of -0.034, -0.024 and -0.052 %.
 
 The model, refitted in the loop bench's own folder and run from each transistor run's
 start with the same divider words, follows the settling paths within 4.1, 3.7 and 4.8 % of
@@ -128,8 +130,8 @@ settles from the same starts in 1.51, 2.31 and 1.85 us. At tt the ten cycles at 
 5.77 mW, 5.03 mW analog and 0.74 mW of logic.
 
 The spur, `agree` at ff, the band drift at ff, the locked pulses against the PFD's timers,
-the OpenROAD flow and the parts not built yet stand in
-`signoff/pending` with their reasons. The benches of this CI run took 250.7 core-minutes
+the OpenROAD flow and the parts not built yet stand in `signoff/pending` with their
+reasons. The benches of this CI run took 250.7 core-minutes
 (loop 138.8, model 51.8, pump 41.1, vco 6.4, mux 6.3, mmd 5.2, logic 1.2), the whole job
 267, in 4349 s of wall time on 8 cores. That is over the 100 aimed at and over the 205.8 of
 the run before the boost share, because the settling runs take longer with it (36 CPU-minutes
