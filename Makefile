@@ -90,8 +90,11 @@ test: mash-check ctrl-check logic-reset
 	python3 -m pytest -q tests
 
 # MAIN JOB
-loop-tt: all
-	signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/loop-tt
+# The model's cold starts and calibration through the logic bench, then the two-run loop at tt,
+# whose runs report their simulated time while ngspice works.
+loop-tt: all logic-bench
+	python3 bench/progress.py $(BUILD)/loop-tt/spec/loop/tt/progress.txt -- \
+	  signoff sim $(CONFIG) loop --corner tt --out $(BUILD)/loop-tt
 
 # LONG RUNS, OUTSIDE CI
 # The model and the loop bench at one corner as CI runs them, and the whole transistor loop.

@@ -3,9 +3,9 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -225,16 +225,30 @@ def simulate(setup, name, text):
     folder = setup.folder
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                              env=environment)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return account(setup, name, log, done.returncode, before, after)
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, env=environment)
+        returncode, cpu = reap(process)
+    return account(setup, name, log, returncode, cpu)
 
 
-def account(setup, name, log, returncode, before, after):
+def reap(process):
+    """Exit code and CPU seconds of one finished child, apart from runs going on beside it."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def progress(setup, message):
+    """A line in the run folder's progress.txt, which make loop-tt prints while the bench runs."""
+    line = f"{getattr(setup, 'corner', '')} {message}".strip()
+    with open(setup.folder / "progress.txt", "a") as handle:
+        handle.write(line + "\n")
+    print(line, file=sys.stderr, flush=True)
+
+
+def account(setup, name, log, returncode, cpu):
     """Failure check, time points and CPU of a finished ngspice run."""
     output = log.read_text(errors="replace")
     errors = [line for line in output.split("\n") if re.search(ERROR_LINE, line, re.I)]
@@ -246,7 +260,6 @@ def account(setup, name, log, returncode, before, after):
         if not found:
             raise LoopError(f"run {name} reported no '{key}'; see {log}")
         points[key] = int(found[-1])
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     setup.runs[name] = {"cpu_s": cpu, "points": points["Accepted timepoints"],
                         "rejected": points["Rejected timepoints"]}
     return setup.runs[name]
@@ -264,12 +277,12 @@ class Session:
         setup.folder.joinpath(f"{name}.sp").write_text(text)
         self.log_path = setup.folder / f"{name}.log"
         self.log = open(self.log_path, "w")
-        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=setup.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                         env=dict(os.environ, OMP_NUM_THREADS="1"))
         self.marks = 0
         self.started = False
+        progress(setup, f"{name}: started, to run {stop * 1e9:.0f} ns")
         self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
 
     def send(self, commands):
@@ -294,7 +307,7 @@ class Session:
 
     def fail(self, message):
         self.process.kill()
-        self.process.wait()
+        reap(self.process)
         self.log.close()
         raise LoopError(f"ngspice run {self.name} failed: {message}; see {self.log_path}")
 
@@ -313,7 +326,18 @@ class Session:
             self.send([*([stop] if stop else []), f"tran 10p {self.stop:.6e} 0 {self.max_step:.6e}"])
             self.started = True
         reached = self.now()
+        progress(self.setup, f"{self.name}: {reached * 1e9:.0f} of {self.stop * 1e9:.0f} ns simulated")
         return None if reached >= self.stop * (1 - 1e-9) else reached
+
+    def run_through(self, saved, pieces=10):
+        """The whole transient in equal pieces, each reported as progress, then its data."""
+        for piece in range(1, pieces):
+            if self.run_until(f"time > {self.stop * piece / pieces:.6e}") is None:
+                break
+        else:
+            self.run_until(None)
+        self.write(saved)
+        return self.close()
 
     def write(self, saved):
         self.send([f"wrdata {self.name}.txt {' '.join(saved)}"])
@@ -324,10 +348,9 @@ class Session:
         self.process.stdin.close()
         for line in self.process.stdout:
             self.log.write(line)
-        returncode = self.process.wait()
+        returncode, cpu = reap(self.process)
         self.log.close()
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return account(self.setup, self.name, self.log_path, returncode, self.before, after)
+        return account(self.setup, self.name, self.log_path, returncode, cpu)
 
 
 def read(setup, name, columns):
@@ -701,8 +724,9 @@ def cycles_run(setup, fit):
     stop = first_expected + (TEN_CYCLES + 0.5) * T_REF
     reference = stepped_reference(first_expected, placed["previous"] + shift, placed["sign"],
                                   placed["buffer_delay"], stop)
-    simulate(setup, "cycles", loop_deck(setup, f"waspclk ten cycles at {setup.corner}", "waspclk_core",
-                                        ratio, band, reference, start, stop, MAX_STEP, saved, "cycles.txt"))
+    Session(setup, "cycles", loop_deck(setup, f"waspclk ten cycles at {setup.corner}", "waspclk_core", ratio, band,
+                                       reference, start, stop, MAX_STEP, saved, "cycles.txt", session=True),
+            stop, MAX_STEP).run_through(saved)
     data = read(setup, "cycles", saved)
     level = 0.5 * setup.vdd
     ref, div, enable = (rises(data, column, level) for column in saved[:3])
@@ -872,8 +896,9 @@ def whole_run(setup, fit, cycles=None):
     start = start - (held - target) / np.polyfit(near[:, 0], near[:, 1], 1)[0]
     saved = ["v(ref_clk)", "v(div)", "v(pump_en_out)", "v(xcore.vint)"]
     stop = setup.closure() + cycles * T_REF
-    simulate(setup, "whole", loop_deck(setup, f"waspclk whole loop at {setup.corner}", "waspclk_core",
-                                       ratio, band, delay, start, stop, MAX_STEP, saved, "whole.txt"))
+    Session(setup, "whole", loop_deck(setup, f"waspclk whole loop at {setup.corner}", "waspclk_core", ratio, band,
+                                      delay, start, stop, MAX_STEP, saved, "whole.txt", session=True),
+            stop, MAX_STEP).run_through(saved, pieces=40)
     data = read(setup, "whole", saved)
     level = 0.5 * setup.vdd
     ref, div, enable = (rises(data, column, level) for column in saved[:3])
@@ -929,9 +954,13 @@ def report(figures, setup):
 def two_run(setup, settle=True):
     fit = fit_vco(setup)
     figures = {"band": fit["band"], "tap_v": fit["tap"], "settle_lock_v": fit["settle_lock"]}
-    if settle:
-        figures.update(settling_run(setup, fit))
-    figures.update(cycles_run(setup, fit))
+    # The settling run and the ten cycles share nothing but the fit, so they run side by side.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, setup, fit) if settle else None
+        cycles = pool.submit(cycles_run, setup, fit)
+        if settling is not None:
+            figures.update(settling.result())
+        figures.update(cycles.result())
     figures.update(agree.judge(setup, fit, figures, float(os.environ.get("SIGNOFF_TEMP", "27"))))
     logic_mw = logic_power(setup, figures.pop("period_s"))
     figures["logic_power_mw"] = logic_mw

@@ -184,8 +184,12 @@ python3 -m pip install -r requirements.txt && make all
 make loop-tt test
 ```
 
-`make loop-tt` runs the closed-loop testbench at the typical corner through `signoff sim`
-in the two-run form and prints its figures, which takes about 45 minutes of CPU (2699 s in the clean-clone CI run).
+`make loop-tt` runs the self-checking logic bench first, whose model cold starts and
+calibrates at tt, ss and ff (about a minute), then the closed-loop testbench at the typical
+corner through `signoff sim` in the two-run form. The settling run and the ten cycles run
+side by side, and each prints its simulated time against its stop time while ngspice works.
+The loop took 1966 s of CPU and 26 minutes of wall time in a run on this machine beside other
+jobs, with every figure equal to the clean-clone CI run's.
 `make test` runs the MASH, control and reset checks in Icarus and the Python tests.
 `make logic-bench` runs the self-checking logic bench on the model (about a minute), and
 `make model-tt` the model bench at tt (about 21 minutes of CPU). `make loop-ss` and `make
