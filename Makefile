@@ -28,6 +28,7 @@ $(BUILD)/xschem:
 
 # LOGIC
 RTL := rtl/mash111.sv rtl/waspclk_ctrl.sv
+LOGIC_RTL := $(RTL) rtl/waspclk_regs.sv rtl/waspclk_logic.sv
 COSIM_RTL := rtl/waspclk_ctrl_cosim.sv $(RTL)
 
 .PHONY: cosim-demo mash-check ctrl-check synth-check logic-power logic-reset logic-bench
@@ -66,11 +67,11 @@ mash-check: $(BUILD)/tb/mash_check.vvp
 	vvp -n $< > $(BUILD)/tb/mash_check.log; cat $(BUILD)/tb/mash_check.log
 	grep -Eq '^[1-9][0-9]* passed, 0 failed$$' $(BUILD)/tb/mash_check.log
 
-synth-check: flow/synth_check.ys $(RTL)
+synth-check: flow/synth_check.ys $(LOGIC_RTL)
 	mkdir -p $(BUILD)
 	TMPDIR=/tmp yosys -q -l $(BUILD)/synth_check.log $<
 
-$(BUILD)/tb/ctrl_check.vvp: tb/ctrl_check.sv $(RTL)
+$(BUILD)/tb/ctrl_check.vvp: tb/ctrl_check.sv $(LOGIC_RTL)
 	mkdir -p $(BUILD)/tb
 	iverilog -g2012 -Wall -Wno-timescale -s ctrl_check -o $@ $^
 
@@ -78,7 +79,7 @@ ctrl-check: $(BUILD)/tb/ctrl_check.vvp
 	vvp -n $< > $(BUILD)/tb/ctrl_check.log; tail -n 3 $(BUILD)/tb/ctrl_check.log
 	grep -Eq '^[1-9][0-9]* passed, 0 failed$$' $(BUILD)/tb/ctrl_check.log
 
-logic-reset: tb/reset_check.sv $(RTL) bench/logic_reset.py
+logic-reset: tb/reset_check.sv $(LOGIC_RTL) bench/logic_reset.py
 	python3 bench/logic_reset.py --folder $(BUILD)/work/logic_reset
 
 # The bench refuses to run without the two sign-off variables, which it only checks for.
