@@ -73,6 +73,55 @@ module ctrl_check;
         .PRESET_CYCLES (PRESET_CYCLES)
     ) dut (.*, .\ref (ref_counted));
 
+    // TOP WITH THE REGISTER BLOCK
+    // It shares the clocks, reset and wide with dut, and the loop follows it while drive_top is set.
+    logic        reg_clk = 1'b0;
+    logic        reg_write = 1'b0;
+    logic [2:0]  reg_addr = '0;
+    logic [15:0] reg_wdata = '0;
+    logic [15:0] reg_rdata;
+    logic [4:0]  top_mod;
+    logic [3:0]  top_band;
+    logic        top_vco_en;
+    logic        top_pump_en;
+    logic [1:0]  top_preset;
+    logic        top_hold_en;
+    logic        top_sel;
+    bit          drive_top = 1'b0;
+    real         reg_period = 19.3;
+
+    waspclk_logic top (
+        .div       (div),
+        .\ref      (ref_counted),
+        .rst_n     (rst_n),
+        .wide      (wide),
+        .ref_miss  (ref_miss),
+        .reg_clk   (reg_clk),
+        .reg_write (reg_write),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_rdata (reg_rdata),
+        .mod       (top_mod),
+        .band      (top_band),
+        .vco_en    (top_vco_en),
+        .pump_en   (top_pump_en),
+        .preset    (top_preset),
+        .hold_en   (top_hold_en),
+        .sel       (top_sel)
+    );
+
+    initial forever #(reg_period / 2.0) reg_clk = ~reg_clk;
+
+    logic [4:0] loop_mod;
+    logic [3:0] loop_band;
+    logic [1:0] loop_preset;
+    logic       loop_pump;
+
+    assign loop_mod    = drive_top ? top_mod : mod;
+    assign loop_band   = drive_top ? top_band : band;
+    assign loop_preset = drive_top ? top_preset : preset;
+    assign loop_pump   = drive_top ? top_pump_en : pump_en;
+
     task automatic check(input bit condition, input string message);
         if (condition) begin
             passed++;
@@ -118,7 +167,9 @@ module ctrl_check;
         return corner_scale * 695.7 * (1.03 ** code) * (1.0 + 0.2 * (control - 0.85));
     endfunction
 
+    // The top's target is the ratio its sequencer holds, whatever was written since
     function automatic real target_mhz();
+        if (drive_top) return 40.0 * (top.ctrl.n_int_held + top.ctrl.n_frac_held / 65536.0);
         return 40.0 * (n_int + n_frac / 65536.0);
     endfunction
 
@@ -134,8 +185,8 @@ module ctrl_check;
             end
             if (aligned)          period = REF_PERIOD;
             else if (fixed_period > 0.0) period = fixed_period;
-            else if (^mod === 1'bx) period = 20.0 * 1000.0 / vco_mhz(band === 4'bx ? 8 : band, vctrl);
-            else                  period = mod * 1000.0 / vco_mhz(band, vctrl);
+            else if (^loop_mod === 1'bx) period = 20.0 * 1000.0 / vco_mhz(loop_band === 4'bx ? 8 : loop_band, vctrl);
+            else                  period = loop_mod * 1000.0 / vco_mhz(loop_band, vctrl);
             div = 1'b1;
             #(period / 2.0);
             div = 1'b0;
@@ -151,19 +202,19 @@ module ctrl_check;
     always @(posedge div) begin
         real goal;
         if (vctrl_frozen)          ;
-        else if (preset === 2'b01) vctrl = 0.45;
-        else if (preset === 2'b10) vctrl = 0.85;
-        else if (preset === 2'b11) vctrl = 1.25;
-        else if (pump_en === 1'b1 && !aligned) begin
-            goal = 0.85 + (target_mhz() / vco_mhz(band, 0.85) - 1.0) / 0.2;
+        else if (loop_preset === 2'b01) vctrl = 0.45;
+        else if (loop_preset === 2'b10) vctrl = 0.85;
+        else if (loop_preset === 2'b11) vctrl = 1.25;
+        else if (loop_pump === 1'b1 && !aligned) begin
+            goal = 0.85 + (target_mhz() / vco_mhz(loop_band, 0.85) - 1.0) / 0.2;
             if (goal > 1.25) goal = 1.25;
             if (goal < 0.45) goal = 0.45;
             vctrl = vctrl + 0.03 * (goal - vctrl);
         end
         wide <= force_wide ||
-                (pump_en === 1'b1 && !aligned &&
-                 (vco_mhz(band, vctrl) / target_mhz() - 1.0 > 0.004 ||
-                  vco_mhz(band, vctrl) / target_mhz() - 1.0 < -0.004));
+                (loop_pump === 1'b1 && !aligned &&
+                 (vco_mhz(loop_band, vctrl) / target_mhz() - 1.0 > 0.004 ||
+                  vco_mhz(loop_band, vctrl) / target_mhz() - 1.0 < -0.004));
     end
 
     // OUTPUT MONITORS
@@ -177,12 +228,23 @@ module ctrl_check;
                   cal_fail, using_pll}) !== 1'bx;
     endfunction
 
+    function automatic bit known_top_outputs();
+        return (^{top_mod, top_band, top_vco_en, top_pump_en, top_preset, top_hold_en, top_sel,
+                  reg_rdata}) !== 1'bx;
+    endfunction
+
     always @(negedge div) if (watch_x) check(known_outputs(), "unknown output");
+    always @(negedge div) if (watch_x) check(known_top_outputs(), "unknown output of waspclk_logic");
 
     bit  watch_lost = 1'b1;
     always @(posedge ref_lost) if (watch_lost) begin
         check(1'b0, "false ref_lost");
         $display("  in %s on band %0d, slow %b", dut.state.name(), band, dut.slow);
+    end
+
+    always @(posedge top.ctrl.ref_lost) if (watch_lost) begin
+        check(1'b0, "false ref_lost in waspclk_logic");
+        $display("  in %s on band %0d, slow %b", top.ctrl.state.name(), top_band, top.ctrl.slow);
     end
 
     task automatic cycles(input int count);
@@ -309,6 +371,168 @@ module ctrl_check;
         watch_lost = 1'b1;
     endtask
 
+    // REGISTER PORT
+    localparam logic [2:0]  ADDRESS_CONTROL = 3'd0;
+    localparam logic [2:0]  ADDRESS_N_INT   = 3'd1;
+    localparam logic [2:0]  ADDRESS_N_FRAC  = 3'd2;
+    localparam logic [2:0]  ADDRESS_BAND    = 3'd3;
+    localparam logic [2:0]  ADDRESS_STATUS  = 3'd4;
+    localparam logic [15:0] LOCKED      = 16'h0001;
+    localparam logic [15:0] CAL_FAIL    = 16'h0002;
+    localparam logic [15:0] REF_LOST    = 16'h0004;
+    localparam logic [15:0] REF_PRESENT = 16'h0008;
+    localparam logic [15:0] USING_PLL   = 16'h0010;
+    localparam logic [15:0] PENDING     = 16'h0020;
+
+    task automatic write_register(input logic [2:0] address, input logic [15:0] value);
+        @(negedge reg_clk);
+        reg_addr  = address;
+        reg_wdata = value;
+        reg_write = 1'b1;
+        @(negedge reg_clk);
+        reg_write = 1'b0;
+    endtask
+
+    // The read data is registered, so it is taken one port cycle after the address
+    task automatic read_register(input logic [2:0] address, output logic [15:0] value);
+        @(negedge reg_clk);
+        reg_addr = address;
+        @(negedge reg_clk);
+        value = reg_rdata;
+    endtask
+
+    function automatic logic [15:0] status_word(input logic [3:0] code, input logic [15:0] flags);
+        return {4'd0, code, 8'd0} | flags;
+    endfunction
+
+    // The status the top's own sequencer shows now, for a check that the case is where it seems
+    function automatic logic [15:0] status_now();
+        return status_word(top.ctrl.band,
+                           (top.ctrl.locked ? LOCKED : '0) | (top.ctrl.cal_fail ? CAL_FAIL : '0) |
+                           (top.ctrl.ref_lost ? REF_LOST : '0) |
+                           (top.ctrl.ref_present ? REF_PRESENT : '0) |
+                           (top.ctrl.using_pll ? USING_PLL : '0));
+    endfunction
+
+    // The read waits out the crossing, a launch flop and two port flops, and the sequencer
+    // must show the same status before and after it.
+    task automatic expect_status(input string phase, input logic [15:0] expected);
+        logic [15:0] shown;
+        logic [15:0] value;
+        shown = status_now();
+        cycles(2);
+        repeat (3) @(posedge reg_clk);
+        read_register(ADDRESS_STATUS, value);
+        check(shown == expected && status_now() == expected,
+              $sformatf("%s: sequencer shows status %h then %h, case expects %h",
+                        phase, shown, status_now(), expected));
+        check(value == expected, $sformatf("%s: STATUS read %h, expected %h", phase, value, expected));
+        $display("%s: STATUS read %h", phase, value);
+    endtask
+
+    // The behavioural loop holds frequency but not phase, so ref_present can drop in lock as
+    // the divided edges drift across the reference steps. A read in lock aligns them first.
+    task automatic expect_status_aligned(input string phase, input logic [15:0] expected);
+        align_request = 1'b1;
+        wait (aligned);
+        cycles(200);
+        expect_status(phase, expected);
+        aligned = 1'b0;
+    endtask
+
+    // Reads STATUS until the masked bits match, up to the given number of reads
+    task automatic poll_status(input string phase, input logic [15:0] mask, input logic [15:0] expected,
+                               input int reads);
+        logic [15:0] value;
+        int          count = 0;
+        do begin
+            read_register(ADDRESS_STATUS, value);
+            count++;
+        end while ((value & mask) != expected && count < reads);
+        check((value & mask) == expected, $sformatf("%s: STATUS %h after %0d reads, wanted %h under %h",
+                                                    phase, value, count, expected, mask));
+    endtask
+
+    task automatic wait_top_lock(input string phase);
+        int guard = 0;
+        while (!top.ctrl.locked && guard < 20000) begin
+            cycles(1);
+            guard++;
+        end
+        check(top.ctrl.locked, $sformatf("%s: waspclk_logic did not lock", phase));
+    endtask
+
+    task automatic mean_ratio(input int count, output real ratio);
+        int sum = 0;
+        repeat (count) begin
+            @(negedge div);
+            sum += top_mod;
+        end
+        ratio = real'(sum) / count;
+    endtask
+
+    task automatic stop_top(input string phase);
+        write_register(ADDRESS_CONTROL, 16'h0000);
+        poll_status(phase, 16'hFFFF, status_word(4'd8, REF_PRESENT), 400);
+    endtask
+
+    // Lock at N.f 22.5, write N.f 24.9 and manual band 12 in lock, then restart
+    task automatic write_in_lock(input string phase);
+        real ratio_before;
+        real ratio_during;
+        real ratio_after;
+        int  band_before;
+        int  drops = 0;
+        int  moves = 0;
+
+        write_register(ADDRESS_BAND, 16'h0008);
+        write_register(ADDRESS_N_INT, 16'd22);
+        write_register(ADDRESS_N_FRAC, 16'd32768);
+        write_register(ADDRESS_CONTROL, 16'h0001);
+        wait_top_lock(phase);
+        cycles(100);
+        band_before = top_band;
+        check(band_before == exact_band() ||
+              (band_before == exact_band() + 1 || band_before == exact_band() - 1) &&
+              $abs(band_error(band_before)) - $abs(band_error(exact_band())) < 1.0 / 64.0,
+              $sformatf("%s: band %0d, exact %0d", phase, band_before, exact_band()));
+        mean_ratio(4096, ratio_before);
+        expect_status_aligned({phase, ", locked"}, status_word(band_before, LOCKED | REF_PRESENT | USING_PLL));
+
+        fork : watch
+            forever begin @(negedge top.ctrl.locked); drops++; end
+            forever begin @(top_band); moves++; end
+        join_none
+        write_register(ADDRESS_N_INT, 16'd24);
+        write_register(ADDRESS_N_FRAC, 16'd58982);
+        write_register(ADDRESS_BAND, 16'h001C);
+        poll_status({phase, ", write in lock"}, PENDING, '0, 40);
+        check(top.registers.n_int == 5'd24 && top.registers.n_frac == 16'd58982 &&
+              top.registers.band_manual && top.registers.band_set == 4'd12,
+              $sformatf("%s: the write did not reach the divided clock", phase));
+        mean_ratio(4096, ratio_during);
+        disable watch;
+        check(drops == 0 && moves == 0 && top.ctrl.locked,
+              $sformatf("%s: %0d lock drops and %0d band moves after the write", phase, drops, moves));
+        check($abs(ratio_before - 22.5) < 0.002 && $abs(ratio_during - 22.5) < 0.002,
+              $sformatf("%s: ratio %.4f before and %.4f after the write in lock", phase,
+                        ratio_before, ratio_during));
+
+        // Restart as software must, waiting for pending and using_pll low between the writes
+        write_register(ADDRESS_CONTROL, 16'h0000);
+        poll_status({phase, ", restart"}, PENDING | USING_PLL, '0, 400);
+        write_register(ADDRESS_CONTROL, 16'h0001);
+        wait_top_lock(phase);
+        cycles(100);
+        mean_ratio(4096, ratio_after);
+        check($abs(ratio_after - (24.0 + 58982.0 / 65536.0)) < 0.002 && top_band == 4'd12,
+              $sformatf("%s: ratio %.4f on band %0d after the restart", phase, ratio_after, top_band));
+        expect_status_aligned({phase, ", restarted"}, status_word(4'd12, LOCKED | REF_PRESENT | USING_PLL));
+        $display("%s: ratio %.4f on band %0d, %.4f after the write in lock, %.4f on band %0d after the restart",
+                 phase, ratio_before, band_before, ratio_during, ratio_after, top_band);
+        stop_top(phase);
+    endtask
+
     initial begin
         int  low;
         int  high;
@@ -321,6 +545,7 @@ module ctrl_check;
         #3 rst_n = 1'b0;
         #1 watch_x = 1'b1;
         check(known_outputs(), "unknown output in reset");
+        check(known_top_outputs(), "unknown output of waspclk_logic in reset");
         check(mod == 5'd20 && band == 4'd8 && preset == 2'b10 && !pump_en && !vco_en, "reset values");
         cycles(3);
         rst_n = 1'b1;
@@ -628,6 +853,81 @@ module ctrl_check;
                                        0.05 + trial * REF_PERIOD / 25.0));
         end
         leave("reset with pll_en high");
+
+        // REGISTER BLOCK
+        // The loop follows waspclk_logic from here, whose settings come through its port.
+        // dut stays in bypass with pll_en low.
+        corner_scale = 1.0;
+        drive_top = 1'b1;
+        cycles(300);
+        begin
+            logic [15:0] value;
+            logic [15:0] resets [8];
+            resets = '{16'h0000, 16'h0014, 16'h0000, 16'h0008, 16'h0808, 16'h0000, 16'h0000, 16'h0000};
+            foreach (resets[address]) begin
+                read_register(address, value);
+                check(value == resets[address], $sformatf("address %0d reads %h after reset, expected %h",
+                                                          address, value, resets[address]));
+            end
+            write_register(ADDRESS_CONTROL, 16'hFFFE);
+            write_register(ADDRESS_N_FRAC, 16'hA5A5);
+            write_register(ADDRESS_BAND, 16'hFFE3);
+            write_register(ADDRESS_STATUS, 16'hFFFF);
+            write_register(3'd7, 16'hFFFF);
+            read_register(ADDRESS_CONTROL, value);
+            check(value == 16'h0000, $sformatf("CONTROL reads %h after writing FFFE", value));
+            read_register(ADDRESS_N_FRAC, value);
+            check(value == 16'hA5A5, $sformatf("N_FRAC reads %h after writing A5A5", value));
+            read_register(ADDRESS_BAND, value);
+            check(value == 16'h0003, $sformatf("BAND reads %h after writing FFE3", value));
+            read_register(3'd7, value);
+            check(value == 16'h0000, $sformatf("address 7 reads %h after writing FFFF", value));
+        end
+        expect_status("bypass", status_word(4'd8, REF_PRESENT));
+
+        // Manual band 3 at N.f 19.0
+        write_register(ADDRESS_N_INT, 16'd19);
+        write_register(ADDRESS_N_FRAC, 16'd0);
+        write_register(ADDRESS_BAND, 16'h0013);
+        write_register(ADDRESS_CONTROL, 16'h0001);
+        wait_top_lock("manual band 3");
+        cycles(100);
+        expect_status_aligned("manual band 3, locked", status_word(4'd3, LOCKED | REF_PRESENT | USING_PLL));
+
+        force_wide = 1'b1;
+        cycles(8);
+        expect_status("manual band 3, wide", status_word(4'd3, REF_PRESENT | USING_PLL));
+        force_wide = 1'b0;
+        cycles(80);
+
+        watch_lost = 1'b0;
+        @(negedge \ref );
+        #1 ref_running = 1'b0;
+        wait (top.ctrl.ref_lost);
+        cycles(10);
+        expect_status("manual band 3, reference stopped", status_word(4'd3, LOCKED | REF_LOST | USING_PLL));
+        ref_running = 1'b1;
+        stop_top("manual band 3");
+        watch_lost = 1'b1;
+        expect_status("manual band 3, stopped", status_word(4'd8, REF_PRESENT));
+
+        // Calibration failure on n_int 28
+        write_register(ADDRESS_N_INT, 16'd28);
+        write_register(ADDRESS_BAND, 16'h0008);
+        write_register(ADDRESS_CONTROL, 16'h0001);
+        poll_status("n_int 28", CAL_FAIL, CAL_FAIL, 40);
+        expect_status("n_int 28", status_word(4'd8, CAL_FAIL | REF_PRESENT));
+        stop_top("n_int 28");
+        expect_status("n_int 28, stopped", status_word(4'd8, REF_PRESENT));
+
+        // Writes in lock at port clocks faster and slower than the divided clock
+        reg_period = 19.3;
+        write_in_lock("write in lock, reg_clk 19.3 ns");
+        reg_period = 3.1;
+        write_in_lock("write in lock, reg_clk 3.1 ns");
+        reg_period = 97.3;
+        write_in_lock("write in lock, reg_clk 97.3 ns");
+        drive_top = 1'b0;
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "ctrl_check failed");
