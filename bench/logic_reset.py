@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "tb" / "reset_check.sv"
-RTL = [ROOT / "rtl" / "mash111.sv", ROOT / "rtl" / "waspclk_ctrl.sv"]
+RTL = [ROOT / "rtl" / name for name in ("mash111.sv", "waspclk_ctrl.sv", "waspclk_regs.sv", "waspclk_logic.sv")]
 TIMEOUT_S = 300
 
 
@@ -86,7 +86,7 @@ def reset_false_lost(folder, rtl=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Icarus reset test of waspclk_ctrl.")
+    parser = argparse.ArgumentParser(description="Icarus reset test of waspclk_ctrl and waspclk_logic.")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or
                         str(ROOT / "build" / "work" / "logic_reset"))
     parser.add_argument("--rtl", nargs="+", default=None, help="RTL sources in place of rtl/")

@@ -50,15 +50,15 @@ def test_false_lost_missing_or_garbled(text):
 
 # LIVE RUNS
 
-def edited_rtl(tmp_path, old, new, *more):
-    text = (ROOT / "rtl" / "waspclk_ctrl.sv").read_text()
+def edited_rtl(tmp_path, old, new, *more, name="waspclk_ctrl.sv"):
+    text = (ROOT / "rtl" / name).read_text()
     edits = [(old, new)] + list(zip(more[::2], more[1::2]))
     for before, after in edits:
         assert before in text
         text = text.replace(before, after, 1)
-    copy = tmp_path / "waspclk_ctrl.sv"
+    copy = tmp_path / name
     copy.write_text(text)
-    return [str(ROOT / "rtl" / "mash111.sv"), str(copy)]
+    return [str(copy) if path.name == name else str(path) for path in logic_reset.RTL]
 
 
 def test_clean_reset(tmp_path):
@@ -80,14 +80,41 @@ def test_unarmed_comparison(tmp_path):
     assert logic_reset.reset_false_lost(tmp_path, rtl) > 0
 
 
+# An edit to waspclk_ctrl shows in the testbench's own instance and in the top's.
+
 def test_undriven_output(tmp_path):
+    # using_pll reaches the top's outputs only through the status read
     rtl = edited_rtl(tmp_path, "assign using_pll = sel;", "")
-    assert logic_reset.reset_unknown(tmp_path, rtl) == 1
+    assert logic_reset.reset_unknown(tmp_path, rtl) == 2
 
 
 def test_unreset_register(tmp_path):
     # mod left out of reset is unknown until the synchronised reset ends
     rtl = edited_rtl(tmp_path, "if (!reset_n)             mod <= 5'd20;", "if (!reset_n) mod <= mod;")
+    assert logic_reset.reset_unknown(tmp_path, rtl) == 2
+
+
+def test_unreset_read_data(tmp_path):
+    rtl = edited_rtl(tmp_path, "if (!port_reset_n) reg_rdata <= '0;", "if (!port_reset_n) reg_rdata <= reg_rdata;",
+                     name="waspclk_regs.sv")
+    assert logic_reset.reset_unknown(tmp_path, rtl) == 1
+
+
+def test_unreset_setting(tmp_path):
+    rtl = edited_rtl(tmp_path, "written_n_frac      <= '0;", "written_n_frac      <= written_n_frac;",
+                     name="waspclk_regs.sv")
+    assert logic_reset.reset_unknown(tmp_path, rtl) == 1
+
+
+def test_unreset_status_band(tmp_path):
+    # the band is copied only when it moves, which the search does not do within the check
+    rtl = edited_rtl(tmp_path, "band_read         <= BAND_BYPASS;", "band_read         <= band_read;",
+                     name="waspclk_regs.sv")
+    assert logic_reset.reset_unknown(tmp_path, rtl) == 1
+
+
+def test_undriven_top_output(tmp_path):
+    rtl = edited_rtl(tmp_path, ".hold_en     (hold_en),", ".hold_en     (),", name="waspclk_logic.sv")
     assert logic_reset.reset_unknown(tmp_path, rtl) == 1
 
 
