@@ -116,6 +116,74 @@ parameter                 default  unit
 ``UNLOCK_CYCLES``         4        cycles with ``wide`` to drop lock
 ========================  =======  ====================================
 
+Top level
+---------
+
+``waspclk_logic`` is the block we harden. It holds ``waspclk_ctrl`` and the register
+block ``waspclk_regs``, which drives the sequencer's settings and reads back its status.
+Its other ports are those of ``waspclk_ctrl`` above. The ngspice co-simulation of the
+transistor loop still uses ``waspclk_ctrl`` alone, with the settings as inputs.
+
+=============  =========  ====================================================
+port           direction  meaning
+=============  =========  ====================================================
+``reg_clk``    in         register port clock, unrelated to ``div`` and ``ref``
+``reg_write``  in         write strobe, taken at the rising edge of ``reg_clk``
+``reg_addr``   in         register address, 0 to 7
+``reg_wdata``  in         write data
+``reg_rdata``  out        read data, 0 in reset
+=============  =========  ====================================================
+
+The register block has its own reset synchronisers on ``reg_clk`` and ``div``, each
+released by two flops after ``rst_n`` rises.
+
+Register map
+------------
+
+A write takes ``reg_wdata`` into the register at ``reg_addr`` at a rising edge of
+``reg_clk`` with ``reg_write`` high. Reads are registered, so ``reg_rdata`` holds the
+register addressed at the previous rising edge. Bits not listed read 0 and ignore writes,
+and writes to addresses 4 to 7 are ignored.
+
+=======  ===============  =====  ======  =====  ====================================================
+address  name             bits   access  reset  meaning
+=======  ===============  =====  ======  =====  ====================================================
+0        ``pll_en``       0      rw      0      start when 1, return to bypass when 0
+1        ``n_int``        4:0    rw      20     integer part of N.f, 19 to 27
+2        ``n_frac``       15:0   rw      0      fraction of N.f in units of 2^-16
+3        ``band_set``     3:0    rw      8      band used when ``band_manual`` is 1
+3        ``band_manual``  4      rw      0      skip the band search and use ``band_set``
+4        ``locked``       0      ro      0      lock detector
+4        ``cal_fail``     1      ro      0      no band reaches the target, or ``n_int`` out of range
+4        ``ref_lost``     2      ro      0      loss of reference, until the return to bypass
+4        ``ref_present``  3      ro      0      reference steps seen in 16 intervals in a row
+4        ``using_pll``    4      ro      0      ``clk_out`` comes from the PLL
+4        ``pending``      5      ro      0      a settings write has not reached the divided clock yet
+4        ``band``         11:8   ro      8      VCO band in use
+5 to 7   reserved         15:0   ro      0      read as 0
+=======  ===============  =====  ======  =====  ====================================================
+
+The sequencer takes N.f and the band override when it leaves bypass, so a write during a
+search or in lock does not move the running ratio or band until the next start. Write
+them before setting ``pll_en``. To restart, clear ``pll_en`` and wait until ``pending``
+and ``using_pll`` both read 0 before setting it again. This is the one rule software
+must keep. Without it the two writes can merge before they reach the divided clock, or
+the sequencer can still be waiting for the reference to return, and the start is lost.
+
+The settings cross to ``div`` as one word held still. The port side copies the written
+settings into a hold register and toggles a request, which reaches ``div`` through two
+flops. The divided side then copies the hold register and returns the toggle through two
+``reg_clk`` flops, and only then can the hold register take a newer write. A setting
+written again during a transfer goes in the next one. The five status flags are launched
+from ``div`` flops and each crosses through its own two-flop synchroniser. The band moves
+several bits at a search step, so it crosses held and qualified by a toggle in each
+direction like the settings (Gray coding would not serve, because the search does not
+step by one). Counting flops, with one more edge for each synchroniser that resolves
+late, a flag reaches ``reg_rdata`` within one ``div`` cycle and four ``reg_clk`` edges,
+and a band change within five ``div`` cycles and nine ``reg_clk`` edges. The fields of
+one read can come from different ``div`` cycles. Every path between ``reg_clk`` and
+``div`` must be treated as asynchronous in timing analysis.
+
 Lock time
 ---------
 
@@ -169,6 +237,22 @@ over 8000 cycles at 69 MHz. Later cases cover the reference counter and the rate
 * 25 resets with ``pll_en`` high near 52 MHz, released at 1 ns steps after a falling
   reference edge.
 
+The last part of the check runs ``waspclk_logic``, which shares the clocks and ``wide``
+with ``waspclk_ctrl`` and drives the behavioural loop in its place. Every setting goes
+through the register port at ``reg_clk`` 19.3 ns unless noted, and the cases are:
+
+* The reset value of each address, and the read-back of writes with unused bits set.
+* A STATUS read in bypass, in lock on manual band 3 at N.f 19.0, with ``wide`` forced in
+  that lock, with the reference stopped in it, and with ``n_int`` at 28. Each read must
+  equal both the expected word and the sequencer's own flags before and after it. Reads
+  in lock first align the divided clock to the reference, because the behavioural loop
+  holds frequency and not phase, so ``ref_present`` can drop as the edges drift.
+* A write in lock, at ``reg_clk`` 19.3, 3.1 and 97.3 ns. After a start at N.f 22.5 we
+  write N.f 24.9 and manual band 12, wait for ``pending`` to clear and for the words to
+  reach the divided side, and average ``mod`` over 4096 cycles. Lock must hold, the band
+  must not move and the average must stay within 0.002 of 22.5. A restart by the rule
+  above must then run at 24.9 on band 12.
+
 The last run gave:
 
 ===================================  ===============================
@@ -185,12 +269,24 @@ skewed counter stages, 8 runs        no ``ref_lost``, no multi-bit change
 loss in the first step at 31.7 MHz   worst flag 2.00 periods
 loss after ``pll_en``, new ratio     worst flag 2.48 periods
 resets with ``pll_en`` high          no ``ref_lost``
+register reset values and read-back  as in the register map
+STATUS reads in five states          0808, 0319, 0318, 0315, 080a
+write in lock, ``reg_clk`` 19.3 ns   22.5000 before, 22.5000 after
+write in lock, ``reg_clk`` 3.1 ns    22.5000 before, 22.5000 after
+write in lock, ``reg_clk`` 97.3 ns   22.5000 before, 22.4995 after
+restart after each write             24.8999 on band 12, locked
 ===================================  ===============================
 
-The lock times include the testbench's own loop, which settles in about 3 us. The
-reset test (``bench/logic_reset.py``, testbench ``reset_check``) releases ``rst_n`` at
-37.3 ns with a 25 ns reference and a 26.1 ns divided clock, and counts the outputs with an
-X or Z bit over 24 divided cycles under plain Icarus. It then releases the reset 25 times
-with ``pll_en`` high and a 19.2 ns divided clock, at 1 ns steps after a falling reference
-edge, and counts the releases that raise ``ref_lost`` over 300 cycles. It prints
-``reset_unknown = 0`` and ``reset_false_lost = 0``.
+The lock times include the testbench's own loop, which settles in about 3 us. In the
+write cases the average of ``mod`` over 4096 cycles is the ratio, and no lock drop or
+band move was seen after any write.
+
+The reset test (``bench/logic_reset.py``, testbench ``reset_check``) runs ``waspclk_ctrl``
+and ``waspclk_logic`` side by side. It releases ``rst_n`` at 37.3 ns with a 25 ns
+reference, a 26.1 ns divided clock and a 13.7 ns ``reg_clk``, and counts the outputs of
+both, ``reg_rdata`` included, with an X or Z bit over 24 divided cycles under plain
+Icarus. The port reads every address in turn and writes ``pll_en`` high once it is out of
+reset, so the top starts as ``waspclk_ctrl`` does. The test then releases the reset 25
+times with ``pll_en`` high and a 19.2 ns divided clock, at 1 ns steps after a falling
+reference edge, and counts the releases that raise ``ref_lost`` in either block over 300
+cycles. It prints ``reset_unknown = 0`` and ``reset_false_lost = 0``.
