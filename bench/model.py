@@ -422,6 +422,7 @@ def main():
         result = budget_jitter.jitter_budget(loop, vco=(offsets, s_phi), pump=(offsets, sources["pump_ctrl"]),
                                              pdvc=(offsets, sources["pump_int"]),
                                              resistor=(offsets, sources["resistor"]))
+        budget_jitter.write_table(result, os.path.join(folder, "phase_noise.csv"))
         return {"jitter_ps": result["total_ps"]}
 
     noise_runs = {}

@@ -117,32 +117,90 @@ def jitter_budget(loop, vco=None, pump=None, pdvc=None, resistor=None,
             "f_out_hz": loop.f_out_hz, "sources": sorted(psd)}
 
 
+# TABLE
+
+def write_table(budget, path, points=121):
+    """Phase noise by source and in total (dBc/Hz) at log-spaced offsets, as CSV.
+
+    The two comment lines give the output frequency and each source's integrated
+    jitter over the whole grid, since the table keeps only every few points.
+    """
+    frequency = budget["frequency"]
+    names = [name for name in SOURCES if name in budget["psd"]]
+    total = sum(budget["psd"][name] for name in names)
+    picks = np.unique(np.round(np.linspace(0, frequency.size - 1, points)).astype(int))
+    jitter = " ".join(f"{name}={budget['jitter_ps'][name]:.4g}" for name in names)
+    lines = [f"# f_out_hz {budget['f_out_hz']:.6e}",
+             f"# jitter_ps {jitter} total={budget['total_ps']:.4g}",
+             ",".join(["offset_hz", *names, "total"])]
+    for index in picks:
+        levels = [10.0 * np.log10(budget["psd"][name][index] / 2.0) for name in names]
+        levels.append(10.0 * np.log10(total[index] / 2.0))
+        lines.append(",".join([f"{frequency[index]:.6e}", *(f"{level:.3f}" for level in levels)]))
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def read_table(path):
+    """The table of write_table: offsets, levels by name (total included) and jitter by name."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if len(lines) < 5 or not lines[0].startswith("# f_out_hz ") or not lines[1].startswith("# jitter_ps "):
+        raise ValueError(f"{path}: not a phase noise table")
+    try:
+        f_out_hz = float(lines[0].split()[2])
+        jitter = {key: float(value) for key, value in
+                  (item.split("=") for item in lines[1].split()[2:])}
+        rows = np.array([[float(field) for field in line.split(",")] for line in lines[3:]])
+    except ValueError:
+        raise ValueError(f"{path}: a line is not numbers") from None
+    names = lines[2].split(",")
+    if names[0] != "offset_hz" or names[-1] != "total" or not set(names[1:-1]) <= set(SOURCES):
+        raise ValueError(f"{path}: columns {names}")
+    if rows.ndim != 2 or rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
+        raise ValueError(f"{path}: rows do not match the columns")
+    if set(jitter) != set(names[1:]):
+        raise ValueError(f"{path}: jitter is given for {sorted(jitter)}, columns are {names[1:]}")
+    if np.any(np.diff(rows[:, 0]) <= 0.0):
+        raise ValueError(f"{path}: offsets must increase")
+    return {"frequency": rows[:, 0], "levels": {name: rows[:, column] for column, name in enumerate(names) if column},
+            "jitter_ps": jitter, "f_out_hz": f_out_hz}
+
+
 # PLOT
 
-def plot_budget(budget, path, title=None):
-    """Single-sideband phase noise by source and in total, as a PNG."""
+def _draw(frequency, levels, jitter, f_out_hz, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    frequency = budget["frequency"]
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    total = np.zeros_like(frequency)
     for name in SOURCES:
-        if name not in budget["psd"]:
-            continue
-        values = budget["psd"][name]
-        total = total + values
-        axes.semilogx(frequency, 10.0 * np.log10(values / 2.0),
-                      label=f"{name} {budget['jitter_ps'][name]:.1f} ps")
-    axes.semilogx(frequency, 10.0 * np.log10(total / 2.0), "k", lw=1.5,
-                  label=f"total {budget['total_ps']:.1f} ps")
+        if name in levels:
+            axes.semilogx(frequency, levels[name], label=f"{name} {jitter[name]:.1f} ps")
+    axes.semilogx(frequency, levels["total"], "k", lw=1.5, label=f"total {jitter['total']:.1f} ps")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title(title or f"output phase noise at {budget['f_out_hz'] / 1e6:.0f} MHz, estimate")
+    axes.set_title(title or f"output phase noise at {f_out_hz / 1e6:.0f} MHz, estimate")
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
     return path
+
+
+def plot_budget(budget, path, title=None):
+    """Single-sideband phase noise by source and in total, as a PNG."""
+    names = [name for name in SOURCES if name in budget["psd"]]
+    total = sum(budget["psd"][name] for name in names)
+    levels = {name: 10.0 * np.log10(budget["psd"][name] / 2.0) for name in names}
+    levels["total"] = 10.0 * np.log10(total / 2.0)
+    jitter = {**budget["jitter_ps"], "total": budget["total_ps"]}
+    return _draw(budget["frequency"], levels, jitter, budget["f_out_hz"], path, title)
+
+
+def plot_table(table, path, title=None):
+    """The same plot from a table written by write_table."""
+    return _draw(table["frequency"], table["levels"], table["jitter_ps"], table["f_out_hz"], path, title)

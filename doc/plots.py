@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Draws the tuning curves and the lock transient from recorded signoff run folders."""
-
 import argparse
 import sys
 from pathlib import Path
@@ -12,7 +10,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from budget import measure  # noqa: E402
+from budget import jitter, measure  # noqa: E402
 
 
 def tuning(runs, output):
@@ -59,13 +57,28 @@ def lock(folder, output):
     figure.savefig(output)
 
 
+def phase_noise(folder, output):
+    """Phase noise by source from the table that the model bench's jitter step writes."""
+    table = jitter.read_table(folder / "phase_noise.csv")
+    corner = folder.name
+    jitter.plot_table(table, output, title=f"output phase noise at {table['f_out_hz'] / 1e6:.0f} MHz, "
+                                           f"{corner}, model estimate")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--runs", required=True, help="spec folder of a signoff run with the vco bench")
-    parser.add_argument("--loop", required=True, help="run folder of the loop bench at tt")
+    parser.add_argument("--runs", help="spec folder of a signoff run with the vco bench")
+    parser.add_argument("--loop", help="run folder of the loop bench at tt")
+    parser.add_argument("--noise", help="run folder of the model bench at tt, with phase_noise.csv")
     options = parser.parse_args()
-    tuning(Path(options.runs), ROOT / "doc/plots/tuning.png")
-    lock(Path(options.loop), ROOT / "doc/plots/lock_tt.png")
+    if not (options.runs or options.loop or options.noise):
+        parser.error("give --runs, --loop or --noise")
+    if options.runs:
+        tuning(Path(options.runs), ROOT / "doc/plots/tuning.png")
+    if options.loop:
+        lock(Path(options.loop), ROOT / "doc/plots/lock_tt.png")
+    if options.noise:
+        phase_noise(Path(options.noise), ROOT / "doc/plots/phase_noise_tt.png")
 
 
 if __name__ == "__main__":

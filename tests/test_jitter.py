@@ -116,3 +116,56 @@ def test_plot_writes_png(tmp_path):
     path = jitter.plot_budget(budget, str(tmp_path / "noise.png"))
     with open(path, "rb") as handle:
         assert handle.read(8) == b"\x89PNG\r\n\x1a\n"
+
+
+# TABLE
+
+def test_table_keeps_levels_and_jitter(tmp_path):
+    budget = jitter.jitter_budget(nominal(25), vco=flat(1e-11))
+    path = jitter.write_table(budget, str(tmp_path / "phase_noise.csv"), points=41)
+    table = jitter.read_table(path)
+    assert list(table["levels"]) == ["mash", "vco", "total"]
+    assert table["frequency"][0] == pytest.approx(jitter.F_LOW_HZ, rel=1e-6)
+    assert table["frequency"][-1] == pytest.approx(jitter.F_HIGH_HZ, rel=1e-6)
+    assert table["frequency"].size == 41
+
+    # At the last offset the VCO passes the loop: 1e-11 rad^2/Hz is -113.0 dBc/Hz single sideband
+    index = -1
+    expected = 10 * math.log10((budget["psd"]["mash"][index] + budget["psd"]["vco"][index]) / 2)
+    assert table["levels"]["total"][index] == pytest.approx(expected, abs=1e-3)
+    assert table["levels"]["vco"][index] == pytest.approx(-113.0, abs=0.5)
+    assert table["jitter_ps"]["total"] == pytest.approx(budget["total_ps"], rel=1e-3)
+    assert table["jitter_ps"]["vco"] == pytest.approx(budget["jitter_ps"]["vco"], rel=1e-3)
+    assert table["f_out_hz"] == pytest.approx(nominal(25).f_out_hz, rel=1e-6)
+
+
+def test_table_plot_writes_png(tmp_path):
+    budget = jitter.jitter_budget(nominal(25), vco=flat(1e-11))
+    table = jitter.read_table(jitter.write_table(budget, str(tmp_path / "phase_noise.csv")))
+    path = jitter.plot_table(table, str(tmp_path / "noise.png"))
+    with open(path, "rb") as handle:
+        assert handle.read(8) == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("damage", ["header", "number", "column", "jitter"])
+def test_garbled_table_raises(tmp_path, damage):
+    budget = jitter.jitter_budget(nominal(25), vco=flat(1e-11))
+    path = tmp_path / "phase_noise.csv"
+    jitter.write_table(budget, str(path), points=11)
+    lines = path.read_text().splitlines()
+    if damage == "header":
+        lines[0] = "# output 1e9"
+    elif damage == "number":
+        lines[5] = lines[5].replace(",", ",x", 1)
+    elif damage == "column":
+        lines[6] = lines[6].rsplit(",", 1)[0]
+    else:
+        lines[1] = lines[1].replace(" vco=", " pump=")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        jitter.read_table(str(path))
+
+
+def test_missing_table_raises(tmp_path):
+    with pytest.raises(OSError):
+        jitter.read_table(str(tmp_path / "phase_noise.csv"))
