@@ -154,6 +154,27 @@ $(BUILD)/extracted/pdvc_pump_merged.spice: $(BUILD)/layout/pdvc_pump.gds $(BUILD
 	signoff extract signoff/pdvc_pump.toml pdvc_pump
 	python3 layout/merge_units.py $(BUILD)/extracted/pdvc_pump.spice $@
 
+# RECORDED RUNS AND DATASHEET
+# make record-run RUN=<a build/signoff folder> NAME=ci-<commit> copies the run's text records into
+# doc/runs/NAME, draws the plots from its run folders, and generates the README's results table and
+# the datasheet from the record. The datasheet fails while doc/logic.rst has no register map.
+RUN ?= build/signoff
+NOISE_RUN = $(RUN)/waspclk/spec/model/tt
+
+.PHONY: record-run datasheet results-table
+record-run:
+	@test -n "$(NAME)" || { echo "record-run needs NAME, for example NAME=ci-b9e8c90" >&2; exit 1; }
+	python3 doc/record_run.py $(RUN) doc/runs/$(NAME)
+	python3 doc/plots.py --runs $(RUN)/waspclk/spec --loop $(RUN)/waspclk/spec/loop/tt
+	if [ -f $(NOISE_RUN)/phase_noise.csv ]; then python3 doc/plots.py --noise $(NOISE_RUN); \
+	else rm -f doc/plots/phase_noise_tt.png; echo "no phase_noise.csv in $(NOISE_RUN), so no phase noise plot"; fi
+	python3 doc/datasheet.py doc/runs/$(NAME) --readme-only
+	python3 doc/datasheet.py doc/runs/$(NAME)
+
+datasheet results-table:
+	@test -n "$(NAME)" || { echo "$@ needs NAME, the record in doc/runs" >&2; exit 1; }
+	python3 doc/datasheet.py doc/runs/$(NAME) $(if $(filter results-table,$@),--readme-only)
+
 # SIGN-OFF
 signoff: all
 	signoff run $(CONFIG)

@@ -1,0 +1,2 @@
+* The cells of bench pdvc_pump
+* pdvc_pump, extracted by Magic

@@ -1,0 +1,3 @@
+* The cells of bench loop
+* pdvc_pump, extracted by the project
+* vco

@@ -1,0 +1,3 @@
+* The cells of bench model
+* pdvc_pump, extracted by the project
+* vco

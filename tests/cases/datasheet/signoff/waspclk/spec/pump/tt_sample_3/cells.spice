@@ -1,0 +1,2 @@
+* The cells of bench pump
+* pdvc_pump, extracted by the project
