@@ -724,7 +724,10 @@ def datasheet_record(path):
 
 def build(options):
     record = load_record(options.record)
-    rows = evaluate_all(record, options.limits, options.drawn_limits, options.config)
+    recorded = Path(options.record) / "rows"
+    rows = evaluate_all(record, options.limits or recorded / "waspclk.limits.toml",
+                        options.drawn_limits or recorded / "pdvc_pump.limits.toml",
+                        options.config or recorded / "waspclk.toml")
     text = None
     if not options.readme_only:
         text = datasheet_text(record, rows, core_pins(options.core), logic_ports(options.rtl),
@@ -739,9 +742,9 @@ def parser():
     arguments.add_argument("--output", default=str(ROOT / "doc/datasheet.rst"))
     arguments.add_argument("--readme", default=str(ROOT / "README.md"))
     arguments.add_argument("--readme-only", action="store_true", help="write the README's results table alone")
-    arguments.add_argument("--limits", default=str(ROOT / "signoff/waspclk.limits.toml"))
-    arguments.add_argument("--drawn-limits", default=str(ROOT / "signoff/pdvc_pump.limits.toml"))
-    arguments.add_argument("--config", default=str(ROOT / "signoff/waspclk.toml"))
+    arguments.add_argument("--limits", help="default: the record's copy of waspclk.limits.toml")
+    arguments.add_argument("--drawn-limits", help="default: the record's copy of pdvc_pump.limits.toml")
+    arguments.add_argument("--config", help="default: the record's copy of waspclk.toml")
     arguments.add_argument("--core", default=str(ROOT / "spice/waspclk_core.spice"))
     arguments.add_argument("--rtl", default=str(ROOT / "rtl/waspclk_ctrl.sv"))
     arguments.add_argument("--logic", default=str(ROOT / "doc/logic.rst"))

@@ -11,6 +11,9 @@ from pathlib import Path
 CONFIGURATIONS = ("waspclk", "pdvc_pump")
 CORNERS = ("tt", "ss", "ff")
 
+# The rows as the run knew them, so that a row added later is not read as missing from this run
+ROW_FILES = ("waspclk.limits.toml", "pdvc_pump.limits.toml", "waspclk.toml")
+
 # Figures the benches print that are not rows, by bench. Each must be printed once at every corner.
 REPORTED = {
     "model": (
@@ -106,8 +109,12 @@ def values_table(path):
     return rows
 
 
+def clone_of(run):
+    return run.resolve().parent.parent
+
+
 def commit_of(run):
-    clone = run.resolve().parent.parent
+    clone = clone_of(run)
     done = subprocess.run(["git", "-C", str(clone), "rev-parse", "--short=7", "HEAD"],
                           capture_output=True, text=True)
     if done.returncode != 0:
@@ -124,14 +131,19 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
-def record(run, output, commit=None, title=None):
+def record(run, output, commit=None, title=None, rows=None):
     run, output = Path(run), Path(output)
+    rows = Path(rows) if rows else clone_of(run) / "signoff"
     commit = commit or commit_of(run)
     title = title or f"the clean-clone CI run of {commit}"
 
     # Everything is read before anything is written, so a bad run leaves no partial record.
     spec = run / "waspclk" / "spec"
     files = {}
+    for name in ROW_FILES:
+        if not (rows / name).is_file():
+            raise RecordError(f"no {rows / name}, the rows of the run")
+        files[f"rows/{name}"] = rows / name
     for name in CONFIGURATIONS:
         values_table(run / name / "spec" / "values.csv")
         report = run / name / "report.json"
@@ -148,7 +160,7 @@ def record(run, output, commit=None, title=None):
 
     if output.exists():
         shutil.rmtree(output)
-    for name in CONFIGURATIONS:
+    for name in (*CONFIGURATIONS, "rows"):
         (output / name).mkdir(parents=True)
     for target, source in files.items():
         shutil.copyfile(source, output / target)
@@ -165,9 +177,11 @@ def main():
     parser.add_argument("output", help="record folder, doc/runs/NAME")
     parser.add_argument("--commit", help="the run's commit, when the run is not inside its clone")
     parser.add_argument("--title", help="how the docs name the run")
+    parser.add_argument("--rows", help="signoff folder of the run's configuration, when the run is not inside "
+                                       "its clone")
     options = parser.parse_args()
     try:
-        folder = record(options.run, options.output, options.commit, options.title)
+        folder = record(options.run, options.output, options.commit, options.title, options.rows)
     except RecordError as error:
         print(f"record-run: {error}", file=sys.stderr)
         sys.exit(1)

@@ -30,9 +30,7 @@ def case(tmp_path):
 
 def arguments(case, *extra):
     return [str(case / "record"), "--output", str(case / "datasheet.rst"), "--readme", str(case / "README.md"),
-            "--limits", str(CASE / "waspclk.limits.toml"), "--drawn-limits", str(CASE / "pdvc_pump.limits.toml"),
-            "--config", str(CASE / "waspclk.toml"), "--logic", str(CASE / "logic.rst"), "--plots",
-            str(case / "plots"), *extra]
+            "--logic", str(CASE / "logic.rst"), "--plots", str(case / "plots"), *extra]
 
 
 def generate(case, *extra):
@@ -155,7 +153,7 @@ def test_both_limits(case, value, missed):
 # MISSING RECORDS
 
 @pytest.mark.parametrize("missing", ["waspclk/reported.csv", "waspclk/values.csv", "pdvc_pump/report.json",
-                                     "benches.csv", "run.toml"])
+                                     "benches.csv", "run.toml", "rows/waspclk.limits.toml", "rows/waspclk.toml"])
 def test_missing_record_fails(case, missing):
     (case / "record" / missing).unlink()
     with pytest.raises(datasheet.DatasheetError):
@@ -165,6 +163,17 @@ def test_missing_record_fails(case, missing):
 def test_missing_corner_of_a_row_fails(case):
     rewrite_values(case / "record/waspclk/values.csv", lambda row: (row["row"], row["where"]) != ("lock_time", "ss"))
     with pytest.raises(datasheet.DatasheetError, match="lock_time.*none at ss"):
+        generate(case)
+
+
+def test_rows_are_read_from_the_record(case):
+    # The record keeps the rows the run was judged by, so a row added to the project later is not
+    # missing from an older run. A row in the record without a figure is.
+    assert {row.name for row in generate(case)[1].own} == {"vco_drift"}
+    config = case / "record/rows/waspclk.toml"
+    config.write_text(config.read_text() + '\n[[spec]]\nname = "new_row"\nfigure = "vco.new"\nmax = 1\n'
+                                           'about = "a row the run did not measure"\n')
+    with pytest.raises(datasheet.DatasheetError, match="row new_row has no figure"):
         generate(case)
 
 

@@ -21,7 +21,7 @@ def run(tmp_path):
 
 
 def record(run, output):
-    return record_run.record(run, output, commit="0000000", title="the sample run of the datasheet tests")
+    return record_run.record(run, output, commit="0000000", title="the sample run of the datasheet tests", rows=CASE)
 
 
 def rows(path):
@@ -119,4 +119,9 @@ def test_garbled_values_table_fails(run, tmp_path):
 
 def test_run_outside_a_clone_needs_a_commit(run, tmp_path):
     with pytest.raises(record_run.RecordError):
-        record_run.record(run, tmp_path / "record")
+        record_run.record(run, tmp_path / "record", rows=CASE)
+
+
+def test_run_outside_a_clone_needs_its_rows(run, tmp_path):
+    with pytest.raises(record_run.RecordError, match="the rows of the run"):
+        record_run.record(run, tmp_path / "record", commit="0000000")
