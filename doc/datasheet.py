@@ -59,6 +59,11 @@ LOGIC_PORTS = {
     "ref_present": "16 intervals in a row with a reference step",
     "cal_fail": "no band reaches the target, or n_int out of range",
     "using_pll": "equal to sel",
+    "reg_clk": "register port clock",
+    "reg_write": "register write, sampled on reg_clk",
+    "reg_addr": "register address",
+    "reg_wdata": "register write data",
+    "reg_rdata": "register read data",
 }
 
 # Figures of the model that are estimates, not simulated waveforms
@@ -344,11 +349,14 @@ def core_pins(netlist):
     return [(name, *CORE_PINS[name]) for name in names]
 
 
-def logic_ports(source):
-    text = Path(source).read_text()
-    header = re.search(r"module\s+waspclk_ctrl\b.*?\)\s*\((.*?)\);", text, re.S)
+def logic_ports(source, module):
+    source = Path(source)
+    if not source.is_file():
+        raise DatasheetError(f"no {source}, the logic's top {module}")
+    text = source.read_text()
+    header = re.search(rf"module\s+{module}\b\s*(?:#\s*\(.*?\)\s*)?\((.*?)\);", text, re.S)
     if not header:
-        raise DatasheetError(f"{source}: no port list of waspclk_ctrl")
+        raise DatasheetError(f"{source}: no port list of {module}")
     ports = []
     for line in header.group(1).splitlines():
         line = line.split("//")[0].strip()
@@ -359,10 +367,10 @@ def logic_ports(source):
             raise DatasheetError(f"{source}: port line not read: {line}")
         direction, width, name = found.groups()
         ports.append((name, {"input": "in", "output": "out"}[direction], width or ""))
-    names = [port[0] for port in ports]
-    if set(names) != set(LOGIC_PORTS):
-        raise DatasheetError(f"{source}: ports {sorted(set(names) ^ set(LOGIC_PORTS))} are not both in the "
-                             "RTL and in the datasheet's port list")
+    unknown = [port[0] for port in ports if port[0] not in LOGIC_PORTS]
+    if unknown or not ports:
+        raise DatasheetError(f"{source}: {module} has ports {', '.join(unknown) or 'none'} that the datasheet's "
+                             "port list does not describe")
     return [(name, direction, width, LOGIC_PORTS[name]) for name, direction, width in ports]
 
 
@@ -485,7 +493,7 @@ def plots_present(record, folder):
     return present, absent
 
 
-def datasheet_text(record, rows, core, logic, registers, plots):
+def datasheet_text(record, rows, core, logic_top, logic, registers, plots):
     corners = rows.corners
     first = corners[0]
     source = f"{record.title} (record ``{record.path}``)"
@@ -538,7 +546,7 @@ def datasheet_text(record, rows, core, logic, registers, plots):
     out += list_table(["pin", "direction", "meaning"], [[f"``{name}``", direction, escape(meaning)]
                                                          for name, direction, meaning in core],
                       widths=[20, 15, 65])
-    out += ["The logic (``waspclk_ctrl``), clocked by the divided clock, has these ports:", ""]
+    out += [f"The logic (``{logic_top}``) has these ports:", ""]
     out += list_table(["port", "direction", "width", "meaning"],
                       [[f"``{name}``", direction, width, escape(meaning)] for name, direction, width, meaning in logic],
                       widths=[20, 12, 12, 56])
@@ -730,8 +738,10 @@ def build(options):
                         options.config or recorded / "waspclk.toml")
     text = None
     if not options.readme_only:
-        text = datasheet_text(record, rows, core_pins(options.core), logic_ports(options.rtl),
-                              section(options.logic, REGISTER_SECTION), plots_present(record, options.plots))
+        registers = section(options.logic, REGISTER_SECTION)
+        text = datasheet_text(record, rows, core_pins(options.core), options.logic_top,
+                              logic_ports(options.rtl, options.logic_top), registers,
+                              plots_present(record, options.plots))
     ready = text is not None or datasheet_record(options.output) == record.path
     return record, rows, text, readme_block(record, rows, ready)
 
@@ -746,7 +756,8 @@ def parser():
     arguments.add_argument("--drawn-limits", help="default: the record's copy of pdvc_pump.limits.toml")
     arguments.add_argument("--config", help="default: the record's copy of waspclk.toml")
     arguments.add_argument("--core", default=str(ROOT / "spice/waspclk_core.spice"))
-    arguments.add_argument("--rtl", default=str(ROOT / "rtl/waspclk_ctrl.sv"))
+    arguments.add_argument("--rtl", default=str(ROOT / "rtl/waspclk_logic.sv"))
+    arguments.add_argument("--logic-top", default="waspclk_logic")
     arguments.add_argument("--logic", default=str(ROOT / "doc/logic.rst"))
     arguments.add_argument("--plots", default=str(ROOT / "doc/plots"))
     return arguments

@@ -30,7 +30,8 @@ def case(tmp_path):
 
 def arguments(case, *extra):
     return [str(case / "record"), "--output", str(case / "datasheet.rst"), "--readme", str(case / "README.md"),
-            "--logic", str(CASE / "logic.rst"), "--plots", str(case / "plots"), *extra]
+            "--logic", str(CASE / "logic.rst"), "--plots", str(case / "plots"),
+            "--rtl", str(ROOT / "rtl/waspclk_ctrl.sv"), "--logic-top", "waspclk_ctrl", *extra]
 
 
 def generate(case, *extra):
@@ -249,10 +250,22 @@ def test_unknown_pin_fails(tmp_path):
 
 
 def test_logic_ports_of_the_rtl():
-    ports = {name: (direction, width) for name, direction, width, _ in datasheet.logic_ports(ROOT / "rtl/waspclk_ctrl.sv")}
+    ports = {name: (direction, width) for name, direction, width, _ in
+             datasheet.logic_ports(ROOT / "rtl/waspclk_ctrl.sv", "waspclk_ctrl")}
     assert ports["ref"] == ("in", "")
     assert ports["n_frac"] == ("in", "[15:0]")
     assert ports["mod"] == ("out", "[4:0]")
+    assert len(ports) == 22
+
+
+def test_undescribed_logic_port_fails(tmp_path):
+    source = tmp_path / "top.sv"
+    source.write_text("module top (\n    input  logic        div,\n\n    // TEST PORT\n"
+                      "    output logic [1:0]  test_out\n);\nendmodule\n")
+    with pytest.raises(datasheet.DatasheetError, match="test_out"):
+        datasheet.logic_ports(source, "top")
+    with pytest.raises(datasheet.DatasheetError, match="no "):
+        datasheet.logic_ports(tmp_path / "missing.sv", "top")
 
 
 # THE PROJECT'S OWN RECORD
