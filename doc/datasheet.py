@@ -683,7 +683,7 @@ def markdown_cell(text):
     return text.replace("|", "\\|")
 
 
-def readme_block(record, rows, datasheet_ready):
+def readme_block(record, rows, datasheet_ready, waiting=""):
     corners = rows.corners
     lines = [f"{README_BEGIN} from {record.path}, do not edit -->", "",
              f"Figures from {record.title}, recorded in `{record.path}`.", ""]
@@ -699,8 +699,8 @@ def readme_block(record, rows, datasheet_ready):
         lines.append("The [datasheet](doc/datasheet.rst) is generated from the same record and gives the "
                      "reasons for every row not met.")
     else:
-        lines.append(f"The datasheet is not generated from this record yet (`make datasheet "
-                     f"NAME={record.name}`).")
+        lines.append(f"The datasheet is not generated from this record{waiting or ' yet'}. `make datasheet "
+                     f"NAME={record.name}` generates it.")
     return lines + ["", README_END]
 
 
@@ -743,7 +743,13 @@ def build(options):
                               logic_ports(options.rtl, options.logic_top), registers,
                               plots_present(record, options.plots))
     ready = text is not None or datasheet_record(options.output) == record.path
-    return record, rows, text, readme_block(record, rows, ready)
+    waiting = ""
+    if not ready:
+        try:
+            section(options.logic, REGISTER_SECTION)
+        except DatasheetError:
+            waiting = ", because the logic notes have no register map yet"
+    return record, rows, text, readme_block(record, rows, ready, waiting)
 
 
 def parser():

@@ -211,7 +211,7 @@ def test_readme_alone_without_the_register_map(case, tmp_path):
     logic.write_text("Control logic\n=============\n\nNo register map yet.\n")
     assert datasheet.main(arguments(case, "--logic", str(logic), "--readme-only")) == 0
     text = (case / "README.md").read_text()
-    assert "The datasheet is not generated from this record yet" in text
+    assert "not generated from this record, because the logic notes have no register map yet" in text
     assert text.endswith("\n\nafter\n")
     assert not (case / "datasheet.rst").exists()
 

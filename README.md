@@ -37,10 +37,9 @@ current, and the filter joins `vctrl` and `vint` while the PFD's missing-edge la
 ## Results
 
 The figures below come from the clean-clone CI run of b9e8c90 (`.ci/run`, 4349 s of wall
-time on 8 cores), through `signoff run signoff/waspclk.toml` at tt, ss and ff. The design
-has not changed since. The run's text records are kept in `doc/runs/ci-b9e8c90`, and the
-table is generated from them by the same script as the datasheet. The
-pump, model and loop benches simulate the drawn `pdvc_pump` from its merged C-only
+time on 8 cores), through `signoff run signoff/waspclk.toml` at tt, ss and ff. The run's
+text records are kept in `doc/runs/ci-b9e8c90`, and the table is generated from them by the
+same script as the datasheet. The pump, model and loop benches simulate the drawn `pdvc_pump` from its merged C-only
 extraction (see Layout below) and every other block from its schematic (junction areas and
 estimated wire loads); signoff labels these mixed runs "schematic". Block rows come from
 transistor benches, model rows from the real-number models fitted by the model bench to the
@@ -97,7 +96,7 @@ Figures from the clean-clone CI run of b9e8c90, recorded in `doc/runs/ci-b9e8c90
 | registered wide flag reads 1 after a 15 ns lead of either clock (`pfd_wide`) | schematic, extracted pdvc_pump | at least 1 | 1 | 1 | 1 | met |
 | registered wide flag stays 0 with 2 ns pulses (`pfd_wide_lock`) | schematic, extracted pdvc_pump | at least 1 | 1 | 1 | 1 | met |
 
-The datasheet is not generated from this record yet (`make datasheet NAME=ci-b9e8c90`).
+The datasheet is not generated from this record, because the logic notes have no register map yet. `make datasheet NAME=ci-b9e8c90` generates it.
 
 <!-- end of the generated results table -->
 
