@@ -673,7 +673,7 @@ def datasheet_text(record, rows, core, logic_top, logic, registers, plots):
         out += [f".. figure:: plots/{name}", "", f"   {escape(caption)}", ""]
     if absent:
         out += ["Not drawn yet:", ""]
-        out += [f"* {escape(caption[:-1])}. The plot is not drawn, because {escape(why)}." for name, caption, why in absent] + [""]
+        out += [f"* {escape(caption)} {escape(why[0].upper() + why[1:])}." for _, caption, why in absent] + [""]
     return "\n".join(out).rstrip() + "\n"
 
 

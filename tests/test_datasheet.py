@@ -84,7 +84,8 @@ def test_datasheet_of_the_sample_run(case):
     # Lock time with and without the boost, and the excursion before the flag
     assert "   * - ss\n     - 19.75\n     - 18.5\n" in text
     assert "   * - ff\n     - 8\n     - 24.09361\n     - 2.048\n     - 1.857\n     - 0.00025\n" in text
-    assert "Output phase noise by source at tt (model bench, estimate). The plot is not drawn" in text
+    assert ("Not drawn yet:\n\n* Output phase noise by source at tt (model bench, estimate). The sample run of the "
+            "datasheet tests predates the phase noise table.") in text
     assert ".. figure:: plots/tuning.png" in text
 
 
@@ -285,6 +286,8 @@ def test_committed_datasheet_agrees_with_its_record():
         pending = (ROOT / "signoff/pending").read_text().splitlines()
         assert any(line.split()[:1] == ["datasheet"] for line in pending)
         return
+    pending = (ROOT / "signoff/pending").read_text().splitlines()
+    assert not any(line.split()[:1] == ["datasheet"] for line in pending), "the datasheet stands, so its row goes"
     record = datasheet.datasheet_record(path)
     _, _, text, _ = datasheet.build(datasheet.parser().parse_args([str(ROOT / record)]))
     assert text == path.read_text(), "make datasheet NAME=... rewrites doc/datasheet.rst"

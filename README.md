@@ -39,9 +39,10 @@ current, and the filter joins `vctrl` and `vint` while the PFD's missing-edge la
 The figures below come from the clean-clone CI run of b9e8c90 (`.ci/run`, 4349 s of wall
 time on 8 cores), through `signoff run signoff/waspclk.toml` at tt, ss and ff. The run's
 text records are kept in `doc/runs/ci-b9e8c90`, and the table is generated from them by the
-same script as the datasheet. The pump, model and loop benches simulate the drawn `pdvc_pump` from its merged C-only
-extraction (see Layout below) and every other block from its schematic (junction areas and
-estimated wire loads); signoff labels these mixed runs "schematic". Block rows come from
+same script as the datasheet. The pump, model and loop benches simulate the drawn
+`pdvc_pump` from its merged C-only extraction (see Layout below) and every other block from
+its schematic (junction areas and estimated wire loads). Signoff labels these mixed runs
+"schematic", and the table names the extracted cell. Block rows come from
 transistor benches, model rows from the real-number models fitted by the model bench to the
 blocks at the same corner, and the closed-loop rows from the loop bench in the two-run
 form. Sampled pump rows are the worst of ten fixed-seed mismatch samples at tt. Jitter is
