@@ -119,6 +119,10 @@ def commit_of(run):
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise RecordError(f"{clone} is not a git clone, so give the run's commit")
+    changed = subprocess.run(["git", "-C", str(clone), "status", "--porcelain", "--untracked-files=no"],
+                             capture_output=True, text=True)
+    if changed.returncode != 0 or changed.stdout.strip():
+        raise RecordError(f"{clone} has changes to tracked files, so its run is not of {done.stdout.strip()}")
     return done.stdout.strip()
 
 

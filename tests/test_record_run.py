@@ -1,6 +1,7 @@
 import csv
 import importlib.util
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -125,3 +126,27 @@ def test_run_outside_a_clone_needs_a_commit(run, tmp_path):
 def test_run_outside_a_clone_needs_its_rows(run, tmp_path):
     with pytest.raises(record_run.RecordError, match="the rows of the run"):
         record_run.record(run, tmp_path / "record", commit="0000000")
+
+
+def test_run_inside_its_clone(tmp_path):
+    clone = tmp_path / "clone"
+    shutil.copytree(CASE / "signoff", clone / "build/signoff")
+    (clone / "signoff").mkdir()
+    for name in record_run.ROW_FILES:
+        shutil.copyfile(CASE / name, clone / "signoff" / name)
+    (clone / ".gitignore").write_text("build/\n")
+    git = ["git", "-C", str(clone), "-c", "user.name=test", "-c", "user.email=test@localhost"]
+    subprocess.run([*git, "init", "-q"], check=True)
+    subprocess.run([*git, "add", "-A"], check=True)
+    subprocess.run([*git, "commit", "-q", "-m", "sample"], check=True)
+    commit = subprocess.run([*git, "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True,
+                            check=True).stdout.strip()
+
+    output = record_run.record(clone / "build/signoff", tmp_path / "record")
+    assert (output / "run.toml").read_text().splitlines()[1:] == [
+        f'commit = "{commit}"', f'title = "the clean-clone CI run of {commit}"']
+
+    # A run made on local changes is not a run of the commit
+    (clone / "signoff/waspclk.toml").write_text("changed\n")
+    with pytest.raises(record_run.RecordError, match="changes to tracked files"):
+        record_run.record(clone / "build/signoff", tmp_path / "record")
