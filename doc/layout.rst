@@ -171,7 +171,7 @@ check                       ``pdvc_pump``
 ==========================  ============================
 DRC, KLayout deck           no violation
 DRC, Magic full rules       no violation
-LVS (Magic and Netgen)      124 devices, 11 ports match
+LVS (Magic and Netgen)      113 devices, 11 ports match
 area                        108678 um2
 wiring capacitance          7044 fF
 ==========================  ============================

@@ -193,7 +193,7 @@ bench of `signoff/waspclk.toml`, the closed loop included, simulates its merged 
 | check | result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
-| LVS (Magic and Netgen) | 124 devices, 11 ports match |
+| LVS (Magic and Netgen) | 113 devices, 11 ports match |
 | area | 108678 um2 (489 by 222 um) |
 | wiring capacitance, C only | 7044 fF |
 | smaller of the UP and DN currents 10 ns into a pulse, extracted (`drawn_boost`, at least 400 uA) | 500.5, 448.3 and 510.4 uA at tt, ss and ff |
