@@ -624,8 +624,9 @@ def datasheet_text(record, rows, core, logic_top, logic, registers, plots):
     out += [
         "The model runs 10,000 locked comparisons at each end of the control window with the PFD's",
         "timers measured at the corner. The ``wide`` flag and the missing-edge latch fire at the leads",
-        "below. The margin is the earlier of the two less the longest locked lead, and a negative margin",
-        "means that the flags fired in lock.",
+        "below. A locked pulse is its lead plus the PFD's reset pulse, and the margin is the earlier of",
+        "the two timers less the longest locked lead. A negative margin means that the flags fired in",
+        "lock.",
         "",
     ]
     out += list_table(["corner", "longest locked pulse, reset included (ns)", "reset (ns)", "wide at (ns)",
