@@ -4,7 +4,11 @@ import json
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from budget import jitter
+from budget.loop_budget import Loop
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests/cases/datasheet"
@@ -225,12 +229,30 @@ def test_stale_phase_noise_plot_fails(case):
         generate(case)
 
 
+def phase_noise_table(path):
+    loop = Loop(0.2 * 25 * 40e6, 25, 100e-6, 6.3e3, 200e-12, 4e-12, 40e6)
+    frequency = np.geomspace(1e3, 1e8, 101)
+    budget = jitter.jitter_budget(loop, vco=(frequency, np.full(frequency.shape, 1e-11)))
+    jitter.write_table(budget, str(path))
+    return budget
+
+
 def test_recorded_phase_noise_must_be_drawn(case):
-    (case / "record/waspclk/phase_noise_tt.csv").write_text("")
+    budget = phase_noise_table(case / "record/waspclk/phase_noise_tt.csv")
     with pytest.raises(datasheet.DatasheetError, match="not drawn"):
         generate(case)
     (case / "plots/phase_noise_tt.png").write_bytes(b"")
-    assert ".. figure:: plots/phase_noise_tt.png" in generate(case)[2]
+    text = generate(case)[2]
+    assert ".. figure:: plots/phase_noise_tt.png" in text
+    assert "Not drawn yet" not in text
+    assert f"   * - tt\n     - {budget['jitter_ps']['mash']:.4g}\n     - {budget['jitter_ps']['vco']:.4g}\n" in text
+
+
+def test_garbled_phase_noise_table_fails(case):
+    (case / "record/waspclk/phase_noise_tt.csv").write_text("offset_hz,total\n1e4,-90\n")
+    (case / "plots/phase_noise_tt.png").write_bytes(b"")
+    with pytest.raises(datasheet.DatasheetError, match="not a phase noise table"):
+        generate(case)
 
 
 # PORTS
