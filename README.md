@@ -97,7 +97,7 @@ Figures from the clean-clone CI run of b9e8c90, recorded in `doc/runs/ci-b9e8c90
 | registered wide flag reads 1 after a 15 ns lead of either clock (`pfd_wide`) | schematic, extracted pdvc_pump | at least 1 | 1 | 1 | 1 | met |
 | registered wide flag stays 0 with 2 ns pulses (`pfd_wide_lock`) | schematic, extracted pdvc_pump | at least 1 | 1 | 1 | 1 | met |
 
-The datasheet is not generated from this record, because the logic notes have no register map yet. `make datasheet NAME=ci-b9e8c90` generates it.
+The [datasheet](doc/datasheet.rst) is generated from the same record and gives the reasons for every row not met.
 
 <!-- end of the generated results table -->
 
