@@ -60,6 +60,15 @@ WIRE = {"ring": 6.5e-15, "out": 9.5e-15, "bias": 17e-15, "clock": 32e-15, "pulse
         "filter": 17e-15}
 
 
+def signoff_environment():
+    """Header, netlist, run folder, vdd, temperature and corner that signoff gives a command bench.
+
+    Raises KeyError or ValueError where one is missing or unreadable.
+    """
+    return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.path.abspath(os.environ["SIGNOFF_DIR"]),
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), os.environ["SIGNOFF_CORNER"])
+
+
 class BenchError(Exception):
     pass
 

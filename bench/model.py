@@ -263,12 +263,7 @@ def nominal_band(table):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        corner = os.environ["SIGNOFF_CORNER"]
+        header, netlist, folder, vdd, temp, corner = blocks.signoff_environment()
     except (KeyError, ValueError) as error:
         fail(f"signoff environment: {error}")
     os.makedirs(folder, exist_ok=True)

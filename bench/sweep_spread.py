@@ -176,12 +176,7 @@ def record(stamp, corner, runs, netlists):
 def sweep(name, level):
     """One sweep at the named settings, in the folder signoff sim gives, written to charges.txt."""
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.path.abspath(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        corner = os.environ["SIGNOFF_CORNER"]
+        header, netlist, folder, vdd, temp, corner = blocks.signoff_environment()
     except (KeyError, ValueError) as error:
         print(f"sweep spread: signoff environment: {error}", file=sys.stderr)
         return 1

@@ -643,3 +643,17 @@ def test_locked_pulses_keep_the_longest_and_count():
 def test_locked_pulses_bad_output(text):
     with pytest.raises(model.ModelError):
         model.locked_pulses(FakeIcarus(lambda values, extra: text), "p", 27, [(0.47, 3, 20, 100)])
+
+
+def test_signoff_environment_reads_and_refuses(monkeypatch, tmp_path):
+    values = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": str(tmp_path),
+              "SIGNOFF_VDD": "1.71", "SIGNOFF_TEMP": "125", "SIGNOFF_CORNER": "ss"}
+    for key, value in values.items():
+        monkeypatch.setenv(key, value)
+    assert blocks.signoff_environment() == ("h.spice", "n.spice", str(tmp_path), 1.71, 125.0, "ss")
+    monkeypatch.setenv("SIGNOFF_VDD", "high")
+    with pytest.raises(ValueError):
+        blocks.signoff_environment()
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(KeyError):
+        blocks.signoff_environment()
