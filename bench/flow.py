@@ -43,10 +43,19 @@ def parse_slack(text):
     return slack["max"], slack["min"]
 
 
+def check_constrained(text):
+    """Fail where check_setup found an endpoint that no constraint reaches."""
+    found = re.search(r"^Warning: There (?:is|are) (\d+) unconstrained endpoints?\.", text or "", re.M)
+    if found:
+        raise FlowError(f"{found.group(1)} unconstrained endpoints")
+
+
 def worst_slack(reports):
     """Worst setup and hold slack over the corners' reports, given as {corner: text}."""
     if set(reports) != set(CORNERS):
         raise FlowError(f"reports of corners {sorted(reports)}, expected {list(CORNERS)}")
+    for text in reports.values():
+        check_constrained(text)
     slacks = {corner: parse_slack(text) for corner, text in reports.items()}
     setup = min(value[0] for value in slacks.values())
     hold = min(value[1] for value in slacks.values())
@@ -108,7 +117,6 @@ def read(path):
 def main():
     parser = argparse.ArgumentParser(description="control logic through the stock OpenROAD flow")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build/work/flow/run")))
-    parser.add_argument("--design", default=DESIGN)
     parser.add_argument("--reuse", action="store_true", help="report on the routed result already in the folder")
     args = parser.parse_args()
 
@@ -118,15 +126,15 @@ def main():
     folder = os.path.abspath(args.folder)
     os.makedirs(folder, exist_ok=True)
     work = os.path.join(folder, "orfs")
-    results = os.path.join(work, "results", "sky130hd", args.design, "base")
-    logs = os.path.join(work, "logs", "sky130hd", args.design, "base")
+    results = os.path.join(work, "results", "sky130hd", DESIGN, "base")
+    logs = os.path.join(work, "logs", "sky130hd", DESIGN, "base")
     cpu_before = children_cpu()
 
     # FLOW
     if not args.reuse:
         shutil.rmtree(work, ignore_errors=True)
         env = dict(os.environ, FLOW_WORK=work)
-        run([os.path.join(ROOT, "flow", "orfs.sh"), args.design], folder, "orfs.log", env)
+        run([os.path.join(ROOT, "flow", "orfs.sh")], folder, "orfs.log", env)
 
     # TIMING AT EACH CORNER
     openroad = shutil.which("openroad")

@@ -2,15 +2,18 @@ PROJECT_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # DESIGN
-export DESIGN_NAME ?= waspclk_logic
+export DESIGN_NAME = waspclk_logic
 export DESIGN_NICKNAME = $(DESIGN_NAME)
 export PLATFORM = sky130hd
-export VERILOG_FILES = $(wildcard $(PROJECT_ROOT)/rtl/mash111.sv $(PROJECT_ROOT)/rtl/waspclk_ctrl.sv \
-                                  $(PROJECT_ROOT)/rtl/waspclk_regs.sv $(PROJECT_ROOT)/rtl/waspclk_logic.sv)
+export VERILOG_FILES = $(addprefix $(PROJECT_ROOT)/rtl/,mash111.sv waspclk_ctrl.sv waspclk_regs.sv waspclk_logic.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export LOGIC_SDC = $(SDC_FILE)
 export ABC_CLOCK_PERIOD_IN_PS = 12500
+
+# Adders are left to abc, because the kit's full-adder cells ripple too slowly at the slow
+# corner. The sequencer's band choice missed by 5 ns on them.
+export ADDER_MAP_FILE :=
 
 # CORNERS
 # The slow view is at a lower supply and the fast one at a higher supply than the

@@ -1,13 +1,11 @@
 #!/usr/bin/env bash
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-design=${1:-waspclk_logic}
-shift || true
 
 export TMPDIR=/tmp
-export WORK_HOME="${FLOW_WORK:-$root/build/flow/$design}"
+export WORK_HOME="${FLOW_WORK:-$root/build/flow/waspclk_logic}"
 export NUM_CORES=${NUM_CORES:-2}
 mkdir -p "$WORK_HOME"
 
 make -C "${FLOW_HOME:?FLOW_HOME must name the stock flow}" \
-  DESIGN_CONFIG="$root/flow/config.mk" DESIGN_NAME="$design" WORK_HOME="$WORK_HOME" "${@:-finish}"
+  DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$WORK_HOME" "${@:-finish}"

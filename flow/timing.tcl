@@ -18,6 +18,7 @@ source $::env(LOGIC_SDC)
 set_propagated_clock [all_clocks]
 
 # PATHS
+check_setup -verbose
 report_checks -path_delay max -group_path_count 5 -fields {slew cap fanout} -digits 3 > $::env(FLOW_PATHS)
 report_checks -path_delay min -group_path_count 5 -fields {slew cap fanout} -digits 3 >> $::env(FLOW_PATHS)
 report_check_types -violators >> $::env(FLOW_PATHS)
