@@ -86,6 +86,11 @@ logic-reset: tb/reset_check.sv $(LOGIC_RTL) bench/logic_reset.py
 logic-bench: $(COSIM_RTL)
 	SIGNOFF_NETLIST=none SIGNOFF_HEADER=none python3 bench/logic.py --folder $(BUILD)/work/logic/run
 
+# OPENROAD FLOW
+.PHONY: flow
+flow:
+	flow/orfs.sh
+
 # TESTS
 test: mash-check ctrl-check logic-reset
 	python3 -m pytest -q tests

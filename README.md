@@ -82,6 +82,12 @@ Since the filter joins `vctrl` and `vint` while the PFD's missing-edge latch is 
 held pulse has shared onto C1 by the flag, and the drift in the 10 us after it is leakage
 alone (under 0.001 %).
 
+The flow rows are not from that CI run. `waspclk_logic` through the stock OpenROAD flow
+(`signoff sim signoff/waspclk.toml flow --corner tt`, routed layout with OpenRCX
+parasitics) reads 0.732 ns of worst setup slack at the slow corner, 0.128 ns of worst hold
+slack at the fast corner, both with a 5 % derate, and no violation after detailed routing,
+in 2463 cells (see `doc/flow.rst`).
+
 The boost now sends a share of 8.7 % into `vctrl` through the base pump's switches, and the
 filter resistor is 8.2 kOhm, so the boosted zero sits below the crossover (see Changes to
 the plan, "Boost share and filter join"). Both margins and both bandwidths are met at every
@@ -129,9 +135,9 @@ their excursion and the ten cycles within 5.1, 1.4 and 2.1 % of the step. It set
 settles from the same starts in 1.51, 2.31 and 1.85 us. At tt the ten cycles at 1 GHz read
 5.77 mW, 5.03 mW analog and 0.74 mW of logic.
 
-The spur, `agree` at ff, the band drift at ff, the locked pulses against the PFD's timers,
-the OpenROAD flow and the parts not built yet stand in `signoff/pending` with their
-reasons. The benches of this CI run took 250.7 core-minutes
+The spur, `agree` at ff, the band drift at ff, the locked pulses against the PFD's timers
+and the parts not built yet stand in `signoff/pending` with their reasons. The benches of
+this CI run took 250.7 core-minutes
 (loop 138.8, model 51.8, pump 41.1, vco 6.4, mux 6.3, mmd 5.2, logic 1.2), the whole job
 267, in 4349 s of wall time on 8 cores. That is over the 100 aimed at and over the 205.8 of
 the run before the boost share, because the settling runs take longer with it (36 CPU-minutes
@@ -187,6 +193,8 @@ make loop-tt test
 `make loop-tt` runs the closed-loop testbench at the typical corner through `signoff sim`
 in the two-run form and prints its figures, which takes about 45 minutes of CPU (2699 s in the clean-clone CI run).
 `make test` runs the MASH, control and reset checks in Icarus and the Python tests.
+`make flow` runs `waspclk_logic` through the stock OpenROAD flow into `build/flow/`
+(about 12 minutes on two threads).
 `make logic-bench` runs the self-checking logic bench on the model (about a minute), and
 `make model-tt` the model bench at tt (about 21 minutes of CPU). `make loop-ss` and `make
 loop-ff` run the loop bench at the other corners as CI does. The whole transistor loop
@@ -219,7 +227,7 @@ run's own report) and their total, then the CPU of the whole job.
 | bench/ | ngspice decks and the command benches |
 | budget/ | Python measurements, loop, noise and spur budget, logic power, CPU report |
 | tb/ | SystemVerilog testbenches |
-| flow/ | synthesis and OpenSTA scripts |
+| flow/ | synthesis and OpenSTA scripts, the OpenROAD flow's script, configuration and constraints |
 | layout/ | the Magic script that draws pdvc_pump, its picture and the merge of its extracted units |
 | signoff/ | configuration, locked limits, pending list |
 | tests/ | pytest, its cases and the planted faults |
