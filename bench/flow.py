@@ -17,6 +17,7 @@ class FlowError(Exception):
     pass
 
 
+# The views named in flow/config.mk
 def liberty(corner):
     folder = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
     name = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}[corner]

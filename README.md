@@ -86,7 +86,7 @@ The flow rows are not from that CI run. `waspclk_logic` through the stock OpenRO
 (`signoff sim signoff/waspclk.toml flow --corner tt`, routed layout with OpenRCX
 parasitics) reads 0.732 ns of worst setup slack at the slow corner, 0.128 ns of worst hold
 slack at the fast corner, both with a 5 % derate, and no violation after detailed routing,
-in 2463 cells (see `doc/flow.rst`).
+in 2463 cells (see the flow notes, Logic flow, Results).
 
 The boost now sends a share of 8.7 % into `vctrl` through the base pump's switches, and the
 filter resistor is 8.2 kOhm, so the boosted zero sits below the crossover (see Changes to
