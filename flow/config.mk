@@ -30,6 +30,11 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.6
 
+# LEGALISATION
+export PRE_DETAIL_PLACE_TCL = $(PROJECT_ROOT)/flow/padding.tcl
+export PRE_CTS_TCL = $(PROJECT_ROOT)/flow/padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(PROJECT_ROOT)/flow/padding.tcl
+
 # CLOCK TREE
 # Input and output budgets count from the tree's mean arrival, so timing is repaired
 # after the tree once the constraints are read again.

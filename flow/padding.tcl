@@ -1,0 +1,3 @@
+# conb_1 beside some cells breaks npc.2 in the GDS, so it keeps one site clear on each side.
+# The padding lives in the session, so every step that legalises sets it again.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

@@ -84,9 +84,9 @@ alone (under 0.001 %).
 
 The flow rows are not from that CI run. `waspclk_logic` through the stock OpenROAD flow
 (`signoff sim signoff/waspclk.toml flow --corner tt`, routed layout with OpenRCX
-parasitics) reads 0.732 ns of worst setup slack at the slow corner, 0.128 ns of worst hold
+parasitics) reads 0.767 ns of worst setup slack at the slow corner, 0.127 ns of worst hold
 slack at the fast corner, both with a 5 % derate, and no violation after detailed routing,
-in 2463 cells (see the flow notes, Logic flow, Results).
+in 2459 cells (see the flow notes, Logic flow, Results).
 
 The boost now sends a share of 8.7 % into `vctrl` through the base pump's switches, and the
 filter resistor is 8.2 kOhm, so the boosted zero sits below the crossover (see Changes to
@@ -194,7 +194,7 @@ make loop-tt test
 in the two-run form and prints its figures, which takes about 45 minutes of CPU (2699 s in the clean-clone CI run).
 `make test` runs the MASH, control and reset checks in Icarus and the Python tests.
 `make flow` runs `waspclk_logic` through the stock OpenROAD flow into `build/flow/`
-(about 12 minutes on two threads).
+(about 13 minutes on two threads).
 `make logic-bench` runs the self-checking logic bench on the model (about a minute), and
 `make model-tt` the model bench at tt (about 21 minutes of CPU). `make loop-ss` and `make
 loop-ff` run the loop bench at the other corners as CI does. The whole transistor loop
