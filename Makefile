@@ -96,7 +96,7 @@ loop-tt: all
 # LONG RUNS, OUTSIDE CI
 # The model and the loop bench at one corner as CI runs them, and the whole transistor loop.
 .PHONY: model-tt loop-ss loop-ff loop-whole-tt loop-whole-ss loop-whole-ff crossings \
-        bias-mismatch fault-model sweep-spread
+        bias-mismatch fault-model fault-vco sweep-spread
 model-tt: all
 	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/model-tt
 
@@ -117,6 +117,10 @@ bias-mismatch: netlist
 # The model bench on a clean copy and on a copy with the pump fault, recorded in doc/fault_model.txt.
 fault-model:
 	python3 bench/fault_model.py --corner tt
+
+# The vco bench on a clean copy and on a copy with the VCO fault at every corner, recorded in doc/fault_vco.txt.
+fault-vco:
+	python3 bench/fault_vco.py --jobs 3
 
 # The model bench's charge sweep at one control level, at the bench's settings and at reltol 1e-5
 # with a 50 ps step, recorded in doc/sweep_spread_CORNER.txt, a missed figure too.
