@@ -2,6 +2,7 @@
 import argparse
 import os
 import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -27,7 +28,16 @@ def prepare(folder, faulty):
 
 
 def vco_run(folder, corner):
-    run(f"signoff sim {CONFIG} vco --corner {corner} --out build/vco-{corner}", folder, folder / f"vco-{corner}.log")
+    command = f"signoff sim {CONFIG} vco --corner {corner} --out build/vco-{corner}"
+    log = folder / f"vco-{corner}.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT, shell=True)
+
+    # signoff sim exits 1 on a missed row, which the faulty copy must give and the clean one gives
+    # at ff (vco_drift), so exit 1 passes only where the log names a missed row.
+    missed = re.search(r"^row \S+, missed on ", log.read_text(), re.M)
+    if result.returncode not in (0, 1) or result.returncode == 1 and not missed:
+        raise FaultError(f"'{command}' in {folder} exited {result.returncode}, see {log}")
     return printed(folder, corner)
 
 
