@@ -192,9 +192,10 @@ in the two-run form and prints its figures, which takes about 45 minutes of CPU 
 loop-ff` run the loop bench at the other corners as CI does. The whole transistor loop
 (`make loop-whole-tt` and the other corners), the crossings (`make crossings`), the bias
 leaf's mismatch run (`make bias-mismatch`), the pump fault on the model (`make
-fault-model`) and the charge sweep's numerical spread (`make sweep-spread CORNER=ff`, the
-model bench's sweep at one control level at its own settings and at reltol 1e-5 with a
-50 ps step) are longer runs kept out of CI, whose results are recorded in `doc/`.
+fault-model`), the VCO fault on the vco bench at every corner (`make fault-vco`) and the
+charge sweep's numerical spread (`make sweep-spread CORNER=ff`, the model bench's sweep at
+one control level at its own settings and at reltol 1e-5 with a 50 ps step) are longer
+runs kept out of CI, whose results are recorded in `doc/`.
 
 ## Sign-off
 
