@@ -48,9 +48,9 @@ an estimate from simulated impulse sensitivity and `.noise`, not a periodic nois
 
 | row | source | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 0 at 0.45 V, ibias +5 % | vco bench | at most 800 MHz | 606.6 | 615.1 | 605.5 | met |
-| highest frequency, band 15 at 1.25 V, ibias -5 % | vco bench | at least 1000 MHz | 1152 | 1043 | 1273 | met |
-| band overlap, share of a band step | vco bench | at least 30 % | 149.3 | 127.5 | 163.4 | met |
+| lowest frequency, band 0 at 0.45 V, ibias +5 % | vco bench, after the DAC change | at most 800 MHz | 613.4 | 618.4 | 615.2 | met |
+| highest frequency, band 15 at 1.25 V, ibias -5 % | vco bench, after the DAC change | at least 1000 MHz | 1159 | 1038 | 1304 | met |
+| band overlap, share of a band step | vco bench, after the DAC change | at least 30 % | 148.1 | 114.5 | 177.5 | met |
 | pump base current error, 2 ns into a pulse | pump bench, extracted pump | at most 10 % | 7.86 | 9.04 | 8.79 | met |
 | pump current 4 ns into a pulse | pump bench, extracted pump | at most 110 uA | 108.7 | 108.4 | 109.7 | met |
 | pump current 10 ns into a pulse | pump bench, extracted pump | at least 400 uA | 459.8 | 422.5 | 466.4 | met |
@@ -70,8 +70,8 @@ an estimate from simulated impulse sensitivity and `.noise`, not a periodic nois
 | power, analog 5.03 plus logic 0.74 mW (ten-cycle run, 1 GHz) | loop bench | at most 25 mW | 5.77 | | | met |
 | logic bench failures, cases run | logic bench (model) | 0, at least 3 | 0, 3 | | | met |
 | outputs unknown after reset (Icarus) | logic bench | 0 | 0 | | | met |
-| band 8 drift from -40 to 125 C (own row) | vco bench | at most 3 % | 1.62 | 2.49 | 4.18 | missed at ff |
-| VCO start-up without an initial condition (own row) | vco bench | 1 | 1 | 1 | 1 | met |
+| band 8 drift from -40 to 125 C (own row) | vco bench, after the DAC change | at most 3 % | 0.74 | 1.26 | 1.12 | met |
+| VCO start-up without an initial condition (own row) | vco bench, after the DAC change | 1 | 1 | 1 | 1 | met |
 | divider ratio errors, all 16 ratios at 1 GHz (own row) | mmd bench | 0 | 0 | 0 | 0 | met |
 
 The sampled pump rows are met at tt, the worst of ten samples reading 8.38 % of base error,
@@ -129,7 +129,7 @@ their excursion and the ten cycles within 5.1, 1.4 and 2.1 % of the step. It set
 settles from the same starts in 1.51, 2.31 and 1.85 us. At tt the ten cycles at 1 GHz read
 5.77 mW, 5.03 mW analog and 0.74 mW of logic.
 
-The spur, `agree` at ff, the band drift at ff, the locked pulses against the PFD's timers,
+The spur, `agree` at ff, the locked pulses against the PFD's timers,
 the OpenROAD flow and the parts not built yet stand in `signoff/pending` with their
 reasons. The benches of this CI run took 250.7 core-minutes
 (loop 138.8, model 51.8, pump 41.1, vco 6.4, mux 6.3, mmd 5.2, logic 1.2), the whole job
