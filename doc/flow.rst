@@ -57,13 +57,14 @@ Clocks and ports
 ===========  =========  ==============================================================
 clock        period     source
 ===========  =========  ==============================================================
-``div``      12.5 ns    fastest divided clock, band 15 at ff over ratio 16 (79.6 MHz)
+``div``      12.2 ns    fastest divided clock, band 15 at ff over ratio 16 (81.5 MHz)
 ``ref``      25.0 ns    reference, sampled on its falling edge by the Gray counter
 ``reg_clk``  20.0 ns    register port, a 50 MHz SoC bus clock
 ===========  =========  ==============================================================
 
-Every clock has 0.2 ns of setup and 0.05 ns of hold uncertainty. The 79.6 MHz is the vco
-bench's 1273 MHz at the top of band 15 at ff (schematic) over 16.
+Every clock has 0.2 ns of setup and 0.05 ns of hold uncertainty. The 81.5 MHz is the vco
+bench's 1304 MHz at the top of band 15 at ff (schematic, the VCO with the degenerated V-to-I
+reference, ``signoff sim`` of the vco bench) over 16.
 
 ======================================================================  ===========  ==================
 ports                                                                   clock        budget outside
@@ -71,7 +72,7 @@ ports                                                                   clock   
 ``mod``, ``band``, ``pump_en``, ``preset``, ``hold_en``, ``sel`` (out)  ``div``      20 % of the period
 ``reg_write``, ``reg_addr``, ``reg_wdata`` (in)                         ``reg_clk``  30 % of the period
 ``reg_rdata`` (out)                                                     ``reg_clk``  30 % of the period
-``wide``, ``rst_n`` (in), ``vco_en`` (out)                              none         12.5 ns, see below
+``wide``, ``rst_n`` (in), ``vco_en`` (out)                              none         12.2 ns, see below
 ======================================================================  ===========  ==================
 
 Inputs are driven by ``sky130_fd_sc_hd__buf_2`` and outputs carry 10 fF. ``ref_miss`` is
@@ -80,7 +81,7 @@ not read by the logic and has no constraint.
 The asynchronous inputs and the crossings keep a bound instead of being cut:
 
 * ``wide`` meets a two-flop synchroniser, and the release of ``rst_n`` is retimed on
-  ``div`` and ``reg_clk``. Paths from both, ``vco_en`` included, get a 12.5 ns maximum
+  ``div`` and ``reg_clk``. Paths from both, ``vco_en`` included, get a 12.2 ns maximum
   delay without clock latency and no hold check.
 * ``ref`` to ``div`` (the Gray count and its live comparison for ``ref_lost``) and
   ``reg_clk`` to ``div`` (the settings toggle and the word held for it) get a maximum
@@ -92,24 +93,24 @@ Results
 -------
 
 The figures come from ``signoff sim signoff/waspclk.toml flow --corner tt --out
-build/flow-check2`` on the routed layout with OpenRCX parasitics.
+build/flow-check3`` on the routed layout with OpenRCX parasitics.
 
 =================  ========  ========
 figure             slow      fast
 =================  ========  ========
-worst setup slack  0.767 ns  8.744 ns
-worst hold slack   0.359 ns  0.127 ns
+worst setup slack  0.631 ns  8.481 ns
+worst hold slack   0.424 ns  0.123 ns
 =================  ========  ========
 
 ======================================  =========
 figure                                  value
 ======================================  =========
 violations after detailed routing       0
-standard cells (no fill, decap or tap)  2459
-their area                              23633 um2
+standard cells (no fill, decap or tap)  2475
+their area                              23837 um2
 core utilisation after routing          45 %
-CPU time of the bench                   1263 s
-wall time of the bench                  754 s
+CPU time of the bench                   1197 s
+wall time of the bench                  771 s
 ======================================  =========
 
 The worst setup path runs from ``n_int_held`` through the count comparison of the band

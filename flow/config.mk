@@ -9,7 +9,7 @@ export VERILOG_FILES = $(addprefix $(PROJECT_ROOT)/rtl/,mash111.sv waspclk_ctrl.
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export LOGIC_SDC = $(SDC_FILE)
-export ABC_CLOCK_PERIOD_IN_PS = 12500
+export ABC_CLOCK_PERIOD_IN_PS = 12200
 
 # Adders are left to abc, because the kit's full-adder cells ripple too slowly at the slow
 # corner. The sequencer's band choice missed by 5 ns on them.

@@ -1,7 +1,7 @@
 # CLOCKS
-# The divided clock at its fastest is band 15 at ff over ratio 16 (79.6 MHz), rounded down
-# to a 12.5 ns period. The register port runs from a 50 MHz bus clock.
-set div_period 12.5
+# The divided clock at its fastest is band 15 at ff over ratio 16 (81.5 MHz), rounded down
+# to a 12.2 ns period. The register port runs from a 50 MHz bus clock.
+set div_period 12.2
 set ref_period 25.0
 set reg_period 20.0
 

@@ -111,9 +111,9 @@ alone (under 0.001 %).
 
 The flow rows are not from that CI run. `waspclk_logic` through the stock OpenROAD flow
 (`signoff sim signoff/waspclk.toml flow --corner tt`, routed layout with OpenRCX
-parasitics) reads 0.767 ns of worst setup slack at the slow corner, 0.127 ns of worst hold
-slack at the fast corner, both with a 5 % derate, and no violation after detailed routing,
-in 2459 cells (see the flow notes, Logic flow, Results).
+parasitics, the divided clock at 12.2 ns) reads 0.631 ns of worst setup slack at the slow
+corner, 0.123 ns of worst hold slack at the fast corner, both with a 5 % derate, and no
+violation after detailed routing, in 2475 cells (see the flow notes, Logic flow, Results).
 
 The boost now sends a share of 8.7 % into `vctrl` through the base pump's switches, and the
 filter resistor is 8.2 kOhm, so the boosted zero sits below the crossover (see Changes to
