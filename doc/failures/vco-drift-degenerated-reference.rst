@@ -1,25 +1,15 @@
-VCO drift over temperature
-==========================
+The degenerated V-to-I reference met the drift but not the loop at tt
+=====================================================================
 
-The band search fixes a band once, so the frequency at a fixed band and ``vctrl`` must stay
-inside the band's window from -40 to 125 C. The own row ``vco_drift`` holds band 8 at
-0.85 V to a change of at most 3 % over that span at each corner's process and supply.
+Band 8 at 0.85 V moved 4.2 % from -40 to 125 C at ff, against the 3 % of the own row
+``vco_drift``. The second form we tried degenerates the V-to-I reference as well as the
+fixed one. It met the row at every corner on the vco bench, and the loop at ff locked with
+``agree`` well inside its limit, but the settling run at tt no longer read locked. We took
+the change back, and the VCO is again the form of the clean-clone CI run of b9e8c90. The
+schematic of this form stays on the branch ``vcodrift``.
 
-Bias of the ring
-----------------
-
-The ring's tail current is four times the current of the replica diode (``vbp``), and that
-current is the DAC's output. The DAC has two parts:
-
-* fixed legs gated from the ``ibias`` diode, whose source sits on R2, so the legs run at a
-  higher overdrive than the diode and their current falls as the mobility falls,
-* V-to-I legs gated from their own diode (``nv``), which takes the current of the native
-  follower and R1, (``vctrl`` - Vgs) / R1.
-
-At 0.85 V the V-to-I legs carry about 40 % of band 8's DAC current.
-
-Cause
------
+What sets the drift
+-------------------
 
 We changed one suspect at a time at ff, band 8 and 0.85 V, in scratch runs outside the
 project on the schematic's netlist with the ff header of the clean-clone CI run:
@@ -53,8 +43,8 @@ expression resistor, which likely keeps ngspice from applying that coefficient, 
 that passes in simulation could hide a large drift of the other sign. An ideal R2 with
 -1e-3/K read -5.9 % at tt.
 
-Change
-------
+The change
+----------
 
 The fixed legs are made to fall faster and the V-to-I legs to stop rising:
 
@@ -76,8 +66,8 @@ V-to-I legs are cut to 0.55 of their width to keep Kvco, and the fixed unit is t
 keep band 8 at its frequency. An earlier form that cut every leg alike met the row but
 lowered Kvco by 13 to 15 % (failure note on the DAC legs).
 
-Results
--------
+The vco bench
+-------------
 
 Vco bench through ``signoff sim`` on the schematic, against the clean-clone CI run of main.
 The gain is band 8's change from 0.45 to 1.25 V over 0.8 V.
@@ -109,3 +99,25 @@ and band 15 -0.8 % against 1.7 %.
 
 R3 makes the V-to-I gain depend on the nMOS corner, so Kvco spreads wider over the
 corners: 4 % lower at ss and 10 % higher at ff.
+
+The loop
+--------
+
+Both runs are ``signoff sim signoff/waspclk.toml loop`` on this form, with the extracted
+``pdvc_pump``:
+
+* At ff the settling run read locked. It chose band 7, started 7.33 % low, settled in
+  0.33 us and ended with a final error of 0.006 ns, a drift of 33 ps and ``vint`` moving
+  0.27 mV/us. ``agree`` read 4.99 %, against 22.13 % in the clean-clone CI run.
+* At ss the loop run was not finished when the change was taken back.
+* At tt the fit chose band 11 for the settling run in place of band 7. The run started
+  6.56 % low and boosted on 8 comparisons, and its phase errors came inside the window after
+  1.04 us, but at the end of its 280 cycles ``vint`` still moved 1.87 mV/us and the mean
+  error drifted by 123 ps, against 1 mV/us and 80 ps. The lock decision therefore read
+  unlocked, and ``lock_tt`` and ``lock_all`` missed. ``agree`` read 6.32 % and the ten
+  cycles were right in count and sign.
+
+In the clean-clone CI run the same settling run at tt, on band 7, read 0.93 mV/us at its
+end, so the lock decision there also holds with little margin. Before this form comes back,
+the settling run at tt must be shown to lock on the band the fit now chooses, either in a
+longer run or after the cause of the slow ``vint`` tail on band 11 is found.

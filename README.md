@@ -111,7 +111,7 @@ alone (under 0.001 %).
 
 The flow rows are not from that CI run. `waspclk_logic` through the stock OpenROAD flow
 (`signoff sim signoff/waspclk.toml flow --corner tt`, routed layout with OpenRCX
-parasitics, the divided clock at 12.2 ns) reads 0.631 ns of worst setup slack at the slow
+parasitics, the divided clock at 12.2 ns with some 3 % of margin) reads 0.631 ns of worst setup slack at the slow
 corner, 0.123 ns of worst hold slack at the fast corner, both with a 5 % derate, and no
 violation after detailed routing, in 2475 cells (see the flow notes, Logic flow, Results).
 
@@ -162,8 +162,9 @@ their excursion and the ten cycles within 5.1, 1.4 and 2.1 % of the step. It set
 settles from the same starts in 1.51, 2.31 and 1.85 us. At tt the ten cycles at 1 GHz read
 5.77 mW, 5.03 mW analog and 0.74 mW of logic.
 
-The spur, `agree` at ff, the locked pulses against the PFD's timers and the parts not built
-yet stand in `signoff/pending` with their reasons. The benches of this CI run took 250.7 core-minutes
+The spur, `agree` at ff, the band drift at ff, the locked pulses against the PFD's timers
+and the parts not built yet stand in `signoff/pending` with their reasons. The benches of
+this CI run took 250.7 core-minutes
 (loop 138.8, model 51.8, pump 41.1, vco 6.4, mux 6.3, mmd 5.2, logic 1.2), the whole job
 267, in 4349 s of wall time on 8 cores. That is over the 100 aimed at and over the 205.8 of
 the run before the boost share, because the settling runs take longer with it (36 CPU-minutes
