@@ -659,8 +659,12 @@ their own ids, D1 to D6, apart from those of the review of the search-time flag 
        leads up to 3.33, 3.22 and 3.44 ns. At ff ``wide`` rose 192 times and ``ref_miss``
        15 times in 10,000 comparisons, and at tt the margin is 0.41 ns (clean-clone CI run). One-shot timers cleared every locked run with at least
        1.53 ns of margin, but the loop at ff then missed a divided edge once locked, so they
-       were taken back (failure note on the one-shot timers). Neither the offset nor the
-       timers is mended
+       were taken back (failure note on the one-shot timers). A rerun of that deck with the
+       PFD's nodes saved traced the lost edges to the settling run's 250 ps step, which can
+       cross the stand-in's divided edge in one step, not to the PFD, and with the current pump
+       and those timers the settling run at ff read locked and lost none of 296 edges.
+       The timers wait for the settling run's step to be mended (pending, loop-settling-step).
+       Neither the offset nor the timers is mended
    * - D5
      - ``agree`` at ss turns on one comparison near the 4 ns settle bound.
      - medium
