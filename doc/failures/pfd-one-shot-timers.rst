@@ -96,3 +96,58 @@ step, and the smallest change is a smaller ``SETTLE_MAX_STEP``. The transistor r
 loop bench already use 50 ps. The cost is CPU, because the step is held down between the
 comparisons as well. The change is not landed.
 
+Trial
+-----
+
+We ran the CI run's settling deck at ff again with the largest step at 100 ps and at 50 ps
+and nothing else changed, so the one-shot timers and the drawn pump with the steering
+drivers were in place. Each run was stopped at 7.9 us and read with the loop bench's lock
+decision at 7.4 and 7.9 us, the last two checks the bench makes there. The CPU times are
+those of ngspice on a shared machine and are rough.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - Divided edges
+     - Lost
+     - Rose over 0.5 V in one step
+     - Locked at 7.4 and 7.9 us
+     - Settled (us)
+     - Final error (ns)
+     - Time points
+     - CPU (s)
+   * - 250 ps (CI record)
+     - 298
+     - 3
+     - 203
+     - no
+     - never
+     - -1.28
+     - 66,337
+     - not measured
+   * - 100 ps
+     - 296
+     - 0
+     - 2
+     - yes
+     - 1.05
+     - 0.02
+     - 103,118
+     - about 2600
+   * - 50 ps
+     - 296
+     - 0
+     - 0
+     - yes
+     - 1.35
+     - 0.03
+     - 171,867
+     - about 3350
+
+Both smaller steps kept every edge and read locked, with the timers that had been taken
+back. At 100 ps two edges still rose by more than 0.5 V in one step, so it leaves less
+margin than 50 ps. For comparison, the settling run at ff took 2137 s of CPU and 64,461
+time points at 250 ps in the clean-clone CI run at b9e8c90. A later return of the one-shot
+timers should come with the smaller step and a settling run at every corner.
+
