@@ -109,7 +109,8 @@ Both runs are ``signoff sim signoff/waspclk.toml loop`` on this form, with the e
 * At ff the settling run read locked. It chose band 7, started 7.33 % low, settled in
   0.33 us and ended with a final error of 0.006 ns, a drift of 33 ps and ``vint`` moving
   0.27 mV/us. ``agree`` read 4.99 %, against 22.13 % in the clean-clone CI run.
-* At ss the loop run was not finished when the change was taken back.
+* At ss the settling run locked on band 11, as in the clean-clone CI run, and ``agree``
+  read 13.19 % against 3.70 %.
 * At tt the fit chose band 11 for the settling run in place of band 7. The run started
   6.56 % low and boosted on 8 comparisons, and its phase errors came inside the window after
   1.04 us, but at the end of its 280 cycles ``vint`` still moved 1.87 mV/us and the mean
@@ -121,3 +122,8 @@ In the clean-clone CI run the same settling run at tt, on band 7, read 0.93 mV/u
 end, so the lock decision there also holds with little margin. Before this form comes back,
 the settling run at tt must be shown to lock on the band the fit now chooses, either in a
 longer run or after the cause of the slow ``vint`` tail on band 11 is found.
+
+The model bench on this form (``signoff sim`` at tt, ss and ff) met every row it met
+before. The spur read -27.19, -29.78 and -24.25 dBc, still missed, and ``bw_base`` at ss fell
+from 0.760 to 0.720 MHz, 0.02 MHz over its row. Its own drift measure, through the bias leaf
+in place of the vco bench's ideal 10 uA, read 0.39, 2.20 and 2.05 %.
