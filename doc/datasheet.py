@@ -211,6 +211,8 @@ def source_of(record, configuration, spec, entries):
         return "RTL in Icarus"
     if bench == "logic":
         return "model (logic bench)"
+    if bench == "flow":
+        return "routed logic"
     kinds = set()
     for entry in entries:
         if entry["netlist"] == "layout":
@@ -538,6 +540,8 @@ def datasheet_text(record, rows, core, logic_top, logic, registers, plots):
         "  loads. Where a row names the extracted ``pdvc_pump``, that cell is simulated from its",
         "  extraction.",
         "* extracted: the drawn cell alone, from its C-only extraction.",
+        "* routed logic: ``waspclk_logic`` through the stock OpenROAD flow, timed with its",
+        "  extracted wiring at the kit's slow and fast Liberty corners.",
         "",
         "Jitter and phase noise are estimates from simulated impulse sensitivity and ``.noise`` results,",
         "not a periodic noise analysis. The closed loop on transistors is run in two parts at each corner:",

@@ -313,3 +313,9 @@ def test_committed_datasheet_agrees_with_its_record():
     record = datasheet.datasheet_record(path)
     _, _, text, _ = datasheet.build(datasheet.parser().parse_args([str(ROOT / record)]))
     assert text == path.read_text(), "make datasheet NAME=... rewrites doc/datasheet.rst"
+
+
+def test_flow_rows_name_the_routed_logic():
+    spec = {"name": "flow_setup", "figure": "flow.setup_slack_ns"}
+    entries = [{"netlist": "configured", "where": "tt"}]
+    assert datasheet.source_of(None, "waspclk", spec, entries) == "routed logic"
