@@ -169,10 +169,13 @@ The spur, `agree` at ff, the band drift at ff, the locked pulses against the PFD
 and the parts not built yet stand in `signoff/pending` with their reasons. The benches of
 this CI run took 277.3 core-minutes (loop 130.6, model 50.9, pump 54.6 as elapsed time,
 flow 20.2, mux 7.9, vco 6.1, mmd 5.8, logic 1.1), the whole job 276.9, in 3758 s of wall
-time on 8 cores. That is over the 100 aimed at and over the 206 of the run before the boost
-share. The settling runs take 19 to 34 CPU-minutes a corner, and the flow bench is new. The
-settling run and the ten cycles now run side by side, which brought the loop bench at ff to
-45 minutes of wall time. It is listed.
+time on 8 cores shared with other jobs. The clean-clone CI run of 9260072, the same benches
+with this record committed on an otherwise idle machine, took 205.2 core-minutes (loop
+102.0, model 43.5, pump 23.6, flow 19.7) and 2510 s, so the figure moves by a third with the
+machine's load. Both are over the 100 aimed at. The settling runs take 15 to 34 CPU-minutes
+a corner, and the flow bench is new. The settling run and the ten cycles now run side by
+side, which brought the loop bench at ff to 32 minutes of wall time on the idle machine. It
+is listed.
 
 The design review table (`doc/design_review.rst`) gives the status of every review case.
 
