@@ -45,22 +45,26 @@ def model_run(folder, corner, faulty):
 
 
 def printed(folder, corner):
-    log = folder / f"build/model/spec/model/{corner}/command.log"
-    if not log.is_file():
-        raise FaultError(f"no bench log {log}")
-    return figures(log.read_text())
+    return bench_figures(folder / f"build/model/spec/model/{corner}/command.log", FIGURES, "model")
 
 
 # FIGURES
-def figures(text):
+def bench_figures(log, names, bench):
+    """The named figures of one bench run's log, which must print every one of them."""
+    if not log.is_file():
+        raise FaultError(f"no bench log {log}")
+    return figures(log.read_text(), names, bench)
+
+
+def figures(text, names=FIGURES, bench="model"):
     values = {}
     for line in text.splitlines():
-        match = re.match(r"^\s*(?:model\.)?([a-z_0-9]+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", line)
+        match = re.match(rf"^\s*(?:{bench}\.)?([a-z_0-9]+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", line)
         if match:
             values[match.group(1)] = float(match.group(2))
-    missing = [name for name in FIGURES if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
-        raise FaultError(f"model run printed no {', '.join(missing)}")
+        raise FaultError(f"{bench} run printed no {', '.join(missing)}")
     return values
 
 

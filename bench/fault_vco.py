@@ -8,6 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from bench import fault_model  # noqa: E402
 from bench.fault_model import FaultError, copy_project, run  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,23 +43,11 @@ def vco_run(folder, corner):
 
 
 def printed(folder, corner):
-    log = folder / f"build/vco-{corner}/spec/vco/{corner}/command.log"
-    if not log.is_file():
-        raise FaultError(f"no bench log {log}")
-    return figures(log.read_text())
+    return fault_model.bench_figures(folder / f"build/vco-{corner}/spec/vco/{corner}/command.log", FIGURES, "vco")
 
 
-# FIGURES
 def figures(text):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise FaultError(f"vco run printed no {', '.join(missing)}")
-    return values
+    return fault_model.figures(text, FIGURES, "vco")
 
 
 def record(clean, faulty):

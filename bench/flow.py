@@ -8,6 +8,9 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+from budget.logic_power import default_liberty  # noqa: E402
+
 DESIGN = "waspclk_logic"
 CORNERS = ("slow", "fast")
 TIMEOUT_S = 3600
@@ -18,10 +21,7 @@ class FlowError(Exception):
 
 
 # The views named in flow/config.mk
-def liberty(corner):
-    folder = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib")
-    name = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}[corner]
-    return os.path.join(folder, f"sky130_fd_sc_hd__{name}.lib")
+LIBERTY = {"slow": "ss_100C_1v60", "fast": "ff_n40C_1v95"}
 
 
 # REPORT PARSING
@@ -143,7 +143,8 @@ def main():
         raise FlowError("openroad not found on PATH")
     reports = {}
     for corner in CORNERS:
-        env = dict(os.environ, FLOW_RESULTS=results, FLOW_LIBERTY=liberty(corner), FLOW_CORNER=corner,
+        env = dict(os.environ, FLOW_RESULTS=results, FLOW_LIBERTY=default_liberty(LIBERTY[corner]),
+                   FLOW_CORNER=corner,
                    LOGIC_SDC=os.path.join(ROOT, "flow", "constraint.sdc"),
                    FLOW_PATHS=os.path.join(folder, f"paths_{corner}.rpt"))
         reports[corner] = run([openroad, "-no_init", "-no_splash", "-exit", os.path.join(ROOT, "flow", "timing.tcl")],
