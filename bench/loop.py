@@ -15,6 +15,7 @@ ROOT = Path(os.environ.get("ROOT", Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(ROOT))
 from budget import measure  # noqa: E402
 from budget.logic_power import NETLIST, default_liberty, logic_power_mw  # noqa: E402
+from budget.loop_budget import Loop  # noqa: E402
 from bench import agree  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "pdvc_pump", "lpf", "vco", "outbuf", "mmd", "clkmux"]
@@ -31,7 +32,8 @@ POWER_CORNERS = ("tt",)             # the specification gives power at 1 GHz, at
 POWER_NEAR = 0.012                  # there, keep 25 while some band is this close at the tap
 TAP_FRACTION = 0.85 / 1.71          # middle preset tap, a fixed fraction of vdd
 SETTLE_DROP = 0.35                  # settling run starts this far under the tap, about 6 % in frequency
-SETTLE_CYCLES = {"tt": 280, "ss": 520, "ff": 400}   # at most
+PUMP_GAIN_FLOOR = 70e-6             # lowest base gain the charge sweep has read, for the cycle cap
+FILTER = (8.2e3, 200e-12, 4e-12)    # R, C1 and C2 of the loop filter, nominal
 SETTLE_CHECK = 20                   # cycles between lock checks of the settling run
 SETTLE_HOLD = 2                     # checks in a row that must read locked before it stops
 LOGIC_LIBERTY = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60", "ff": "ff_n40C_1v95"}  # nearest kit corners
@@ -51,7 +53,8 @@ TEN_CYCLES = 10
 # Time step. The transistor runs use the loop deck's reltol of 1e-3 and 50 ps largest step,
 # and take their lock value from a VCO run at the same tolerances.
 MAX_STEP = 50e-12
-SETTLE_MAX_STEP = 250e-12           # the divided edge of the stand-in is placed within a step
+SETTLE_MAX_STEP = 1e-9              # every divided edge of the stand-in is a breakpoint
+DN_WINDOW = 2e-9                    # a divided edge must set the DN flip-flop within this
 
 # Open-loop VCO runs
 SCAN_BANDS = range(16)
@@ -75,6 +78,7 @@ LOGIC_IN_BITS = 32
 OUT_TO_CORE = {"mod4": 4, "mod3": 3, "mod2": 2, "mod1": 1, "mod0": 0, "band3": 8, "band2": 7, "band1": 6,
                "band0": 5, "pump_en": 9, "preset1": 11, "preset0": 10, "hold_en": 12, "sel": 13}
 VCO_EN_BIT = 19
+LOCKED_BIT = 14
 
 CORE_PORTS = ("ref_clk ibias mod4 mod3 mod2 mod1 mod0 band3 band2 band1 band0 vco_en pump_en preset1 preset0 "
               "hold_en sel div wide ref_miss clk_out used_pll avdd 0 dvdd 0")
@@ -133,7 +137,23 @@ def own_header(corner):
     return f".lib {lib} tt\n.option reltol=1e-4\n.temp 27\n.param vdd=1.8\n"
 
 
-def settling_core(curve):
+def divider_table():
+    """Next-state table of the stand-in's divider for d_genlut, inputs count[4:0] then mod[4:0].
+
+    The count wraps to 0 when it reaches the ratio, and the output is high while the next count
+    is under half the ratio. Each output's 1024 entries follow in turn, input 0 the lowest bit.
+    """
+    outputs = [[0] * 1024 for _ in range(6)]
+    for index in range(1024):
+        count, ratio = index & 31, index >> 5
+        following = 0 if count + 1 >= ratio else count + 1
+        for bit in range(5):
+            outputs[bit][index] = following >> bit & 1
+        outputs[5][index] = int(following < ratio >> 1)
+    return "".join("".join(map(str, values)) for values in outputs)
+
+
+def settling_core(curve, delay):
     """waspclk_core with the VCO, output buffer and divider replaced by the settling stand-in.
 
     The output mux is left out as well, because with clk_pll tied off it only loads ref_clk.
@@ -150,12 +170,15 @@ def settling_core(curve):
     if renamed != 1 or dropped != 8:
         raise LoopError("spice/waspclk_core.spice no longer has the instances the settling run replaces")
     points = " ".join(f"v{index}={vctrl:.4f} f{index}={f / 1e9:.6f}" for index, (vctrl, f) in enumerate(curve, 1))
+    table = (".model divider_next d_genlut rise_delay=[1p] fall_delay=[1p] input_delay=[0]\n"
+             f'+ table_values="{divider_table()}"\n\n')
     stand_in = ("* SETTLING-RUN CLOCK\n"
-                f"xclock vctrl vco_en ivco mod4 mod3 mod2 mod1 mod0 div dvdd dvss settling_clock {points}\n"
+                f"xclock vctrl vco_en ivco mod4 mod3 mod2 mod1 mod0 div dvdd dvss settling_clock {points} "
+                f"delay={delay:.4e}\n"
                 "rclk_pll clk_pll avss 10k\n"
                 "rclk_out clk_out dvss 10k\n"
                 "rused_pll used_pll dvss 10k\n")
-    return re.sub(r"(?im)^\.ends\b", stand_in + ".ends", text, count=1)
+    return table + re.sub(r"(?im)^\.ends\b", stand_in + ".ends", text, count=1)
 
 
 # SETUP
@@ -445,7 +468,7 @@ def open_loop_deck(setup, segments, data):
         "cw_clk_pll clk_pll 0 14f",
         "cw_div div 0 24.5f",
         "",
-        *control(["v(clk_pll)"], len(segments) * SEGMENT, MAX_STEP, data),
+        *control(["v(clk_pll)", "v(div)"], len(segments) * SEGMENT, MAX_STEP, data),
     ]
     return "\n".join(lines) + "\n"
 
@@ -461,6 +484,21 @@ def segment_frequencies(setup, name, count):
             raise LoopError(f"run {name}: {inside.size} VCO edges in segment {index}")
         result.append(1 / measure.period(inside))
     return result
+
+
+def divided_delay(clock_edges, divided_edges, start):
+    """Mean delay from the VCO edge before each divided edge after start, checked for spread."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    divided_edges = np.asarray(divided_edges, dtype=float)
+    divided_edges = divided_edges[(divided_edges > max(start, clock_edges[0])) & (divided_edges <= clock_edges[-1])]
+    if divided_edges.size < 2:
+        raise LoopError(f"{divided_edges.size} divided edges after {start * 1e9:.0f} ns, need 2")
+    before = np.searchsorted(clock_edges, divided_edges) - 1
+    delays = divided_edges - clock_edges[before]
+    period = np.median(np.diff(clock_edges))
+    if np.ptp(delays) > 0.05 * period:
+        raise LoopError(f"divided-edge delays spread over {np.ptp(delays) * 1e12:.0f} ps")
+    return float(np.mean(delays))
 
 
 def lock_voltage(points, target):
@@ -496,7 +534,7 @@ def fit_vco(setup):
     the filter until closure. It takes N = 25 where a band comes that close, else the integer
     ratio and band that come closest, and the settling run takes the same band. At the power
     corners the ten-cycle run accepts a band further off, so that the power is read at 1 GHz,
-    while the settling run keeps its band, whose run is sized by SETTLE_CYCLES.
+    while the settling run keeps its band, whose run is capped by settle_cap.
     """
     tap = TAP_FRACTION * setup.vdd
     scan = [(band, tap) for band in SCAN_BANDS]
@@ -518,6 +556,9 @@ def fit_vco(setup):
         return curve
 
     curve = band_curve("vco_curve", band)
+    data = read(setup, "vco_curve", ["v(clk_pll)", "v(div)"])
+    delay = divided_delay(rises(data, "v(clk_pll)", 0.5 * setup.vdd), rises(data, "v(div)", 0.5 * setup.vdd),
+                          SEGMENT)
     cycles_curve = curve if cycles_band == band else band_curve("vco_curve_cycles", cycles_band)
     frequencies = [f for _, f in curve]
 
@@ -530,6 +571,7 @@ def fit_vco(setup):
         "at_tap": at_tap,
         "band": band,
         "curve": curve,
+        "divider_delay": delay,
         "settle_lock": float(np.interp(settle_target, frequencies, points)),
         "settle_ratio": settle_ratio,
         "cycles_band": cycles_band,
@@ -572,6 +614,8 @@ def logic_lines(setup, band, n_int, n_frac):
     for port, bit in ports.items():
         lines.append(f"adrive_{port} [{bit_names[bit]}] [{port}_logic] drive")
         lines.append(f"xbuf_{port} {port}_logic 0 0 lvdd lvdd {port}_out sky130_fd_sc_hd__buf_2")
+    lines.append(f"adrive_locked [{bit_names[LOCKED_BIT]}] [locked_mon] drive")
+    lines.append("rlocked_mon locked_mon 0 100k")
     if "vco_en" not in ports:
         lines.append("* This logic has no vco_en output, so a buffer tied high enables the VCO.")
         lines.append("xbuf_vco_en lvdd 0 0 lvdd lvdd vco_en_out sky130_fd_sc_hd__buf_2")
@@ -791,14 +835,52 @@ def pulses(data, name, level):
     return np.array(widths), high
 
 
+def settle_cap(fit):
+    """Cycle cap of the settling and whole runs from the corner's slowest closed-loop pole.
+
+    The tail of vint falls from the start's drop to the lock decision's slope in
+    tau * ln(drop / (tau * slope)), and the decision then needs its window and its checks.
+    The Kvco is the curve's slope at the lock value, and the pump is taken at its lowest gain.
+    """
+    vctrl, frequency = (np.array(values) for values in zip(*fit["curve"]))
+    upper = int(np.clip(np.searchsorted(vctrl, fit["settle_lock"]), 1, vctrl.size - 1))
+    kvco = (frequency[upper] - frequency[upper - 1]) / (vctrl[upper] - vctrl[upper - 1])
+    ratio = fit["settle_ratio"][0] + fit["settle_ratio"][1] / 65536
+    tau = Loop(kvco, ratio, PUMP_GAIN_FLOOR, *FILTER).slowest_time_constant_s()
+    tail = tau * np.log(SETTLE_DROP / (tau * VINT_SLOPE))
+    return int(np.ceil(tail / T_REF)) + LOCK_CYCLES + SETTLE_HOLD * SETTLE_CHECK
+
+
+def edge_count(data, enable, level):
+    """Divided edges and DN flip-flop pulses from closure on; a divided edge that finds the DN
+    flip-flop low and leaves it low is lost, and fails the run."""
+    time = data["time"]
+    divided = rises(data, "v(div)", level)
+    divided = divided[divided > enable]
+    down = rises(data, "v(xcore.xpfd.dn_raw)", level)
+    down = down[down > enable]
+    lost = []
+    for edge in divided[divided < time[-1] - DN_WINDOW]:
+        before = np.interp(edge, time, data["v(xcore.xpfd.dn_raw)"])
+        if before < level and not np.any((down >= edge) & (down <= edge + DN_WINDOW)):
+            lost.append(edge)
+    if lost:
+        raise LoopError(f"run settling: {len(lost)} divided edges lost by the DN flip-flop, the first at "
+                        f"{lost[0] * 1e9:.2f} ns")
+    after = time > enable
+    return {"settle_div_edges": int(divided.size), "settle_dn_pulses": int(down.size),
+            "settle_div_step_v": float(np.max(np.diff(data["v(div)"][after])))}
+
+
 def settling_run(setup, fit, cycles=None):
     """Settling with the stand-in clock and every other block on transistors."""
-    cycles = cycles or SETTLE_CYCLES[setup.corner]
+    cycles = cycles or settle_cap(fit)
     band = fit["band"]
     core = setup.folder / "settling_core.spice"
-    core.write_text(settling_core(fit["curve"]))
+    core.write_text(settling_core(fit["curve"], fit["divider_delay"]))
     saved = ["v(ref_clk)", "v(div)", "v(pump_en_out)", "v(xcore.vint)", "v(xcore.vctrl)", "v(xcore.up)",
-             "v(xcore.dn)"]
+             "v(xcore.dn)", "v(xcore.xpfd.up_raw)", "v(xcore.xpfd.dn_raw)", "v(ref_miss)", "v(wide)",
+             "v(hold_en_out)", "v(locked_mon)"]
     stop = setup.closure() + cycles * T_REF
     ratio = tuple(fit["settle_ratio"])
     text = loop_deck(setup, f"waspclk settling run at {setup.corner}", "waspclk_settling_core", ratio,
@@ -816,8 +898,12 @@ def settling_run(setup, fit, cycles=None):
         if session.run_until(f"time > {check:.6e}") is None:
             break
         session.write(saved)
+        data = read(setup, "settling", saved)
+        enable = rises(data, "v(pump_en_out)", 0.5 * setup.vdd)
+        if enable.size:
+            edge_count(data, enable[0], 0.5 * setup.vdd)
         try:
-            held = held + 1 if settling_figures(setup, fit, read(setup, "settling", saved))["settle_locked"] else 0
+            held = held + 1 if settling_figures(setup, fit, data)["settle_locked"] else 0
         except (LoopError, ValueError):
             held = 0
         if held >= SETTLE_HOLD:
@@ -865,7 +951,25 @@ def settling_figures(setup, fit, data):
                header="time error")
     if settle_index is None:
         raise LoopError("run settling: the phase error is outside the window at the end of the run")
+    figures = edge_count(data, enable[0], level)
+
+    # The logic's locked flag against the settle rule, and the PFD's flags over the settled window
+    flagged = rises(data, "v(locked_mon)", level)
+    flagged = flagged[flagged > enable[0]]
+    if flagged.size:
+        recent = np.nonzero(closed[:errors.size] <= flagged[0])[0][-SETTLE_CHECK:]
+        if recent.size >= 3:
+            span = (time >= closed[recent[0]]) & (time <= flagged[0])
+            figures["settle_flag_us"] = (flagged[0] - enable[0]) * 1e6
+            figures["settle_flag_error_ns"] = errors[recent].mean() * 1e9
+            figures["settle_flag_vint_slope_mv_us"] = measure.drift_rate(time[span], vint[span]) * 1e-3
+    else:
+        print("loop: the logic's locked flag did not rise in the settling run", file=sys.stderr)
+    settled = time >= closed[errors.size - LOCK_CYCLES]
+    for name, column in (("wide", "v(wide)"), ("miss", "v(ref_miss)")):
+        figures[f"settle_{name}_in_window"] = int(np.count_nonzero(rises(data, column, level) >= time[settled][0]))
     return {
+        **figures,
         "settle_start_pct": start_error * 100,
         "settle_locked": int(locked),
         "settle_us": (closed[settle_index] - enable[0]) * 1e6,
@@ -884,7 +988,7 @@ def settling_figures(setup, fit, data):
 
 def whole_run(setup, fit, cycles=None):
     """The whole transistor loop at N.f = 24.9 from near its lock value, until settled."""
-    cycles = cycles or SETTLE_CYCLES[setup.corner]
+    cycles = cycles or settle_cap(fit)
     ratio = tuple(fit["settle_ratio"])
     target = (ratio[0] + ratio[1] / 65536) * F_REF
     band = fit["band"]

@@ -97,6 +97,22 @@ class Loop:
                 high = middle
         return math.sqrt(low * high)
 
+    def slowest_time_constant_s(self):
+        """1 / |Re| of the closed-loop pole nearest the axis, the sampling delay left out.
+
+        With G = 1/R the characteristic polynomial of 1 + L(s) is
+        C1 C2 s^3 + G (C1 + C2) s^2 + K Ic C1 s + K G (Ic + Ib), where K = Kvco / N, Ic is the
+        current into vctrl and Ib the boost into vint.
+        """
+        conductance = 1.0 / self.r_ohm
+        gain = self.kvco_hz_v / self.n
+        into_ctrl = self.pump_a + self.boost_ctrl_a
+        poles = np.roots([self.c1_f * self.c2_f, conductance * (self.c1_f + self.c2_f),
+                          gain * into_ctrl * self.c1_f, gain * conductance * (into_ctrl + self.boost_a)])
+        if np.any(poles.real >= 0.0):
+            raise ValueError(f"closed loop has a pole in the right half plane: {poles}")
+        return float(1.0 / np.min(-poles.real))
+
     def phase_margin_deg(self):
         frequency = self.crossover_hz()
         s = 2j * math.pi * frequency

@@ -55,8 +55,10 @@ def test_pulses_widths_and_unfinished():
 def test_settling_core_replaces_clock_blocks():
     curve = [(0.45, 0.9e9), (0.65, 0.95e9), (0.8, 0.98e9), (0.85, 0.99e9), (0.9, 1.0e9), (1.05, 1.03e9),
              (1.25, 1.07e9)]
-    text = loop.settling_core(curve)
+    text = loop.settling_core(curve, 0.22e-9)
     assert ".subckt waspclk_settling_core" in text
+    assert "delay=2.2000e-10" in text
+    assert ".model divider_next d_genlut" in text
     for name in ("xvco ", "xoutbuf ", "xmmd ", "xmux ", "cw_vp ", "cw_vn ", "cw_clk_out ", "cw_used_pll "):
         assert name not in text
     assert "settling_clock v1=0.4500 f1=0.900000" in text
@@ -69,7 +71,7 @@ def test_settling_core_refuses_changed_core(monkeypatch, tmp_path):
     (tmp_path / "spice/waspclk_core.spice").write_text(".subckt waspclk_core a b\nxvco a b vco\n.ends\n")
     monkeypatch.setattr(loop, "ROOT", tmp_path)
     with pytest.raises(loop.LoopError):
-        loop.settling_core([(0.45, 0.9e9)])
+        loop.settling_core([(0.45, 0.9e9)], 0.2e-9)
 
 
 # LOGIC WRAPPER
@@ -155,10 +157,10 @@ def settling_data(errors, vint_slope, enable=200e-9, step=50e-12):
     div_edges[closed] += errors
     time = np.arange(0, ref_edges[-1] + 0.5 * period, step)
 
-    def square(edges):
+    def square(edges, width=0.5 * period):
         high = np.zeros_like(time, dtype=bool)
         for edge in edges:
-            high |= (time >= edge) & (time < edge + 0.5 * period)
+            high |= (time >= edge) & (time < edge + width)
         return np.where(high, 1.8, 0.0)
 
     after = np.clip(time - enable, 0, None)
@@ -170,6 +172,10 @@ def settling_data(errors, vint_slope, enable=200e-9, step=50e-12):
         "v(xcore.vint)": 0.84 + vint_slope * after,
         "v(xcore.up)": np.where((time > 230e-9) & (time < 242e-9), 1.8, 0.0),
         "v(xcore.dn)": np.zeros_like(time),
+        "v(xcore.xpfd.dn_raw)": square(div_edges + 0.1e-9, 0.5e-9),
+        "v(ref_miss)": np.zeros_like(time),
+        "v(wide)": np.zeros_like(time),
+        "v(locked_mon)": np.where(time > enable + 60 * period, 1.8, 0.0),
     }
 
 
@@ -187,6 +193,10 @@ def test_settling_figures_settled_and_pulling_in(tmp_path):
     assert figures["settle_boosted"] == 1
     assert figures["settle_vint_slope_mv_us"] == pytest.approx(0.2, rel=0.02)
     assert figures["settle_us"] == pytest.approx(0.2049, abs=1e-3)
+    assert figures["settle_div_edges"] == figures["settle_dn_pulses"] == 160
+    assert figures["settle_flag_us"] == pytest.approx(60 * 25e-3, abs=0.03)
+    assert figures["settle_flag_error_ns"] == pytest.approx(-0.1, abs=0.01)
+    assert figures["settle_wide_in_window"] == 0 and figures["settle_miss_in_window"] == 0
 
     # vint still moving 2 mV/us, or the errors still drifting by 0.5 ns over the window
     assert loop.settling_figures(setup, FIT, settling_data(errors, 2e3))["settle_locked"] == 0
@@ -202,6 +212,104 @@ def test_settling_figures_refuse_a_short_run(tmp_path):
         loop.settling_figures(setup, FIT, settling_data(np.full(60, 0.1e-9), 0.0))
     with pytest.raises(loop.LoopError):
         loop.settling_figures(setup, FIT, settling_data(np.concatenate([np.full(130, 0.1e-9), [5e-9]]), 0.0))
+
+
+# STAND-IN DIVIDER
+
+def divide(table, ratios, cycles):
+    """Clock the table's counter through VCO cycles, the ratio read at each cycle; rising divided edges."""
+    entries = len(table) // 6
+    count, high, edges = 0, 0, []
+    for cycle in range(cycles):
+        index = count + 32 * ratios(cycle)
+        following = sum(int(table[bit * entries + index]) << bit for bit in range(5))
+        rising = int(table[5 * entries + index])
+        if rising and not high:
+            edges.append(cycle)
+        count, high = following, rising
+    return np.array(edges)
+
+
+def test_divider_table_divides_by_each_ratio():
+    table = loop.divider_table()
+    assert len(table) == 6 * 1024 and set(table) == {"0", "1"}
+    for ratio in (16, 17, 24, 25, 31):
+        # the first edge comes one cycle after reset, then every ratio
+        assert np.all(np.diff(divide(table, lambda cycle: ratio, 20 * ratio))[1:] == ratio)
+
+
+def test_divider_table_takes_a_ratio_loaded_after_the_edge():
+    # The next ratio is loaded two cycles after each divided edge, as the logic does
+    words = [20, 27, 17, 31, 24, 24]
+    table = loop.divider_table()
+    entries = len(table) // 6
+    count, high, edges, ratio, pending = 0, 0, [], words[0], []
+    for cycle in range(200):
+        if pending and pending[0][0] == cycle:
+            ratio = pending.pop(0)[1]
+        index = count + 32 * ratio
+        following = sum(int(table[bit * entries + index]) << bit for bit in range(5))
+        rising = int(table[5 * entries + index])
+        if rising and not high:
+            edges.append(cycle)
+            if len(edges) < len(words):
+                pending.append((cycle + 2, words[len(edges)]))
+        count, high = following, rising
+    assert list(np.diff(edges[1:6])) == words[2:6]
+
+
+def test_divided_delay_from_edges():
+    clock = np.arange(0, 200e-9, 1e-9)
+    divided = clock[25::25] + 0.3e-9
+    assert loop.divided_delay(clock, divided, 10e-9) == pytest.approx(0.3e-9)
+    with pytest.raises(loop.LoopError):
+        loop.divided_delay(clock, divided[:1], 10e-9)
+    spread = divided + np.array([0, 0.2e-9, 0, 0, 0, 0, 0][:divided.size])
+    with pytest.raises(loop.LoopError):
+        loop.divided_delay(clock, spread, 10e-9)
+
+
+# CYCLE CAP
+
+def expected_cap(kvco):
+    tau = loop.Loop(kvco, 24 + 58982 / 65536, loop.PUMP_GAIN_FLOOR, *loop.FILTER).slowest_time_constant_s()
+    tail = tau * np.log(loop.SETTLE_DROP / (tau * loop.VINT_SLOPE))
+    return int(np.ceil(tail / loop.T_REF)) + loop.LOCK_CYCLES + loop.SETTLE_HOLD * loop.SETTLE_CHECK
+
+
+def test_settle_cap_takes_kvco_at_the_lock_value():
+    curve = [(0.45, 0.9e9), (0.85, 0.98e9), (1.25, 1.3e9)]
+    low = {"curve": curve, "settle_lock": 0.6, "settle_ratio": (24, 58982)}
+    high = dict(low, settle_lock=1.0)
+    assert loop.settle_cap(low) == expected_cap(0.2e9)
+    assert loop.settle_cap(high) == expected_cap(0.8e9)
+    assert loop.settle_cap(low) != loop.settle_cap(high)
+    assert 300 < loop.settle_cap(low) < 700
+
+
+# EDGE COUNT
+
+def edge_data(lost_at=None, step=20e-12):
+    time = np.arange(0, 400e-9, step)
+    divided = np.arange(30e-9, 390e-9, 25e-9)
+    div = np.zeros_like(time)
+    dn = np.zeros_like(time)
+    for edge in divided:
+        div[(time >= edge) & (time < edge + 12e-9)] = 1.8
+        if lost_at is None or abs(edge - lost_at) > 1e-9:
+            dn[(time >= edge + 0.1e-9) & (time < edge + 0.6e-9)] = 1.8
+    return {"time": time, "v(div)": div, "v(xcore.xpfd.dn_raw)": dn}
+
+
+def test_edge_count_counts_and_reads_the_largest_step():
+    figures = loop.edge_count(edge_data(), 20e-9, 0.9)
+    assert figures["settle_div_edges"] == 15 and figures["settle_dn_pulses"] == 15
+    assert figures["settle_div_step_v"] == pytest.approx(1.8)
+
+
+def test_edge_count_fails_on_a_lost_edge():
+    with pytest.raises(loop.LoopError, match="1 divided edges lost"):
+        loop.edge_count(edge_data(lost_at=130e-9), 20e-9, 0.9)
 
 
 # Frequencies at the middle tap of the clean-clone CI run's VCO scans, MHz by band

@@ -203,3 +203,25 @@ def test_garbled_figure_inputs_raise(change):
     values.update(change)
     with pytest.raises(ValueError):
         loop_budget.loop_figures(**values)
+
+
+def test_slowest_pole_of_the_second_order_loop():
+    # With C2 at zero the loop is s^2 + (K I R) s + K I / C1, whose roots are known
+    loop = Loop(kvco_hz_v=2e8, n=25, pump_a=70e-6, r_ohm=8.2e3, c1_f=200e-12, c2_f=0.0)
+    gain = 2e8 / 25 * 70e-6
+    roots = np.roots([1.0, gain * 8.2e3, gain / 200e-12])
+    assert loop.slowest_time_constant_s() == pytest.approx(1 / np.min(-roots.real), rel=1e-6)
+    assert loop.slowest_time_constant_s() == pytest.approx(1.3815e-6, rel=1e-3)
+
+
+def test_slowest_pole_nears_the_zero_as_the_gain_grows():
+    # Past critical damping the slow pole tends to the zero at 1 / (R C1) from above
+    taus = [Loop(kvco_hz_v=kvco, n=25, pump_a=70e-6, r_ohm=8.2e3, c1_f=200e-12, c2_f=4e-12).slowest_time_constant_s()
+            for kvco in (2e8, 4e8, 8e8)]
+    assert taus[0] < taus[1] < taus[2] < 8.2e3 * 200e-12
+
+
+def test_slowest_pole_refuses_an_unstable_loop():
+    with pytest.raises(ValueError):
+        Loop(kvco_hz_v=2e8, n=25, pump_a=70e-6, r_ohm=8.2e3, c1_f=200e-12, c2_f=4e-12,
+             boost_ctrl_a=-69e-6, boost_a=5e-3).slowest_time_constant_s()
