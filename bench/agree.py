@@ -26,7 +26,7 @@ ERRORS_NS = (2, 4, 8, 10, 15)
 LEVEL_COPY = 0.1                    # spacing of the copied rows that pad the table to three levels
 LEVEL_MERGE = 0.01
 
-WORD_SLACK = 0.35                   # stand-in cycles, over one edge placement of 250 ps at 1.3 GHz
+WORD_SLACK = 0.35                   # stand-in cycles, as with the earlier stand-in's edge placement
 VCO_EDGES = 10
 
 
@@ -166,8 +166,9 @@ def stand_in_curve(curve):
 def stand_in_words(data, edges, curve):
     """Ratio of each stand-in period between the edges, from its phase integral over vctrl.
 
-    The stand-in places its divided edge within a time step, so a period's count may be off
-    by a fraction of a cycle that the next period gives back. Each period's count is
+    The stand-in's oscillator integrates the curve at each time point, not on the saved trace's
+    trapezoids, so a period's count read here may be off by a fraction of a cycle that the next
+    period gives back. Each period's count is
     therefore rounded with the remainder of the period before, and that remainder, the
     placement error of the edge in cycles, must stay under the slack.
     """

@@ -963,8 +963,6 @@ def settling_figures(setup, fit, data):
             figures["settle_flag_us"] = (flagged[0] - enable[0]) * 1e6
             figures["settle_flag_error_ns"] = errors[recent].mean() * 1e9
             figures["settle_flag_vint_slope_mv_us"] = measure.drift_rate(time[span], vint[span]) * 1e-3
-    else:
-        print("loop: the logic's locked flag did not rise in the settling run", file=sys.stderr)
     settled = time >= closed[errors.size - LOCK_CYCLES]
     for name, column in (("wide", "v(wide)"), ("miss", "v(ref_miss)")):
         figures[f"settle_{name}_in_window"] = int(np.count_nonzero(rises(data, column, level) >= time[settled][0]))
