@@ -47,7 +47,7 @@ PUMP_STEP = 200e-12          # gains within 0.1 % of a 50 ps step, at half the C
 # charges moved enough to raise the spur estimate at ss from -39 to -27 dBc.
 SWEEP_VECTORS = ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(vmeter_out)", "i(vmeter_vint)"]
 LEAK_TEMP = 125.0
-TIMER_ERRORS_NS = tuple(2.0 + 0.5 * step for step in range(11))   # 2 to 7 ns
+TIMER_ERRORS_NS = tuple(3.0 + 0.5 * step for step in range(11))   # 3 to 8 ns
 TIMER_STEP = 100e-12
 DRIVER_GATES = 50e-15       # the pump's switch drivers on each PFD output, about 25 um of 0.15 um gate
 TIMER_VECTORS = ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(wide)", "v(ref_miss)"]

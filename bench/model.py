@@ -242,6 +242,26 @@ def loss_of_reference_nearby(icarus, params, temp, band, integer_part, fraction,
     return worst, worst_nf
 
 
+def timing_window(longest, timers, sweep):
+    """The PFD's timing window as OR pulse widths (reset overlap included), each against the longest locked pulse.
+
+    The timers are leads, so the reset is added to each. The knee is already a pulse width.
+    """
+    reset = sweep["reset"]
+    locked = longest + reset
+    wide, miss = timers["wide"] + reset, timers["miss"] + reset
+    return {
+        "locked_pulse_ns": locked * 1e9,
+        "locked_lead_ns": longest * 1e9,
+        "wide_pulse_ns": wide * 1e9,
+        "wide_margin_ns": (wide - locked) * 1e9,
+        "miss_pulse_ns": miss * 1e9,
+        "miss_margin_ns": (miss - locked) * 1e9,
+        "knee_margin_ns": (sweep["knee"] - locked) * 1e9,
+        "locked_margin_ns": (min(wide, miss) - locked) * 1e9,
+    }
+
+
 # LOOP BUDGET
 def loop_budget(table, sweep, filter_values):
     from budget import loop_budget as budget
@@ -368,12 +388,11 @@ def main():
 
         def locked():
             found = locked_pulses(icarus, params, temp, locked_cases(table))
-            longest = found["longest"]
-            return {"locked_pulse_ns": (longest + sweep["reset"]) * 1e9, "locked_wide": found["wide"],
-                    "locked_miss": found["miss"],
-                    "locked_margin_ns": (min(timers["wide"], timers["miss"]) - longest) * 1e9}
+            return {**timing_window(found["longest"], timers, sweep), "locked_wide": found["wide"],
+                    "locked_miss": found["miss"]}
 
-        attempt(["locked_pulse_ns", "locked_wide", "locked_miss", "locked_margin_ns"], locked)
+        attempt(["locked_pulse_ns", "locked_wide", "locked_miss", "locked_margin_ns", "wide_pulse_ns",
+                 "wide_margin_ns", "miss_pulse_ns", "miss_margin_ns", "knee_margin_ns", "locked_lead_ns"], locked)
 
     # NOISE AND SPURS
     def loops():

@@ -126,8 +126,41 @@ record                                           meaning
 
 The model bench writes the file from its block runs at the corner. The two PFD timers come
 from a transient of the PFD alone (the pump's driver gates as loads, ``hold_en`` high) with
-leads rising from 2 to 7 ns in 0.5 ns steps on each sign, each timer taken halfway between
+leads rising from 3 to 8 ns in 0.5 ns steps on each sign, each timer taken halfway between
 the last lead that did not set its flag and the first that did.
+
+Timing window
+~~~~~~~~~~~~~
+
+We state the PFD's timing window once, as OR pulse widths (UP or DN high, reset overlap
+included), so that the locked pulses, both timers and the PDVC's knee can be compared
+directly. The locked pulse is the longest lead of the model's locked runs at both ends of
+the window (10,000 comparisons each) plus the reset pulse. The timers are the timer run's
+leads plus the reset pulse, within 0.25 ns because the leads step by 0.5 ns. The knee is
+the charge sweep's shortest pulse that puts 50 fC into ``vint``. Each margin is taken from
+the longest locked pulse, and for the reset pulse it is the locked lead that the reset
+leaves for the MASH excursion and the static offset. ``wide`` and the latch must clear the
+locked pulse by 1 ns or more.
+
+The figures below come from the model bench at each corner (``signoff sim
+signoff/waspclk.toml model --corner CORNER``, schematic blocks with the extracted pump) on
+the version that put the one-shot timers back. The bench prints them as
+``locked_pulse_ns``, ``wide_pulse_ns``, ``miss_pulse_ns``, ``pump_knee_ns``,
+``pump_reset_ns`` and their margins.
+
+=========================  ==================  ==================  ==================
+OR pulse width (margin)    tt                  ss                  ff
+=========================  ==================  ==================  ==================
+longest locked pulse       4.02 ns             4.24 ns             3.88 ns
+``wide``                   6.43 ns (2.41)      7.26 ns (3.03)      5.19 ns (1.31)
+missing-edge latch         7.43 ns (3.41)      8.27 ns (4.04)      6.19 ns (2.31)
+PDVC knee                  6.79 ns (2.77)      7.25 ns (3.02)      5.99 ns (2.11)
+reset pulse                0.69 ns (3.33)      1.02 ns (3.22)      0.44 ns (3.44)
+=========================  ==================  ==================  ==================
+
+Neither flag rose in the locked runs at any corner. Note that ``wide`` fires before the knee
+at tt and ff, and within the timer run's resolution of it at ss, so a boosted comparison
+counts as wide.
 
 The files in ``tests/cases/model_{tt,ss,ff}.params`` are written by
 ``tests/cases/make_model_params.py`` from the VCO bench runs on the schematic

@@ -242,3 +242,67 @@ block      ports
 =========  ============================================================
 lpf        vctrl vint preset1 preset0 join vdd vss
 =========  ============================================================
+
+PFD timers
+----------
+
+The plan delays the clocks of the ``wide`` flip-flops by 5 ns and lets a pulse that
+outlasts 6 ns set ``ref_miss``. Those delays spread about 2:1 from ff to ss, and at ff both
+flags fired in lock, where the longest locked lead reaches 3.44 ns (failure note on the
+timer spread). We moved both timers so that each fires only beyond 4.5 ns, 1 ns past the
+longest locked lead, at every corner:
+
+- Each clock delay is a one-shot. A kit flip-flop clocked by ``div`` (or ``ref``) starts a
+  ramp through an xhigh_po resistor, and the ramp's threshold stage resets the flip-flop.
+  The delay then does not depend on how long the clock stays high, which matters because
+  the divided clock is high for eight VCO periods, 8 ns at 1 GHz.
+- The three ramps charge pMOS gates instead of MIM capacitors. The MIM capacitor moves with
+  the resistor at the corners and the gate oxide does not. The threshold stages are NOR3
+  gates with tied inputs.
+- The delayed clock edge comes 6.9 ns after the clock edge at tt (5.7 at ff, 8.1 at ss).
+  The lead that sets ``wide`` is shorter by the PFD's own reset path.
+- The missing-edge timer keeps its form and charges while UP or DN is high.
+
+The leads at which the flags fire, from the PFD-alone timer run with leads in 0.2 ns steps
+on one sign (each figure within 0.1 ns):
+
+=======================  ==========  ==============
+corner                   ``wide``    ``ref_miss``
+=======================  ==========  ==============
+tt, 1.8 V, 27 C          5.7 ns      6.7 ns
+ss, 1.71 V, 125 C        6.3 ns      7.5 ns
+ff, 1.89 V, -40 C        4.7 ns      5.5 ns
+tt, 1.71 V, 125 C        5.5 ns      6.5 ns
+tt, 1.89 V, -40 C        5.7 ns      6.7 ns
+=======================  ==========  ==============
+
+The model bench of the version that put these timers back (``signoff sim`` at tt, ss and ff,
+extracted pump) counts no ``wide`` and no ``ref_miss`` in its locked runs at both ends of
+the window, 10,000 comparisons each. The timers clear the longest locked pulse by 2.41,
+3.03 and 1.31 ns at tt, ss and ff. Those runs give the timing window as pulse widths in the
+model notes, section "Timing window".
+
+The loop's settling run at ff lost divided edges with these timers at its 250 ps largest
+step, which was traced to the run's time step and not to the PFD (failure note on the
+one-shot timers). Until that run takes a smaller step, its result at ff with these timers
+is not evidence for or against the PFD.
+
+The longer timers cost the loss-of-reference case. The widest UP or DN pulse of the timer
+run, which is also the pulse that the latch ends after a missing edge, is now 8.04, 9.05
+and 6.65 ns at tt, ss and ff against 6.3, 8.1 and 4.5 ns before. That pulse now passes the
+PDVC's knee at every corner (6.79, 7.25 and 5.99 ns in the same runs), so the boost adds to
+the held charge. The same model bench runs read a frequency excursion before the flag of
+2.59, 1.80 and 3.22 % at tt, ss and ff, against 1.79, 1.65 and 1.86 % in the clean-clone CI
+run of the earlier timers. The flag still comes after 2.06, 2.09 and 2.05 periods and the
+drift after it is unchanged (0.00017, 0.00011 and 0.00025 %). The excursion is reported,
+not bounded.
+
+Holding the boost off while ``hold_en`` is high does not shrink the excursion. In a trial of
+the model alone on the parameter files of those runs, with no charge into ``vint`` while
+``hold_en`` is high, the excursion read 2.60, 1.79 and 3.21 % at tt, ss and ff. The boost
+into C1 (200 pF) moves ``vint`` by about 2 mV per nanosecond, so the excursion is set by the
+charge into ``vctrl`` during the held pulse. We therefore did not make that change.
+
+The two flip-flops and the pMOS capacitors add about 160 um2 of cells and devices and free
+three MIM capacitors of 49 um2. Each clock input now sees a flip-flop's clock pin (1.8 fF)
+in place of an inverter's input (2.3 fF).

@@ -657,3 +657,24 @@ def test_signoff_environment_reads_and_refuses(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(KeyError):
         blocks.signoff_environment()
+
+
+# TIMING WINDOW
+
+def test_timing_window_as_pulse_widths():
+    window = model.timing_window(3.0e-9, {"wide": 5.0e-9, "miss": 6.5e-9}, {"reset": 0.5e-9, "knee": 7.0e-9})
+    assert window["locked_pulse_ns"] == pytest.approx(3.5)
+    assert window["locked_lead_ns"] == pytest.approx(3.0)
+    assert window["wide_pulse_ns"] == pytest.approx(5.5)
+    assert window["wide_margin_ns"] == pytest.approx(2.0)
+    assert window["miss_pulse_ns"] == pytest.approx(7.0)
+    assert window["miss_margin_ns"] == pytest.approx(3.5)
+    assert window["knee_margin_ns"] == pytest.approx(3.5)
+    assert window["locked_margin_ns"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("wide, miss", [(5.0e-9, 4.0e-9), (4.0e-9, 5.0e-9)])
+def test_timing_window_takes_the_earlier_timer(wide, miss):
+    window = model.timing_window(4.5e-9, {"wide": wide, "miss": miss}, {"reset": 0.4e-9, "knee": 6.0e-9})
+    assert window["locked_margin_ns"] == pytest.approx(-0.5)
+    assert min(window["wide_margin_ns"], window["miss_margin_ns"]) == pytest.approx(-0.5)

@@ -69,9 +69,13 @@ C {lab_pin.sym} 1940 600 0 0 {name=l38 sig_type=std_logic lab=dn}
 C {sky130_stdcells/inv_4.sym} 0 900 0 0 {name=x14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 900 0 1 {name=l39 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 40 900 0 0 {name=l40 sig_type=std_logic lab=dn_b}
-C {sky130_stdcells/inv_1.sym} 0 1200 0 0 {name=x15 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 1200 0 1 {name=l41 sig_type=std_logic lab=div}
-C {lab_pin.sym} 40 1200 0 0 {name=l42 sig_type=std_logic lab=div_b}
+C {sky130_stdcells/dfrbp_1.sym} 0 1200 0 0 {name=x15 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -90 1180 0 1 {name=l155 sig_type=std_logic lab=div}
+C {lab_pin.sym} -90 1200 0 1 {name=l156 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -90 1220 0 1 {name=l157 sig_type=std_logic lab=div_late_b}
+C {lab_pin.sym} 90 1180 0 0 {name=l158 sig_type=std_logic lab=div_hold}
+C {lab_pin.sym} 90 1200 0 0 {name=l159 sig_type=std_logic lab=div_b}
+T {set by the clock edge and cleared when the delay has run, so the delay no longer needs the clock to stay high; the divided clock is high for only 8 VCO periods, 8 ns at 1 GHz} -60 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 380 1200 0 0 {name=M1
 L=0.15
 W=4
@@ -93,14 +97,14 @@ C {lab_pin.sym} 400 1200 0 0 {name=l46 sig_type=std_logic lab=vdd}
 T {wide, so the resistor sets the delay} 320 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 760 1200 0 0 {name=R2
 W=0.35
-L=9.6
+L=10.7
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 760 1170 0 0 {name=l47 sig_type=std_logic lab=div_p}
 C {lab_pin.sym} 760 1230 0 0 {name=l48 sig_type=std_logic lab=div_rc}
 C {lab_pin.sym} 740 1200 0 1 {name=l49 sig_type=std_logic lab=vss}
-T {5 ns rising-edge delay at tt, 3.5 to 6.7 ns over the corners} 700 1250 0 0 0.2 0.2 {}
+T {about 79 kOhm: the clock edge reaches the flip-flop 6.9 ns late at tt (5.7 at ff, 8.1 at ss), so wide fires at a lead of 4.7 to 6.3 ns, clear of the longest locked lead (3.4 ns) by 1 ns at every corner} 700 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 1200 0 0 {name=M2
 L=0.15
 W=1
@@ -120,13 +124,31 @@ C {lab_pin.sym} 1120 1200 0 1 {name=l51 sig_type=std_logic lab=div_b}
 C {lab_pin.sym} 1160 1230 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 1200 0 0 {name=l53 sig_type=std_logic lab=vss}
 T {fast clear, so each rising edge starts from ground} 1080 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 1200 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1520 1170 0 0 {name=l54 sig_type=std_logic lab=div_rc}
-C {lab_pin.sym} 1520 1230 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {100 fF} 1460 1250 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1900 1200 0 0 {name=x16 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1860 1200 0 1 {name=l56 sig_type=std_logic lab=div_rc}
-C {lab_pin.sym} 1940 1200 0 0 {name=l57 sig_type=std_logic lab=div_late_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 1200 0 0 {name=M7
+L=2
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 1200 0 1 {name=l131 sig_type=std_logic lab=div_rc}
+C {lab_pin.sym} 1540 1170 0 0 {name=l132 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 1230 0 0 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 1200 0 0 {name=l134 sig_type=std_logic lab=vdd}
+T {pMOS gate as the capacitor, 150 fF at 0 V and 130 fF near the threshold. A MIM capacitor moves with the resistor at the sign-off corners and doubled the delay's spread, while the gate oxide stays within 2 %} 1460 1250 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor3_1.sym} 1900 1200 0 0 {name=x16 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1840 1160 0 1 {name=l143 sig_type=std_logic lab=div_rc}
+C {lab_pin.sym} 1840 1200 0 1 {name=l144 sig_type=std_logic lab=div_rc}
+C {lab_pin.sym} 1840 1240 0 1 {name=l145 sig_type=std_logic lab=div_rc}
+C {lab_pin.sym} 1960 1200 0 0 {name=l146 sig_type=std_logic lab=div_late_b}
+T {inputs tied: the NOR trips lower on the ramp than an inverter, so the delay moves less with supply and temperature} 1840 1270 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 0 1500 0 0 {name=x17 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 1500 0 1 {name=l58 sig_type=std_logic lab=div_late_b}
 C {lab_pin.sym} 40 1500 0 0 {name=l59 sig_type=std_logic lab=div_late}
@@ -135,10 +157,14 @@ C {lab_pin.sym} 290 1480 0 1 {name=l60 sig_type=std_logic lab=div_late}
 C {lab_pin.sym} 290 1500 0 1 {name=l61 sig_type=std_logic lab=dn_raw}
 C {lab_pin.sym} 290 1520 0 1 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 470 1480 0 0 {name=l63 sig_type=std_logic lab=wide_dn}
-T {reads the pulse 5 ns after its clock} 320 1550 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 0 1800 0 0 {name=x19 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 1800 0 1 {name=l64 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 40 1800 0 0 {name=l65 sig_type=std_logic lab=ref_b}
+T {reads the pulse when the delayed edge arrives} 320 1550 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrbp_1.sym} 0 1800 0 0 {name=x19 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -90 1780 0 1 {name=l160 sig_type=std_logic lab=ref}
+C {lab_pin.sym} -90 1800 0 1 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -90 1820 0 1 {name=l162 sig_type=std_logic lab=ref_late_b}
+C {lab_pin.sym} 90 1780 0 0 {name=l163 sig_type=std_logic lab=ref_hold}
+C {lab_pin.sym} 90 1800 0 0 {name=l164 sig_type=std_logic lab=ref_b}
+T {as x15} -60 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 380 1800 0 0 {name=M3
 L=0.15
 W=4
@@ -160,14 +186,14 @@ C {lab_pin.sym} 400 1800 0 0 {name=l69 sig_type=std_logic lab=vdd}
 T {wide, so the resistor sets the delay} 320 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 760 1800 0 0 {name=R3
 W=0.35
-L=9.6
+L=10.7
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 760 1770 0 0 {name=l70 sig_type=std_logic lab=ref_p}
 C {lab_pin.sym} 760 1830 0 0 {name=l71 sig_type=std_logic lab=ref_rc}
 C {lab_pin.sym} 740 1800 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {5 ns rising-edge delay at tt, 3.5 to 6.7 ns over the corners} 700 1850 0 0 0.2 0.2 {}
+T {as R2} 700 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 1800 0 0 {name=M4
 L=0.15
 W=1
@@ -187,13 +213,31 @@ C {lab_pin.sym} 1120 1800 0 1 {name=l74 sig_type=std_logic lab=ref_b}
 C {lab_pin.sym} 1160 1830 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 1800 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {fast clear, so each rising edge starts from ground} 1080 1850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 1800 0 0 {name=C3 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1520 1770 0 0 {name=l77 sig_type=std_logic lab=ref_rc}
-C {lab_pin.sym} 1520 1830 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {100 fF} 1460 1850 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1900 1800 0 0 {name=x20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1860 1800 0 1 {name=l79 sig_type=std_logic lab=ref_rc}
-C {lab_pin.sym} 1940 1800 0 0 {name=l80 sig_type=std_logic lab=ref_late_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 1800 0 0 {name=M8
+L=2
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 1800 0 1 {name=l135 sig_type=std_logic lab=ref_rc}
+C {lab_pin.sym} 1540 1770 0 0 {name=l136 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 1830 0 0 {name=l137 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 1800 0 0 {name=l138 sig_type=std_logic lab=vdd}
+T {as M7} 1460 1850 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor3_1.sym} 1900 1800 0 0 {name=x20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1840 1760 0 1 {name=l147 sig_type=std_logic lab=ref_rc}
+C {lab_pin.sym} 1840 1800 0 1 {name=l148 sig_type=std_logic lab=ref_rc}
+C {lab_pin.sym} 1840 1840 0 1 {name=l149 sig_type=std_logic lab=ref_rc}
+C {lab_pin.sym} 1960 1800 0 0 {name=l150 sig_type=std_logic lab=ref_late_b}
+T {as x16} 1840 1870 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 0 2100 0 0 {name=x21 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 2100 0 1 {name=l81 sig_type=std_logic lab=ref_late_b}
 C {lab_pin.sym} 40 2100 0 0 {name=l82 sig_type=std_logic lab=ref_late}
@@ -202,7 +246,7 @@ C {lab_pin.sym} 290 2080 0 1 {name=l83 sig_type=std_logic lab=ref_late}
 C {lab_pin.sym} 290 2100 0 1 {name=l84 sig_type=std_logic lab=up_raw}
 C {lab_pin.sym} 290 2120 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 470 2080 0 0 {name=l86 sig_type=std_logic lab=wide_up}
-T {reads the pulse 5 ns after its clock} 320 2150 0 0 0.2 0.2 {}
+T {reads the pulse when the delayed edge arrives} 320 2150 0 0 0.2 0.2 {}
 C {sky130_stdcells/or2_1.sym} 0 2400 0 0 {name=x23 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -60 2380 0 1 {name=l87 sig_type=std_logic lab=wide_dn}
 C {lab_pin.sym} -60 2420 0 1 {name=l88 sig_type=std_logic lab=wide_up}
@@ -235,14 +279,14 @@ C {lab_pin.sym} 400 2700 0 0 {name=l98 sig_type=std_logic lab=vdd}
 T {wide, so the resistor sets the time} 320 2750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 760 2700 0 0 {name=R4
 W=0.35
-L=11.8
+L=13.0
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 760 2670 0 0 {name=l99 sig_type=std_logic lab=timer_p}
 C {lab_pin.sym} 760 2730 0 0 {name=l100 sig_type=std_logic lab=timer}
 C {lab_pin.sym} 740 2700 0 1 {name=l101 sig_type=std_logic lab=vss}
-T {6 ns pulse timer at tt, 4.4 to 8.5 ns over the corners} 700 2750 0 0 0.2 0.2 {}
+T {about 96 kOhm: ref_miss fires at a lead of 5.5 to 7.5 ns, at least 0.8 ns after wide at each corner} 700 2750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 2700 0 0 {name=M6
 L=0.15
 W=1
@@ -262,13 +306,31 @@ C {lab_pin.sym} 1120 2700 0 1 {name=l103 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 1160 2730 0 0 {name=l104 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1160 2700 0 0 {name=l105 sig_type=std_logic lab=vss}
 T {clears the timer between pulses} 1080 2750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 2700 0 0 {name=C4 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1520 2670 0 0 {name=l106 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 1520 2730 0 0 {name=l107 sig_type=std_logic lab=vss}
-T {100 fF} 1460 2750 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 1900 2700 0 0 {name=x26 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1860 2700 0 1 {name=l108 sig_type=std_logic lab=timer}
-C {lab_pin.sym} 1940 2700 0 0 {name=l109 sig_type=std_logic lab=timer_b}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 2700 0 0 {name=M9
+L=2
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1500 2700 0 1 {name=l139 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 1540 2670 0 0 {name=l140 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 2730 0 0 {name=l141 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 2700 0 0 {name=l142 sig_type=std_logic lab=vdd}
+T {as M7} 1460 2750 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor3_1.sym} 1900 2700 0 0 {name=x26 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1840 2660 0 1 {name=l151 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 1840 2700 0 1 {name=l152 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 1840 2740 0 1 {name=l153 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 1960 2700 0 0 {name=l154 sig_type=std_logic lab=timer_b}
+T {as x16} 1840 2770 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 0 3000 0 0 {name=x27 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 3000 0 1 {name=l110 sig_type=std_logic lab=timer_b}
 C {lab_pin.sym} 40 3000 0 0 {name=l111 sig_type=std_logic lab=long}

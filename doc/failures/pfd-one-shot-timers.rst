@@ -151,3 +151,7 @@ margin than 50 ps. For comparison, the settling run at ff took 2137 s of CPU and
 time points at 250 ps in the clean-clone CI run at b9e8c90. A later return of the one-shot
 timers should come with the smaller step and a settling run at every corner.
 
+The one-shot timers are now back in the PFD (Changes to the plan, "PFD timers"), ahead of
+the smaller step. Until the settling run takes it, that run at ff can lose divided edges as
+above.
+
