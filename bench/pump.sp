@@ -19,6 +19,7 @@ ipdvc vdd ibias_pdvc 10u
 .param down3={up2+lead+rest} up3={down3+lead+swap}
 .param step1={up1+lead+0.5n} step2={up2+lead+0.5n}
 .csparam rail={vdd} tr={tr} step1={step1} first_level={first_level} third_level={third_level}
+.csparam sampled={mc_mm_switch}
 
 * CLOCKS
 * Each source is the inverse of its clock, since a kit inverter drives the PFD. Each clock stays high for
@@ -79,10 +80,11 @@ rhold_ctrl hold_ctrl vctrl 1
 rhold_int hold_int vint 1
 
 * SOLVER
-* reltol is 1e-3 here, not the configuration's 1e-4, and each tran takes steps of 100 ps at most. The lead
-* currents then read within 0.2 % of a run at 1e-4 with 20 ps steps at tt, and within 0.7 % of a run at
-* 1e-4 with 50 ps steps at ss, for under half the Newton iterations. Those comparisons were run on the
-* schematic of the separate pump and PDVC and have not been repeated on pdvc_pump.
+* reltol is 1e-3 here, not the configuration's 1e-4, and each tran takes steps of 100 ps at most. On the
+* extracted pdvc_pump the lead currents then read within 0.18 % of a run at 1e-4 with 20 ps steps at tt
+* (nominal devices and sample 1), and within 0.1 % up to 10 ns (0.5 % at 20 ns) at ss, for under a third
+* of the Newton iterations. Steps of 150 or 200 ps moved the figures further (failure note on the pump
+* bench's step).
 .option method=trap reltol=1e-3
 
 .control
@@ -304,104 +306,110 @@ end
 let supply = vecmax(v(vdd))
 set supply = "$&supply"
 
-* MISSING REFERENCE EDGE
-* The reference gives edges at 1 and 30 ns (a 2 ns UP and a 2 ns DN pulse) and stops low.
-* The div edge at 53 ns then starts the one DN pulse that the latch must end.
-* wide is read from 15 ns on, once the delayed clocks have cleared its power-up state at the slow corner.
+* NOMINAL DEVICES ALONE
+* The missing-edge, pump-off and leakage parts serve rows that run on nominal devices, so a mismatch
+* sample skips them.
+if sampled eq 0
 
-* Pulse sources off, div at 40 MHz from 3 ns
-alter @vref_pulses[pwl] = [ 0 0 1 0 ]
-alter @vdiv_pulses[pwl] = [ 0 0 1 0 ]
-let rise1 = 1n + tr
-let fall1 = 13.5n + tr
-let rise2 = 30n + tr
-let fall2 = 42.5n + tr
-alter @vref_missing[pwl] = [ 0 $&rail 1n $&rail $&rise1 0 13.5n 0 $&fall1 $&rail 30n $&rail $&rise2 0 42.5n 0 $&fall2 $&rail ]
-alter @vdiv_missing[pulse] = [ $&rail 0 3n $&tr $&tr 12.42n 25n ]
+  * MISSING REFERENCE EDGE
+  * The reference gives edges at 1 and 30 ns (a 2 ns UP and a 2 ns DN pulse) and stops low.
+  * The div edge at 53 ns then starts the one DN pulse that the latch must end.
+  * wide is read from 15 ns on, once the delayed clocks have cleared its power-up state at the slow corner.
 
-* Latch enabled, filter released at 0.85 V
-alter vhold_en 0
-alter @vhold[pwl] = [ 0 0.85 1 0.85 ]
-alter ipump 10e-6
-alter ipdvc 10e-6
-alter rhold_ctrl 1e6
-alter rhold_int 1e6
+  * Pulse sources off, div at 40 MHz from 3 ns
+  alter @vref_pulses[pwl] = [ 0 0 1 0 ]
+  alter @vdiv_pulses[pwl] = [ 0 0 1 0 ]
+  let rise1 = 1n + tr
+  let fall1 = 13.5n + tr
+  let rise2 = 30n + tr
+  let fall2 = 42.5n + tr
+  alter @vref_missing[pwl] = [ 0 $&rail 1n $&rail $&rise1 0 13.5n 0 $&fall1 $&rail 30n $&rail $&rise2 0 42.5n 0 $&fall2 $&rail ]
+  alter @vdiv_missing[pulse] = [ $&rail 0 3n $&tr $&tr 12.42n 25n ]
 
-tran 50p 135n 0 100p
-let run_points = length(time)
-echo "* missing edge: $&run_points time points"
-let half = vecmax(v(vdd))/2
-let miss_rise = -1
-let miss_fall = -1
-meas tran miss_rise when v(dn)=$&half rise=1 td=50n
-meas tran miss_fall when v(dn)=$&half fall=1 td=50n
-let failed = (miss_rise lt 0) + (miss_fall lt miss_rise)
-let bad_now = $bad + failed
-set bad = "$&bad_now"
-let miss_ns = (miss_fall - miss_rise)*1e9
-set miss_ns = "$&miss_ns"
-let seen_up = v(up) gt half
-let seen_dn = v(dn) gt half
-let count = length(seen_up)
-let late = time[1,count-1] gt (miss_fall + 0.5n)
-let rises = (seen_up[1,count-1] gt seen_up[0,count-2]) + (seen_dn[1,count-1] gt seen_dn[0,count-2])
-let extra = mean(rises*late)*(count - 1)
-set extra = "$&extra"
-let quiet = (time[1,count-1] gt 15n) and (time[1,count-1] lt 55n)
-let wide_now = v(wide)
-let wide_seen = vecmax(wide_now[1,count-1]*quiet)
-let wide_lock = wide_seen lt half
-set wide_lock = "$&wide_lock"
-let vctrl_now = v(vctrl)
-let vctrl_end = vctrl_now[count-1]
-echo "* vctrl $&vctrl_end V at the end of the missing-edge case"
+  * Latch enabled, filter released at 0.85 V
+  alter vhold_en 0
+  alter @vhold[pwl] = [ 0 0.85 1 0.85 ]
+  alter ipump 10e-6
+  alter ipdvc 10e-6
+  alter rhold_ctrl 1e6
+  alter rhold_int 1e6
 
-* PULSES WITH THE PUMP OFF
-* Both clocks rise at 0.2 ns to clear the PFD, then a 22 ns UP pulse and a 22 ns DN pulse follow with en
-* low, long enough for the PDVC ramp to pass its knee and reach the clamp. Nothing may reach out or vint.
-alter ven $supply
-alter vhold_en $supply
-alter rhold_ctrl 1
-alter rhold_int 1
-let clear_rise = 0.2n + tr
-let clear_fall = 11n + tr
-let rise1 = 18.2n + tr
-let fall1 = 29n + tr
-let rise2 = 102.2n + tr
-let fall2 = 113n + tr
-alter @vref_missing[pwl] = [ 0 $&rail 0.2n $&rail $&clear_rise 0 11n 0 $&clear_fall $&rail 18.2n $&rail $&rise1 0 29n 0 $&fall1 $&rail 102.2n $&rail $&rise2 0 113n 0 $&fall2 $&rail ]
-alter @vdiv_missing[pulse] = [ $&rail 0 0.2n $&tr $&tr 10.8n 40n ]
-tran 50p 110n 0 100p
-let run_points = length(time)
-echo "* pump off: $&run_points time points"
-let half = vecmax(v(vdd))/2
-let off_up = -1
-let off_dn = -1
-let off_q = 0
-meas tran off_up trig v(up) val=$&half rise=1 td=15n targ v(up) val=$&half fall=1 td=15n
-meas tran off_dn trig v(dn) val=$&half rise=1 td=60n targ v(dn) val=$&half fall=1 td=60n
-let i_off = i(vmeter_out) + i(vmeter_vint)
-meas tran off_q integ i_off from=15n to=110n
-let failed = (off_up lt 20n) + (off_dn lt 20n)
-let bad_now = $bad + failed
-set bad = "$&bad_now"
-let off_fc = abs(off_q)*1e15
-set off_fc = "$&off_fc"
-let up_ns = off_up*1e9
-let dn_ns = off_dn*1e9
-echo "* pump off: UP $&up_ns ns and DN $&dn_ns ns pulses, $&off_fc fC net"
+  tran 50p 135n 0 100p
+  let run_points = length(time)
+  echo "* missing edge: $&run_points time points"
+  let half = vecmax(v(vdd))/2
+  let miss_rise = -1
+  let miss_fall = -1
+  meas tran miss_rise when v(dn)=$&half rise=1 td=50n
+  meas tran miss_fall when v(dn)=$&half fall=1 td=50n
+  let failed = (miss_rise lt 0) + (miss_fall lt miss_rise)
+  let bad_now = $bad + failed
+  set bad = "$&bad_now"
+  let miss_ns = (miss_fall - miss_rise)*1e9
+  set miss_ns = "$&miss_ns"
+  let seen_up = v(up) gt half
+  let seen_dn = v(dn) gt half
+  let count = length(seen_up)
+  let late = time[1,count-1] gt (miss_fall + 0.5n)
+  let rises = (seen_up[1,count-1] gt seen_up[0,count-2]) + (seen_dn[1,count-1] gt seen_dn[0,count-2])
+  let extra = mean(rises*late)*(count - 1)
+  set extra = "$&extra"
+  let quiet = (time[1,count-1] gt 15n) and (time[1,count-1] lt 55n)
+  let wide_now = v(wide)
+  let wide_seen = vecmax(wide_now[1,count-1]*quiet)
+  let wide_lock = wide_seen lt half
+  set wide_lock = "$&wide_lock"
+  let vctrl_now = v(vctrl)
+  let vctrl_end = vctrl_now[count-1]
+  echo "* vctrl $&vctrl_end V at the end of the missing-edge case"
 
-* TRISTATE LEAKAGE
-* Both filter nodes are held over the window with the pump off, first at the corner, then at 125 C.
-* The sweeps go back to reltol 1e-4, because the leakage of about 11 pA at tt moved by 0.7 % at 1e-3.
-option reltol=1e-4
-alter ven $supply
-dc vhold 0.45 1.25 0.4
-let leak_corner = 1e9*vecmax(abs(i(vmeter_ctrl)) + abs(i(vmeter_int)))
-set leak_corner = "$&leak_corner"
-option temp=125
-dc vhold 0.45 1.25 0.4
-let leak_hot = 1e9*vecmax(abs(i(vmeter_ctrl)) + abs(i(vmeter_int)))
+  * PULSES WITH THE PUMP OFF
+  * Both clocks rise at 0.2 ns to clear the PFD, then a 22 ns UP pulse and a 22 ns DN pulse follow with en
+  * low, long enough for the PDVC ramp to pass its knee and reach the clamp. Nothing may reach out or vint.
+  alter ven $supply
+  alter vhold_en $supply
+  alter rhold_ctrl 1
+  alter rhold_int 1
+  let clear_rise = 0.2n + tr
+  let clear_fall = 11n + tr
+  let rise1 = 18.2n + tr
+  let fall1 = 29n + tr
+  let rise2 = 102.2n + tr
+  let fall2 = 113n + tr
+  alter @vref_missing[pwl] = [ 0 $&rail 0.2n $&rail $&clear_rise 0 11n 0 $&clear_fall $&rail 18.2n $&rail $&rise1 0 29n 0 $&fall1 $&rail 102.2n $&rail $&rise2 0 113n 0 $&fall2 $&rail ]
+  alter @vdiv_missing[pulse] = [ $&rail 0 0.2n $&tr $&tr 10.8n 40n ]
+  tran 50p 110n 0 100p
+  let run_points = length(time)
+  echo "* pump off: $&run_points time points"
+  let half = vecmax(v(vdd))/2
+  let off_up = -1
+  let off_dn = -1
+  let off_q = 0
+  meas tran off_up trig v(up) val=$&half rise=1 td=15n targ v(up) val=$&half fall=1 td=15n
+  meas tran off_dn trig v(dn) val=$&half rise=1 td=60n targ v(dn) val=$&half fall=1 td=60n
+  let i_off = i(vmeter_out) + i(vmeter_vint)
+  meas tran off_q integ i_off from=15n to=110n
+  let failed = (off_up lt 20n) + (off_dn lt 20n)
+  let bad_now = $bad + failed
+  set bad = "$&bad_now"
+  let off_fc = abs(off_q)*1e15
+  set off_fc = "$&off_fc"
+  let up_ns = off_up*1e9
+  let dn_ns = off_dn*1e9
+  echo "* pump off: UP $&up_ns ns and DN $&dn_ns ns pulses, $&off_fc fC net"
+
+  * TRISTATE LEAKAGE
+  * Both filter nodes are held over the window with the pump off, first at the corner, then at 125 C.
+  * The sweeps go back to reltol 1e-4, because the leakage of about 11 pA at tt moved by 0.7 % at 1e-3.
+  option reltol=1e-4
+  alter ven $supply
+  dc vhold 0.45 1.25 0.4
+  let leak_corner = 1e9*vecmax(abs(i(vmeter_ctrl)) + abs(i(vmeter_int)))
+  set leak_corner = "$&leak_corner"
+  option temp=125
+  dc vhold 0.45 1.25 0.4
+  let leak_hot = 1e9*vecmax(abs(i(vmeter_ctrl)) + abs(i(vmeter_int)))
+end
 
 * FIGURES
 let knee_spread = $knee_max - $knee_min
@@ -410,19 +418,21 @@ if $bad eq 0
   echo "i_4ns_ua = $i4_max"
   echo "i_10ns_ua = $i10_min"
   echo "i_3p4ns_ua = $i3p4_max"
-  echo "i_20ns_min_ua = $i20_min"
-  echo "i_20ns_max_ua = $i20_max"
   echo "knee_min_ns = $knee_min"
   echo "knee_max_ns = $knee_max"
   echo "knee_spread_ns = $&knee_spread"
   echo "mismatch_pct = $mismatch"
-  echo "leak_na = $&leak_hot"
-  echo "leak_corner_na = $leak_corner"
-  echo "miss_pulse_ns = $miss_ns"
-  echo "miss_extra = $extra"
-  echo "off_charge_fc = $off_fc"
-  echo "wide_lead = $wide_lead"
-  echo "wide_lock = $wide_lock"
+  echo "i_20ns_min_ua = $i20_min"
+  echo "i_20ns_max_ua = $i20_max"
+  if sampled eq 0
+    echo "leak_na = $&leak_hot"
+    echo "leak_corner_na = $leak_corner"
+    echo "miss_pulse_ns = $miss_ns"
+    echo "miss_extra = $extra"
+    echo "off_charge_fc = $off_fc"
+    echo "wide_lead = $wide_lead"
+    echo "wide_lock = $wide_lock"
+  end
 else
   echo "Error: $bad measurements of the pump bench failed"
 end

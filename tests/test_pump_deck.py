@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -83,13 +84,75 @@ def test_leakage_sweeps_at_configuration_tolerance():
     assert len(sweeps) == 2 and tolerance < sweeps[0]
 
 
+# MISMATCH SAMPLES
+def sampled_figures():
+    """Figures of the pump bench that rows with samples judge."""
+    limits = tomllib.loads((ROOT / "signoff" / "waspclk.limits.toml").read_text())
+    return sorted({row["figure"].split(".", 1)[1] for row in limits["spec"]
+                   if row["figure"].startswith("pump.") and row.get("samples")})
+
+
+def block_end(lines, start):
+    """Index of the end that closes the control block opened at start."""
+    depth = 0
+    for index, line in enumerate(lines[start:], start):
+        word = line.split()[0]
+        depth += (word in ("if", "while", "foreach", "repeat", "dowhile")) - (word == "end")
+        if depth == 0:
+            return index
+    return len(lines)
+
+
+def sample_errors(text):
+    """A sample must print every sampled figure, and may run nothing after the lead runs."""
+    lines = control(text)
+    nominal = [index for index, line in enumerate(lines) if line == "if sampled eq 0"]
+    if len(nominal) != 2:
+        return [f"{len(nominal)} nominal-only blocks, 2 expected"]
+    loop_end = block_end(lines, next(index for index, line in enumerate(lines) if line.startswith("foreach bias ")))
+    skipped = range(nominal[0], block_end(lines, nominal[0]) + 1)
+    errors = [f"{line} runs in a sample" for index, line in enumerate(lines[loop_end + 1:], loop_end + 1)
+              if line.split()[0] in ("tran", "dc") and index not in skipped]
+    printed = {found[1] for line in lines[lines.index("if $bad eq 0"):nominal[1]]
+               if (found := re.fullmatch(r'echo "(\w+) = .*"', line))}
+    errors += [f"{name} is not printed in a sample" for name in sampled_figures() if name not in printed]
+    return errors
+
+
+def test_sampled_rows_name_pump_figures():
+    assert sampled_figures() == ["base_err_pct", "i_10ns_ua", "i_4ns_ua", "mismatch_pct"]
+
+
+def test_sample_prints_its_rows_and_skips_nominal_runs():
+    assert sample_errors(DECK) == []
+
+
+def test_sampled_figure_in_nominal_block_is_caught():
+    moved = DECK.replace('  echo "mismatch_pct = $mismatch"\n', "", 1)
+    moved = moved.replace('  if sampled eq 0\n    echo', '  if sampled eq 0\n    echo "mismatch_pct = $mismatch"\n    echo', 1)
+    assert moved != DECK
+    assert sample_errors(moved) == ["mismatch_pct is not printed in a sample"]
+
+
+def test_run_outside_nominal_block_is_caught():
+    moved = DECK.replace("set supply = \"$&supply\"\n", "set supply = \"$&supply\"\ntran 50p 110n 0 100p\n", 1)
+    assert moved != DECK
+    assert sample_errors(moved) == ["tran 50p 110n 0 100p runs in a sample"]
+
+
+def test_run_after_nominal_block_is_caught():
+    moved = DECK.replace("* FIGURES\n", "* FIGURES\ndc vhold 0.45 1.25 0.4\n", 1)
+    assert moved != DECK
+    assert sample_errors(moved) == ["dc vhold 0.45 1.25 0.4 runs in a sample"]
+
+
 # SOURCES ALONE
-def sources_deck(commands, stop, probes):
+def sources_deck(commands, stop, probes, switch=0):
     """The deck's parameters and stimulus sources, each node loaded by 1 MOhm, with the given control lines."""
     wanted = ("vref_", "vdiv_", "vhold ", ".param", ".csparam")
     lines = [line for line in netlist(DECK) if line.startswith(wanted)]
     loads = [f"r{index} {node} 0 1meg" for index, node in enumerate(["ref_a", "ref_src", "div_a", "div_src", "hold"])]
-    body = ["pump deck sources", f".param vdd={VDD}", *lines, *loads, ".control", *commands,
+    body = ["pump deck sources", f".param vdd={VDD} mc_mm_switch={switch}", *lines, *loads, ".control", *commands,
             f"tran 10p {stop} 0 100p", f"wrdata sources.dat {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(body) + "\n"
 
@@ -102,6 +165,16 @@ def simulate(tmp_path, commands, stop, probes):
     assert "rror" not in result.stdout + result.stderr, result.stdout + result.stderr
     data = np.loadtxt(tmp_path / "sources.dat")
     return data[:, 0], {probe: data[:, 2 * index + 1] for index, probe in enumerate(probes)}
+
+
+@needs_ngspice
+@pytest.mark.parametrize("switch", [0, 1])
+def test_sampled_follows_kit_mismatch_switch(tmp_path, switch):
+    (tmp_path / "sources.sp").write_text(sources_deck(["echo sampled $&sampled"], "1n", ["v(hold)"], switch))
+    result = subprocess.run(["ngspice", "-b", "-n", "sources.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.search(r"^sampled (\S+)", result.stdout, re.M)[1] == str(switch)
 
 
 def at(time, values, instant):
