@@ -82,7 +82,7 @@ rhold_int hold_int vint 1
 * SOLVER
 * reltol is 1e-3 here, not the configuration's 1e-4, and each tran takes steps of 100 ps at most. On the
 * extracted pdvc_pump the lead currents then read within 0.18 % of a run at 1e-4 with 20 ps steps at tt
-* (nominal devices and sample 1), and within 0.1 % up to 10 ns (0.5 % at 20 ns) at ss, for under a third
+* (nominal devices and sample 1), and within 0.11 % up to 10 ns (0.5 % at 20 ns) at ss, for under a third
 * of the Newton iterations. Steps of 150 or 200 ps moved the figures further (failure note on the pump
 * bench's step).
 .option method=trap reltol=1e-3
