@@ -307,8 +307,8 @@ let supply = vecmax(v(vdd))
 set supply = "$&supply"
 
 * NOMINAL DEVICES ALONE
-* The missing-edge, pump-off and leakage parts serve rows that run on nominal devices, so a mismatch
-* sample skips them.
+* No row with samples reads the missing-edge, pump-off and leakage parts, so a mismatch sample (the kit's
+* MC_MM_SWITCH at 1) skips them.
 if sampled eq 0
 
   * MISSING REFERENCE EDGE
