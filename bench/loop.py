@@ -54,6 +54,7 @@ TEN_CYCLES = 10
 # and take their lock value from a VCO run at the same tolerances.
 MAX_STEP = 50e-12
 SETTLE_MAX_STEP = 1e-9              # every divided edge of the stand-in is a breakpoint
+DIVIDED_HIGH = 8                    # VCO periods, as the chain's output at ratios 20 to 25
 DN_WINDOW = 2e-9                    # a divided edge must set the DN flip-flop within this
 
 # Open-loop VCO runs
@@ -79,6 +80,10 @@ OUT_TO_CORE = {"mod4": 4, "mod3": 3, "mod2": 2, "mod1": 1, "mod0": 0, "band3": 8
                "band0": 5, "pump_en": 9, "preset1": 11, "preset0": 10, "hold_en": 12, "sel": 13}
 VCO_EN_BIT = 19
 LOCKED_BIT = 14
+# In the settling core the VCO, divider and mux are gone, so the band and sel lines load
+# nothing and the stand-in reads the ratio from the logic's own outputs.
+STAND_IN_PORTS = {"mod4": "dout4", "mod3": "dout3", "mod2": "dout2", "mod1": "dout1", "mod0": "dout0",
+                  "band3": "0", "band2": "0", "band1": "0", "band0": "0", "sel": "0"}
 
 CORE_PORTS = ("ref_clk ibias mod4 mod3 mod2 mod1 mod0 band3 band2 band1 band0 vco_en pump_en preset1 preset0 "
               "hold_en sel div wide ref_miss clk_out used_pll avdd 0 dvdd 0")
@@ -141,7 +146,7 @@ def divider_table():
     """Next-state table of the stand-in's divider for d_genlut, inputs count[4:0] then mod[4:0].
 
     The count wraps to 0 when it reaches the ratio, and the output is high while the next count
-    is under half the ratio. Each output's 1024 entries follow in turn, input 0 the lowest bit.
+    is under DIVIDED_HIGH. Each output's 1024 entries follow in turn, input 0 the lowest bit.
     """
     outputs = [[0] * 1024 for _ in range(6)]
     for index in range(1024):
@@ -149,7 +154,7 @@ def divider_table():
         following = 0 if count + 1 >= ratio else count + 1
         for bit in range(5):
             outputs[bit][index] = following >> bit & 1
-        outputs[5][index] = int(following < ratio >> 1)
+        outputs[5][index] = int(following < DIVIDED_HIGH)
     return "".join("".join(map(str, values)) for values in outputs)
 
 
@@ -164,10 +169,10 @@ def settling_core(curve, delay):
     text, renamed = re.subn(r"(?im)^\.subckt\s+waspclk_core\b", ".subckt waspclk_settling_core", text)
     dropped = 0
     for pattern in (r"xvco\s", r"xoutbuf\s", r"xmmd\s", r"xmux\s", r"cw_vp\s", r"cw_vn\s", r"cw_clk_out\s",
-                    r"cw_used_pll\s"):
+                    r"cw_used_pll\s", r"cw_mod[0-4]\s"):
         text, count = re.subn(rf"(?im)^{pattern}.*\n", "", text)
         dropped += count
-    if renamed != 1 or dropped != 8:
+    if renamed != 1 or dropped != 13:
         raise LoopError("spice/waspclk_core.spice no longer has the instances the settling run replaces")
     points = " ".join(f"v{index}={vctrl:.4f} f{index}={f / 1e9:.6f}" for index, (vctrl, f) in enumerate(curve, 1))
     table = (".model divider_next d_genlut rise_delay=[1p] fall_delay=[1p] input_delay=[0]\n"
@@ -583,8 +588,11 @@ def fit_vco(setup):
 
 # CLOSED LOOP
 
-def logic_lines(setup, band, n_int, n_frac):
-    """The co-simulated control logic with its input and output bridges."""
+def logic_lines(setup, band, n_int, n_frac, unbuffered=()):
+    """The co-simulated control logic with its input and output bridges.
+
+    Outputs named in unbuffered get no bridge or kit buffer, for a core whose loads on them
+    are gone."""
     inputs = {0: "ddiv", 1: "dref", 2: "drst_n", 3: "one", 4: "one", 5: "dwide", 6: "dref_miss"}
     for bit in range(4):
         inputs[7 + bit] = "one" if band >> bit & 1 else "zero"
@@ -608,7 +616,7 @@ def logic_lines(setup, band, n_int, n_frac):
     ]
 
     # Every logic output reaches the core through a kit buffer, so each input sees a real edge.
-    ports = dict(OUT_TO_CORE)
+    ports = {port: bit for port, bit in OUT_TO_CORE.items() if port not in unbuffered}
     if setup.out_bits > VCO_EN_BIT:
         ports["vco_en"] = VCO_EN_BIT
     for port, bit in ports.items():
@@ -637,10 +645,11 @@ def reference_source(reference):
 
 
 def loop_deck(setup, title, core, ratio, band, reference, start, stop, max_step, saved, data,
-              hold_pump=False, session=False):
+              hold_pump=False, session=False, stand_in=False):
     ports = CORE_PORTS
+    unbuffered = STAND_IN_PORTS if stand_in else {}
     for port in [*OUT_TO_CORE, "vco_en"]:
-        ports = re.sub(rf"\b{port}\b", f"{port}_out", ports)
+        ports = re.sub(rf"\b{port}\b", unbuffered.get(port, f"{port}_out"), ports)
     if hold_pump:
         ports = ports.replace("pump_en_out", "pump_held")
     lines = [title, *(f'.include "{path}"' for path in setup.includes()), ""]
@@ -660,7 +669,7 @@ def loop_deck(setup, title, core, ratio, band, reference, start, stop, max_step,
         *(["* The pump stays off, so the run shows the loop's start up to closure alone.",
             "xbuf_pump_held 0 0 0 lvdd lvdd pump_held sky130_fd_sc_hd__buf_2"] if hold_pump else []),
         "",
-        *logic_lines(setup, band, *ratio),
+        *logic_lines(setup, band, *ratio, unbuffered),
         "",
         "* The filter starts at the given value. The logic presets it to the middle tap until closure.",
         f".ic v(xcore.vctrl)={start:.5f} v(xcore.vint)={start:.5f}",
@@ -885,7 +894,7 @@ def settling_run(setup, fit, cycles=None):
     ratio = tuple(fit["settle_ratio"])
     text = loop_deck(setup, f"waspclk settling run at {setup.corner}", "waspclk_settling_core", ratio,
                      band, 0.0, fit["tap"] - SETTLE_DROP, stop, SETTLE_MAX_STEP, saved, "settling.txt",
-                     session=True)
+                     session=True, stand_in=True)
     text = text.replace(f'.include "{setup.folder / "kit_cells.spice"}"',
                         f'.include "{core}"\n.include "{setup.folder / "kit_cells.spice"}"')
 

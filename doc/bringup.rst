@@ -36,23 +36,36 @@ Settling run
 ~~~~~~~~~~~~
 
 The stand-in (``settling_clock`` in ``spice/settling.spice``) replaces the VCO, output
-buffer and divider in a copy of ``waspclk_core`` that the bench writes. It integrates the
-VCO's phase from ``vctrl`` by the measured curve, on two integrators that take turns each
-divided period, so the integrated value stays under the ratio (in VCO cycles) and reltol
-acts on no more than that. The ratio is read from ``mod[4:0]``, and a ratio loaded right
-after a divided rising edge sets the length of the period that edge starts, as in the
-chain. The divided clock leaves through an output stage sized as the divider's, and a
-70 kOhm load takes the bias leaf's VCO current. No GHz edge is simulated, so the largest
-step is 250 ps. The stand-in alone at 1 GHz gives periods with about 80 ps rms of scatter
-at that step.
+buffer and divider in a copy of ``waspclk_core`` that the bench writes. Its ring is an
+XSPICE ``d_osc`` whose control is ``vctrl`` and whose frequency follows the measured curve,
+so each VCO edge is an event. A counter of flip-flops and a next-state table (``d_genlut``,
+written by the bench) divides those edges by the ratio read from ``mod[4:0]`` at each VCO
+edge, so a ratio loaded right after a divided rising edge sets the length of the period
+that edge starts, as in the chain. The divided clock is delayed by the chain's delay,
+measured from ``clk_pll`` to ``div`` in the ``vco_curve`` run (218 ps at tt), and reaches
+an output stage sized as the divider's through a bridge with 50 ps ramps. The bridge's
+ramps are breakpoints, so the solver steps onto every divided edge and can take 1 ns steps
+between edges. A 70 kOhm load takes the bias leaf's VCO current.
+
+The earlier stand-in drew the divided edge as a tanh of an integrator, which a 250 ps
+step could cross in one step, and a kit flip-flop clocked by it then missed the edge
+(failure note on the one-shot timers). The settling run now prints its divided edges
+(``settle_div_edges``), the DN flip-flop's pulses (``settle_dn_pulses``) and the largest
+rise of ``div`` in one step (``settle_div_step_v``). A divided edge that finds the DN
+flip-flop low and leaves it low within 2 ns fails the run.
 
 The run is at N.f = n_int - 0.1 of the ten-cycle run's ratio (24.9, or 996 MHz, where
 that ratio is 25). The filter starts 0.35 V under the tap, about 5 to 6 %
 low in frequency at closure, so acquisition pulses pass 10 ns and the PDVC boosts. The logic
 presets the filter to the tap until closure, which pulls ``vint`` back by a few tens of
-millivolts, and ``settle_start_pct`` gives the frequency error that is left at closure. The
-run is bounded by a count of reference cycles after closure: 280 at tt, 520 at ss and 400
-at ff.
+millivolts, and ``settle_start_pct`` gives the frequency error that is left at closure.
+
+The run stops once the lock decision below has held at two checks 20 cycles apart. Its cap
+in reference cycles comes from the corner's slowest closed-loop pole: the tail of ``vint``
+falls from the 0.35 V drop to the decision's 1 mV/us in tau ln(0.35 V / (tau 1 mV/us)),
+with tau from the loop equations at the curve's Kvco at the lock value, the pump at 70 uA
+(the lowest base gain the charge sweep has read) and the nominal filter, and the decision
+then needs its 120 cycles and its two checks. At tt that gives about 475 cycles.
 
 Ten-cycle run
 ~~~~~~~~~~~~~
@@ -119,6 +132,14 @@ figure                             run           meaning
 ``settle_final_error_ns``          settling      mean error of the last 120 comparisons
 ``settle_drift_ps``                settling      difference of the two half means
 ``settle_vint_slope_mv_us``        settling      slope of ``vint`` over the window
+``settle_flag_us``                 settling      closure to the rise of the logic's ``locked``
+``settle_flag_error_ns``,          settling      mean error and ``vint`` slope over the 20
+``settle_flag_vint_slope_mv_us``                 comparisons before ``locked`` rose
+``settle_div_edges``,              settling      divided edges and DN flip-flop pulses after
+``settle_dn_pulses``                             closure, which must match
+``settle_div_step_v``              settling      largest rise of ``div`` in one time step
+``settle_wide_in_window``,         settling      rises of ``wide`` and ``ref_miss`` over the
+``settle_miss_in_window``                        lock decision's window
 ``cycles_n``                       ten cycles    integer ratio, 25 at tt
 ``cycles_band``                    ten cycles    band, at tt the one nearest 1 GHz at the tap
 ``cycles_fit_lock_v``              ten cycles    lock value from the open-loop runs

@@ -29,11 +29,12 @@ aring vctrl ring clock_ring
 * DIVIDER
 * The count runs from 0 at a divided edge and wraps when it reaches the ratio, read from mod at
 * each VCO edge, so a ratio loaded after the divided edge sets the period that edge starts, as
-* in the chain. The output is high for the first half of each period. The counter is held at
-* 0 while en is low, because the ring does not run then.
-aen [en mod0 mod1 mod2 mod3 mod4] [den dmod0 dmod1 dmod2 dmod3 dmod4] clock_level
+* in the chain. The output is high for the first eight VCO periods, as the chain's is. The counter is held at
+* 0 while en is low, because the ring does not run then. The ratio inputs are the logic's
+* digital outputs.
+aen [en] [den] clock_level
 ahold den hold clock_inv
-anext [count0 count1 count2 count3 count4 dmod0 dmod1 dmod2 dmod3 dmod4]
+anext [count0 count1 count2 count3 count4 mod0 mod1 mod2 mod3 mod4]
 + [next0 next1 next2 next3 next4 nexthigh] divider_next
 acount0 next0 ring null hold count0 null clock_flop
 acount1 next1 ring null hold count1 null clock_flop

@@ -59,7 +59,8 @@ def test_settling_core_replaces_clock_blocks():
     assert ".subckt waspclk_settling_core" in text
     assert "delay=2.2000e-10" in text
     assert ".model divider_next d_genlut" in text
-    for name in ("xvco ", "xoutbuf ", "xmmd ", "xmux ", "cw_vp ", "cw_vn ", "cw_clk_out ", "cw_used_pll "):
+    for name in ("xvco ", "xoutbuf ", "xmmd ", "xmux ", "cw_vp ", "cw_vn ", "cw_clk_out ", "cw_used_pll ",
+                 "cw_mod0 ", "cw_mod4 "):
         assert name not in text
     assert "settling_clock v1=0.4500 f1=0.900000" in text
     assert "v7=1.2500 f7=1.070000" in text
@@ -236,6 +237,10 @@ def test_divider_table_divides_by_each_ratio():
     for ratio in (16, 17, 24, 25, 31):
         # the first edge comes one cycle after reset, then every ratio
         assert np.all(np.diff(divide(table, lambda cycle: ratio, 20 * ratio))[1:] == ratio)
+    # high for the first eight VCO periods of each period
+    entries = len(table) // 6
+    highs = [int(table[5 * entries + count + 32 * 25]) for count in range(25)]
+    assert highs == [1] * 7 + [0] * 17 + [1]
 
 
 def test_divider_table_takes_a_ratio_loaded_after_the_edge():
@@ -334,3 +339,16 @@ def test_cycles_pair_never_takes_the_bypass_band():
     values = list(AT_TAP_TT)
     values[8] = 1000
     assert loop.cycles_pair(scan(values), loop.CYCLES_NEAR)[1] != loop.BYPASS_BAND
+
+
+def test_logic_lines_leave_out_unbuffered_outputs(tmp_path):
+    setup = Folder(tmp_path)
+    setup.logic = tmp_path / "ctrl.vvp"
+    setup.out_bits = 20
+    every = "\n".join(loop.logic_lines(setup, 7, 21, 58982))
+    trimmed = "\n".join(loop.logic_lines(setup, 7, 21, 58982, loop.STAND_IN_PORTS))
+    assert "xbuf_mod4 " in every and "xbuf_band0 " in every and "xbuf_sel " in every
+    for name in ("xbuf_mod4 ", "xbuf_band0 ", "xbuf_sel ", "adrive_mod0 "):
+        assert name not in trimmed
+    for name in ("xbuf_pump_en ", "xbuf_preset1 ", "xbuf_hold_en ", "xbuf_vco_en "):
+        assert name in trimmed
