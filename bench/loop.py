@@ -55,6 +55,9 @@ TEN_CYCLES = 10
 MAX_STEP = 50e-12
 SETTLE_MAX_STEP = 1e-9              # every divided edge of the stand-in is a breakpoint
 DIVIDED_HIGH = 8                    # VCO periods, as the chain's output at ratios 20 to 25
+GUARD_NODES = ("timer", "div_rc", "ref_rc")   # the PFD's three timer ramps
+GUARD_BAND = (0.36, 0.5)            # of vdd, about each ramp's threshold stage
+GUARD_RATE = 2.5e9                  # guard edges every 200 ps inside the band
 DN_WINDOW = 2e-9                    # a divided edge must set the DN flip-flop within this
 
 # Open-loop VCO runs
@@ -860,9 +863,32 @@ def settle_cap(fit):
     return int(np.ceil(tail / T_REF)) + LOCK_CYCLES + SETTLE_HOLD * SETTLE_CHECK
 
 
+def step_guard_lines():
+    """Bench lines that hold the step near 100 ps while a PFD timer ramp passes its threshold.
+
+    Each timer's threshold stage clocks a kit flip-flop, and a 1 ns step can take that clock
+    from 0 to vdd at once, which sets the missing-edge latch with its D input low. The guard
+    reads the three ramps and runs an event oscillator, whose bridge edges are breakpoints,
+    while any ramp lies inside GUARD_BAND of vdd. It loads no node of the circuit.
+    """
+    bumps = [f"(v(xcore.xpfd.{node}) - {{{GUARD_BAND[0]}*vdd}})*({{{GUARD_BAND[1]}*vdd}} - v(xcore.xpfd.{node}))"
+             for node in GUARD_NODES]
+    return [
+        "* STEP GUARD, A BENCH AID",
+        f"bguard guard 0 v=max({bumps[0]}, max({bumps[1]}, {bumps[2]}))",
+        f".model guard_ring d_osc cntl_array=[-1 0 1e-3 1] freq_array=[1 1 {GUARD_RATE:.3g} {GUARD_RATE:.3g}]",
+        "+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p",
+        "aguard_ring guard guard_clock guard_ring",
+        ".model guard_drive dac_bridge out_low=0 out_high=1 t_rise=20p t_fall=20p",
+        "aguard_drive [guard_clock] [guard_edges] guard_drive",
+        "rguard guard_edges 0 1meg",
+    ]
+
+
 def edge_count(data, enable, level):
     """Divided edges and DN flip-flop pulses from closure on; a divided edge that finds the DN
-    flip-flop low and leaves it low is lost, and fails the run."""
+    flip-flop low and leaves it low is lost, and fails the run, as does the missing-edge latch
+    setting while hold_en is low."""
     time = data["time"]
     divided = rises(data, "v(div)", level)
     divided = divided[divided > enable]
@@ -876,6 +902,10 @@ def edge_count(data, enable, level):
     if lost:
         raise LoopError(f"run settling: {len(lost)} divided edges lost by the DN flip-flop, the first at "
                         f"{lost[0] * 1e9:.2f} ns")
+    set_low = [edge for edge in rises(data, "v(ref_miss)", level)
+               if np.interp(edge, time, data["v(hold_en_out)"]) < level]
+    if set_low:
+        raise LoopError(f"run settling: the missing-edge latch set with hold_en low at {set_low[0] * 1e9:.2f} ns")
     after = time > enable
     return {"settle_div_edges": int(divided.size), "settle_dn_pulses": int(down.size),
             "settle_div_step_v": float(np.max(np.diff(data["v(div)"][after])))}
@@ -897,6 +927,8 @@ def settling_run(setup, fit, cycles=None):
                      session=True, stand_in=True)
     text = text.replace(f'.include "{setup.folder / "kit_cells.spice"}"',
                         f'.include "{core}"\n.include "{setup.folder / "kit_cells.spice"}"')
+    text = text.replace("* The filter starts at the given value.", "\n".join(step_guard_lines()) +
+                        "\n\n* The filter starts at the given value.", 1)
 
     # The run stops once the lock decision has held at SETTLE_HOLD checks in a row. The figures
     # are read from the data where it stopped, as at the end of a full run.

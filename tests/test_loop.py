@@ -303,13 +303,31 @@ def edge_data(lost_at=None, step=20e-12):
         div[(time >= edge) & (time < edge + 12e-9)] = 1.8
         if lost_at is None or abs(edge - lost_at) > 1e-9:
             dn[(time >= edge + 0.1e-9) & (time < edge + 0.6e-9)] = 1.8
-    return {"time": time, "v(div)": div, "v(xcore.xpfd.dn_raw)": dn}
+    return {"time": time, "v(div)": div, "v(xcore.xpfd.dn_raw)": dn, "v(ref_miss)": np.zeros_like(time),
+            "v(hold_en_out)": np.where(time > 200e-9, 1.8, 0.0)}
 
 
 def test_edge_count_counts_and_reads_the_largest_step():
     figures = loop.edge_count(edge_data(), 20e-9, 0.9)
     assert figures["settle_div_edges"] == 15 and figures["settle_dn_pulses"] == 15
     assert figures["settle_div_step_v"] == pytest.approx(1.8)
+
+
+def test_edge_count_fails_on_the_latch_set_with_hold_en_low():
+    data = edge_data()
+    time = data["time"]
+    data["v(ref_miss)"] = np.where((time > 150e-9) & (time < 160e-9), 1.8, 0.0)
+    with pytest.raises(loop.LoopError, match="hold_en low at 150"):
+        loop.edge_count(data, 20e-9, 0.9)
+    data["v(ref_miss)"] = np.where((time > 250e-9) & (time < 260e-9), 1.8, 0.0)
+    assert loop.edge_count(data, 20e-9, 0.9)["settle_div_edges"] == 15
+
+
+def test_step_guard_reads_the_three_ramps():
+    text = "\n".join(loop.step_guard_lines())
+    for node in ("timer", "div_rc", "ref_rc"):
+        assert f"v(xcore.xpfd.{node})" in text
+    assert "{0.36*vdd}" in text and "{0.5*vdd}" in text and "dac_bridge" in text
 
 
 def test_edge_count_fails_on_a_lost_edge():
