@@ -36,14 +36,14 @@ C {lab_pin.sym} 220 100 0 0 {name=l103 sig_type=std_logic lab=vss}
 T {ibias diode} 160 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 540 100 0 0 {name=R2
 W=1
-L=36
+L=40
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 540 70 0 0 {name=l104 sig_type=std_logic lab=nsrc}
 C {lab_pin.sym} 540 130 0 0 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 100 0 1 {name=l106 sig_type=std_logic lab=vss}
-T {degeneration, cuts the DAC current as the mobility falls} 500 150 0 0 0.2 0.2 {}
+T {degeneration, L 40 so the fixed legs' current falls with temperature} 500 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 880 100 0 0 {name=M2
 W=5
 L=0.8
@@ -127,7 +127,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2260 70 0 0 {name=l122 sig_type=std_logic lab=nv}
 C {lab_pin.sym} 2220 100 0 1 {name=l123 sig_type=std_logic lab=nv}
-C {lab_pin.sym} 2260 130 0 0 {name=l124 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2260 130 0 0 {name=l124 sig_type=std_logic lab=nvs}
 C {lab_pin.sym} 2260 100 0 0 {name=l125 sig_type=std_logic lab=vss}
 T {V-to-I reference of the DAC} 2200 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=M5
@@ -150,7 +150,7 @@ C {lab_pin.sym} 220 350 0 0 {name=l128 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 320 0 0 {name=l129 sig_type=std_logic lab=vss}
 T {enable, carries the whole DAC current} 160 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 320 0 0 {name=M6
-W=4.85
+W=4.7
 L=1
 nf=2
 mult=1
@@ -169,7 +169,7 @@ C {lab_pin.sym} 560 350 0 0 {name=l132 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 560 320 0 0 {name=l133 sig_type=std_logic lab=vss}
 T {base leg, 10 units} 500 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 320 0 0 {name=M40
-W=4.72
+W=2.596
 L=1
 nf=1
 mult=1
@@ -188,7 +188,7 @@ C {lab_pin.sym} 900 350 0 0 {name=l136 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 900 320 0 0 {name=l137 sig_type=std_logic lab=vss}
 T {V-to-I base leg, a smaller share than the band legs} 840 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1220 320 0 0 {name=M7
-W=0.485
+W=0.47
 L=1
 nf=1
 mult=1
@@ -205,7 +205,7 @@ C {lab_pin.sym} 1240 290 0 0 {name=l138 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 1200 320 0 1 {name=l139 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1240 350 0 0 {name=l140 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1240 320 0 0 {name=l141 sig_type=std_logic lab=vss}
-T {band0 leg, 1 unit} 1180 370 0 0 0.2 0.2 {}
+T {band0 leg, 1 unit, 0.47 um to hold band 8 at its frequency with the longer R2} 1180 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 320 0 0 {name=M8
 W=1
 L=0.15
@@ -226,7 +226,7 @@ C {lab_pin.sym} 1580 350 0 0 {name=l144 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 1580 320 0 0 {name=l145 sig_type=std_logic lab=vss}
 T {band switch} 1520 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 320 0 0 {name=M41
-W=0.848
+W=0.466
 L=1
 nf=1
 mult=1
@@ -243,9 +243,9 @@ C {lab_pin.sym} 1920 290 0 0 {name=l146 sig_type=std_logic lab=d0}
 C {lab_pin.sym} 1880 320 0 1 {name=l147 sig_type=std_logic lab=nv}
 C {lab_pin.sym} 1920 350 0 0 {name=l148 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1920 320 0 0 {name=l149 sig_type=std_logic lab=vss}
-T {V-to-I band0 leg} 1860 370 0 0 0.2 0.2 {}
+T {V-to-I band0 leg, 0.55 of its width before R3, so Kvco holds} 1860 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 320 0 0 {name=M9
-W=0.97
+W=0.94
 L=1
 nf=1
 mult=1
@@ -283,7 +283,7 @@ C {lab_pin.sym} 220 570 0 0 {name=l156 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 220 540 0 0 {name=l157 sig_type=std_logic lab=vss}
 T {band switch} 160 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 540 0 0 {name=M42
-W=1.696
+W=0.932
 L=1
 nf=1
 mult=1
@@ -302,7 +302,7 @@ C {lab_pin.sym} 560 570 0 0 {name=l160 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 560 540 0 0 {name=l161 sig_type=std_logic lab=vss}
 T {V-to-I band1 leg} 500 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 540 0 0 {name=M11
-W=1.94
+W=1.88
 L=1
 nf=2
 mult=1
@@ -340,7 +340,7 @@ C {lab_pin.sym} 1240 570 0 0 {name=l168 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1240 540 0 0 {name=l169 sig_type=std_logic lab=vss}
 T {band switch} 1180 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 540 0 0 {name=M43
-W=3.392
+W=1.864
 L=1
 nf=1
 mult=1
@@ -359,7 +359,7 @@ C {lab_pin.sym} 1580 570 0 0 {name=l172 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1580 540 0 0 {name=l173 sig_type=std_logic lab=vss}
 T {V-to-I band2 leg} 1520 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 540 0 0 {name=M13
-W=1.94
+W=1.88
 L=1
 nf=2
 mult=2
@@ -397,7 +397,7 @@ C {lab_pin.sym} 2260 570 0 0 {name=l180 sig_type=std_logic lab=d3}
 C {lab_pin.sym} 2260 540 0 0 {name=l181 sig_type=std_logic lab=vss}
 T {band switch} 2200 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 760 0 0 {name=M44
-W=3.392
+W=1.864
 L=1
 nf=1
 mult=2
@@ -859,3 +859,13 @@ C {lab_pin.sym} 1240 1450 0 0 {name=l278 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1200 1420 0 1 {name=l279 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1240 1390 0 0 {name=l280 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1240 1420 0 0 {name=l281 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1560 1420 0 0 {name=R3
+W=1
+L=12
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1560 1390 0 0 {name=l282 sig_type=std_logic lab=nvs}
+C {lab_pin.sym} 1560 1450 0 0 {name=l283 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1540 1420 0 1 {name=l284 sig_type=std_logic lab=vss}
+T {V-to-I degeneration, L 12 takes back the follower's rise with temperature} 1520 1470 0 0 0.2 0.2 {}
