@@ -57,14 +57,14 @@ Clocks and ports
 ===========  =========  ==============================================================
 clock        period     source
 ===========  =========  ==============================================================
-``div``      12.2 ns    fastest divided clock, band 15 at ff over ratio 16, with margin
+``div``      12.2 ns    fastest divided clock, band 15 at ff over ratio 16 (81.5 MHz)
 ``ref``      25.0 ns    reference, sampled on its falling edge by the Gray counter
 ``reg_clk``  20.0 ns    register port, a 50 MHz SoC bus clock
 ===========  =========  ==============================================================
 
-Every clock has 0.2 ns of setup and 0.05 ns of hold uncertainty. The vco bench read 1273 MHz at the top of band 15 at ff in the clean-clone CI run of
-b9e8c90 (schematic), which over 16 is 79.6 MHz or 12.57 ns. The period is held at 12.2 ns,
-some 3 % under that, for the VCO's spread.
+Every clock has 0.2 ns of setup and 0.05 ns of hold uncertainty. The 81.5 MHz is the vco
+bench's 1304 MHz at the top of band 15 at ff (schematic, the VCO with the degenerated V-to-I
+reference, ``signoff sim`` of the vco bench) over 16.
 
 ======================================================================  ===========  ==================
 ports                                                                   clock        budget outside

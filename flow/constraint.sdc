@@ -1,6 +1,6 @@
 # CLOCKS
-# The divided clock at its fastest is band 15 at ff over ratio 16 (79.6 MHz, 12.57 ns), held
-# at 12.2 ns for some 3 % of margin on the VCO's spread. The register port runs from a 50 MHz bus clock.
+# The divided clock at its fastest is band 15 at ff over ratio 16 (81.5 MHz), rounded down
+# to a 12.2 ns period. The register port runs from a 50 MHz bus clock.
 set div_period 12.2
 set ref_period 25.0
 set reg_period 20.0
