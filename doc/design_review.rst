@@ -145,9 +145,12 @@ Second review of the plan
        ``vco_drift`` at 3 %. Logic bench (model): lock at -40 C on the tt table, then
        the VCO drifts to 125 C over 200 us.
      - reduced from 9.2 % to 1.6 % at tt, 2.5 % at ss and 4.2 % at ff by a resistor in
-       the bias diode's source. The row misses at ff and is listed. In the logic bench
-       the loop stays locked with no flag while ``vctrl`` moves from 0.942 to 0.825 V
-       (the ramp is far faster than a real one)
+       the bias diode's source, then to 0.74, 1.26 and 1.12 % with a second one in the
+       V-to-I diode's source (vco bench, ``signoff sim`` on the schematic; see VCO drift
+       over temperature). The loop bench locks at every corner on this VCO (failure note
+       on the degenerated reference). In the logic bench the loop stays locked with no
+       flag while ``vctrl`` moves from 0.942 to 0.825 V (the ramp is far faster than a
+       real one)
    * - S3
      - ``ibias`` has no tolerance. With 5 % low current at ss band 15 tops out near
        980 MHz and N.f = 25.0 fails.

@@ -1,110 +1,19 @@
-The degenerated V-to-I reference met the drift but not the loop at tt
-=====================================================================
+The settling run's fixed cap turned back the degenerated V-to-I reference
+=========================================================================
 
 Band 8 at 0.85 V moved 4.2 % from -40 to 125 C at ff, against the 3 % of the own row
 ``vco_drift``. The second form we tried degenerates the V-to-I reference as well as the
-fixed one. It met the row at every corner on the vco bench, and the loop at ff locked with
-``agree`` well inside its limit, but the settling run at tt no longer read locked. We took
-the change back, and the VCO is again the form of the clean-clone CI run of b9e8c90. The
-schematic of this form stays on the branch ``vcodrift``.
+fixed one (VCO drift over temperature, Change). It met the row at every corner on the vco
+bench, and the loop at ff locked with ``agree`` well inside its limit, but the settling run
+at tt no longer read locked, so we took the change back in be166ff. The VCO was not at
+fault. The settling run's fixed cap of 280 cycles was too short for the slower ``vint``
+tail of the band the fit then chose.
 
-What sets the drift
--------------------
+The loop with the fixed cap
+---------------------------
 
-We changed one suspect at a time at ff, band 8 and 0.85 V, in scratch runs outside the
-project on the schematic's netlist with the ff header of the clean-clone CI run:
-
-===============================================  ===========  ===========  ======
-run                                              -40 C        125 C        drift
-===============================================  ===========  ===========  ======
-as drawn                                         976.85 MHz   1017.64 MHz  4.18 %
-R2 as an ideal 10.41 kOhm without temperature    987.09 MHz   1004.64 MHz  1.78 %
-coefficient
-DAC replaced by an ideal 127.8 uA                976.88 MHz   1050.82 MHz  7.57 %
-V-to-I legs disconnected                         676.69 MHz   689.34 MHz   1.87 %
-===============================================  ===========  ===========  ======
-
-The ring itself, at a fixed DAC current, runs 7.6 % faster at 125 C. The replica's Vsg
-falls from 1.437 to 1.236 V over the span, and the swing with it. At 110 and 150 uA the same
-run reads 9.7 and 5.3 %, so the ring's own drift shrinks as its current density rises.
-
-The DAC current fell by only 4.9 % (127.8 to 121.5 uA) against that. Its fixed legs fell
-by 15 %, but the V-to-I reference rose by 8.9 % (11.27 to 12.27 uA), because the native
-follower's Vgs drops from 0.207 to 0.102 V, and R2's own rise of 9 % took back part of the
-degeneration.
-
-Holding ``vbp`` at its -40 C level with the tail fed from an ideal source gave no output
-edges at 125 C, so the swing must keep tracking the replica and the cure belongs in the
-current.
-
-We did not use xhigh_po for R2. In a scratch DC run it read 31.54 kOhm at -40 and 27 C and
-31.51 kOhm at 125 C, although its model card gives the body -1.47e-3/K. The body is an
-expression resistor, which likely keeps ngspice from applying that coefficient, so a cure
-that passes in simulation could hide a large drift of the other sign. An ideal R2 with
--1e-3/K read -5.9 % at tt.
-
-The change
-----------
-
-The fixed legs are made to fall faster and the V-to-I legs to stop rising:
-
-=============================  ==============================  ==============================
-device                         before                          after
-=============================  ==============================  ==============================
-R2, high_po W 1 um             L 36 um                         L 40 um
-fixed unit leg (M7, and M6,    0.485 um                        0.47 um
-M9, M11, M13 in proportion)
-R3, high_po W 1 um, in the     none                            L 12 um
-source of the ``nv`` diode
-V-to-I legs M40 to M44         4.72, 0.848, 1.696, 3.392,      2.596, 0.466, 0.932, 1.864,
-                               3.392 um                        1.864 um
-=============================  ==============================  ==============================
-
-R3 degenerates the V-to-I reference as R2 does the fixed one, so the V-to-I legs' gain
-falls with temperature while the follower's current rises. It also raises that gain, so the
-V-to-I legs are cut to 0.55 of their width to keep Kvco, and the fixed unit is trimmed to
-keep band 8 at its frequency. An earlier form that cut every leg alike met the row but
-lowered Kvco by 13 to 15 % (failure note on the DAC legs).
-
-The vco bench
--------------
-
-Vco bench through ``signoff sim`` on the schematic, against the clean-clone CI run of main.
-The gain is band 8's change from 0.45 to 1.25 V over 0.8 V.
-
-==================================  ================  ================  ================
-figure                              tt                ss                ff
-==================================  ================  ================  ================
-drift, band 8 at 0.85 V (at most    1.62 to 0.74 %    2.49 to 1.26 %    4.18 to 1.12 %
-3 %)
-band 8 at 0.85 V, corner's own      921.51 to         870.29 to         976.85 to
-temperature                         922.61 MHz        867.08 MHz        986.70 MHz
-                                    (+0.12 %)         (-0.37 %)         (+1.01 %)
-band 8 gain                         194.4 to          133.0 to          261.5 to
-                                    198.3 MHz/V       127.4 MHz/V       288.4 MHz/V
-                                    (+2.0 %)          (-4.2 %)          (+10.3 %)
-Kvco/f over the bands               0.200-0.214 to    0.143-0.161 to    0.243-0.268 to
-                                    0.203-0.219       0.138-0.156       0.265-0.292
-lowest frequency (at most 800 MHz)  606.6 to 613.4    615.1 to 618.4    605.5 to 615.2
-highest frequency (at least         1152 to 1159      1043 to 1038      1273 to 1304
-1000 MHz)
-band overlap (at least 30 %)        149.3 to 148.1    127.5 to 114.5    163.4 to 177.5
-start-up without .ic                5.44 to 5.84 ns   5.47 to 7.29 ns   4.60 to 5.18 ns
-==================================  ================  ================  ================
-
-The drift now falls with temperature at tt and rises at ss and ff. The row reads only the
-two ends, and the curve is not straight: at ff, band 8 reads 986.7, 972.9 and 997.7 MHz at
--40, 27 and 125 C (scratch run). Band 0 at 0.85 V moves 3.5 % at ff against 7.9 % before,
-and band 15 -0.8 % against 1.7 %.
-
-R3 makes the V-to-I gain depend on the nMOS corner, so Kvco spreads wider over the
-corners: 4 % lower at ss and 10 % higher at ff.
-
-The loop
---------
-
-Both runs are ``signoff sim signoff/waspclk.toml loop`` on this form, with the extracted
-``pdvc_pump``:
+These runs are ``signoff sim signoff/waspclk.toml loop`` on this form, with the extracted
+``pdvc_pump`` and the settling run's stand-in before its edges were events:
 
 * At ff the settling run read locked. It chose band 7, started 7.33 % low, settled in
   0.33 us and ended with a final error of 0.006 ns, a drift of 33 ps and ``vint`` moving
@@ -119,11 +28,48 @@ Both runs are ``signoff sim signoff/waspclk.toml loop`` on this form, with the e
   cycles were right in count and sign.
 
 In the clean-clone CI run the same settling run at tt, on band 7, read 0.93 mV/us at its
-end, so the lock decision there also holds with little margin. Before this form comes back,
-the settling run at tt must be shown to lock on the band the fit now chooses, either in a
-longer run or after the cause of the slow ``vint`` tail on band 11 is found.
+end, so the lock decision there also held with little margin.
 
 The model bench on this form (``signoff sim`` at tt, ss and ff) met every row it met
 before. The spur read -27.19, -29.78 and -24.25 dBc, still missed, and ``bw_base`` at ss fell
 from 0.760 to 0.720 MHz, 0.02 MHz over its row. Its own drift measure, through the bias leaf
 in place of the vco bench's ideal 10 uA, read 0.39, 2.20 and 2.05 %.
+
+Fix
+---
+
+The settling run's divided edges are now XSPICE events (``d_osc`` and a counted divider),
+and its cycle cap comes from the corner's slowest closed-loop pole at the curve's Kvco, so
+the run goes on until the lock decision has held at two checks in a row. We brought the
+form back on that run, and the loop bench locked at every corner:
+
+==================================  ===============  ===============  ===============
+figure                              tt               ss               ff
+==================================  ===============  ===============  ===============
+band of the settling run            11               11               7
+start                               -6.55 %          -4.94 %          -7.33 %
+boosted comparisons                 8                9                5
+cycle cap                           463              445              481
+cycles run after closure            340              420              280
+``settle_locked``                   1                1                1
+``settle_us``                       1.037 us         1.334 us         0.331 us
+divided edges, DN pulses            347, 347         427, 427         287, 287
+``vint`` slope at the end           0.58 mV/us       0.56 mV/us       0.29 mV/us
+final error, drift                  0.19 ns, 11 ps   0.29 ns, 2 ps    -0.05 ns, 40 ps
+``wide`` rises in the window        6                0                3
+settling run CPU, time points       631 s, 44524     596 s, 52559     694 s, 41137
+loop bench CPU                      1291 s           1079 s           1348 s
+``agree`` (at most 20 %)            6.32 %           3.85 %           4.31 %
+==================================  ===============  ===============  ===============
+
+Each column is one ``signoff sim signoff/waspclk.toml loop --corner CORNER`` on this form
+(schematic blocks, extracted ``pdvc_pump``), run one corner at a time on a shared machine.
+``lock_tt`` and ``lock_all`` were met at every corner. The cap and the cycles run are
+counted from closure, and the run stopped at its second locked check in a row, short of
+the cap at every corner (420 of 445 at ss).
+
+At tt the settling run needed 340 cycles, 60 more than the old cap allowed, on the same
+band 11 as the run that failed. The ``wide`` flag rose 6 times in the settled window at tt
+and 3 times at ff. The count is new with the event-driven run, so the earlier VCO has no
+figure to compare, and the locked pulses' margin against the PFD's timers stays open in the
+design review (D4).
