@@ -116,3 +116,25 @@ corners: 4 % lower at ss and 10 % higher at ff.
 
 The VCO fault (``make fault-vco``) still fails ``vco_overlap`` at every corner on this
 form, with the overlap at -253, -227.4 and -278.5 % at tt, ss and ff.
+
+In the loop
+-----------
+
+The loop bench (``signoff sim``, schematic blocks with the extracted ``pdvc_pump``) locks
+on this VCO at tt, ss and ff, with ``agree`` at 6.32, 3.85 and 4.31 % (failure note on the
+degenerated reference, Fix). The model bench at tt (``signoff sim``, 499 s of CPU) reads
+against the clean-clone CI run of be166ff:
+
+===============  =============  ===========  ===========
+row              limit          before       after
+===============  =============  ===========  ===========
+``pm_base``      at least 45    67.89 deg    68.11 deg
+``pm_boost``     at least 30    46.48 deg    46.65 deg
+``bw_base``      0.7 to 1.3     0.8436 MHz   0.8295 MHz
+``bw_boost``     at most 4      1.183 MHz    1.166 MHz
+``jitter``       at most 50     29.21 ps     29.71 ps
+``lock_time``    at most 40     18.5 us      19 us
+===============  =============  ===========  ===========
+
+The jitter is an estimate. The model's Kvco/f at tt reads 0.207 to 0.222 /V, and the spur
+is unchanged at -27.19 dBc (still missed, see the pending list).
