@@ -47,8 +47,12 @@ PUMP_STEP = 200e-12          # gains within 0.1 % of a 50 ps step, at half the C
 # charges moved enough to raise the spur estimate at ss from -39 to -27 dBc.
 SWEEP_VECTORS = ["v(ref)", "v(div)", "v(up)", "v(dn)", "i(vmeter_out)", "i(vmeter_vint)"]
 LEAK_TEMP = 125.0
-TIMER_ERRORS_NS = tuple(3.0 + 0.5 * step for step in range(11))   # 3 to 8 ns
-TIMER_STEP = 100e-12
+TIMER_ERRORS_NS = tuple(4.0 + 0.5 * step for step in range(9))   # 4 to 8 ns
+# The flags are read on a 0.5 ns grid of leads, so the timer run takes a looser tolerance and
+# step than the blocks. At tt, ss and ff both flags kept their grid interval and moved by
+# 0.01 ns or less against reltol 1e-4 and a 100 ps step, at a third of the CPU.
+TIMER_STEP = 200e-12
+TIMER_RELTOL = 1e-3
 DRIVER_GATES = 50e-15       # the pump's switch drivers on each PFD output, about 25 um of 0.15 um gate
 TIMER_VECTORS = ["v(ref)", "v(div)", "v(up)", "v(dn)", "v(wide)", "v(ref_miss)"]
 PRESET_START = 100e-9
@@ -632,8 +636,8 @@ def pfd_timers(simulator):
     ref_pwl, div_pwl, starts = clock_sources(errors, vdd)
     saved = " ".join(TIMER_VECTORS)
     control = f"tran {TIMER_STEP:.3g} {starts[-1]:.5e}\nwrdata timers.dat {saved}"
-    simulator.run("pfd_timers", f"PFD timers at {simulator.corner}", timer_body(vdd, ref_pwl, div_pwl), control,
-                  outputs=["timers.dat"])
+    body = timer_body(vdd, ref_pwl, div_pwl) + f"\n.option reltol={TIMER_RELTOL:g}"
+    simulator.run("pfd_timers", f"PFD timers at {simulator.corner}", body, control, outputs=["timers.dat"])
     data = measure.read_wrdata(os.path.join(simulator.folder, "timers.dat"), TIMER_VECTORS)
     return timer_figures(data, starts, errors, vdd)
 

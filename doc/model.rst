@@ -126,8 +126,9 @@ record                                           meaning
 
 The model bench writes the file from its block runs at the corner. The two PFD timers come
 from a transient of the PFD alone (the pump's driver gates as loads, ``hold_en`` high) with
-leads rising from 3 to 8 ns in 0.5 ns steps on each sign, each timer taken halfway between
-the last lead that did not set its flag and the first that did.
+leads rising from 4 to 8 ns in 0.5 ns steps on each sign, each timer taken halfway between
+the last lead that did not set its flag and the first that did. Because the leads step by
+0.5 ns, this run takes reltol 1e-3 and a 200 ps largest step, where the blocks take 1e-4.
 
 Timing window
 ~~~~~~~~~~~~~
@@ -144,16 +145,16 @@ locked pulse by 1 ns or more.
 
 The figures below come from the model bench at each corner (``signoff sim
 signoff/waspclk.toml model --corner CORNER``, schematic blocks with the extracted pump) on
-the version that put the one-shot timers back. The bench prints them as
-``locked_pulse_ns``, ``wide_pulse_ns``, ``miss_pulse_ns``, ``pump_knee_ns``,
-``pump_reset_ns`` and their margins.
+the version that put the one-shot timers back, with the timer run at its present leads and
+tolerance. The bench prints them as ``locked_pulse_ns``, ``wide_pulse_ns``,
+``miss_pulse_ns``, ``pump_knee_ns``, ``pump_reset_ns`` and their margins.
 
 =========================  ==================  ==================  ==================
 OR pulse width (margin)    tt                  ss                  ff
 =========================  ==================  ==================  ==================
 longest locked pulse       4.02 ns             4.24 ns             3.88 ns
 ``wide``                   6.43 ns (2.41)      7.26 ns (3.03)      5.19 ns (1.31)
-missing-edge latch         7.43 ns (3.41)      8.27 ns (4.04)      6.19 ns (2.31)
+missing-edge latch         7.43 ns (3.41)      8.26 ns (4.03)      6.19 ns (2.31)
 PDVC knee                  6.79 ns (2.77)      7.25 ns (3.02)      5.99 ns (2.11)
 reset pulse                0.69 ns (3.33)      1.02 ns (3.22)      0.44 ns (3.44)
 =========================  ==================  ==================  ==================

@@ -576,31 +576,38 @@ def timer_data(errors, wide_ns, miss_ns, vdd=1.8, shift=0.0):
 
 def test_timer_figures_known_thresholds():
     errors = blocks.timer_plan()
-    data, starts = timer_data(errors, 3.6, 4.4)
+    data, starts = timer_data(errors, 4.6, 5.4)
     figures = blocks.timer_figures(data, starts, errors, 1.8)
-    assert figures["wide"] == pytest.approx(3.75e-9, abs=0.02e-9)
-    assert figures["miss"] == pytest.approx(4.25e-9, abs=0.02e-9)
+    assert figures["wide"] == pytest.approx(4.75e-9, abs=0.02e-9)
+    assert figures["miss"] == pytest.approx(5.25e-9, abs=0.02e-9)
 
 
-@pytest.mark.parametrize("wide, miss", [((3.6, 5.1), (4.4, 4.9)), ((5.1, 3.6), (4.9, 4.4))])
+@pytest.mark.parametrize("wide, miss", [((4.6, 6.1), (5.4, 5.9)), ((6.1, 4.6), (5.9, 5.4))])
 def test_timer_figures_take_the_earlier_side(wide, miss):
     errors = blocks.timer_plan()
     data, starts = timer_data(errors, wide, miss)
     figures = blocks.timer_figures(data, starts, errors, 1.8)
-    assert figures["wide"] == pytest.approx(3.75e-9, abs=0.02e-9)
-    assert figures["miss"] == pytest.approx(4.25e-9, abs=0.02e-9)
+    assert figures["wide"] == pytest.approx(4.75e-9, abs=0.02e-9)
+    assert figures["miss"] == pytest.approx(5.25e-9, abs=0.02e-9)
 
 
 def test_timer_figures_flag_never_fires():
     errors = blocks.timer_plan()
-    data, starts = timer_data(errors, 3.6, 9.0)
+    data, starts = timer_data(errors, 4.6, 9.0)
     with pytest.raises(blocks.BenchError):
+        blocks.timer_figures(data, starts, errors, 1.8)
+
+
+def test_timer_figures_refuse_a_flag_at_the_smallest_lead():
+    errors = blocks.timer_plan()
+    data, starts = timer_data(errors, 3.8, 5.4)
+    with pytest.raises(blocks.BenchError, match="smallest"):
         blocks.timer_figures(data, starts, errors, 1.8)
 
 
 def test_timer_figures_wrong_error():
     errors = blocks.timer_plan()
-    data, starts = timer_data(errors, 3.6, 4.4, shift=0.3e-9)
+    data, starts = timer_data(errors, 4.6, 5.4, shift=0.3e-9)
     with pytest.raises(blocks.BenchError):
         blocks.timer_figures(data, starts, errors, 1.8)
 

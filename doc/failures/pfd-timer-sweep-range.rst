@@ -5,6 +5,8 @@ With the first sizes on pMOS gate capacitors, the PFD timer run stopped at ss wi
 miss flag never fired up to 7 ns", because ``ref_miss`` now fires near 7.5 ns there. The
 run's leads rose from 2 to 7 ns.
 
-They now rise from 3 to 8 ns in the same 0.5 ns steps, so the run keeps its 22 timed
-comparisons and its CPU time. Both flags must stay low at the smallest lead, and both now
-fire beyond 4.5 ns at every corner.
+They were moved to 3 to 8 ns in the same 0.5 ns steps, which kept the run's 22 timed
+comparisons. Both flags must stay low at the smallest lead, and with the one-shot timers
+both fire beyond 4.5 ns at every corner, so the leads now start at 4 ns and the run has 18
+timed comparisons. Note that at a crossing of corners where ``wide`` fires already at a
+4 ns lead the run stops and fails rather than reading a timer.
