@@ -22,6 +22,9 @@ At ff, 1.71 V, 125 C with low passives ``wide`` stayed at 0 V for the whole run,
 the ramp nodes ``div_rc`` and ``ref_rc`` sat at 18.9 V and the resistors' far end
 ``div_p`` at -146 V, so the NOR3 stages held their flip-flops in reset and no delayed
 clock edge ever came. The missing-edge timer, whose ramp has the same form, worked.
+The earlier PFD (RC delays on MIM capacitors) run the same way at that crossing read
+``wide`` at a 2.75 ns lead and the latch at 3.75 ns, so the runaway is new with the
+one-shots.
 
 Cause
 -----
