@@ -71,7 +71,11 @@ cmod2 mod2 vss 5f
 cmod3 mod3 vss 5f
 
 * A 50 ps step limit in place of 20 ps left every count unchanged and i_ua within 0.3 % at tt.
-.options method=trap xtrtol=7 klu
+* reltol 5e-4 in place of the configuration's 1e-4 halves the accepted steps and drops 70 to 95 % of
+* the rejected ones, for 41 to 49 % fewer Newton iterations. Every count stayed as it was at tt, ss
+* and ff, and i_ua moved by 0.2 % at most. Note that i_ua scatters by about 1 % with the tolerance
+* (91.02 uA at 1e-5, 90.39 at 3e-4 and 90.77 at 1e-3, at tt).
+.options method=trap xtrtol=7 klu reltol=5e-4
 .tran 20p 430n 0 50p
 
 .control

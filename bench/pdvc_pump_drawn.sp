@@ -50,7 +50,8 @@ rhold_int hold vint 1
 .control
 set num_threads=1
 save v(vdd) v(up) v(dn) i(vmeter_out) i(vmeter_vint)
-tran 50p 60n 0 100p
+* The run ends 0.5 ns after the DN reading, ahead of the DN pulse's falling edge.
+tran 50p 51.5n 0 100p
 
 * CURRENT AT 10 NS
 * The current is averaged over 1 ns around 10 ns, because trap integration rings on the held node.
@@ -71,6 +72,9 @@ if missing eq 0
   let dn_to = dn_edge + 10.5n
   meas tran i_up avg i_source from=$&up_from to=$&up_to
   meas tran i_dn avg i_sink from=$&dn_from to=$&dn_to
+  * A window past the end of the run still gives an average, so it counts as missing.
+  let run_end = time[length(time) - 1]
+  let missing = missing + (dn_to gt run_end)
 end
 let missing = missing + (i_up le 0) + (i_dn le 0)
 if missing eq 0

@@ -51,3 +51,11 @@ def test_no_figure_without_a_dn_pulse(tmp_path):
 def test_no_figure_when_dn_sources(tmp_path):
     figures, _ = run_deck(tmp_path, i_up="450u", i_dn="-420u")
     assert "i_10ns_ua" not in figures
+
+
+def test_no_figure_when_the_run_ends_before_the_dn_reading(tmp_path):
+    deck = DECK.replace("tran 50p 51.5n 0 100p", "tran 50p 50.5n 0 100p", 1)
+    assert deck != DECK
+    figures, output = run_deck(tmp_path, deck)
+    assert "i_10ns_ua" not in figures
+    assert "measurements missing" in output

@@ -89,3 +89,11 @@ def test_run_deck_fails_on_a_missing_case(fake_path):
     fake_ngspice(fake_path, rows=7, cases=1)
     with pytest.raises(ValueError):
         vco.run_deck("short", "* deck\n", CASES[:2], str(fake_path))
+
+
+def test_only_the_kicked_deck_uses_klu():
+    kicked = vco.deck("t", CASES[:1], 1.8, "header.spice", "cells.spice")
+    start = vco.deck("t", [vco.STARTUP_CASE], 1.8, "header.spice", "cells.spice", kick=False,
+                     stop=vco.STARTUP_STOP, step=vco.STARTUP_TMAX)
+    assert ".options klu" in kicked.splitlines()
+    assert "klu" not in start
