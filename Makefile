@@ -10,7 +10,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlist rtl test loop-tt signoff clean
 
-all: netlist rtl layout extracted
+all: netlist kit-cells rtl layout extracted
 
 rtl: $(BUILD)/cosim/waspclk_ctrl_cosim.so $(BUILD)/synth/waspclk_ctrl.v synth-check
 
@@ -19,12 +19,21 @@ netlist: $(NETLISTS)
 
 $(BUILD)/xschem/%.spice: xschem/%.sch | $(BUILD)/xschem
 	mkdir -p $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(BUILD)/xschem --netlist_filename $*.spice $<
 	test -s $@
 
 $(BUILD)/xschem:
 	mkdir -p $@
+
+# KIT CELLS
+# C-only extractions of the kit's standard cells from their own layout, as signoff simulates them,
+# for the benches run outside signoff.
+KIT_CELLS := $(shell sed -n 's/^name = "\(sky130_fd_sc_hd__[a-z0-9_]*\)"$$/\1/p' $(CONFIG))
+
+.PHONY: kit-cells
+kit-cells:
+	signoff extract $(CONFIG) $(KIT_CELLS)
 
 # LOGIC
 RTL := rtl/mash111.sv rtl/waspclk_ctrl.sv

@@ -8,8 +8,13 @@ import numpy as np
 
 from budget import measure
 
-KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# The kit's standard cells are the leaves that signoff extracts from their layout, so the blocks
+# built of them are included by the benches. make kit-cells writes the same extractions for runs
+# outside signoff.
+LEVELS_ABOVE = ("pfd", "clkmux")
+EXTRACTED = os.path.join(ROOT, "build/extracted")
 
 # VCO TABLE
 BANDS = range(16)
@@ -78,22 +83,26 @@ class BenchError(Exception):
 
 
 # NETLISTS
+def levels_above():
+    """Netlists of the blocks built of kit cells."""
+    paths = [os.path.join(ROOT, f"build/xschem/{name}.spice") for name in LEVELS_ABOVE]
+    if missing := [path for path in paths if not os.path.isfile(path)]:
+        raise BenchError(f"no netlist {', '.join(missing)}; run make netlist")
+    return paths
+
+
 def kit_cells(texts):
-    """Kit cells that the texts use and do not define."""
+    """Kit cells that the texts use and do not define, extracted from the kit's layout."""
     defined = {name.lower() for text in texts for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
     wanted = {name.lower() for text in texts for name in re.findall(r"\bsky130_fd_sc_hd__\w+", text)} - defined
-    if not wanted:
-        return ""
-    with open(KIT_CELLS) as handle:
-        library = handle.read()
-    found = {}
-    for block in re.findall(r"(?ims)^\.subckt\s+\S+.*?^\.ends\b", library):
-        name = block.split()[1].lower()
-        if name in wanted:
-            found[name] = block
-    if missing := wanted - set(found):
-        raise BenchError(f"no kit cell {', '.join(sorted(missing))} in {KIT_CELLS}")
-    return "\n\n".join(found.values()) + "\n"
+    found = []
+    for name in sorted(wanted):
+        path = os.path.join(EXTRACTED, f"{name}.spice")
+        if not os.path.isfile(path):
+            raise BenchError(f"no extracted kit cell {path}; run make kit-cells")
+        with open(path) as handle:
+            found.append(handle.read())
+    return "\n".join(found)
 
 
 class Simulator:
@@ -111,11 +120,17 @@ class Simulator:
         self.runs = {}               # name: cpu_s and points of each run
         with open(netlist) as handle:
             self.cells = handle.read()
+        self.above = levels_above()
+        self.above_texts = []
+        for path in self.above:
+            with open(path) as handle:
+                self.above_texts.append(handle.read())
 
     def run(self, name, title, body, control, temp=None, outputs=()):
         """Writes the deck, runs it, checks the log and the outputs, and returns the log."""
         lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}"]
-        extra = kit_cells([self.cells, body])
+        lines += [f".include {path}" for path in self.above]
+        extra = kit_cells([self.cells, *self.above_texts, body])
         if extra:
             with open(os.path.join(self.folder, f"{name}_kit.spice"), "w") as handle:
                 handle.write(extra)

@@ -17,9 +17,9 @@ from budget import measure  # noqa: E402
 from budget.logic_power import NETLIST, default_liberty, logic_power_mw  # noqa: E402
 from budget.loop_budget import Loop  # noqa: E402
 from bench import agree  # noqa: E402
+from bench.blocks import BenchError, kit_cells, levels_above  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "pdvc_pump", "lpf", "vco", "outbuf", "mmd", "clkmux"]
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 # LOOP SETTINGS
 F_REF = 40e6
@@ -103,28 +103,6 @@ def fail(message):
 
 # NETLISTS
 
-def subcircuits(text):
-    """Names of the subcircuits that a netlist defines, in lower case."""
-    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
-
-
-def kit_cells(texts):
-    """Kit standard cells that the texts use but do not define, from the PDK's netlist."""
-    defined = set().union(*(subcircuits(text) for text in texts))
-    wanted = {name.lower() for text in texts for name in re.findall(r"\bsky130_fd_sc_hd__\w+", text)} - defined
-    if not wanted:
-        return ""
-    library = KIT_CELLS.read_text()
-    found = {}
-    for block in re.findall(r"(?ims)^\.subckt\s+\S+.*?^\.ends\b", library):
-        name = block.split()[1].lower()
-        if name in wanted:
-            found[name] = block
-    if missing := wanted - set(found):
-        raise LoopError(f"no kit cell {', '.join(sorted(missing))} in {KIT_CELLS}")
-    return "\n\n".join(found.values()) + "\n"
-
-
 def own_netlist():
     """The leaf cells when the bench runs outside signoff."""
     parts = []
@@ -133,8 +111,7 @@ def own_netlist():
         path = ROOT / "spice/lpf.spice" if leaf == "lpf" else ROOT / f"build/xschem/{leaf}.spice"
         if not path.is_file():
             raise LoopError(f"no netlist {path} for block {block}; run make netlist")
-        text = re.sub(r"(?m)^\*\*\.(subckt|ends)", r".\1", path.read_text())
-        parts.append(re.sub(r"(?im)^\.end\s*$", "", text))
+        parts.append(path.read_text())
     return "\n".join(parts)
 
 
@@ -228,14 +205,17 @@ def prepare(folder, corner, vdd, header=None, netlist=None, preset_cycles=8):
         header.write_text(own_header(corner))
         cells = own_netlist()
     else:
-        cells = Path(netlist).read_text()
+        cells = "\n".join([Path(netlist).read_text(), *(Path(path).read_text() for path in levels_above())])
     (folder / "cells.spice").write_text(cells)
 
     wrapper = ROOT / "rtl/waspclk_ctrl_cosim.sv"
     setup = Setup(corner, vdd, folder, Path(header), folder / "cells.spice", folder / "ctrl.vvp",
                   logic_width(wrapper), preset_cycles)
     texts = [cells, *(path.read_text() for path in setup.includes()[2:-1]), "\n".join(logic_lines(setup, 24, 0, 0))]
-    (folder / "kit_cells.spice").write_text(kit_cells(texts))
+    try:
+        (folder / "kit_cells.spice").write_text(kit_cells(texts))
+    except BenchError as error:
+        raise LoopError(str(error)) from None
 
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     compiled = subprocess.run(["iverilog", "-g2012", "-s", "waspclk_ctrl_cosim",

@@ -30,6 +30,7 @@ vsel sel_src 0 pwl(0 {vdd} 83.3n {vdd} 83.36n 0 146.7n 0 146.76n {vdd}
 xseldrive sel_src vss vss vdd vdd sel sky130_fd_sc_hd__inv_1
 
 * MUX AND ITS LOAD
+.include build/xschem/clkmux.spice
 xdut ref pll sel out used_pll vdd vss clkmux
 cout out vss 20f
 xload out vss vss vdd vdd out_tree sky130_fd_sc_hd__clkbuf_4
@@ -41,7 +42,7 @@ cused used_pll vss 5f
 
 .control
 set num_threads=1
-save v(out) v(used_pll) v(vdd)
+save v(out) v(used_pll) v(vdd) v(pll) v(ref) v(xdut.pll_on) v(xdut.ref_on)
 run
 let failed = 0
 meas tran vsupply find v(vdd) at=1n
@@ -174,6 +175,42 @@ if first_ref_edge lt 403n
   let used_ok = 0
 end
 
+* ENABLES AGAINST THEIR CLOCKS
+* Each enable must settle inside its clock's low phase, so the margin is read from its crossing to
+* the clock's next rising edge, over both switches each way.
+let enable_margins = vector(2)
+let sides = 0
+foreach side pll ref
+  let clock_margin = 1
+  foreach edge rise fall
+    let k = 1
+    while k le 2
+      let te = -1
+      if sides eq 0
+        meas tran te when v(xdut.pll_on)=$&half $edge=$&k
+      else
+        meas tran te when v(xdut.ref_on)=$&half $edge=$&k
+      end
+      if te lt 0
+        let failed = failed + 1
+        break
+      end
+      let tc = -1
+      meas tran tc when v($side)=$&half rise=1 from=$&te
+      if tc lt 0
+        let failed = failed + 1
+        break
+      end
+      if tc - te lt clock_margin
+        let clock_margin = tc - te
+      end
+      let k = k + 1
+    end
+  end
+  let enable_margins[sides] = clock_margin
+  let sides = sides + 1
+end
+
 * FIGURES
 if failed gt 0
   echo "mux bench: $&failed measurement(s) failed, no figures printed"
@@ -188,6 +225,10 @@ let shortest_ns = shortest_at * 1e9
 echo "shortest pulse starts at $&shortest_ns ns"
 echo "min_pulse_ps = $&shortest_ps"
 echo "used_pll_ok = $&used_ok"
+let pll_margin_ps = enable_margins[0] * 1e12
+let ref_margin_ns = enable_margins[1] * 1e9
+echo "pll_enable_margin_ps = $&pll_margin_ps"
+echo "ref_enable_margin_ns = $&ref_margin_ns"
 rusage all
 .endc
 

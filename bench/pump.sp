@@ -52,6 +52,7 @@ xen_drive en_n vss vss vdd vdd en sky130_fd_sc_hd__inv_1
 xhold_drive hold_n vss vss vdd vdd hold_en sky130_fd_sc_hd__inv_1
 
 * DEVICE UNDER TEST
+.include build/xschem/pfd.spice
 xpfd ref div hold_en up up_b dn dn_b wide ref_miss vdd vss pfd
 xdut up up_b dn dn_b en ibias_pump ibias_pdvc pump_out pump_vint vdd vss pdvc_pump
 vmeter_out pump_out vctrl 0

@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from budget import measure  # noqa: E402
+from bench.blocks import BenchError, kit_cells  # noqa: E402
 
 # SETTINGS
 BANDS = range(16)
@@ -34,27 +35,13 @@ WIRE_OUT = 2e-15 + 0.15e-15 * 50
 RUNS = {}  # CPU seconds and time points of each deck, for the CPU report
 
 
-class BenchError(Exception):
-    pass
-
-
-def kit_cell(name):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    path = os.path.join(pdk, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    text = open(path).read()
-    found = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.S | re.M)
-    if not found:
-        raise BenchError(f"{name} not found in {path}")
-    return found.group(0)
-
-
 # DECK
-def deck(title, cases, vdd, header, netlist, kick=True, stop=TSTOP, step=TMAX):
+def deck(title, cases, vdd, header, netlist, kit="", kick=True, stop=TSTOP, step=TMAX):
     lines = [
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
-        kit_cell("sky130_fd_sc_hd__inv_2"),
+        kit,
         f"Vdd vdd 0 {vdd}",
         f"Vvco vddvco 0 {vdd}",
         "Vss vss 0 0",
@@ -199,13 +186,15 @@ def main():
     cases = [(band, vctrl, IBIAS_UA) for band in BANDS for vctrl in WINDOW]
     cases += [(0, WINDOW[0], high), (15, WINDOW[-1], low), (8, WINDOW[1], low), (8, WINDOW[1], high)]
     cases += [(8, WINDOW[1], IBIAS_UA, temp) for temp in DRIFT_TEMPS]
-    results = dict(zip(cases, simulate("vco", deck(f"vco tuning at {corner}", cases, vdd, header, netlist),
+    with open(netlist) as handle:
+        kit = kit_cells([handle.read(), "sky130_fd_sc_hd__inv_2"])
+    results = dict(zip(cases, simulate("vco", deck(f"vco tuning at {corner}", cases, vdd, header, netlist, kit),
                                        cases, vdd, folder)))
     drift = [results[(8, WINDOW[1], IBIAS_UA, temp)]["f"] for temp in DRIFT_TEMPS]
 
     # START-UP FROM THE OPERATING POINT
     # No .ic here: the ring starts from its balanced operating point, so it must grow out of it alone.
-    text = deck(f"vco start-up at {corner}", [STARTUP_CASE], vdd, header, netlist, kick=False, stop=STARTUP_STOP,
+    text = deck(f"vco start-up at {corner}", [STARTUP_CASE], vdd, header, netlist, kit, kick=False, stop=STARTUP_STOP,
                 step=STARTUP_TMAX)
     start = run_deck("vco_start", text, [STARTUP_CASE], folder)[0]
     started = startup_time(start["time"], start["v(out)"], vdd / 2, 1.0 / results[STARTUP_CASE]["f"])
