@@ -174,10 +174,14 @@ def limit_text(row):
 
 def netlists_text(config):
     """What the runs simulate: the schematics, and the extracted netlist of each drawn cell."""
-    drawn = [cell["name"] for cell in config.get("cell", []) if "extracted" in cell]
-    if not drawn:
-        return "the schematic"
-    return "the schematic, with the extracted netlist of " + ", ".join(drawn)
+    cells = config.get("cell", [])
+    drawn = [cell["name"] for cell in cells if "extracted" in cell]
+    text = "the schematic"
+    if drawn:
+        text += ", with the extracted netlist of " + ", ".join(drawn)
+    if any(cell.get("parasitics") for cell in cells):
+        text += ", and the kit's standard cells extracted from their layout"
+    return text
 
 
 def record(rows, figures, failures, crossings=CROSSINGS, netlists="the schematic"):

@@ -770,3 +770,24 @@ on it.
      - Rewrite those lines.
      - None, a document change.
      - void, the change is taken back and the plan's figures stand
+
+Faults found after the reviews
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 25 9
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - A1
+     - The kit latch on ``clkmux``'s PLL side took 614 to 711 ps at ss from its layout, so
+       the first PLL pulse fell to 348 ps.
+     - high
+     - A latch of two transistor stages.
+     - Mux bench, ``mux_pulse_temps``.
+     - fixed, 417.8 ps least

@@ -124,3 +124,6 @@ def test_record_names_the_extracted_cells():
     assert crossings.netlists_text(CONFIG) == "the schematic"
     drawn = {**CONFIG, "cell": [{"name": "pump", "layout": "x.gds", "extracted": "x.spice"}]}
     assert crossings.netlists_text(drawn) == "the schematic, with the extracted netlist of pump"
+    kit = {**drawn, "cell": drawn["cell"] + [{"name": "sky130_fd_sc_hd__inv_1", "schematic": "", "parasitics": "c"}]}
+    assert crossings.netlists_text(kit) == ("the schematic, with the extracted netlist of pump, and the kit's "
+                                            "standard cells extracted from their layout")
