@@ -31,7 +31,8 @@ CORE_PINS = {
     "div": ("out", "divided clock, the logic's clock"),
     "wide": ("out", "registered PFD flag of a long pulse"),
     "ref_miss": ("out", "PFD missing-edge latch"),
-    "clk_out": ("out", "output clock"),
+    "clk_out": ("out", "output clock, rated for 20 fF of wire and one clkbuf_4 input; a larger load is "
+                       "driven through a buffer placed beside the core"),
     "used_pll": ("out", "mux state, high while clk_out comes from the PLL"),
     "avdd": ("supply", "analog supply, 1.8 V"),
     "avss": ("supply", "analog ground"),
@@ -67,6 +68,14 @@ LOGIC_PORTS = {
     "reg_addr": "register address",
     "reg_wdata": "register write data",
     "reg_rdata": "register read data",
+}
+
+# Rows met at one operating point or in one state only, with the words their status carries
+JITTER_POINT = "at N.f 22.5 on the band nearest mid-window with the sweep's mean charge gain"
+SCOPE = {
+    "jitter": (f"met {JITTER_POINT}, the narrowest loop of the range", ""),
+    "jitter_stretch": (f"met only {JITTER_POINT}, not over the range", ""),
+    "lor_hold": ("met in lock", ", fails before lock"),
 }
 
 # Figures of the model that are estimates, not simulated waveforms
@@ -285,7 +294,8 @@ def evaluate(record, configuration, spec, corners):
 
     missed = bool(outside)
     if not missed:
-        status = "met"
+        words, after = SCOPE.get(name, ("met", ""))
+        status = words + after
     elif samples:
         status = f"missed by {len(outside)} of {samples} samples"
     elif len(outside) == len(entries):
@@ -688,7 +698,11 @@ def datasheet_text(record, rows, core, logic_top, logic, registers, plots):
                         shown(record.figure("model", corner, "vco_l_1mhz_dbc")),
                         shown(record.figure("model", corner, "jitter_ps"))] for corner in corners])
     out += ["The tuning, current and duty figures come from the vco bench on the schematic. The phase",
-            "noise and the jitter from 10 kHz to 20 MHz are model estimates.", ""]
+            "noise and the jitter from 10 kHz to 20 MHz are model estimates, made at N.f 22.5 on the band",
+            "whose lock voltage lies nearest the middle of the window, with the mean UP and DN gain of the",
+            "charge sweep. That is the narrowest loop of the range. On the steeper bands the loop is wider",
+            "and the MASH share grows about as the square of the bandwidth, so the 40 ps stretch row is not",
+            "met over the range.", ""]
     out += jitter_by_source(record)
 
     # PLOTS

@@ -167,7 +167,8 @@ The sequencer takes N.f and the band override when it leaves bypass, so a write 
 search or in lock does not move the running ratio or band until the next start. Write
 them before setting ``pll_en``. To restart, clear ``pll_en`` and wait until ``pending``
 and ``using_pll`` both read 0 before setting it again. This is the one rule software
-must keep. Without it the two writes can merge before they reach the divided clock, or
+must keep. The band is chosen at the supply of the start, so software restarts in this way
+after the supply has moved. Without it the two writes can merge before they reach the divided clock, or
 the sequencer can still be waiting for the reference to return, and the start is lost.
 
 The settings cross to ``div`` as one word held still. The port side copies the written

@@ -73,10 +73,10 @@ Figures from the clean-clone CI run of be166ff, recorded in `doc/runs/ci-be166ff
 | open-loop unity-gain frequency at the boosted pump current (`bw_boost`) | model | at most 4 MHz | 1.183 |  |  | met |
 | worst fractional spur over a sweep of fractions (`spur`) | model | at most -35 dBc | -27.19 missed | -29.77 missed | -24.21 missed | missed |
 | worst fractional spur over a sweep of fractions (`spur_stretch`) | model | at most -40 dBc | -27.19 missed | -29.77 missed | -24.21 missed | missed, stretch row, gates nothing |
-| integrated jitter from 10 kHz to 20 MHz, an estimate from device noise and simulated sensitivities (`jitter`) | model, estimate | at most 50 ps | 29.21 | 26.55 | 25.4 | met |
-| integrated jitter from 10 kHz to 20 MHz, an estimate (`jitter_stretch`) | model, estimate | at most 40 ps | 29.21 | 26.55 | 25.4 | met, stretch row, gates nothing |
+| integrated jitter from 10 kHz to 20 MHz, an estimate from device noise and simulated sensitivities (`jitter`) | model, estimate | at most 50 ps | 29.21 | 26.55 | 25.4 | met at N.f 22.5 on the band nearest mid-window with the sweep's mean charge gain, the narrowest loop of the range |
+| integrated jitter from 10 kHz to 20 MHz, an estimate (`jitter_stretch`) | model, estimate | at most 40 ps | 29.21 | 26.55 | 25.4 | met only at N.f 22.5 on the band nearest mid-window with the sweep's mean charge gain, not over the range, stretch row, gates nothing |
 | reference periods from the first missing reference edge to the loss-of-reference flag (`lor_flag`) | model | at most 3 periods | 2.06 | 2.082 | 2.048 | met |
-| largest departure from the frequency at the flag over the 10 us after it, pump tristated, leakage from the pump bench at 125 C (`lor_hold`) | model | at most 2 % | 0.00017 | 0.00011 | 0.00025 | met |
+| largest departure from the frequency at the flag over the 10 us after it, pump tristated, leakage from the pump bench at 125 C (`lor_hold`) | model | at most 2 % | 0.00017 | 0.00011 | 0.00025 | met in lock, fails before lock |
 | closed loop on transistors reaches and holds lock from a preset band and control voltage with a phase error (`lock_tt`) | schematic, extracted pdvc_pump | at least 1 | 1 |  |  | met |
 | closed loop on transistors reaches and holds lock from a preset band and control voltage with a phase error (`lock_all`) | schematic, extracted pdvc_pump | at least 1 | 1 | 1 | 1 | met |
 | supply power at 1 GHz in the closed loop, logic included (`power`) | schematic, extracted pdvc_pump | at most 25 mW | 5.7677 |  |  | met |
