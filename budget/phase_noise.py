@@ -324,21 +324,17 @@ def read_table(path, names, scale):
 
 
 def kit_cells(netlist_text, also=()):
-    """Kit standard cells that the netlist or the bench uses and the netlist does not define."""
+    """Kit standard cells that the netlist or the bench uses and the netlist does not define, from
+    their C-only extraction (make kit-cells)."""
     defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
     used = {name.lower() for name in re.findall(r"\bsky130_fd_sc_hd__\w+", netlist_text)} | set(also)
-    wanted = used - defined
-    if not wanted:
-        return ""
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    found = {}
-    for block in re.findall(r"(?ims)^\.subckt\s+\S+.*?^\.ends\b", path.read_text()):
-        name = block.split()[1].lower()
-        if name in wanted:
-            found[name] = block
-    if missing := wanted - set(found):
-        raise PhaseNoiseError(f"no kit cell {', '.join(sorted(missing))} in {path}")
-    return "\n".join(found.values())
+    found = []
+    for name in sorted(used - defined):
+        path = ROOT / "build/extracted" / f"{name}.spice"
+        if not path.is_file():
+            raise PhaseNoiseError(f"no extracted kit cell {path}; run make kit-cells")
+        found.append(path.read_text())
+    return "\n".join(found)
 
 
 # DECKS
