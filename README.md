@@ -41,7 +41,8 @@ time on 8 cores), through `signoff run signoff/waspclk.toml` at tt, ss and ff. T
 text records are kept in `doc/runs/ci-be166ff`, and the table is generated from them by the
 same script as the datasheet. The pump, model and loop benches simulate the drawn
 `pdvc_pump` from its merged C-only extraction (see Layout below) and every other block from
-its schematic (junction areas and estimated wire loads). Signoff labels these mixed runs
+its schematic (junction areas and estimated wire loads), with the kit's standard cells taken
+from the C-only extraction of their own layout. Signoff labels these mixed runs
 "schematic", and the table names the extracted cell. Block rows come from
 transistor benches, model rows from the real-number models fitted by the model bench to the
 blocks at the same corner, and the closed-loop rows from the loop bench in the two-run
