@@ -163,6 +163,23 @@ def stand_in_curve(curve):
     return [(round(vctrl, 4), round(frequency / 1e9, 6) * 1e9) for vctrl, frequency in curve]
 
 
+def stand_in_frequency(level, curve):
+    """Frequency of the stand-in's d_osc at each control voltage.
+
+    d_osc carries its end segments on past the curve's ends, so a control voltage outside the
+    window is extrapolated in the same way here, not held at the end point.
+    """
+    vctrl, frequency = np.array(curve).T
+    level = np.asarray(level, dtype=float)
+    result = np.interp(level, vctrl, frequency)
+    below, above = level < vctrl[0], level > vctrl[-1]
+    low_slope = (frequency[1] - frequency[0]) / (vctrl[1] - vctrl[0])
+    high_slope = (frequency[-1] - frequency[-2]) / (vctrl[-1] - vctrl[-2])
+    result[below] = frequency[0] + (level[below] - vctrl[0]) * low_slope
+    result[above] = frequency[-1] + (level[above] - vctrl[-1]) * high_slope
+    return result
+
+
 def stand_in_words(data, edges, curve):
     """Ratio of each stand-in period between the edges, from its phase integral over vctrl.
 
@@ -172,9 +189,8 @@ def stand_in_words(data, edges, curve):
     therefore rounded with the remainder of the period before, and that remainder, the
     placement error of the edge in cycles, must stay under the slack.
     """
-    vctrl, frequency = np.array(curve).T
     time = data["time"]
-    cycles = np.interp(data["v(xcore.vctrl)"], vctrl, frequency)
+    cycles = stand_in_frequency(data["v(xcore.vctrl)"], curve)
     integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (cycles[1:] + cycles[:-1]) / 2)])
     counts = np.diff(np.interp(edges, time, integral))
     words = np.zeros(counts.size)

@@ -228,10 +228,13 @@ def test_comparison_start_from_the_step(error, expected):
 CURVE = [(0.45, 0.88e9), (0.65, 0.92e9), (0.85, 0.96e9), (1.05, 1.0e9), (1.25, 1.04e9)]
 
 
-def stand_in_run(words, placement):
+def stand_in_run(words, placement, middle=0.85, swing=0.1):
     time = np.arange(0, 2e-6, 20e-12)
-    vctrl = 0.85 + 0.1 * np.sin(2 * np.pi * time / 1.3e-6)
+    vctrl = middle + swing * np.sin(2 * np.pi * time / 1.3e-6)
+    low, high = (CURVE[1][1] - CURVE[0][1]) / 0.2, (CURVE[-1][1] - CURVE[-2][1]) / 0.2
     frequency = np.interp(vctrl, *zip(*CURVE))
+    frequency = np.where(vctrl < 0.45, CURVE[0][1] + (vctrl - 0.45) * low, frequency)
+    frequency = np.where(vctrl > 1.25, CURVE[-1][1] + (vctrl - 1.25) * high, frequency)
     phase = np.concatenate([[0.0], np.cumsum(np.diff(time) * (frequency[1:] + frequency[:-1]) / 2)])
     counts = 30 + np.concatenate([[0], np.cumsum(words)]) + placement
     edges = np.interp(counts, phase, time)
@@ -245,6 +248,16 @@ def test_stand_in_words_despite_edge_placement():
     found, slack = agree.stand_in_words(data, edges, CURVE)
     assert list(found) == list(words)
     assert slack <= 0.31
+
+
+@pytest.mark.parametrize("middle", [0.45, 1.25])
+def test_stand_in_words_outside_the_window(middle):
+    # d_osc carries its end segments on, so a run below or above the curve keeps whole ratios
+    words = np.array([23, 23, 26, 23, 24, 25, 22, 26, 24, 24] * 3)
+    data, edges = stand_in_run(words, np.zeros(words.size + 1), middle=middle, swing=0.15)
+    found, slack = agree.stand_in_words(data, edges, CURVE)
+    assert list(found) == list(words)
+    assert slack < 0.05
 
 
 def test_stand_in_words_refuse_half_cycles():
