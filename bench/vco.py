@@ -20,6 +20,7 @@ TSTOP = 22e-9
 SETTLE = 6e-9  # start-up of the ring from its kick, checked below
 TMAX = 10e-12  # about 80 steps a period in the fastest band, and within 0.05 % of 5 ps in every band
 DRIFT_TEMPS = (-40, 125)
+COLD = -40  # band 15 at the top of the window with 9.5 uA, the slow and cold crossing at ss
 SETTLE_LIMIT = 0.003  # allowed period change between the window's halves
 STARTUP_CASE = (0, 0.45, IBIAS_UA)  # least ring current, so the slowest to start
 STARTUP_STOP = 30e-9
@@ -27,9 +28,11 @@ STARTUP_TOLERANCE = 0.01  # period error that counts as running at frequency
 STARTUP_PERIODS = 8
 STARTUP_TMAX = 5e-12  # the ring grows out of solver rounding, so start-up keeps the step it was checked at
 
-# Wire loads are estimated as 2 fF plus 0.15 fF/um (20 um from ring to buffer, 50 um to the loads).
+# Wire loads are estimated as 2 fF plus 0.15 fF/um (20 um from ring to buffer, 50 um to the loads,
+# 100 um on each bias line).
 WIRE_RING = 2e-15 + 0.15e-15 * 20
 WIRE_OUT = 2e-15 + 0.15e-15 * 50
+WIRE_BIAS = 2e-15 + 0.15e-15 * 100
 
 
 RUNS = {}  # CPU seconds and time points of each deck, for the CPU report
@@ -45,12 +48,18 @@ def deck(title, cases, vdd, header, netlist, kit="", kick=True, stop=TSTOP, step
         f"Vdd vdd 0 {vdd}",
         f"Vvco vddvco 0 {vdd}",
         "Vss vss 0 0",
-        f"Iref vddvco ibias {IBIAS_UA}u",
+        f"Iref vdd iin {IBIAS_UA}u",
         "Vctrl vctrl 0 0.85",
         f"Ven en 0 {vdd}",
     ]
     lines += [f"Vband{bit} band{bit} 0 0" for bit in range(4)]
     lines += [
+        # bias leaf, with nMOS diodes in place of the pump and PDVC inputs
+        "Xbias iin ibias ipump ipdvc vdd vss bias",
+        "Xpump_in ipump ipump vss vss sky130_fd_pr__nfet_01v8 l=2 w=8",
+        "Xpdvc_in ipdvc ipdvc vss vss sky130_fd_pr__nfet_01v8 l=2 w=8",
+        f"Cwi iin 0 {WIRE_BIAS}",
+        f"Cwb ibias 0 {WIRE_BIAS}",
         "Xvco vctrl band3 band2 band1 band0 en vp vn ibias vddvco vss vco",
         "Xbuf vp vn out vdd vss outbuf",
         f"Cwp vp 0 {WIRE_RING}",
@@ -186,6 +195,8 @@ def main():
     cases = [(band, vctrl, IBIAS_UA) for band in BANDS for vctrl in WINDOW]
     cases += [(0, WINDOW[0], high), (15, WINDOW[-1], low), (8, WINDOW[1], low), (8, WINDOW[1], high)]
     cases += [(8, WINDOW[1], IBIAS_UA, temp) for temp in DRIFT_TEMPS]
+    cold_case = (15, WINDOW[-1], low, COLD)
+    cases.append(cold_case)
     with open(netlist) as handle:
         kit = kit_cells([handle.read(), "sky130_fd_sc_hd__inv_2"])
     results = dict(zip(cases, simulate("vco", deck(f"vco tuning at {corner}", cases, vdd, header, netlist, kit),
@@ -219,6 +230,7 @@ def main():
     figures = {
         "fmin_mhz": f(0, bottom, high) / 1e6,
         "fmax_mhz": f(15, top, low) / 1e6,
+        "fmax_cold_mhz": results[cold_case]["f"] / 1e6,
         "overlap_pct": overlap * 100,
         "kvco_f_min": min(kvco_f),
         "kvco_f_max": max(kvco_f),
