@@ -74,9 +74,9 @@ C {lab_pin.sym} 1220 130 0 0 {name=l112 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1200 100 0 1 {name=l113 sig_type=std_logic lab=vss}
 T {same poly as the filter resistor} 1180 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 100 0 0 {name=M3
-W=10
+W=40
 L=1
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,11 +91,12 @@ C {lab_pin.sym} 1580 130 0 0 {name=l114 sig_type=std_logic lab=pv}
 C {lab_pin.sym} 1540 100 0 1 {name=l115 sig_type=std_logic lab=pv}
 C {lab_pin.sym} 1580 70 0 0 {name=l116 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 100 0 0 {name=l117 sig_type=std_logic lab=vdd}
-T {low Vt keeps pv above vctrl} 1520 150 0 0 0.2 0.2 {}
+T {low Vt, 40/1 so Vsg stays near Vt: at ss, 1.71 V, -40 C the follower
+holds the V-to-I gain within 10 % of mid-window up to 1.2 V} 1520 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 100 0 0 {name=M4
-W=10
+W=40
 L=1
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -110,7 +111,7 @@ C {lab_pin.sym} 1920 130 0 0 {name=l118 sig_type=std_logic lab=nv}
 C {lab_pin.sym} 1880 100 0 1 {name=l119 sig_type=std_logic lab=pv}
 C {lab_pin.sym} 1920 70 0 0 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1920 100 0 0 {name=l121 sig_type=std_logic lab=vdd}
-T {copies the V-to-I current} 1860 150 0 0 0.2 0.2 {}
+T {copies the V-to-I current, sized as M3} 1860 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 100 0 0 {name=M39
 W=2
 L=1
@@ -131,9 +132,9 @@ C {lab_pin.sym} 2260 130 0 0 {name=l124 sig_type=std_logic lab=nvs}
 C {lab_pin.sym} 2260 100 0 0 {name=l125 sig_type=std_logic lab=vss}
 T {V-to-I reference of the DAC} 2200 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=M5
-W=4
+W=6
 L=0.15
-nf=2
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -148,7 +149,9 @@ C {lab_pin.sym} 220 290 0 0 {name=l126 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 180 320 0 1 {name=l127 sig_type=std_logic lab=en}
 C {lab_pin.sym} 220 350 0 0 {name=l128 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 320 0 0 {name=l129 sig_type=std_logic lab=vss}
-T {enable, carries the whole DAC current} 160 370 0 0 0.2 0.2 {}
+T {enable, carries the whole DAC current. At ss, 1.71 V, -40 C the legs run in triode
+(vbp near 0.19 V in band 15), so its drop of 23 mV there costs leg current.
+A wider switch raises the drift at ss.} 160 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 540 320 0 0 {name=M6
 W=4.7
 L=1
