@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from budget import measure  # noqa: E402
 from budget.logic_power import NETLIST, default_liberty, logic_power_mw  # noqa: E402
 from budget.loop_budget import Loop  # noqa: E402
-from bench import agree  # noqa: E402
+from bench import agree, blocks  # noqa: E402
 from bench.blocks import BenchError, kit_cells, levels_above  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "pdvc_pump", "lpf", "vco", "outbuf", "mmd", "clkmux"]
@@ -24,6 +24,7 @@ BLOCKS = ["bias", "pfd", "pdvc_pump", "lpf", "vco", "outbuf", "mmd", "clkmux"]
 # LOOP SETTINGS
 F_REF = 40e6
 T_REF = 1 / F_REF
+IBIAS = 10e-6                       # reference current into the bias leaf
 SETTLE_FRACTION = 58982             # settling and whole runs at N.f = n_int - 0.1
 CYCLES_RATIO = (25, 0)              # 1000 MHz, every divided period is 25 VCO periods
 CYCLES_OTHER = (24, 23, 22, 21, 20) # where no band locks at 1000 MHz near the tap
@@ -178,6 +179,7 @@ class Setup:
     logic: Path
     out_bits: int
     preset_cycles: int
+    ibias: float = IBIAS
     runs: dict = field(default_factory=dict)
 
     def closure(self):
@@ -196,7 +198,7 @@ def logic_width(path):
     return int(found[1]) + 1
 
 
-def prepare(folder, corner, vdd, header=None, netlist=None, preset_cycles=8):
+def prepare(folder, corner, vdd, header=None, netlist=None, preset_cycles=8, ibias=IBIAS):
     """Run folder, leaf netlists, kit cells and the compiled logic for one corner."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -210,7 +212,7 @@ def prepare(folder, corner, vdd, header=None, netlist=None, preset_cycles=8):
 
     wrapper = ROOT / "rtl/waspclk_ctrl_cosim.sv"
     setup = Setup(corner, vdd, folder, Path(header), folder / "cells.spice", folder / "ctrl.vvp",
-                  logic_width(wrapper), preset_cycles)
+                  logic_width(wrapper), preset_cycles, ibias)
     texts = [cells, *(path.read_text() for path in setup.includes()[2:-1]), "\n".join(logic_lines(setup, 24, 0, 0))]
     try:
         (folder / "kit_cells.spice").write_text(kit_cells(texts))
@@ -430,7 +432,7 @@ def open_loop_deck(setup, segments, data):
         "* SUPPLIES AND BIAS",
         "vavdd avdd 0 {vdd}",
         "vdvdd dvdd 0 {vdd}",
-        "iibias avdd ibias dc 10u",
+        f"iibias avdd ibias dc {setup.ibias:.4g}",
         "",
         "* CONTROLS",
         f"vctrl vctrl 0 {pwl([vctrl for _, vctrl in segments], SEGMENT)}",
@@ -515,7 +517,7 @@ def cycles_pair(at_tap, near):
     return min(pairs, key=miss)
 
 
-def fit_vco(setup):
+def fit_vco(setup, ratio=None, band=None):
     """Bands, lock values and curves from the transistor VCO at this corner.
 
     The ten-cycle run wants its lock value at the middle tap, where the logic's preset holds
@@ -523,15 +525,28 @@ def fit_vco(setup):
     ratio and band that come closest, and the settling run takes the same band. At the power
     corners the ten-cycle run accepts a band further off, so that the power is read at 1 GHz,
     while the settling run keeps its band, whose run is capped by settle_cap.
+
+    A given ratio (a whole N.f) and band replace that choice for both runs, which then run
+    at exactly that N.f.
     """
     tap = TAP_FRACTION * setup.vdd
     scan = [(band, tap) for band in SCAN_BANDS]
     simulate(setup, "vco_scan", open_loop_deck(setup, scan, "vco_scan.txt"))
     at_tap = dict(zip(SCAN_BANDS, segment_frequencies(setup, "vco_scan", len(scan))))
 
-    n_int, band = cycles_pair(at_tap, CYCLES_NEAR)
-    cycles_n, cycles_band = (cycles_pair(at_tap, POWER_NEAR) if setup.corner in POWER_CORNERS
-                             else (n_int, band))
+    if ratio is None:
+        n_int, band = cycles_pair(at_tap, CYCLES_NEAR)
+        cycles_n, cycles_band = (cycles_pair(at_tap, POWER_NEAR) if setup.corner in POWER_CORNERS
+                                 else (n_int, band))
+        settle_ratio = (n_int - 1, SETTLE_FRACTION)
+    else:
+        if band is None or band not in SCAN_BANDS or band == BYPASS_BAND:
+            raise LoopError(f"a given ratio needs a band other than {BYPASS_BAND}, not {band}")
+        if ratio != round(ratio):
+            raise LoopError(f"the ten-cycle run needs a whole ratio, not {ratio}")
+        n_int = cycles_n = int(round(ratio))
+        cycles_band = band
+        settle_ratio = (n_int, 0)
 
     near = (tap - LOCK_SPAN, tap, tap + LOCK_SPAN)
     points = sorted({*CURVE_POINTS, *near})
@@ -550,7 +565,6 @@ def fit_vco(setup):
     cycles_curve = curve if cycles_band == band else band_curve("vco_curve_cycles", cycles_band)
     frequencies = [f for _, f in curve]
 
-    settle_ratio = (n_int - 1, SETTLE_FRACTION)
     settle_target = (settle_ratio[0] + settle_ratio[1] / 65536) * F_REF
     if not frequencies[0] < settle_target < frequencies[-1]:
         raise LoopError(f"band {band} does not reach {settle_target / 1e6:.1f} MHz inside the window")
@@ -646,7 +660,7 @@ def loop_deck(setup, title, core, ratio, band, reference, start, stop, max_step,
         reference_source(reference),
         "rref ref_src ref_in 100",
         "xbuf_ref ref_in 0 0 lvdd lvdd ref_clk sky130_fd_sc_hd__buf_2",
-        "iibias avdd ibias dc 10u",
+        f"iibias avdd ibias dc {setup.ibias:.4g}",
         "",
         f"xcore {ports} {core}",
         *(["* The pump stays off, so the run shows the loop's start up to closure alone.",
@@ -1074,8 +1088,8 @@ def report(figures, setup):
     print(f"points = {sum(run['points'] for run in setup.runs.values())}")
 
 
-def two_run(setup, settle=True):
-    fit = fit_vco(setup)
+def two_run(setup, settle=True, ratio=None, band=None):
+    fit = fit_vco(setup, ratio, band)
     figures = {"band": fit["band"], "tap_v": fit["tap"], "settle_lock_v": fit["settle_lock"]}
     # The settling run and the ten cycles share nothing but the fit, so they run side by side.
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -1114,7 +1128,20 @@ def main():
                              "settling run; elsewhere it makes the ten-cycle run alone and prints no locked "
                              "figure (default: $LOOP_SETTLE_CORNERS, else %(default)s)")
     parser.add_argument("--folder", default=str(ROOT / "build/work/loop/run"), help="run folder outside signoff")
+    parser.add_argument("--ibias", type=float, default=float(os.environ.get("LOOP_IBIAS", IBIAS)),
+                        help="reference current into the bias leaf in A (default: $LOOP_IBIAS, else %(default)g)")
+    parser.add_argument("--ratio", type=float, default=os.environ.get("LOOP_RATIO"),
+                        help="whole N.f of every run, in place of the bench's choice; needs --band "
+                             "(default: $LOOP_RATIO, else the bench chooses)")
+    parser.add_argument("--band", type=int, default=os.environ.get("LOOP_BAND"),
+                        help="band of every run, with --ratio (default: $LOOP_BAND)")
     options = parser.parse_args()
+    if (options.ratio is None) != (options.band is None):
+        fail("--ratio and --band go together")
+    if not 0 < options.ibias < 1e-3:
+        fail(f"--ibias {options.ibias} A is not a bias current")
+    # The agreement's block runs feed the bias leaf with the same current.
+    blocks.IBIAS = options.ibias
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -1123,11 +1150,11 @@ def main():
     try:
         if "SIGNOFF_NETLIST" in os.environ:
             setup = prepare(folder, corner, vdd, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                            preset_cycles)
+                            preset_cycles, options.ibias)
         else:
-            setup = prepare(folder, corner, vdd, preset_cycles=preset_cycles)
+            setup = prepare(folder, corner, vdd, preset_cycles=preset_cycles, ibias=options.ibias)
         if options.form == "whole":
-            fit = fit_vco(setup)
+            fit = fit_vco(setup, options.ratio, options.band)
             figures = whole_run(setup, fit, options.cycles)
             figures["locked"] = figures["whole_locked"]
         else:
@@ -1135,7 +1162,7 @@ def main():
             if not settle:
                 print(f"loop: no settling run at {corner} (corners: {options.settle_corners}), so no locked "
                       "figure", file=sys.stderr)
-            figures = two_run(setup, settle)
+            figures = two_run(setup, settle, options.ratio, options.band)
         report(figures, setup)
     except (LoopError, ValueError, OSError) as error:
         fail(str(error))
