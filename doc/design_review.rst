@@ -83,9 +83,9 @@ First review of the plan
      - V-to-I resistor of the filter's own poly, Kvco/f held to 15 %.
      - VCO bench prints ``vco.kvco_f_min`` and ``vco.kvco_f_max`` at every corner. Model
        ``pm_base`` and ``pm_boost`` not built yet.
-     - V-to-I of the filter's poly built. Kvco/f is 0.14 to 0.16 /V at ss and 0.24 to
-       0.27 /V at ff, outside 15 % because Kvco follows 1/R by design, so the model must
-       take Kvco per band and corner
+     - V-to-I of the filter's poly built. Kvco/f is 0.14 to 0.17 /V at ss and 0.28 to
+       0.31 /V at ff (vco bench, schematic), outside 15 % because Kvco follows 1/R by
+       design, so the model must take Kvco per band and corner
    * - R7
      - Pump mismatch folds a 64-cycle MASH pattern into a -31 dBc spur at
        N.f = 20.53125.
@@ -148,18 +148,26 @@ Second review of the plan
        the bias diode's source, then to 0.74, 1.26 and 1.12 % with a second one in the
        V-to-I diode's source (vco bench, ``signoff sim`` on the schematic; see VCO drift
        over temperature). The loop bench locks at every corner on this VCO (failure note
-       on the degenerated reference). In the logic bench the loop stays locked with no
-       flag while ``vctrl`` moves from 0.942 to 0.825 V (the ramp is far faster than a
-       real one)
+       on the degenerated reference). With the bench fed through the bias leaf and the
+       V-to-I mirror and DAC enable widened, 0.03, 2.64 and 1.37 % (vco bench, ``signoff
+       sim`` on the schematic; failure note on band 15 at ss, 1.71 V, -40 C). In the
+       logic bench the loop stays locked with no flag while ``vctrl`` moves from 0.942 to
+       0.825 V (the ramp is far faster than a real one)
    * - S3
      - ``ibias`` has no tolerance. With 5 % low current at ss band 15 tops out near
        980 MHz and N.f = 25.0 fails.
      - medium
-     - ``ibias`` is 10 uA within 5 %. The VCO bench takes ``vco.fmax_mhz`` at 9.5 uA and
-       ``vco.fmin_mhz`` at 10.5 uA.
-     - VCO bench, rows ``vco_high`` and ``vco_low``. The pump bench takes its base
-       error at 9.5, 10 and 10.5 uA.
-     - met on the schematic. Band 15 at 1.25 V and 9.5 uA reaches 1043 MHz at ss
+     - ``ibias`` is 10 uA within 5 %. The VCO bench feeds the ring through the bias leaf
+       and takes ``vco.fmax_mhz`` at 9.5 uA, also at -40 C, and ``vco.fmin_mhz`` at
+       10.5 uA.
+     - VCO bench, rows ``vco_high``, ``vco_high_cold`` and ``vco_low``. The pump bench
+       takes its base error at 9.5, 10 and 10.5 uA. The loop at ss, 1.71 V, -40 C with
+       9.5 uA and N.f = 25.0 (``make loop-ss-cold``).
+     - met on the schematic. Through the bias leaf with 9.5 uA, band 15 at 1.25 V reaches
+       1098 MHz at ss and 1055 MHz at ss, 1.71 V, -40 C (vco bench, ``signoff sim`` on
+       the schematic), and
+       the two-run loop locks at N.f = 25.0 in band 15 there (failure note on band 15 at
+       ss, 1.71 V, -40 C)
    * - S4
      - Outside lock only the 300 ns counter timeout detects a loss, 8 to 11 periods after
        the first missing edge, while DN pulls the output down.

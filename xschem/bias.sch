@@ -60,7 +60,7 @@ C {lab_pin.sym} 320 -220 0 0 {name=l9 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 280 -250 0 1 {name=l10 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 320 -280 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 -250 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {W/L 16/2: Vsg near 1.2 V at 10 uA, so M2 keeps 0.5 V of drain at 1.71 V} 240 -200 0 0 0.2 0.2 {}
+T {W/L 16/2: Vsg near 1.2 V at 10 uA (1.3 V at ss, -40 C), so M2 keeps 0.4 to 0.5 V of drain at 1.71 V} 240 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=M4
 L=2
 W=16
@@ -124,5 +124,6 @@ C {opin.sym} -300 -220 0 0 {name=p3 lab=ipump}
 C {opin.sym} -300 -180 0 0 {name=p4 lab=ipdvc}
 C {iopin.sym} -300 -140 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 -100 0 0 {name=p6 lab=vss}
-T {The copies stay within 2 % of iin from 1.71 to 1.89 V with the users' diodes between 0.7 and 1.2 V.
-The residual error comes from M2's drain sitting below M1's, which the long nMOS keep small.} -300 150 0 0 0.25 0.25 {}
+T {The copies read within 1 % of iin at tt, 1.8 V, 27 C, at ss and ff at 125 C, and at ff, 1.89 V, -40 C, and 2.0 to 2.5 % low
+at 1.71 V, -40 C (tt and ss), with the users' diodes between 0.7 and 1.2 V. The error comes from M2's drain
+sitting up to 0.4 V below M1's. The VCO's range carries the loss.} -300 150 0 0 0.25 0.25 {}

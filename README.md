@@ -243,8 +243,9 @@ jobs, with every figure equal to the clean-clone CI run's.
 loop-ff` run the loop bench at the other corners as CI does. The whole transistor loop
 (`make loop-whole-tt` and the other corners), the crossings (`make crossings`), the bias
 leaf's mismatch run (`make bias-mismatch`), the pump fault on the model (`make
-fault-model`), the VCO fault on the vco bench at every corner (`make fault-vco`) and the
-charge sweep's numerical spread (`make sweep-spread CORNER=ff`, the model bench's sweep at
+fault-model`), the VCO fault on the vco bench at every corner (`make fault-vco`), the two-run
+loop at ss, 1.71 V, -40 C with 9.5 uA of bias at N.f = 25.0 in band 15 (`make loop-ss-cold`) and
+the charge sweep's numerical spread (`make sweep-spread CORNER=ff`, the model bench's sweep at
 one control level at its own settings and at reltol 1e-5 with a 50 ps step) are longer
 runs kept out of CI, whose results are recorded in `doc/`.
 
