@@ -25,7 +25,7 @@ BLOCKS = ["bias", "pfd", "pdvc_pump", "lpf", "vco", "outbuf", "mmd", "clkmux"]
 F_REF = 40e6
 T_REF = 1 / F_REF
 IBIAS = 10e-6                       # reference current into the bias leaf
-SETTLE_FRACTION = 58982             # settling and whole runs at N.f = n_int - 0.1
+SETTLE_FRACTION = 58982             # settling and whole runs at N.f = n_int - 0.1 unless a ratio is given
 CYCLES_RATIO = (25, 0)              # 1000 MHz, every divided period is 25 VCO periods
 CYCLES_OTHER = (24, 23, 22, 21, 20) # where no band locks at 1000 MHz near the tap
 CYCLES_NEAR = 0.003                 # keep 25 while some band is this close at the tap
@@ -1020,7 +1020,7 @@ def settling_figures(setup, fit, data):
 # WHOLE TRANSISTOR LOOP
 
 def whole_run(setup, fit, cycles=None):
-    """The whole transistor loop at N.f = 24.9 from near its lock value, until settled."""
+    """The whole transistor loop at the settling run's N.f from near its lock value, until settled."""
     cycles = cycles or settle_cap(fit)
     ratio = tuple(fit["settle_ratio"])
     target = (ratio[0] + ratio[1] / 65536) * F_REF
@@ -1128,7 +1128,7 @@ def main():
                              "settling run; elsewhere it makes the ten-cycle run alone and prints no locked "
                              "figure (default: $LOOP_SETTLE_CORNERS, else %(default)s)")
     parser.add_argument("--folder", default=str(ROOT / "build/work/loop/run"), help="run folder outside signoff")
-    parser.add_argument("--ibias", type=float, default=float(os.environ.get("LOOP_IBIAS", IBIAS)),
+    parser.add_argument("--ibias", type=float, default=os.environ.get("LOOP_IBIAS", IBIAS),
                         help="reference current into the bias leaf in A (default: $LOOP_IBIAS, else %(default)g)")
     parser.add_argument("--ratio", type=float, default=os.environ.get("LOOP_RATIO"),
                         help="whole N.f of every run, in place of the bench's choice; needs --band "

@@ -1,5 +1,7 @@
 import importlib.util
 import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -370,3 +372,15 @@ def test_logic_lines_leave_out_unbuffered_outputs(tmp_path):
         assert name not in trimmed
     for name in ("xbuf_pump_en ", "xbuf_preset1 ", "xbuf_hold_en ", "xbuf_vco_en "):
         assert name in trimmed
+
+
+# OPTIONS
+
+@pytest.mark.parametrize("arguments", [["--ratio", "25"], ["--band", "15"], ["--ibias", "0"], ["--ibias", "10"]])
+def test_bad_options_fail(arguments, tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith(("LOOP_", "SIGNOFF_"))}
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "bench", "loop.py"), "--folder", str(tmp_path),
+                          *arguments], capture_output=True, text=True, env=environment)
+    assert run.returncode != 0
+    assert run.stderr.startswith("loop: ")
+    assert not any(tmp_path.iterdir())
