@@ -74,3 +74,11 @@ build/loop-ss-cold, recorded in ``doc/loop_ss_cold.txt``). It locks:
 * The ten cycles on transistors count 25 VCO periods in every divided period and take the
   2.01 ns step down to 0.90 ns.
 * ``agree`` reads 4.74 %, and ``lock_tt``, ``lock_all``, ``power`` and ``agree`` are met.
+
+At the sign-off corners the loop bench (``signoff sim``, the same blocks) still locks on the
+mended VCO: band 9 at ratio 25 at tt, band 7 at ratio 22 at ss and band 2 at ratio 20 at ff,
+with ``agree`` at 3.21, 12.51 and 3.08 % and ``power`` at 5.87 mW at tt (build/loop-fix-tt,
+-ss and -ff). At ff the settling run, at N.f = 19.9, saw one ``wide`` flag in its settled
+window; no row reads it. The model bench meets every row but the spur at tt and ff as well
+(build/model-fix-tt and -ff): ``pm_boost`` 46.55 and 44.31 deg, ``bw_base`` 0.864 and
+0.909 MHz, ``lock_time`` 17.25 and 17.5 us, ``jitter`` 30.38 and 29.39 ps (estimates).
