@@ -31,8 +31,8 @@ CORE_PINS = {
     "div": ("out", "divided clock, the logic's clock"),
     "wide": ("out", "registered PFD flag of a long pulse"),
     "ref_miss": ("out", "PFD missing-edge latch"),
-    "clk_out": ("out", "output clock, rated for 20 fF of wire and one clkbuf_4 input; a larger load is "
-                       "driven through a buffer placed beside the core"),
+    "clk_out": ("out", "output clock, rated for 20 fF of wire and one clkbuf_4 input (a larger load is "
+                       "driven through a buffer placed beside the core)"),
     "used_pll": ("out", "mux state, high while clk_out comes from the PLL"),
     "avdd": ("supply", "analog supply, 1.8 V"),
     "avss": ("supply", "analog ground"),
@@ -77,6 +77,8 @@ SCOPE = {
     "jitter_stretch": (f"met only {JITTER_POINT}, not over the range", ""),
     "lor_hold": ("met in lock", ", fails before lock"),
 }
+
+KIT_PREFIX = "sky130_fd_sc_hd__"
 
 # Figures of the model that are estimates, not simulated waveforms
 ESTIMATES = {"model.jitter_ps"}
@@ -229,11 +231,12 @@ def source_of(record, configuration, spec, entries):
             continue
         if entry["netlist"] != "schematic":
             raise DatasheetError(f"row {spec['name']}: netlist {entry['netlist']} at {entry['where']}")
-        folder = entry["where"].replace(" ", "_")
+        folder = entry["where"].replace(" ", "_").replace("=", "_")
         key = (configuration, bench, folder)
         if key not in record.extracted:
             raise DatasheetError(f"{record.folder}: no bench folder {bench}/{folder} in benches.csv")
-        cells = record.extracted[key]
+        # the kit's cells are extracted in every bench, so the table names the project's drawn cells alone
+        cells = [cell for cell in record.extracted[key] if not cell.startswith(KIT_PREFIX)]
         kinds.add("schematic, extracted " + " and ".join(cells) if cells else "schematic")
     kind = "; ".join(sorted(kinds))
     return f"model against {kind}" if spec["figure"] in COMPARISONS else kind
@@ -261,8 +264,11 @@ def evaluate(record, configuration, spec, corners):
                    reason=item["pending"])
 
     samples = spec.get("samples")
+    settings = [f"{key}={value:g}" for key, values in spec.get("at", {}).items() for value in values]
     if samples:
         expected = {f"{corners[0]} sample {index}" for index in range(1, samples + 1)}
+    elif settings:
+        expected = {f"{corner} {setting}" for corner in spec.get("corners", corners) for setting in settings}
     else:
         expected = set(spec.get("corners", corners))
     found = [entry["where"] for entry in entries]
@@ -288,6 +294,18 @@ def evaluate(record, configuration, spec, corners):
         worst = min(entries, key=lambda entry: margin(spec, float(entry["value"])))
         cells = {corners[0]: f"{shown(worst['value'])} (worst of {samples} samples, {worst['where']})"
                  + (f", {len(outside)} missed" if outside else "")}
+    elif settings:
+        # one cell a corner, its readings at each setting in turn
+        by_where = {entry["where"]: entry for entry in entries}
+        cells = {}
+        for corner in spec.get("corners", corners):
+            readings = []
+            for setting in settings:
+                entry = by_where[f"{corner} {setting}"]
+                readings.append(f"{shown(entry['value'])} at {setting.replace('temp=', '')}"
+                                + (" C" if setting.startswith("temp=") else "")
+                                + (" missed" if entry["where"] in outside else ""))
+            cells[corner] = ", ".join(readings)
     else:
         cells = {entry["where"]: shown(entry["value"]) + (" missed" if entry["where"] in outside else "")
                  for entry in entries}
@@ -301,7 +319,8 @@ def evaluate(record, configuration, spec, corners):
     elif len(outside) == len(entries):
         status = "missed"
     else:
-        status = "missed at " + " and ".join(where for where in corners if where in outside)
+        order = found if settings else corners
+        status = "missed at " + " and ".join(where for where in order if where in outside)
 
     # The run's own verdict must agree with the limits read here.
     if not stretch:

@@ -81,6 +81,10 @@ lowered Kvco by 13 to 15 % (failure note on the DAC legs).
 Results
 -------
 
+These results are of the VCO before its V-to-I mirror and enable switch were widened (failure
+note on band 15 short of 1000 MHz at ss, 1.71 V, -40 C). The datasheet gives the figures of
+the present VCO.
+
 The vco bench rows below come from ``signoff sim signoff/waspclk.toml vco`` on the
 schematic at each corner, against the clean-clone CI run of be166ff, which has the VCO
 before the change. The band 8 figures come from scratch runs on the schematic's netlist,

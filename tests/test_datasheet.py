@@ -319,3 +319,26 @@ def test_flow_rows_name_the_routed_logic():
     spec = {"name": "flow_setup", "figure": "flow.setup_slack_ns"}
     entries = [{"netlist": "configured", "where": "tt"}]
     assert datasheet.source_of(None, "waspclk", spec, entries) == "routed logic"
+
+
+def temperature_record(tmp_path):
+    record = tmp_path / "record"
+    shutil.copytree(ROOT / datasheet.readme_record((ROOT / "README.md").read_text()), record)
+    return record
+
+
+def test_row_at_two_temperatures_has_a_cell_a_corner(tmp_path):
+    record = temperature_record(tmp_path)
+    _, rows, _, _ = datasheet.build(datasheet.parser().parse_args([str(record), "--readme-only"]))
+    row = next(row for row in rows.own if row.name == "mux_pulse_temps")
+    assert set(row.cells) == {"tt", "ss", "ff"}
+    assert all(" at -40 C, " in cell and cell.endswith(" at 125 C") for cell in row.cells.values())
+    assert row.source == "schematic"
+
+
+def test_row_at_two_temperatures_missing_one_fails(tmp_path):
+    record = temperature_record(tmp_path)
+    rewrite_values(record / "waspclk/values.csv",
+                   lambda row: not (row["row"] == "mux_pulse_temps" and row["where"] == "ss temp=125"))
+    with pytest.raises(datasheet.DatasheetError, match="none at ss temp=125"):
+        datasheet.build(datasheet.parser().parse_args([str(record), "--readme-only"]))
