@@ -69,6 +69,9 @@ def crossing_config(config, limits, benches=BENCHES, crossings=CROSSINGS):
     for row in limits.get("spec", []) + config.get("spec", []):
         if bench_of(row["figure"]) not in benches or "samples" in row or row.get("stretch"):
             continue
+        # A crossing sets its own temperature and supply, so a row set at one is the plain row again.
+        if "at" in row:
+            continue
         rows.append({key: row[key] for key in ("name", "figure", "min", "max", "unit", "about") if key in row})
     if not rows:
         raise CrossingError("no rows for the chosen benches")

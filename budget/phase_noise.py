@@ -324,17 +324,13 @@ def read_table(path, names, scale):
 
 
 def kit_cells(netlist_text, also=()):
-    """Kit standard cells that the netlist or the bench uses and the netlist does not define, from
-    their C-only extraction (make kit-cells)."""
-    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
-    used = {name.lower() for name in re.findall(r"\bsky130_fd_sc_hd__\w+", netlist_text)} | set(also)
-    found = []
-    for name in sorted(used - defined):
-        path = ROOT / "build/extracted" / f"{name}.spice"
-        if not path.is_file():
-            raise PhaseNoiseError(f"no extracted kit cell {path}; run make kit-cells")
-        found.append(path.read_text())
-    return "\n".join(found)
+    """Kit standard cells that the netlist or the bench uses and the netlist does not define."""
+    from bench.blocks import BenchError, kit_cells as extracted_cells
+
+    try:
+        return extracted_cells([netlist_text, *also])
+    except BenchError as error:
+        raise PhaseNoiseError(str(error)) from None
 
 
 # DECKS

@@ -797,5 +797,5 @@ Faults found after the reviews
        the first PLL pulse fell to 348 ps.
      - high
      - A latch of two transistor stages.
-     - Mux bench, ``mux_pulse_temps``.
+     - Mux bench, ``mux_pulse_cold``.
      - fixed, 417.8 ps least

@@ -80,6 +80,12 @@ def test_config_keeps_corner_rows_of_chosen_benches():
     assert parsed["kind"] == "models" and "include" not in parsed
 
 
+def test_config_leaves_out_rows_set_at_a_temperature():
+    hot = {"name": "pump_boost_hot", "figure": "pump.i_10ns_ua", "min": 400, "at": {"temp": [125]}}
+    _, rows = crossings.crossing_config({**CONFIG, "spec": CONFIG["spec"] + [hot]}, LIMITS, ("pump",))
+    assert "pump_boost_hot" not in [row["name"] for row in rows]
+
+
 def test_config_unknown_bench_fails():
     with pytest.raises(crossings.CrossingError):
         crossings.crossing_config(CONFIG, LIMITS, ("mmd",))

@@ -322,23 +322,28 @@ def test_flow_rows_name_the_routed_logic():
 
 
 def temperature_record(tmp_path):
+    """A copy of the README's record and the first of its rows set at a temperature."""
     record = tmp_path / "record"
     shutil.copytree(ROOT / datasheet.readme_record((ROOT / "README.md").read_text()), record)
-    return record
+    config = datasheet.load_toml(record / "rows/waspclk.toml")
+    spec = next(spec for spec in config["spec"] if "temp" in spec.get("at", {}))
+    return record, spec
 
 
-def test_row_at_two_temperatures_has_a_cell_a_corner(tmp_path):
-    record = temperature_record(tmp_path)
+def test_row_at_a_temperature_has_a_cell_for_each_of_its_corners(tmp_path):
+    record, spec = temperature_record(tmp_path)
     _, rows, _, _ = datasheet.build(datasheet.parser().parse_args([str(record), "--readme-only"]))
-    row = next(row for row in rows.own if row.name == "mux_pulse_temps")
-    assert set(row.cells) == {"tt", "ss", "ff"}
-    assert all(" at -40 C, " in cell and cell.endswith(" at 125 C") for cell in row.cells.values())
+    row = next(row for row in rows.own if row.name == spec["name"])
+    assert set(row.cells) == set(spec.get("corners", ["tt", "ss", "ff"]))
+    for cell in row.cells.values():
+        assert [part.split(" at ")[1] for part in cell.split(", ")] == [f"{temp:g} C" for temp in spec["at"]["temp"]]
     assert row.source == "schematic"
 
 
-def test_row_at_two_temperatures_missing_one_fails(tmp_path):
-    record = temperature_record(tmp_path)
-    rewrite_values(record / "waspclk/values.csv",
-                   lambda row: not (row["row"] == "mux_pulse_temps" and row["where"] == "ss temp=125"))
-    with pytest.raises(datasheet.DatasheetError, match="none at ss temp=125"):
+def test_row_at_a_temperature_missing_a_reading_fails(tmp_path):
+    record, spec = temperature_record(tmp_path)
+    corner = spec.get("corners", ["tt", "ss", "ff"])[-1]
+    where = f"{corner} temp={spec['at']['temp'][-1]:g}"
+    rewrite_values(record / "waspclk/values.csv", lambda row: not (row["row"] == spec["name"] and row["where"] == where))
+    with pytest.raises(datasheet.DatasheetError, match=f"none at {where}"):
         datasheet.build(datasheet.parser().parse_args([str(record), "--readme-only"]))
